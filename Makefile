@@ -1,0 +1,42 @@
+# Gurd read path
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/gurd.toml
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: all deps test lane delay channel plots signoff wire2 clean
+
+all: test
+
+# Install the Python packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Unit tests of the channel and the measurements
+test: deps
+	$(PYTHON) -m pytest -v tests
+
+# Transistor lane at one corner (channel, trim, PRBS7)
+lane: deps
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Deskew and strobe delay lines over every code
+delay: deps
+	signoff sim $(CONFIG) delay --corner $(CORNER)
+
+# Coil channel of one corner into build/channel
+channel: deps
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m channel --out build/channel/$(CORNER)
+
+# Datasheet plots
+plots: deps
+	$(PYTHON) -m channel.plots
+
+# Whole sign-off
+signoff: deps
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+* Receiver hysteresis comparator
+.subckt rx_hyst inp inn en iref hys1 hys0 q qb vdd vss
+
+* bias reference
+Nbias iref iref vss vss nmos_lvt l=20n nfin=8 $ 24 uA reference at 3 uA a fin
+
+* enable
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, static
+Ntail_pass iref en tailg vss nmos_lvt l=20n nfin=1 $ passes the 0.3 V bias, only gate charge flows
+Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds every tail gate at vss when idle
+
+* input pair, degenerated so that it stays linear up to the trip
+Nin_p on inp sa vss nmos_lvt l=20n nfin=12 $ 28 uA, gm about 0.5 mS, linear over the 70 mV trip
+Nin_n op inn sb vss nmos_lvt l=20n nfin=12 $ matches Nin_p
+Rdegen sa sb 1k
+Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=10 $ 28 uA for each half
+Ntail_b sb tailg vss vss nmos_lvt l=20n nfin=10 $ 28 uA for each half
+
+* cross-coupled pair, its tail current sets the hysteresis
+Nx_p op on sx vss nmos_lvt l=20n nfin=12 $ loop gain about 3 at 80 uA, holds 0.27 V of swing
+Nx_n on op sx vss nmos_lvt l=20n nfin=12 $ matches Nx_p
+Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=22 $ 63 uA always on, about 15 mV at the preamp input
+Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=6 $ adds about 8 mV
+Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 $ switch, small drop at 17 uA
+Nhys_1 sx1 tailg vss vss nmos_lvt l=20n nfin=12 $ adds about 16 mV
+Nhys_1sw sx hys1 sx1 vss nmos_slvt l=20n nfin=8 $ switch, small drop at 35 uA
+
+* loads
+Rload_p vdd op 3.5k
+Rload_n vdd on 3.5k
+
+* second CML stage with a wide swing, then inverters
+Nc2_p c2n op c2s vss nmos_lvt l=20n nfin=6 $ fully steered by the 0.27 V first-stage swing
+Nc2_n c2p on c2s vss nmos_lvt l=20n nfin=6 $ matches Nc2_p
+Nc2_tail c2s tailg vss vss nmos_lvt l=20n nfin=14 $ 40 uA
+Rc2_p vdd c2p 11k
+Rc2_n vdd c2n 11k
+
+* CMOS outputs, a strong pmos in the first inverter because its input only falls to about 0.27 V
+Nq1_p q1 c2p vdd vdd pmos_slvt l=20n nfin=4 $ moves the switching point up to the middle of the swing
+Nq1_n q1 c2p vss vss nmos_lvt l=20n nfin=1 $ weak side of the level shifting inverter
+Nq2_p q q1 vdd vdd pmos_lvt l=20n nfin=3 $ drives the 1 fF data path input
+Nq2_n q q1 vss vss nmos_lvt l=20n nfin=3 $ drives the 1 fF data path input
+Nqb1_p qb1 c2n vdd vdd pmos_slvt l=20n nfin=4 $ matches the q side
+Nqb1_n qb1 c2n vss vss nmos_lvt l=20n nfin=1 $ matches the q side
+Nqb2_p qb qb1 vdd vdd pmos_lvt l=20n nfin=3 $ matches the q driver
+Nqb2_n qb qb1 vss vss nmos_lvt l=20n nfin=3 $ matches the q driver
+
+* wire load
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_tailg tailg vss {0.15f*wire_scale}
+Cw_sa sa vss {0.15f*wire_scale}
+Cw_sb sb vss {0.15f*wire_scale}
+Cw_sx sx vss {0.15f*wire_scale}
+Cw_sx0 sx0 vss {0.15f*wire_scale}
+Cw_sx1 sx1 vss {0.15f*wire_scale}
+Cw_op op vss {0.15f*wire_scale}
+Cw_on on vss {0.15f*wire_scale}
+Cw_c2p c2p vss {0.15f*wire_scale}
+Cw_c2n c2n vss {0.15f*wire_scale}
+Cw_c2s c2s vss {0.15f*wire_scale}
+Cw_q1 q1 vss {0.15f*wire_scale}
+Cw_qb1 qb1 vss {0.15f*wire_scale}
+.ends

@@ -1,0 +1,43 @@
+* Receiver preamp
+.subckt rx_preamp inp inn en iref itrimp itrimn outp outn vdd vss
+
+* bias reference
+Nbias iref iref vss vss nmos_lvt l=20n nfin=8 $ 24 uA reference at 3 uA a fin, low density for tail headroom
+
+* enable
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, static
+Ntail_pass iref en tailg vss nmos_lvt l=20n nfin=1 $ passes the 0.3 V bias, only gate charge flows
+Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds the tail gate at vss when idle
+
+* input pair and tail
+Ntail tail tailg vss vss nmos_lvt l=20n nfin=28 $ 3.5x mirror, about 75 uA with 0.13 V across it
+Npair_p outn inp tail vss nmos_lvt l=20n nfin=16 $ 2.5 uA a fin, gm about 0.75 mS at high gm/Id
+Npair_n outp inn tail vss nmos_lvt l=20n nfin=16 $ matches Npair_p
+
+* loads, the trim current enters at the taps (itrimp, itrimn) a quarter of the way down
+Rtop_p vdd itrimp 1.2k
+Rbot_p itrimp outp 3k
+Rtop_n vdd itrimn 1.2k
+Rbot_n itrimn outn 3k
+
+* common-mode reference, stays on in idle
+Nref_sink vbp iref vss vss nmos_lvt l=20n nfin=2 $ about 6 uA from the reference
+Nref_pd vbp vbp vdd vdd pmos_lvt l=20n nfin=2 $ pmos mirror diode
+Nref_src vcm vbp vdd vdd pmos_lvt l=20n nfin=2 $ 1:1 copy into the reference stack
+Rref_shift vcm vrep 20k
+Nref_rep vrep vrep vss vss nmos_lvt l=20n nfin=2 $ pair replica at the pair's current density
+Cref vcm vss 20f
+
+* input bias
+Rbias_p inp vcm 10k
+Rbias_n inn vcm 10k
+
+* wire load
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_tailg tailg vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_vcm vcm vss {0.15f*wire_scale}
+Cw_vrep vrep vss {0.15f*wire_scale}
+.ends

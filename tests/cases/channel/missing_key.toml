@@ -1,0 +1,13 @@
+# Coil geometry without the turn pitch
+[coil]
+outer_um = 64.0
+turns = 3
+strip_width_um = 2.0
+strips = 2
+strip_gap_um = 1.0
+
+[array]
+pitch_um = 96.0
+
+[feed]
+length_um = 250.0
