@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane delay channel plots signoff wire2 clean
+.PHONY: all deps test lane eye delay channel plots signoff clean
 
 all: test
 
@@ -21,6 +21,10 @@ test: deps
 # Transistor lane at one corner (channel, trim, PRBS7)
 lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Eye picture of the last lane run at one corner
+eye: deps
+	$(PYTHON) benches/eyeplot.py build/signoff/gurd.sim.lane/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png --corner $(CORNER)
 
 # Deskew and strobe delay lines over every code
 delay: deps

@@ -12,15 +12,22 @@ from delaymeas import CODES, DelayTableError
 
 PS = 1e-12
 HALF_PERIOD = 125 * PS
+EDGE = 10 * PS
 FIRST_EDGE = 30 * PS
+MEASURED_FALL = FIRST_EDGE + 3 * HALF_PERIOD
+IDLE = 500 * PS
+LONE_HIGH_AT = MEASURED_FALL + IDLE
+LONE_LOW_AT = LONE_HIGH_AT + HALF_PERIOD + 2 * IDLE
 FIRST_STOP = 1200 * PS
 STOP_MARGIN = 80 * PS
-PULSE_HIGH_AT = 1600 * PS
-PULSE_LOW_AT = 3400 * PS
-PULSE_STOP = 4400 * PS
-EDGE = 10 * PS
 MIN_PULSE = 0.5 * HALF_PERIOD
 MAX_PULSE = 1.5 * HALF_PERIOD
+
+# Next-stage loads, to be replaced by the cells
+LOADS = {
+    "deskew": "Cload out 0 0.5f $ rx_sampler d pin estimate",
+    "strobe": "Cload out 0 1f $ rx_clkbuf input estimate",
+}
 
 
 def say(text):
@@ -42,14 +49,18 @@ def environment():
             fail(f"{name} names no file: {os.environ[name]}")
     if not os.environ.get("PDK_ROOT"):
         fail("PDK_ROOT is not set")
+    try:
+        float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}")
     return os.environ
 
 
 def source_points(vdd):
     """PWL of the source behind the input driver, which inverts it.
 
-    Three clock periods come first. Then one 125 ps high pulse and, from the
-    other level, one 125 ps low pulse follow, each after the line has settled.
+    Two clock periods come first. Then one 125 ps high pulse and, from the
+    other level, one 125 ps low pulse follow, each 4 UI after the edge before.
     """
     times, levels = [0.0], [vdd]
     level = vdd
@@ -60,15 +71,13 @@ def source_points(vdd):
         levels.extend([level, vdd - level])
         level = vdd - level
 
-    for index in range(6):
+    for index in range(4):
         toggle(FIRST_EDGE + index * HALF_PERIOD)
-    toggle(PULSE_HIGH_AT)
-    toggle(PULSE_HIGH_AT + HALF_PERIOD)
-    toggle(PULSE_LOW_AT - 900 * PS)
-    toggle(PULSE_LOW_AT)
-    toggle(PULSE_LOW_AT + HALF_PERIOD)
-    times.append(PULSE_STOP)
-    levels.append(level)
+    toggle(LONE_HIGH_AT)
+    toggle(LONE_HIGH_AT + HALF_PERIOD)
+    toggle(LONE_LOW_AT - IDLE)
+    toggle(LONE_LOW_AT)
+    toggle(LONE_LOW_AT + HALF_PERIOD)
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in zip(times, levels))
 
 
@@ -78,26 +87,29 @@ def code_levels(code, vdd):
 
 
 def pulse_measures(half):
-    """Widths of the lone high and low pulses at both ends of both lines."""
+    """Widths of the lone high and low pulses at the input and the output."""
     lines = []
-    for name in ("d", "s"):
-        for signal in ("in", "out"):
-            node = f"v({name}{signal})"
-            for vector, first, second in (("h", "rise=4", "fall=4"), ("l", "fall=5", "rise=6")):
-                result = f"{vector}{name}{signal}"
-                lines.append(f"let {result} = -1")
-                lines.append(f"meas tran {result} trig {node} val={half:.4f} {first} "
-                             f"targ {node} val={half:.4f} {second}")
-    lines.append("echo \"pulserow $&hdin $&ldin $&hdout $&ldout $&hsin $&lsin $&hsout $&lsout\"")
+    for signal in ("in", "out"):
+        for kind, first, second in (("high", "rise=3", "fall=3"), ("low", "fall=4", "rise=5")):
+            result = f"{kind}{signal}"
+            lines.append(f"let {result} = -1")
+            lines.append(f"meas tran {result} trig v({signal}) val={half:.4f} {first} "
+                         f"targ v({signal}) val={half:.4f} {second}")
+    lines.append("echo \"pulserow $&highin $&lowin $&highout $&lowout\"")
     return lines
 
 
-def deck(env, codes=range(CODES)):
+def deck(env, line, codes, lone_pulses, stops=None):
+    """ngspice deck of one line over codes, in ascending order.
+
+    Each run stops at stops[code] when given, else a margin after the slower
+    edge of the code before.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2
     bits = [f"code{bit}" for bit in range(6, -1, -1)]
     lines = [
-        "* rx_deskew delay by code",
+        f"* rx_deskew {line} line by code",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         "",
@@ -110,8 +122,7 @@ def deck(env, codes=range(CODES)):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         f"Vsrc src 0 pwl({source_points(vdd)})",
-        "Xdrv_deskew src din vdd vss drv",
-        "Xdrv_strobe src sin vdd vss drv",
+        "Xdrv_in src in vdd vss drv",
         "",
         "* code bits",
     ]
@@ -120,73 +131,60 @@ def deck(env, codes=range(CODES)):
         lines.append(f"Xdrv_{bit} s{bit} {bit} vdd vss drv")
     lines += [
         "",
-        "* deskew line into the sampler",
-        f"Xdeskew din {' '.join(bits)} dout vdd vss rx_deskew",
-        "Cw_dout dout 0 {0.15f*wire_scale}",
-        "Cload_deskew dout 0 0.5f $ sampler d pin estimate",
-        "",
-        "* strobe line into the clock buffer",
-        f"Xstrobe sin {' '.join(bits)} sout vdd vss rx_deskew",
-        "Cw_sout sout 0 {0.15f*wire_scale}",
-        "Cload_strobe sout 0 1f $ rx_clkbuf input estimate",
+        f"* {line} line and its load",
+        f"Xline in {' '.join(bits)} out vdd vss rx_deskew",
+        "Cw_out out 0 {0.15f*wire_scale}",
+        LOADS[line],
         "",
         "* the operating point of a long inverter chain converges by source stepping",
         ".option noopiter gminsteps=0",
         "",
         ".control",
         "set num_threads=1",
-        "save v(din) v(dout) v(sin) v(sout)",
+        "save v(in) v(out)",
         f"set stop = {FIRST_STOP:.4e}",
     ]
 
     # Measure each code on the second clock period
     # The first period sets the idle plates of the switched loads as a running
-    # clock keeps them. Each run stops a margin after the slowest edge of the
-    # code before, and the last runs on through the lone pulses.
-    falling = FIRST_EDGE + 3 * HALF_PERIOD
+    # clock keeps them.
     for code in codes:
-        last = code == codes[-1]
+        last = lone_pulses and code == codes[-1]
         lines.append(f"echo \"delaycode {code}\"")
         for bit, level in zip(bits, code_levels(code, vdd)):
             lines.append(f"alter vs{bit} dc = {level:.4f}")
-        lines.append(f"tran 0.5p {PULSE_STOP:.4e}" if last else "tran 0.5p $stop")
-        for name in ("d", "s"):
-            for edge, cross in (("r", "rise"), ("f", "fall")):
-                vector = f"{name}{edge}"
-                lines.append(f"let {vector} = -1")
-                lines.append(f"meas tran {vector} trig v({name}in) val={half:.4f} {cross}=2 "
-                             f"targ v({name}out) val={half:.4f} {cross}=2")
-        lines.append(f"echo \"{delaymeas.ROW_TAG} {code} $&dr $&df $&sr $&sf\"")
+        lines.append(f"tran 0.5p {stops[code]:.4e}" if stops else "tran 0.5p $stop")
+        for vector, cross in (("rise", "rise"), ("fall", "fall")):
+            lines.append(f"let {vector} = -1")
+            lines.append(f"meas tran {vector} trig v(in) val={half:.4f} {cross}=2 "
+                         f"targ v(out) val={half:.4f} {cross}=2")
+        lines.append(f"echo \"{delaymeas.ROW_TAG} {code} $&rise $&fall\"")
         if last:
             lines += pulse_measures(half)
             break
-        lines.append("let worst = dr")
-        for vector in ("df", "sr", "sf"):
-            lines += [f"if {vector} > worst", f"  let worst = {vector}", "end"]
-        lines.append(f"let next = {falling + STOP_MARGIN:.4e} + 1.1 * worst")
+        lines += ["let worst = rise", "if fall > worst", "  let worst = fall", "end"]
+        end = LONE_LOW_AT + HALF_PERIOD if lone_pulses and code == codes[-2] else MEASURED_FALL
+        lines.append(f"let next = {end + STOP_MARGIN:.4e} + 1.1 * worst")
         lines += ["if worst < 0", f"  let next = {FIRST_STOP:.4e}", "end"]
         lines.append("set stop = \"$&next\"")
         lines.append("destroy all")
-
     lines.append("echo \"delay sweep complete\"")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run(env, codes):
+def run(env, line, codes, lone_pulses, stops=None):
     folder = Path(env["SIGNOFF_DIR"])
-    osdi = Path(env["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
-    (folder / "delay.sp").write_text(deck(env, codes))
-    log_path = folder / "delay.log"
-    say(f"corner {env['SIGNOFF_CORNER']}: ngspice over {len(codes)} codes, both lines")
+    (folder / f"{line}.sp").write_text(deck(env, line, codes, lone_pulses, stops))
+    log_path = folder / f"{line}.log"
+    say(f"corner {env['SIGNOFF_CORNER']}: {line} line over {len(codes)} codes")
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "delay.sp"], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", f"{line}.sp"], cwd=folder,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith("delaycode "):
-                say(f"code {line.split()[1]}")
+        for text in process.stdout:
+            log.write(text)
+            if text.startswith("delaycode "):
+                say(f"{line} code {text.split()[1]}")
         process.wait()
     text = log_path.read_text()
     if process.returncode != 0:
@@ -196,20 +194,19 @@ def run(env, codes):
             fail(f"ngspice reports '{marker}', see {log_path}")
     if "delay sweep complete" not in text:
         fail(f"ngspice stopped before the end of the sweep, see {log_path}")
-    return text
+    return text, log_path
 
 
 def pulses(text, log_path):
-    """Widths of the lone pulses at the longest code, in ps."""
+    """Widths of the lone pulses at the last code, in ps."""
     rows = [line.split() for line in text.splitlines() if line.startswith("pulserow")]
-    if len(rows) != 1 or len(rows[0]) != 9:
+    if len(rows) != 1 or len(rows[0]) != 5:
         fail(f"no lone-pulse result in {log_path}")
     try:
         widths = [float(value) / PS for value in rows[0][1:]]
     except ValueError:
         fail(f"lone-pulse result garbled in {log_path}: {' '.join(rows[0])}")
-    names = ["deskew in high", "deskew in low", "deskew out high", "deskew out low",
-             "strobe in high", "strobe in low", "strobe out high", "strobe out low"]
+    names = ["in high", "in low", "out high", "out low"]
     for name, width in zip(names, widths):
         if width <= 0:
             fail(f"lone 125 ps pulse lost at code {CODES - 1} ({name} not measured)")
@@ -218,22 +215,46 @@ def pulses(text, log_path):
 
 def main():
     every_code = "--every-code" in sys.argv[1:]
-    codes = list(range(CODES)) if every_code else list(delaymeas.SWEEP_CODES)
+    deskew_codes = list(range(CODES)) if every_code else list(delaymeas.SWEEP_CODES)
+    strobe_codes = list(range(CODES)) if every_code else list(delaymeas.STROBE_CODES)
     env = environment()
-    text = run(env, codes)
-    log_path = Path(env["SIGNOFF_DIR"]) / "delay.log"
+    osdi = Path(env["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (Path(env["SIGNOFF_DIR"]) / ".spiceinit").write_text(f"osdi {osdi}\n")
+
+    # Simulate the deskew line and build every code
+    text, log_path = run(env, "deskew", deskew_codes, lone_pulses=True)
     try:
-        rows = delaymeas.parse_log(text, codes, str(log_path))
-        table, mismatch = delaymeas.build_table(rows)
+        deskew, mismatch = delaymeas.build_line(delaymeas.parse_log(text, deskew_codes, str(log_path)))
     except DelayTableError as error:
         fail(str(error))
+    say(f"deskew: {len(deskew_codes)} codes simulated, the fit through the low codes is within {mismatch:.2f} ps")
+    if not every_code and mismatch > delaymeas.BUILD_TOLERANCE_PS:
+        fail(f"the fit through the low codes is off by {mismatch:.2f} ps, more than "
+             f"{delaymeas.BUILD_TOLERANCE_PS} ps; run with --every-code")
 
-    # Check the codes built from others
-    say(f"simulated {len(codes)} codes; built codes agree with simulated ones within {mismatch:.2f} ps")
-    if not every_code and mismatch > delaymeas.SUPERPOSITION_TOLERANCE_PS:
-        fail(f"codes built from others are off by {mismatch:.2f} ps, more than "
-             f"{delaymeas.SUPERPOSITION_TOLERANCE_PS} ps; run with --every-code")
+    # Check the lone pulses at the last code
+    widths = pulses(text, log_path)
+    high, low = widths["out high"], widths["out low"]
+    say(f"deskew lone pulse at code {CODES - 1}: {high:.1f} ps high, {low:.1f} ps low "
+        f"(input {widths['in high']:.1f}, {widths['in low']:.1f})")
+    if min(high, low) < MIN_PULSE / PS or max(high, low) > MAX_PULSE / PS:
+        fail(f"deskew lone pulse lost or merged at code {CODES - 1}")
 
+    # Simulate the strobe line, which follows the deskew line
+    stops = {code: MEASURED_FALL + STOP_MARGIN + 1.1 * PS * max(deskew["rise"][code], deskew["fall"][code])
+             for code in strobe_codes}
+    text, log_path = run(env, "strobe", strobe_codes, lone_pulses=False, stops=stops)
+    try:
+        strobe, mismatch = delaymeas.follow_line(deskew, delaymeas.parse_log(text, strobe_codes, str(log_path)))
+    except DelayTableError as error:
+        fail(str(error))
+    say(f"strobe: {len(strobe_codes)} codes simulated, the deskew line plus an offset agrees within {mismatch:.2f} ps")
+    if not every_code and mismatch > delaymeas.BUILD_TOLERANCE_PS:
+        fail(f"strobe line is off the deskew line plus an offset by {mismatch:.2f} ps, more than "
+             f"{delaymeas.BUILD_TOLERANCE_PS} ps; run with --every-code")
+
+    # Write the table and read it back
+    table = delaymeas.join({"deskew": deskew, "strobe": strobe})
     table_path = Path(env["SIGNOFF_DIR"]) / "delay_table.csv"
     delaymeas.write_table(table_path, table)
     try:
@@ -242,18 +263,9 @@ def main():
         fail(f"table check: {error}")
     say(f"table of {CODES} codes in {table_path}")
 
-    # Check the lone pulses
-    widths = pulses(text, log_path)
-    for line in ("deskew", "strobe"):
-        high, low = widths[f"{line} out high"], widths[f"{line} out low"]
-        say(f"{line} lone pulse at code {CODES - 1}: {high:.1f} ps high, {low:.1f} ps low "
-            f"(input {widths[f'{line} in high']:.1f}, {widths[f'{line} in low']:.1f})")
-        if min(high, low) < MIN_PULSE / PS or max(high, low) > MAX_PULSE / PS:
-            fail(f"{line} lone pulse lost or merged at code {CODES - 1}")
-
     # Report monotonicity and the code 0 delay
-    for line in ("deskew", "strobe"):
-        for edge in ("rise", "fall"):
+    for line in delaymeas.LINES:
+        for edge in delaymeas.EDGES:
             delays = table[f"{line}_{edge}_ps"]
             down = delaymeas.decreasing_codes(delays)
             state = "monotonic" if not down else f"decreasing at codes {down}"

@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import delaymeas  # noqa: E402
 import lanemeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +25,12 @@ STROBE_CODE = 31
 DATA_CODE_START = 64
 HYS_CODE = (0, 1)
 SAMPLER_CK_PIN_F = 0.6e-15
-DEMUX_CK_PIN_F = 0.4e-15
-TX_MUX_CK_PIN_F = 0.5e-15
+DEMUX_CK_PIN_F = 0.3e-15
+TX_MUX_CK_PIN_F = 0.8e-15
+TX_CLOCK_TRUNK_F = 120e-15
 ARRAY_WIRE_F = 40e-15
 RTL_PIN_F = 1e-15
+RTL_CLOCK_F = 2e-15
 RAMP = 300e-12
 TSTEP = "1p"
 TMAX = "2p"
@@ -203,7 +204,9 @@ def lane_deck(plan, paths, trim_data, trim_strobe, data_code, strobe_code, probe
     d += driven("ckb", "ckb_tx", [1 - b for b in ck_bits], plan.t_ck0 - UI, UI, vdd)
     d += step_input("rstbtx", "rstb_tx", plan.t_rstb_tx, vdd)
     d += "Xdiv ck_tx ckb_tx rstb_tx vdd_div ck2 ck2b vdd_div 0 tx_div2\n"
-    d += f"Cdiv_ck2 ck2 0 {14 * TX_MUX_CK_PIN_F + 5e-15:.3e}\nCdiv_ck2b ck2b 0 {14 * TX_MUX_CK_PIN_F + 5e-15:.3e}\n"
+    # Seven more lanes' 4:2 clock pins, the memory RTL and the trunk to nine lanes
+    tx_clock_load = 14 * TX_MUX_CK_PIN_F + 5e-15 + TX_CLOCK_TRUNK_F
+    d += f"Cdiv_ck2 ck2 0 {tx_clock_load:.3e}\nCdiv_ck2b ck2b 0 {tx_clock_load:.3e}\n"
 
     # Data and strobe transmitters
     # Word streams change on ck falling edges, a quarter of a ck2 period from any capture
@@ -249,11 +252,12 @@ def lane_deck(plan, paths, trim_data, trim_strobe, data_code, strobe_code, probe
     d += "Xrsg sq gate_en gate_rstb sqg vdd_rxs 0 rx_gate\n"
     d += f"Xrsk sqg {tied(code_pins(strobe_code), 'vdd_rxs')} sqd vdd_rxs 0 rx_deskew\n"
     d += "Xrsc sqd ck ckb vdd_rxs 0 rx_clkbuf\n"
+    # Seven more bits' sampler clock pins and the array wire
     d += f"Carray_ck ck 0 {7 * SAMPLER_CK_PIN_F + ARRAY_WIRE_F:.3e}\n"
     d += f"Carray_ckb ckb 0 {7 * SAMPLER_CK_PIN_F + ARRAY_WIRE_F:.3e}\n"
     d += "Xrsd ck ckb rx_rstb ck2r ck2rb vdd_rxs 0 rx_div2\n"
-    d += f"Carray_ck2 ck2r 0 {14 * DEMUX_CK_PIN_F + 2e-15:.3e}\n"
-    d += f"Carray_ck2b ck2rb 0 {14 * DEMUX_CK_PIN_F + 2e-15:.3e}\n"
+    d += f"Carray_ck2 ck2r 0 {ARRAY_WIRE_F + 14 * DEMUX_CK_PIN_F + RTL_CLOCK_F:.3e}\n"
+    d += f"Carray_ck2b ck2rb 0 {ARRAY_WIRE_F + 14 * DEMUX_CK_PIN_F + RTL_CLOCK_F:.3e}\n"
 
     # Analysis
     d += f"""
@@ -345,12 +349,18 @@ def coarse_schedule():
 
 
 def fine_schedule(up_coarse, down_coarse):
-    """Single steps into each trip, each segment started from the rail that sets the comparator state."""
+    """Single steps into each trip, each segment started from the rail that sets the comparator state.
+
+    The approach from the rail goes in unjudged steps of 8, because a large code jump kicks the
+    preamp load hard enough to trip the comparator on its own.
+    """
     low = max(up_coarse - 12, 0)
     high = min(down_coarse + 12, 127)
     up = list(range(low, min(up_coarse + 2, 127) + 1))
     down = list(range(high, max(down_coarse - 2, 0) - 1, -1))
-    return [(0, False)] + [(c, True) for c in up] + [(127, False)] + [(c, True) for c in down], len(up)
+    rise = [(c, False) for c in range(0, low, 8)]
+    fall = [(c, False) for c in range(127, high, -8)]
+    return rise + [(c, True) for c in up] + fall + [(c, True) for c in down], len(up)
 
 
 def trim_deck(paths, vdd, schedules, step, out_file):
@@ -571,8 +581,8 @@ def main():
     t_settled = rise[rise > probe_plan.t_tx_start][0] + PREAMBLE_UI // 2 * UI
     eye = lanemeas.eye_width(t, cols["v(dsin)"], cols["v(ck)"], UI, vdd / 2, t_settled)
     log(f"probe eye: width {eye.width_ui:.3f} UI, centre offset {eye.centre_ps:.1f} ps")
-    log("sweeping the delay lines over every code")
-    deskew_ps = delay_table(workdir)
+    log("sweeping the deskew line over its codes")
+    deskew_ps, cpu_sweep = delay_table(paths, workdir, vdd)
     data_code = pick_code(deskew_ps, eye.centre_ps, DATA_CODE_START)
     log(f"data deskew code {data_code}")
 
@@ -588,24 +598,72 @@ def main():
     figures["trim_strobe_code"] = trim["strobe"][2]
     figures["data_code"] = data_code
     figures["strobe_code"] = STROBE_CODE
-    figures["cpu_s_trim_probe"] = cpu_trim + cpu_probe
+    figures["cpu_s_trim_probe"] = cpu_trim + cpu_probe + cpu_sweep
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def delay_table(workdir):
-    """Run the delay bench over every code in its own folder and read back its table."""
-    folder = workdir / "delay"
-    folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "delay.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    (folder / "delay.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LaneError(f"delay sweep failed; see {folder / 'delay.out'}")
-    table = delaymeas.read_table(folder / "delay_table.csv")
-    deskew = (np.asarray(table["deskew_rise_ps"]) + np.asarray(table["deskew_fall_ps"])) / 2
-    return deskew
+SWEEP_CODES = (0, 32, 64, 96, 127)
+SAMPLER_D_PIN_F = 0.64e-15
+
+
+def delay_sweep_deck(paths, vdd, out_file):
+    """Five deskew lines at spread codes, driven together by edges 1 ns apart.
+
+    The edges are spaced wider than the longest delay, so each output edge pairs with its own input edge.
+    """
+    d = f"* Gurd deskew sweep\n.include {paths['header']}\n.include {paths['netlist']}\n"
+    d += drivers()
+    d += supply("dly", "vdd_dly") + supply("bench", "vdd_bench")
+    t0 = 3 * RAMP
+    d += driven("in", "dly_in", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, t0, UI, vdd)
+    for code in SWEEP_CODES:
+        d += f"Xdk{code} dly_in {tied(code_pins(code), 'vdd_dly')} dly{code} vdd_dly 0 rx_deskew\n"
+        d += f"Cload{code} dly{code} 0 {SAMPLER_D_PIN_F:.3e}\n"
+    probes = ["v(dly_in)"] + [f"v(dly{code})" for code in SWEEP_CODES]
+    t_end = t0 + 34 * UI
+    d += f"""
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+tran {TSTEP} {t_end:.4e} 0 {TMAX}
+linearize {' '.join(probes)}
+set wr_singlescale
+set wr_vecnames
+wrdata {out_file} {' '.join(probes)}
+echo "sweep analysis complete"
+.endc
+.end
+"""
+    return d, probes, t0
+
+
+def delay_table(paths, workdir, vdd):
+    """Deskew delay of every code in ps, interpolated between the simulated codes."""
+    out = workdir / "sweep.txt"
+    deck, probes, t0 = delay_sweep_deck(paths, vdd, out.name)
+    cpu = run_lane_deck(deck, "sweep", workdir)
+    t, cols = lanemeas.read_waveforms(out, probes)
+    start = t0 + 4 * UI
+    delays = []
+    for code in SWEEP_CODES:
+        edges = []
+        for sign in (+1, -1):
+            inputs = crossings(t, cols["v(dly_in)"], vdd / 2, sign)
+            outputs = crossings(t, cols[f"v(dly{code})"], vdd / 2, sign)
+            inputs = inputs[(inputs > start) & (inputs < t[-1] - 6 * UI)]
+            if len(inputs) == 0 or len(outputs) == 0:
+                raise LaneError(f"delay sweep: no edges at code {code}")
+            # Pair each input edge with the first output edge of the same sign after it
+            after = np.searchsorted(outputs, inputs)
+            if after.max() >= len(outputs):
+                raise LaneError(f"delay sweep: an input edge at code {code} has no output edge")
+            edges.append(np.mean(outputs[after] - inputs))
+        delays.append(1e12 * np.mean(edges))
+    if np.any(np.diff(delays) <= 0):
+        raise LaneError(f"delay sweep: the delay does not rise with the code: {np.round(delays, 1)}")
+    log("deskew delay at codes " + ", ".join(f"{c}: {v:.1f} ps" for c, v in zip(SWEEP_CODES, delays)))
+    return np.interp(np.arange(128), SWEEP_CODES, delays), cpu
 
 
 def pick_code(deskew_ps, centre_ps, code):

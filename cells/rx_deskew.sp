@@ -1,254 +1,279 @@
-* rx_deskew switched-load delay line
+* rx_deskew delay line
 .subckt rx_deskew in code6 code5 code4 code3 code2 code1 code0 out vdd vss
 
 * code complements
-Ncode6_inv_p code6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode6_inv_n code6_b code6 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode5_inv_p code5_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode5_inv_n code5_b code5 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode4_inv_p code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode4_inv_n code4_b code4 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode3_inv_p code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode3_inv_n code3_b code3 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode2_inv_p code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode2_inv_n code2_b code2 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode1_inv_p code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode1_inv_n code1_b code1 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode0_inv_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Ncode0_inv_n code0_b code0 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
+Ninv_code6_p code6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code6_n code6_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code3_p code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code3_n code3_b code3 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code2_p code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code2_n code2_b code2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code1_p code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code1_n code1_b code1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code0_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_code0_n code0_b code0 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
 
-* thermometer decode of code6..code4
 * therm1 = code6 | code5 | code4
-Nth1_p1 th1_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth1_p2 th1_s2 code5 th1_s1 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth1_p3 therm1_b code4 th1_s2 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth1_n1 therm1_b code6 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth1_n2 therm1_b code5 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth1_n3 therm1_b code4 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* therm2 = code6 | code5
-Nth2_p1 th2_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth2_p2 therm2_b code5 th2_s1 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth2_n1 therm2_b code6 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth2_n2 therm2_b code5 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* therm3 = code6 | code5 & code4
-Nth3_p1 th3_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth3_p2 therm3_b code5 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth3_p3 therm3_b code4 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth3_n1 therm3_b code6 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth3_n2 therm3_b code5 th3_s2 vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth3_n3 th3_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* therm5 = code6 & (code5 | code4)
-Nth5_p1 therm5_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth5_p2 th5_s1 code5 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth5_p3 therm5_b code4 th5_s1 vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth5_n1 therm5_b code6 th5_s2 vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth5_n2 th5_s2 code5 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth5_n3 th5_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* therm6 = code6 & code5
-Nth6_p1 therm6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth6_p2 therm6_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth6_n1 therm6_b code6 th6_s1 vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth6_n2 th6_s1 code5 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* therm7 = code6 & code5 & code4
-Nth7_p1 therm7_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth7_p2 therm7_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth7_p3 therm7_b code4 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth7_n1 therm7_b code6 th7_s1 vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth7_n2 th7_s1 code5 th7_s2 vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-Nth7_n3 th7_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum size
-* true thermometer lines, therm4 is code6
-Nth1_inv_p therm1 therm1_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth1_inv_n therm1 therm1_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth2_inv_p therm2 therm2_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth2_inv_n therm2 therm2_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth3_inv_p therm3 therm3_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth3_inv_n therm3 therm3_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth5_inv_p therm5 therm5_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth5_inv_n therm5 therm5_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth6_inv_p therm6 therm6_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth6_inv_n therm6 therm6_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth7_inv_p therm7 therm7_b vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
-Nth7_inv_n therm7 therm7_b vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
+Nnor_th1_p1 th1_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th1_p2 th1_s2 code5 th1_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th1_p3 therm1_b code4 th1_s2 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th1_n1 therm1_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th1_n2 therm1_b code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th1_n3 therm1_b code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
 
-* lead dummy tap
-Nlead_p lead in vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
-Nlead_n lead in vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+* therm2 = code6 | code5
+Nnor_th2_p1 th2_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th2_p2 therm2_b code5 th2_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th2_n1 therm2_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnor_th2_n2 therm2_b code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* therm3 = code6 | code5 & code4
+Naoi_th3_p1 th3_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Naoi_th3_p2 therm3_b code5 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Naoi_th3_p3 therm3_b code4 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Naoi_th3_n1 therm3_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Naoi_th3_n2 therm3_b code5 th3_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Naoi_th3_n3 th3_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* therm4 is code6
+
+* therm5 = code6 & (code5 | code4)
+Noai_th5_p1 therm5_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Noai_th5_p2 th5_s1 code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Noai_th5_p3 therm5_b code4 th5_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Noai_th5_n1 therm5_b code6 th5_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Noai_th5_n2 th5_s2 code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Noai_th5_n3 th5_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* therm6 = code6 & code5
+Nnand_th6_p1 therm6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th6_p2 therm6_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th6_n1 therm6_b code6 th6_s1 vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th6_n2 th6_s1 code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* therm7 = code6 & code5 & code4
+Nnand_th7_p1 therm7_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th7_p2 therm7_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th7_p3 therm7_b code4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th7_n1 therm7_b code6 th7_s1 vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th7_n2 th7_s1 code5 th7_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Nnand_th7_n3 th7_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* true thermometer lines
+Ninv_th1_p therm1 therm1_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th1_n therm1 therm1_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th2_p therm2 therm2_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th2_n therm2 therm2_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th3_p therm3 therm3_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th3_n therm3 therm3_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th5_p therm5 therm5_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th5_n therm5 therm5_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th6_p therm6 therm6_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th6_n therm6 therm6_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th7_p therm7 therm7_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
+Ninv_th7_n therm7 therm7_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+
+* input buffer
+Nlead_p lead in vdd vdd pmos_lvt l=20n nfin=3 $ drives the binary tap driver
+Nlead_n lead in vss vss nmos_lvt l=20n nfin=3 $ drives the binary tap driver
+
+* Each load is an N and a P cap whose plates are switched to their rails.
+* An idle load's plates float, so the tap sees little more than the plate
+* wire. After a long idle the floating plates settle during the first edge
+* of each polarity, which a preamble covers.
 
 * group a binary tap
-Ndrive1_p tap1 lead vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive1_n tap1 lead vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap1_3_n bn1_3 tap1 bn1_3 vss nmos_lvt l=20n nfin=26 $ code3 half
-Nsw1_3_n bn1_3 code3 vss vss nmos_lvt l=20n nfin=6 $ one fin per four cap fins
-Ncap1_3_p bp1_3 tap1 bp1_3 vdd pmos_lvt l=20n nfin=25 $ code3 half
-Nsw1_3_p bp1_3 code3_b vdd vdd pmos_lvt l=20n nfin=6 $ one fin per four cap fins
-Ncap1_2_n bn1_2 tap1 bn1_2 vss nmos_lvt l=20n nfin=14 $ code2 half
-Nsw1_2_n bn1_2 code2 vss vss nmos_lvt l=20n nfin=3 $ one fin per four cap fins
-Ncap1_2_p bp1_2 tap1 bp1_2 vdd pmos_lvt l=20n nfin=14 $ code2 half
-Nsw1_2_p bp1_2 code2_b vdd vdd pmos_lvt l=20n nfin=3 $ one fin per four cap fins
-Ncap1_1_n bn1_1 tap1 bn1_1 vss nmos_lvt l=20n nfin=8 $ code1 half
-Nsw1_1_n bn1_1 code1 vss vss nmos_lvt l=20n nfin=2 $ one fin per four cap fins
-Ncap1_1_p bp1_1 tap1 bp1_1 vdd pmos_lvt l=20n nfin=8 $ code1 half
-Nsw1_1_p bp1_1 code1_b vdd vdd pmos_lvt l=20n nfin=2 $ one fin per four cap fins
-Ncap1_0_n bn1_0 tap1 bn1_0 vss nmos_lvt l=20n nfin=5 $ code0 half
-Nsw1_0_n bn1_0 code0 vss vss nmos_lvt l=20n nfin=1 $ one fin per four cap fins
-Ncap1_0_p bp1_0 tap1 bp1_0 vdd pmos_lvt l=20n nfin=5 $ code0 half
-Nsw1_0_p bp1_0 code0_b vdd vdd pmos_lvt l=20n nfin=1 $ one fin per four cap fins
+* The fixed plate wire takes a larger share of a small cap. The binary tap
+* has twice the drive of a unit tap to make its caps larger, and the caps
+* are sized above their weight to match a thermometer unit.
+Ndrive1_p tap1 lead vdd vdd pmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
+Ndrive1_n tap1 lead vss vss nmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
+Ncap1_3_n bn1_3 tap1 bn1_3 vss nmos_lvt l=20n nfin=52 $ 8 codes at twice the drive, above 48 for the plate wire
+Nsw1_3_n bn1_3 code3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap1_3_p bp1_3 tap1 bp1_3 vdd pmos_lvt l=20n nfin=51 $ 8 codes at twice the drive, above 48 for the plate wire
+Nsw1_3_p bp1_3 code3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap1_2_n bn1_2 tap1 bn1_2 vss nmos_lvt l=20n nfin=28 $ 4 codes at twice the drive, above 24 for the plate wire
+Nsw1_2_n bn1_2 code2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Ncap1_2_p bp1_2 tap1 bp1_2 vdd pmos_lvt l=20n nfin=27 $ 4 codes at twice the drive, above 24 for the plate wire
+Nsw1_2_p bp1_2 code2_b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Ncap1_1_n bn1_1 tap1 bn1_1 vss nmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
+Nsw1_1_n bn1_1 code1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Ncap1_1_p bp1_1 tap1 bp1_1 vdd pmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
+Nsw1_1_p bp1_1 code1_b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Ncap1_0_n bn1_0 tap1 bn1_0 vss nmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
+Nsw1_0_n bn1_0 code0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Ncap1_0_p bp1_0 tap1 bp1_0 vdd pmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
+Nsw1_0_p bp1_0 code0_b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Nrestore1_p buf1 tap1 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore1_n buf1 tap1 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
+* group a spacer
+* Two fixed inverters keep the edge rate of the binary tap away from the next
+* tap driver, so the low bits add the same delay at every thermometer level.
+Nspace1_p space1 buf1 vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace1_n space1 buf1 vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace2_p space2 space1 vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace2_n space2 space1 vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+
 * group a thermometer taps
-Ndrive2_p tap2 buf1 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive2_n tap2 buf1 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap2_n bn2 tap2 bn2 vss nmos_lvt l=20n nfin=48 $ unit 7 half, 16 codes
-Nsw2_n bn2 therm7 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap2_p bp2 tap2 bp2 vdd pmos_lvt l=20n nfin=48 $ unit 7 half, 16 codes
-Nsw2_p bp2 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+* Unit 7 comes first, so each unit turns on behind a tap that is idle.
+Ndrive2_p tap2 space2 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive2_n tap2 space2 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap2_n bn2 tap2 bn2 vss nmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
+Nsw2_n bn2 therm7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap2_p bp2 tap2 bp2 vdd pmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
+Nsw2_p bp2 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore2_p buf2 tap2 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore2_n buf2 tap2 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive3_p tap3 buf2 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive3_n tap3 buf2 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap3_n bn3 tap3 bn3 vss nmos_lvt l=20n nfin=48 $ unit 6 half, 16 codes
-Nsw3_n bn3 therm6 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap3_p bp3 tap3 bp3 vdd pmos_lvt l=20n nfin=48 $ unit 6 half, 16 codes
-Nsw3_p bp3 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive3_p tap3 buf2 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive3_n tap3 buf2 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap3_n bn3 tap3 bn3 vss nmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
+Nsw3_n bn3 therm6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap3_p bp3 tap3 bp3 vdd pmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
+Nsw3_p bp3 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore3_p buf3 tap3 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore3_n buf3 tap3 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive4_p tap4 buf3 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive4_n tap4 buf3 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap4_n bn4 tap4 bn4 vss nmos_lvt l=20n nfin=48 $ unit 5 half, 16 codes
-Nsw4_n bn4 therm5 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap4_p bp4 tap4 bp4 vdd pmos_lvt l=20n nfin=48 $ unit 5 half, 16 codes
-Nsw4_p bp4 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive4_p tap4 buf3 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive4_n tap4 buf3 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap4_n bn4 tap4 bn4 vss nmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
+Nsw4_n bn4 therm5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap4_p bp4 tap4 bp4 vdd pmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
+Nsw4_p bp4 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore4_p buf4 tap4 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore4_n buf4 tap4 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive5_p tap5 buf4 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive5_n tap5 buf4 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap5_n bn5 tap5 bn5 vss nmos_lvt l=20n nfin=48 $ unit 4 half, 16 codes
-Nsw5_n bn5 code6 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap5_p bp5 tap5 bp5 vdd pmos_lvt l=20n nfin=48 $ unit 4 half, 16 codes
-Nsw5_p bp5 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive5_p tap5 buf4 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive5_n tap5 buf4 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap5_n bn5 tap5 bn5 vss nmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
+Nsw5_n bn5 code6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap5_p bp5 tap5 bp5 vdd pmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
+Nsw5_p bp5 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore5_p buf5 tap5 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore5_n buf5 tap5 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive6_p tap6 buf5 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive6_n tap6 buf5 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap6_n bn6 tap6 bn6 vss nmos_lvt l=20n nfin=48 $ unit 3 half, 16 codes
-Nsw6_n bn6 therm3 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap6_p bp6 tap6 bp6 vdd pmos_lvt l=20n nfin=48 $ unit 3 half, 16 codes
-Nsw6_p bp6 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive6_p tap6 buf5 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive6_n tap6 buf5 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap6_n bn6 tap6 bn6 vss nmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
+Nsw6_n bn6 therm3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap6_p bp6 tap6 bp6 vdd pmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
+Nsw6_p bp6 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore6_p buf6 tap6 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore6_n buf6 tap6 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive7_p tap7 buf6 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive7_n tap7 buf6 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap7_n bn7 tap7 bn7 vss nmos_lvt l=20n nfin=48 $ unit 2 half, 16 codes
-Nsw7_n bn7 therm2 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap7_p bp7 tap7 bp7 vdd pmos_lvt l=20n nfin=48 $ unit 2 half, 16 codes
-Nsw7_p bp7 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive7_p tap7 buf6 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive7_n tap7 buf6 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap7_n bn7 tap7 bn7 vss nmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
+Nsw7_n bn7 therm2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap7_p bp7 tap7 bp7 vdd pmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
+Nsw7_p bp7 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore7_p buf7 tap7 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore7_n buf7 tap7 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive8_p tap8 buf7 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive8_n tap8 buf7 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap8_n bn8 tap8 bn8 vss nmos_lvt l=20n nfin=48 $ unit 1 half, 16 codes
-Nsw8_n bn8 therm1 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap8_p bp8 tap8 bp8 vdd pmos_lvt l=20n nfin=48 $ unit 1 half, 16 codes
-Nsw8_p bp8 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive8_p tap8 buf7 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive8_n tap8 buf7 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap8_n bn8 tap8 bn8 vss nmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
+Nsw8_n bn8 therm1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap8_p bp8 tap8 bp8 vdd pmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
+Nsw8_p bp8 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore8_p buf8 tap8 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore8_n buf8 tap8 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
-* polarity flip and dummy tap
-Nflip_p flip buf8 vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
-Nflip_n flip buf8 vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+* polarity flip
+* Group b taps see the opposite edge to group a, so a rise and fall
+* imbalance of any load cancels between the two halves of its bit.
+Nflip_p flip buf8 vdd vdd pmos_lvt l=20n nfin=3 $ drives the binary tap driver
+Nflip_n flip buf8 vss vss nmos_lvt l=20n nfin=3 $ drives the binary tap driver
 
 * group b binary tap
-Ndrive9_p tap9 flip vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive9_n tap9 flip vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap9_3_n bn9_3 tap9 bn9_3 vss nmos_lvt l=20n nfin=26 $ code3 half
-Nsw9_3_n bn9_3 code3 vss vss nmos_lvt l=20n nfin=6 $ one fin per four cap fins
-Ncap9_3_p bp9_3 tap9 bp9_3 vdd pmos_lvt l=20n nfin=25 $ code3 half
-Nsw9_3_p bp9_3 code3_b vdd vdd pmos_lvt l=20n nfin=6 $ one fin per four cap fins
-Ncap9_2_n bn9_2 tap9 bn9_2 vss nmos_lvt l=20n nfin=14 $ code2 half
-Nsw9_2_n bn9_2 code2 vss vss nmos_lvt l=20n nfin=3 $ one fin per four cap fins
-Ncap9_2_p bp9_2 tap9 bp9_2 vdd pmos_lvt l=20n nfin=14 $ code2 half
-Nsw9_2_p bp9_2 code2_b vdd vdd pmos_lvt l=20n nfin=3 $ one fin per four cap fins
-Ncap9_1_n bn9_1 tap9 bn9_1 vss nmos_lvt l=20n nfin=8 $ code1 half
-Nsw9_1_n bn9_1 code1 vss vss nmos_lvt l=20n nfin=2 $ one fin per four cap fins
-Ncap9_1_p bp9_1 tap9 bp9_1 vdd pmos_lvt l=20n nfin=8 $ code1 half
-Nsw9_1_p bp9_1 code1_b vdd vdd pmos_lvt l=20n nfin=2 $ one fin per four cap fins
-Ncap9_0_n bn9_0 tap9 bn9_0 vss nmos_lvt l=20n nfin=5 $ code0 half
-Nsw9_0_n bn9_0 code0 vss vss nmos_lvt l=20n nfin=1 $ one fin per four cap fins
-Ncap9_0_p bp9_0 tap9 bp9_0 vdd pmos_lvt l=20n nfin=5 $ code0 half
-Nsw9_0_p bp9_0 code0_b vdd vdd pmos_lvt l=20n nfin=1 $ one fin per four cap fins
+Ndrive9_p tap9 flip vdd vdd pmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
+Ndrive9_n tap9 flip vss vss nmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
+Ncap9_3_n bn9_3 tap9 bn9_3 vss nmos_lvt l=20n nfin=52 $ 8 codes at twice the drive, above 48 for the plate wire
+Nsw9_3_n bn9_3 code3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap9_3_p bp9_3 tap9 bp9_3 vdd pmos_lvt l=20n nfin=51 $ 8 codes at twice the drive, above 48 for the plate wire
+Nsw9_3_p bp9_3 code3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap9_2_n bn9_2 tap9 bn9_2 vss nmos_lvt l=20n nfin=28 $ 4 codes at twice the drive, above 24 for the plate wire
+Nsw9_2_n bn9_2 code2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Ncap9_2_p bp9_2 tap9 bp9_2 vdd pmos_lvt l=20n nfin=27 $ 4 codes at twice the drive, above 24 for the plate wire
+Nsw9_2_p bp9_2 code2_b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Ncap9_1_n bn9_1 tap9 bn9_1 vss nmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
+Nsw9_1_n bn9_1 code1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Ncap9_1_p bp9_1 tap9 bp9_1 vdd pmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
+Nsw9_1_p bp9_1 code1_b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Ncap9_0_n bn9_0 tap9 bn9_0 vss nmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
+Nsw9_0_n bn9_0 code0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Ncap9_0_p bp9_0 tap9 bp9_0 vdd pmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
+Nsw9_0_p bp9_0 code0_b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Nrestore9_p buf9 tap9 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore9_n buf9 tap9 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
+* group b spacer
+Nspace3_p space3 buf9 vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace3_n space3 buf9 vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace4_p space4 space3 vdd vdd pmos_lvt l=20n nfin=2 $ same as a restore inverter
+Nspace4_n space4 space3 vss vss nmos_lvt l=20n nfin=2 $ same as a restore inverter
+
 * group b thermometer taps
-Ndrive10_p tap10 buf9 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive10_n tap10 buf9 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap10_n bn10 tap10 bn10 vss nmos_lvt l=20n nfin=48 $ unit 7 half, 16 codes
-Nsw10_n bn10 therm7 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap10_p bp10 tap10 bp10 vdd pmos_lvt l=20n nfin=48 $ unit 7 half, 16 codes
-Nsw10_p bp10 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive10_p tap10 space4 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive10_n tap10 space4 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap10_n bn10 tap10 bn10 vss nmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
+Nsw10_n bn10 therm7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap10_p bp10 tap10 bp10 vdd pmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
+Nsw10_p bp10 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore10_p buf10 tap10 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore10_n buf10 tap10 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive11_p tap11 buf10 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive11_n tap11 buf10 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap11_n bn11 tap11 bn11 vss nmos_lvt l=20n nfin=48 $ unit 6 half, 16 codes
-Nsw11_n bn11 therm6 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap11_p bp11 tap11 bp11 vdd pmos_lvt l=20n nfin=48 $ unit 6 half, 16 codes
-Nsw11_p bp11 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive11_p tap11 buf10 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive11_n tap11 buf10 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap11_n bn11 tap11 bn11 vss nmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
+Nsw11_n bn11 therm6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap11_p bp11 tap11 bp11 vdd pmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
+Nsw11_p bp11 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore11_p buf11 tap11 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore11_n buf11 tap11 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive12_p tap12 buf11 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive12_n tap12 buf11 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap12_n bn12 tap12 bn12 vss nmos_lvt l=20n nfin=48 $ unit 5 half, 16 codes
-Nsw12_n bn12 therm5 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap12_p bp12 tap12 bp12 vdd pmos_lvt l=20n nfin=48 $ unit 5 half, 16 codes
-Nsw12_p bp12 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive12_p tap12 buf11 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive12_n tap12 buf11 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap12_n bn12 tap12 bn12 vss nmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
+Nsw12_n bn12 therm5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap12_p bp12 tap12 bp12 vdd pmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
+Nsw12_p bp12 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore12_p buf12 tap12 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore12_n buf12 tap12 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive13_p tap13 buf12 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive13_n tap13 buf12 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap13_n bn13 tap13 bn13 vss nmos_lvt l=20n nfin=48 $ unit 4 half, 16 codes
-Nsw13_n bn13 code6 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap13_p bp13 tap13 bp13 vdd pmos_lvt l=20n nfin=48 $ unit 4 half, 16 codes
-Nsw13_p bp13 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive13_p tap13 buf12 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive13_n tap13 buf12 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap13_n bn13 tap13 bn13 vss nmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
+Nsw13_n bn13 code6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap13_p bp13 tap13 bp13 vdd pmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
+Nsw13_p bp13 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore13_p buf13 tap13 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore13_n buf13 tap13 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive14_p tap14 buf13 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive14_n tap14 buf13 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap14_n bn14 tap14 bn14 vss nmos_lvt l=20n nfin=48 $ unit 3 half, 16 codes
-Nsw14_n bn14 therm3 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap14_p bp14 tap14 bp14 vdd pmos_lvt l=20n nfin=48 $ unit 3 half, 16 codes
-Nsw14_p bp14 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive14_p tap14 buf13 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive14_n tap14 buf13 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap14_n bn14 tap14 bn14 vss nmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
+Nsw14_n bn14 therm3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap14_p bp14 tap14 bp14 vdd pmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
+Nsw14_p bp14 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore14_p buf14 tap14 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore14_n buf14 tap14 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive15_p tap15 buf14 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive15_n tap15 buf14 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap15_n bn15 tap15 bn15 vss nmos_lvt l=20n nfin=48 $ unit 2 half, 16 codes
-Nsw15_n bn15 therm2 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap15_p bp15 tap15 bp15 vdd pmos_lvt l=20n nfin=48 $ unit 2 half, 16 codes
-Nsw15_p bp15 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive15_p tap15 buf14 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive15_n tap15 buf14 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap15_n bn15 tap15 bn15 vss nmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
+Nsw15_n bn15 therm2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap15_p bp15 tap15 bp15 vdd pmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
+Nsw15_p bp15 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore15_p buf15 tap15 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore15_n buf15 tap15 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
-Ndrive16_p tap16 buf15 vdd vdd pmos_lvt l=20n nfin=3 $ tap driver
-Ndrive16_n tap16 buf15 vss vss nmos_lvt l=20n nfin=3 $ tap driver
-Ncap16_n bn16 tap16 bn16 vss nmos_lvt l=20n nfin=48 $ unit 1 half, 16 codes
-Nsw16_n bn16 therm1 vss vss nmos_lvt l=20n nfin=12 $ one fin per four cap fins
-Ncap16_p bp16 tap16 bp16 vdd pmos_lvt l=20n nfin=48 $ unit 1 half, 16 codes
-Nsw16_p bp16 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ one fin per four cap fins
+Ndrive16_p tap16 buf15 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ndrive16_n tap16 buf15 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
+Ncap16_n bn16 tap16 bn16 vss nmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
+Nsw16_n bn16 therm1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Ncap16_p bp16 tap16 bp16 vdd pmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
+Nsw16_p bp16 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore16_p buf16 tap16 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore16_n buf16 tap16 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
-* output predriver
+* output driver
 Noutb_p outb buf16 vdd vdd pmos_lvt l=20n nfin=3 $ output predriver
 Noutb_n outb buf16 vss vss nmos_lvt l=20n nfin=3 $ output predriver
-* output driver
-Nout_p out outb vdd vdd pmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer or 0.5 fF of sampler with wire
-Nout_n out outb vss vss nmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer or 0.5 fF of sampler with wire
+Nout_p out outb vdd vdd pmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer input with wire
+Nout_n out outb vss vss nmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer input with wire
 
 * wire load
 Cw_code6_b code6_b vss {0.15f*wire_scale}
-Cw_code5_b code5_b vss {0.15f*wire_scale}
-Cw_code4_b code4_b vss {0.15f*wire_scale}
 Cw_code3_b code3_b vss {0.15f*wire_scale}
 Cw_code2_b code2_b vss {0.15f*wire_scale}
 Cw_code1_b code1_b vss {0.15f*wire_scale}
@@ -286,6 +311,8 @@ Cw_bp1_1 bp1_1 vss {0.15f*wire_scale}
 Cw_bn1_0 bn1_0 vss {0.15f*wire_scale}
 Cw_bp1_0 bp1_0 vss {0.15f*wire_scale}
 Cw_buf1 buf1 vss {0.15f*wire_scale}
+Cw_space1 space1 vss {0.15f*wire_scale}
+Cw_space2 space2 vss {0.15f*wire_scale}
 Cw_tap2 tap2 vss {0.15f*wire_scale}
 Cw_bn2 bn2 vss {0.15f*wire_scale}
 Cw_bp2 bp2 vss {0.15f*wire_scale}
@@ -325,6 +352,8 @@ Cw_bp9_1 bp9_1 vss {0.15f*wire_scale}
 Cw_bn9_0 bn9_0 vss {0.15f*wire_scale}
 Cw_bp9_0 bp9_0 vss {0.15f*wire_scale}
 Cw_buf9 buf9 vss {0.15f*wire_scale}
+Cw_space3 space3 vss {0.15f*wire_scale}
+Cw_space4 space4 vss {0.15f*wire_scale}
 Cw_tap10 tap10 vss {0.15f*wire_scale}
 Cw_bn10 bn10 vss {0.15f*wire_scale}
 Cw_bp10 bp10 vss {0.15f*wire_scale}

@@ -3,7 +3,7 @@
 import pytest
 
 import delaymeas
-from delaymeas import CODES, COLUMNS, SWEEP_CODES, DelayTableError
+from delaymeas import CODES, COLUMNS, STROBE_CODES, SWEEP_CODES, DelayTableError
 
 PS = 1e-12
 
@@ -14,115 +14,155 @@ def ramp(start, slope, jump_at=None, jump=0.0):
             for code in range(CODES)]
 
 
-def log_text(columns, codes=range(CODES), skip=None):
+def log_text(rise, fall, codes=range(CODES), skip=None):
     """ngspice log as the bench writes it, delays in seconds."""
-    lines = ["Circuit: * rx_deskew delay over every code", ""]
+    lines = ["Circuit: * rx_deskew deskew line by code", ""]
     for code in codes:
         if code == skip:
             continue
         lines.append(f"delaycode {code}")
-        lines.append("dr                  =  1.234000e-10 targ=  2.000000e-10 trig=  7.660000e-11")
-        values = " ".join(f"{columns[name][code] * PS:.6E}" for name in COLUMNS)
-        lines.append(f"delayrow {code} {values}")
+        lines.append("rise                =  1.234000e-10 targ=  2.000000e-10 trig=  7.660000e-11")
+        lines.append(f"delayrow {code} {rise[code] * PS:.6E} {fall[code] * PS:.6E}")
     lines.append("delay sweep complete")
     return "\n".join(lines) + "\n"
 
 
-def rows_of(columns, codes):
-    return {code: [columns[name][code] for name in COLUMNS] for code in codes}
+def rows_of(rise, fall, codes):
+    return {code: (rise[code], fall[code]) for code in codes}
 
 
-@pytest.fixture
-def known():
-    """Ramps with planted steps: deskew rise 5 ps (69 to 70), strobe rise 2.5 ps
-    (89 to 90) and strobe fall 0.5 ps down (39 to 40)."""
-    return {
-        "deskew_rise_ps": ramp(100.0, 2.0, jump_at=70, jump=3.0),
-        "deskew_fall_ps": ramp(101.0, 2.0),
-        "strobe_rise_ps": ramp(110.0, 1.5, jump_at=90, jump=1.0),
-        "strobe_fall_ps": ramp(112.0, 1.5, jump_at=40, jump=-2.0),
+def taps(unit_extra=0.0, bit1=4.0):
+    """Additive line: each bit adds its own delay, 32 ps a thermometer unit,
+    unit 3 longer by unit_extra."""
+    bits = [2.0, bit1, 8.0, 16.0]
+    delays = []
+    for code in range(CODES):
+        level, low = code >> 4, code & 15
+        delay = 200.0 + 32.0 * level + sum(bits[i] for i in range(4) if low >> i & 1)
+        delays.append(delay + (unit_extra if level >= 3 else 0.0))
+    return delays
+
+
+def full_table():
+    lines = {
+        "deskew": {"rise": taps(unit_extra=5.0), "fall": taps(), "simulated": [1] * CODES},
+        "strobe": {"rise": taps(), "fall": taps(bit1=3.0), "simulated": [1] * CODES},
     }
+    return delaymeas.join(lines)
 
 
-@pytest.fixture
-def taps():
-    """Additive line: each bit adds its own delay, unit 3 of the thermometer
-    is 5 ps long on the deskew rise and code1 is 1 ps short on the strobe fall."""
-    bits = [2.0, 4.0, 8.0, 16.0]
-    columns = {}
-    for name in COLUMNS:
-        delays = []
-        for code in range(CODES):
-            level, low = code >> 4, code & 15
-            delay = 200.0 + 32.0 * level + sum(bits[i] for i in range(4) if low >> i & 1)
-            if name == "deskew_rise_ps" and level >= 3:
-                delay += 5.0
-            if name == "strobe_fall_ps" and low & 2:
-                delay -= 1.0
-            delays.append(delay)
-        columns[name] = delays
-    return columns
-
-
-def test_parse_gives_ps(known):
+def test_parse_gives_ps():
+    rise, fall = ramp(100.0, 2.0), ramp(101.0, 1.5)
     print("parsing a known log")
-    rows = delaymeas.parse_log(log_text(known))
-    assert rows[0][0] == pytest.approx(100.0, abs=1e-3)
-    assert rows[127][1] == pytest.approx(101.0 + 254.0, abs=1e-3)
-    assert rows[1][2] == pytest.approx(111.5, abs=1e-3)
+    rows = delaymeas.parse_log(log_text(rise, fall))
+    assert rows[0] == pytest.approx((100.0, 101.0), abs=1e-3)
+    assert rows[127] == pytest.approx((354.0, 291.5), abs=1e-3)
 
 
-def test_every_code_gives_known_step_and_range(known):
-    table, mismatch = delaymeas.build_table(delaymeas.parse_log(log_text(known)))
-    figures = delaymeas.figures(table)
-    print("figures", figures)
-    assert figures["deskew_step_ps"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["deskew_range_ps"] == pytest.approx(254.0, abs=1e-3)
-    assert figures["strobe_step_ps"] == pytest.approx(2.5, abs=1e-3)
-    assert figures["strobe_range_ps"] == pytest.approx(188.5, abs=1e-3)
-    assert table["simulated"] == [1] * CODES
+def test_every_code_gives_known_step_and_range():
+    rise = ramp(100.0, 2.0, jump_at=70, jump=3.0)
+    fall = ramp(101.0, 2.0)
+    line, mismatch = delaymeas.build_line(delaymeas.parse_log(log_text(rise, fall)))
+    print("5 ps planted at code 70 of the rising edge")
+    assert delaymeas.largest_step(line["rise"], line["fall"]) == pytest.approx(5.0, abs=1e-3)
+    assert delaymeas.delay_range(line["rise"], line["fall"]) == pytest.approx(254.0, abs=1e-3)
+    assert line["simulated"] == [1] * CODES
 
 
-def test_sweep_codes_rebuild_an_additive_line(taps):
-    rows = rows_of(taps, SWEEP_CODES)
-    table, mismatch = delaymeas.build_table(rows)
-    print(f"built from {len(rows)} codes, mismatch {mismatch:.3f} ps")
+def test_sweep_codes_rebuild_an_additive_line():
+    rise, fall = taps(unit_extra=5.0), taps()
+    line, mismatch = delaymeas.build_line(rows_of(rise, fall, SWEEP_CODES))
+    print(f"built from {len(SWEEP_CODES)} codes, mismatch {mismatch:.3f} ps")
     assert mismatch == pytest.approx(0.0, abs=1e-9)
-    for name in COLUMNS:
-        assert table[name] == pytest.approx(taps[name], abs=1e-9)
-    assert sum(table["simulated"]) == len(SWEEP_CODES)
+    assert line["rise"] == pytest.approx(rise, abs=1e-9)
+    assert line["fall"] == pytest.approx(fall, abs=1e-9)
+    assert sum(line["simulated"]) == len(SWEEP_CODES)
 
 
-def test_sweep_codes_give_known_figures(taps):
-    figures = delaymeas.figures(delaymeas.build_table(rows_of(taps, SWEEP_CODES))[0])
-    print("figures", figures)
-    # Unit 3 adds 37 ps after 30 ps of low bits: 7 ps at 47 to 48
-    assert figures["deskew_step_ps"] == pytest.approx(7.0, abs=1e-9)
-    assert figures["deskew_range_ps"] == pytest.approx(254.0, abs=1e-9)
-    # Code1 adds 3 ps on the strobe fall: the carry 1 to 2 is 1 ps, 7 to 8 is 3 ps
-    assert figures["strobe_step_ps"] == pytest.approx(3.0, abs=1e-9)
-    assert figures["strobe_range_ps"] == pytest.approx(253.0, abs=1e-9)
+def test_sweep_codes_give_known_step_and_range():
+    rise, fall = taps(unit_extra=5.0), taps()
+    line, _ = delaymeas.build_line(rows_of(rise, fall, SWEEP_CODES))
+    # Unit 3 adds 37 ps after 30 ps of low bits, so 47 to 48 is 7 ps
+    print("unit 3 long on the rising edge")
+    assert delaymeas.largest_step(line["rise"], line["fall"]) == pytest.approx(7.0, abs=1e-9)
+    assert delaymeas.delay_range(line["rise"], line["fall"]) == pytest.approx(254.0, abs=1e-9)
 
 
-def test_mismatch_sees_a_line_that_is_not_additive(taps):
-    taps["strobe_rise_ps"][127] += 1.5
-    _, mismatch = delaymeas.build_table(rows_of(taps, SWEEP_CODES))
-    print(f"code 127 off by 1.5 ps: mismatch {mismatch:.3f} ps")
-    assert mismatch == pytest.approx(1.5, abs=1e-9)
+def test_mismatch_sees_a_bit_of_the_wrong_weight():
+    rise, fall = taps(), taps(bit1=3.0)
+    _, mismatch = delaymeas.build_line(rows_of(rise, fall, SWEEP_CODES))
+    print(f"code1 adds 3 ps, not 4: fit residual {mismatch:.3f} ps")
+    assert mismatch > delaymeas.BUILD_TOLERANCE_PS
 
 
-def test_mismatch_sees_low_bits_that_are_not_additive(taps):
-    taps["deskew_fall_ps"][15] -= 0.8
-    _, mismatch = delaymeas.build_table(rows_of(taps, SWEEP_CODES))
-    print(f"code 15 off by 0.8 ps: mismatch {mismatch:.3f} ps")
-    assert mismatch == pytest.approx(0.8, abs=1e-9)
+def test_low_bits_scale_with_the_level():
+    rise, fall = taps(), taps()
+    for code in range(CODES):
+        rise[code] += 0.1 * (code >> 4) * (code & 15)
+    line, mismatch = delaymeas.build_line(rows_of(rise, fall, SWEEP_CODES))
+    print("low bits add 0.1 ps a code more at each level")
+    assert mismatch == pytest.approx(0.0, abs=1e-9)
+    assert line["rise"] == pytest.approx(rise, abs=1e-9)
+    assert line["rise"][120] == pytest.approx(200.0 + 7 * 32.0 + 16.0 + 5.6, abs=1e-9)
 
 
-def test_missing_sweep_code_fails(taps):
-    rows = rows_of(taps, SWEEP_CODES)
+def test_low_bits_follow_a_curve():
+    rise = [delay + 0.02 * (code & 15) ** 2 for code, delay in zip(range(CODES), taps())]
+    line, mismatch = delaymeas.build_line(rows_of(rise, taps(), SWEEP_CODES))
+    print(f"low bits bend by 0.02 ps a code squared, mismatch {mismatch:.3f} ps")
+    assert mismatch == pytest.approx(0.0, abs=1e-9)
+    assert line["rise"] == pytest.approx(rise, abs=1e-9)
+
+
+def test_mismatch_sees_low_codes_off_a_smooth_curve():
+    rise, fall = taps(), taps()
+    fall[4] += 1.0
+    _, mismatch = delaymeas.build_line(rows_of(rise, fall, SWEEP_CODES))
+    print(f"code 4 off by 1 ps: fit residual {mismatch:.3f} ps")
+    assert 0.5 < mismatch < 1.0
+
+
+def test_missing_sweep_code_fails():
+    rows = rows_of(taps(), taps(), SWEEP_CODES)
     del rows[48]
     with pytest.raises(DelayTableError, match="missing.*48"):
-        delaymeas.build_table(rows)
+        delaymeas.build_line(rows)
+
+
+def test_follow_line_adds_a_straight_offset():
+    deskew = {"rise": taps(), "fall": taps(), "simulated": [1] * CODES}
+    rise = [delay + 3.0 + 0.01 * code for delay, code in zip(taps(), range(CODES))]
+    fall = [delay + 2.0 for delay in taps()]
+    strobe, mismatch = delaymeas.follow_line(deskew, rows_of(rise, fall, STROBE_CODES))
+    print(f"strobe offset 3 ps rising by 0.01 ps a code, mismatch {mismatch:.3f} ps")
+    assert mismatch == pytest.approx(0.0, abs=1e-9)
+    assert strobe["rise"] == pytest.approx(rise, abs=1e-9)
+    assert strobe["fall"] == pytest.approx(fall, abs=1e-9)
+    assert sum(strobe["simulated"]) == len(STROBE_CODES)
+
+
+def test_follow_line_sees_a_strobe_that_does_not_follow():
+    deskew = {"rise": taps(), "fall": taps(), "simulated": [1] * CODES}
+    rise, fall = list(taps()), list(taps())
+    fall[16] += 2.5
+    _, mismatch = delaymeas.follow_line(deskew, rows_of(rise, fall, STROBE_CODES))
+    print(f"strobe code 16 off by 2.5 ps: mismatch {mismatch:.3f} ps")
+    assert mismatch == pytest.approx(2.5, abs=1e-9)
+
+
+def test_follow_line_needs_both_ends():
+    deskew = {"rise": taps(), "fall": taps(), "simulated": [1] * CODES}
+    with pytest.raises(DelayTableError, match="missing.*127"):
+        delaymeas.follow_line(deskew, rows_of(taps(), taps(), (0, 15, 16)))
+
+
+def test_figures_by_line():
+    figures = delaymeas.figures(full_table())
+    print("figures", figures)
+    assert figures["deskew_step_ps"] == pytest.approx(7.0, abs=1e-9)
+    assert figures["deskew_range_ps"] == pytest.approx(254.0, abs=1e-9)
+    assert figures["strobe_step_ps"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["strobe_range_ps"] == pytest.approx(253.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("big", ["rise", "fall"])
@@ -157,48 +197,49 @@ def test_range_keeps_its_sign():
     assert delaymeas.delay_range(falling, falling) == pytest.approx(-127.0)
 
 
-def test_monotonic_ramp_has_no_decreasing_code(known):
-    assert delaymeas.decreasing_codes(known["deskew_rise_ps"]) == []
-    assert delaymeas.decreasing_codes(known["strobe_fall_ps"]) == [40]
+def test_monotonic_ramp_has_no_decreasing_code():
+    assert delaymeas.decreasing_codes(ramp(100.0, 2.0)) == []
+    assert delaymeas.decreasing_codes(ramp(112.0, 1.5, jump_at=40, jump=-2.0)) == [40]
 
 
-def test_missing_code_fails(known):
+def test_missing_code_fails():
     print("code 77 left out")
     with pytest.raises(DelayTableError, match="missing.*77"):
-        delaymeas.parse_log(log_text(known, skip=77))
+        delaymeas.parse_log(log_text(taps(), taps(), skip=77))
 
 
-def test_missing_code_of_a_sparse_sweep_fails(known):
+def test_missing_code_of_a_sparse_sweep_fails():
     print("code 112 left out of the sweep codes")
     with pytest.raises(DelayTableError, match="missing.*112"):
-        delaymeas.parse_log(log_text(known, SWEEP_CODES, skip=112), SWEEP_CODES)
+        delaymeas.parse_log(log_text(taps(), taps(), SWEEP_CODES, skip=112), SWEEP_CODES)
 
 
-def test_failed_measure_fails(known):
-    known["deskew_fall_ps"][12] = -1 / PS
+def test_failed_measure_fails():
+    fall = taps()
+    fall[12] = -1 / PS
     print("code 12 with a measure left at its preset of -1")
-    with pytest.raises(DelayTableError, match="deskew_fall_ps of code 12 was not measured"):
-        delaymeas.parse_log(log_text(known))
+    with pytest.raises(DelayTableError, match="fall delay of code 12 was not measured"):
+        delaymeas.parse_log(log_text(taps(), fall))
 
 
-def test_garbled_line_fails(known):
-    text = log_text(known).replace("delayrow 5 ", "delayrow 5 1.0E-10x ", 1)
+def test_garbled_line_fails():
+    text = log_text(taps(), taps()).replace("delayrow 5 ", "delayrow 5 1.0E-10x ", 1)
     print("a garbled row")
     with pytest.raises(DelayTableError):
         delaymeas.parse_log(text)
 
 
-def test_short_line_fails(known):
-    lines = log_text(known).splitlines()
+def test_short_line_fails():
+    lines = log_text(taps(), taps()).splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("delayrow 9 "))
-    lines[index] = " ".join(lines[index].split()[:4])
-    print("a row with two delays")
-    with pytest.raises(DelayTableError, match="expected a code and 4 delays"):
+    lines[index] = " ".join(lines[index].split()[:3])
+    print("a row with one delay")
+    with pytest.raises(DelayTableError, match="expected a code and 2 delays"):
         delaymeas.parse_log("\n".join(lines))
 
 
-def test_repeated_code_fails(known):
-    text = log_text(known)
+def test_repeated_code_fails():
+    text = log_text(taps(), taps())
     row = next(line for line in text.splitlines() if line.startswith("delayrow 3 "))
     print("code 3 given twice")
     with pytest.raises(DelayTableError, match="given twice"):
@@ -210,15 +251,16 @@ def test_empty_log_fails():
         delaymeas.parse_log("ngspice stopped\n")
 
 
-def test_table_round_trip(taps, tmp_path):
-    table, _ = delaymeas.build_table(rows_of(taps, SWEEP_CODES))
+def test_table_round_trip(tmp_path):
+    table = full_table()
+    table["strobe_simulated"] = [1 if code in STROBE_CODES else 0 for code in range(CODES)]
     path = tmp_path / "delay_table.csv"
     delaymeas.write_table(path, table)
     back = delaymeas.read_table(path)
     print("table written and read back")
     for name in COLUMNS:
-        assert back[name] == pytest.approx(taps[name], abs=1e-3)
-    assert back["simulated"] == table["simulated"]
+        assert back[name] == pytest.approx(table[name], abs=1e-3)
+    assert back["strobe_simulated"] == table["strobe_simulated"]
 
 
 def test_missing_table_fails(tmp_path):
@@ -226,9 +268,9 @@ def test_missing_table_fails(tmp_path):
         delaymeas.read_table(tmp_path / "delay_table.csv")
 
 
-def test_incomplete_table_fails(taps, tmp_path):
+def test_incomplete_table_fails(tmp_path):
     path = tmp_path / "delay_table.csv"
-    delaymeas.write_table(path, delaymeas.build_table(rows_of(taps, SWEEP_CODES))[0])
+    delaymeas.write_table(path, full_table())
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     print("table without code 127")
@@ -236,17 +278,17 @@ def test_incomplete_table_fails(taps, tmp_path):
         delaymeas.read_table(path)
 
 
-def test_garbled_table_fails(taps, tmp_path):
+def test_garbled_table_fails(tmp_path):
     path = tmp_path / "delay_table.csv"
-    delaymeas.write_table(path, delaymeas.build_table(rows_of(taps, SWEEP_CODES))[0])
+    delaymeas.write_table(path, full_table())
     path.write_text(path.read_text().replace("\n20,", "\n20,abc,", 1))
     with pytest.raises(DelayTableError, match="line 22"):
         delaymeas.read_table(path)
 
 
-def test_table_with_wrong_header_fails(taps, tmp_path):
+def test_table_with_wrong_header_fails(tmp_path):
     path = tmp_path / "delay_table.csv"
-    delaymeas.write_table(path, delaymeas.build_table(rows_of(taps, SWEEP_CODES))[0])
+    delaymeas.write_table(path, full_table())
     path.write_text(path.read_text().replace("deskew_rise_ps", "rise", 1))
     with pytest.raises(DelayTableError, match="header"):
         delaymeas.read_table(path)
