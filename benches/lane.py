@@ -352,12 +352,13 @@ def fine_schedule(up_coarse, down_coarse):
     """Single steps into each trip, each segment started from the rail that sets the comparator state.
 
     The approach from the rail goes in unjudged steps of 8, because a large code jump kicks the
-    preamp load hard enough to trip the comparator on its own.
+    preamp load hard enough to trip the comparator on its own. For the same reason a coarse trip
+    can come early, so each fine segment runs a whole coarse step past it.
     """
     low = max(up_coarse - 12, 0)
     high = min(down_coarse + 12, 127)
-    up = list(range(low, min(up_coarse + 2, 127) + 1))
-    down = list(range(high, max(down_coarse - 2, 0) - 1, -1))
+    up = list(range(low, min(up_coarse + 8, 127) + 1))
+    down = list(range(high, max(down_coarse - 8, 0) - 1, -1))
     rise = [(c, False) for c in range(0, low, 8)]
     fall = [(c, False) for c in range(127, high, -8)]
     return rise + [(c, True) for c in up] + fall + [(c, True) for c in down], len(up)

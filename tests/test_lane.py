@@ -52,6 +52,13 @@ def test_trip_codes_fine(up_code, down_code):
     assert lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2) == (up_code, down_code)
 
 
+def test_trip_codes_after_early_coarse_trip():
+    # A code step of 8 can trip the comparator before its static trip
+    schedule, n_up = lane.fine_schedule(72, 47)
+    t, q = trim_waveform(schedule, n_up, 75, 43)
+    assert lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2) == (75, 43)
+
+
 def test_trip_codes_coarse():
     schedule, n_up = lane.coarse_schedule()
     t, q = trim_waveform(schedule, n_up, 80, 47)
