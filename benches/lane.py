@@ -96,6 +96,24 @@ def step_input(name, node, t_rise, vdd, rise=True, supply="vdd_bench"):
             f"Xdrv_{name} {src} {node} {supply} 0 drv\n")
 
 
+def transient(t_end, tmax, probes, out_file, label):
+    """Transient to t_end with the step capped at tmax, the probes written on a uniform grid."""
+    names = " ".join(probes)
+    return f"""
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+tran {TSTEP} {t_end:.4e} 0 {tmax}
+linearize {names}
+set wr_singlescale
+set wr_vecnames
+wrdata {out_file} {names}
+echo "{label} analysis complete"
+.endc
+.end
+"""
+
+
 def code_pins(code, width=7):
     return [(code >> (width - 1 - k)) & 1 for k in range(width)]
 
@@ -260,19 +278,7 @@ def lane_deck(plan, paths, trim_data, trim_strobe, data_code, strobe_code, probe
     d += f"Carray_ck2b ck2rb 0 {ARRAY_WIRE_F + 14 * DEMUX_CK_PIN_F + RTL_CLOCK_F:.3e}\n"
 
     # Analysis
-    d += f"""
-.options method=gear reltol=1e-3
-.control
-set num_threads=1
-tran {TSTEP} {plan.t_end:.4e} 0 {TMAX}
-linearize {' '.join(probes)}
-set wr_singlescale
-set wr_vecnames
-wrdata {out_file} {' '.join(probes)}
-echo "lane analysis complete"
-.endc
-.end
-"""
+    d += transient(plan.t_end, TMAX, probes, out_file, "lane")
     return d
 
 
@@ -391,19 +397,7 @@ def trim_deck(paths, vdd, schedules, step, out_file):
         d += f"Cload_{q} {q} 0 1f\n"
     steps = max(len(schedule) for schedule in schedules.values())
     t_end = TRIM_SETTLE + steps * step
-    d += f"""
-.options method=gear reltol=1e-3
-.control
-set num_threads=1
-tran {TSTEP} {t_end:.4e} 0 {TMAX_QUIET}
-linearize v(dq) v(sq)
-set wr_singlescale
-set wr_vecnames
-wrdata {out_file} v(dq) v(sq)
-echo "trim analysis complete"
-.endc
-.end
-"""
+    d += transient(t_end, TMAX_QUIET, ["v(dq)", "v(sq)"], out_file, "trim")
     return d
 
 
@@ -623,19 +617,7 @@ def delay_sweep_deck(paths, vdd, out_file):
         d += f"Cload{code} dly{code} 0 {SAMPLER_D_PIN_F:.3e}\n"
     probes = ["v(dly_in)"] + [f"v(dly{code})" for code in SWEEP_CODES]
     t_end = t0 + 34 * UI
-    d += f"""
-.options method=gear reltol=1e-3
-.control
-set num_threads=1
-tran {TSTEP} {t_end:.4e} 0 {TMAX}
-linearize {' '.join(probes)}
-set wr_singlescale
-set wr_vecnames
-wrdata {out_file} {' '.join(probes)}
-echo "sweep analysis complete"
-.endc
-.end
-"""
+    d += transient(t_end, TMAX, probes, out_file, "sweep")
     return d, probes, t0
 
 
