@@ -1,6 +1,7 @@
 """Coil channel generator"""
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -20,6 +21,9 @@ TYPICAL = {"rc_scale": 1.0, "gap_um": 15.0, "temp": 25.0}
 ENVIRONMENT = {"rc_scale": "SIGNOFF_RC_SCALE", "gap_um": "SIGNOFF_GAP_UM", "temp": "SIGNOFF_TEMP"}
 TOUCHSTONE_GHZ = np.arange(1, 401) * 0.2
 SUMMARY_CASE = PulseCase()
+
+# Fewest coil sections whose pulse peak and ring are within 2% of six at every corner (ss_cold sets it)
+LADDER_SECTIONS = 5
 
 
 class CornerError(ValueError):
@@ -79,6 +83,23 @@ def peak_and_ring(pulse):
     return pulse[index], max(0.0, float(np.max(-np.sign(pulse[index]) * pulse[index:])))
 
 
+def pulses(circuit, case=SUMMARY_CASE):
+    """Own pulse peak and ring at rx0, and the worst neighbour pulse over the own peak.
+
+    Each transmitter in turn takes the current reversal of case while the
+    other pairs stay open, and rx0 carries the preamp stand-in load.
+    """
+    freqs = fft_grid(case)[1]
+    net = network(circuit, freqs)
+    peaks = {}
+    for drive in ("tx0", "tx1", "tx2"):
+        _, pulse = fft_pulse(net, dataclasses.replace(case, drive=drive, sense="rx0"))
+        peaks[drive] = peak_and_ring(pulse)
+    own_peak, ring = peaks["tx0"]
+    ratio = worst_neighbour([peaks["tx1"][0], peaks["tx2"][0]]) / own_peak
+    return own_peak, ring, ratio
+
+
 def figures(result, net_pulse_v):
     own = result.mutual("tx0", "rx0")
     neighbours = [result.mutual(f"tx{k}", "rx0") for k in (1, 2)]
@@ -101,10 +122,11 @@ def figures(result, net_pulse_v):
         "pulse_est_mv": own * abs(SUMMARY_CASE.step_a) / SUMMARY_CASE.edge_s * 1e3,
         "pulse_peak_mv": abs(net_pulse_v[0]) * 1e3,
         "ring_mv": net_pulse_v[1] * 1e3,
+        "neighbour_pulse_pct": 100 * net_pulse_v[2],
     }
 
 
-def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=4):
+def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=LADDER_SECTIONS):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     start = time.time()
@@ -117,10 +139,10 @@ def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=4):
     net = network(circuit, TOUCHSTONE_GHZ * 1e9)
     net.write_touchstone(str(out / "channel"), skrf_comment=False)
     log(f"writing {out / 'channel.s12p'} (ports {' '.join(net.port_names)})")
-    log("computing the pulse of the network")
-    _, pulse = fft_pulse(network(circuit, fft_grid(SUMMARY_CASE)[1]), SUMMARY_CASE)
+    log("computing the own and neighbour pulses of the network")
+    net_pulse_v = pulses(circuit)
     log(f"done in {time.time() - start:.1f} s")
-    return result, figures(result, peak_and_ring(pulse))
+    return result, figures(result, net_pulse_v)
 
 
 def main(argv=None):
@@ -131,7 +153,7 @@ def main(argv=None):
     parser.add_argument("--gap-um", dest="gap_um", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--geometry", default=str(GEOMETRY_FILE))
-    parser.add_argument("--sections", type=int, default=4, help="ladder sections per coil")
+    parser.add_argument("--sections", type=int, default=LADDER_SECTIONS, help="ladder sections per coil")
     args = parser.parse_args(argv)
     try:
         name, corner = resolve_corner(args)

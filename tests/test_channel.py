@@ -6,14 +6,17 @@ import shutil
 from pathlib import Path
 
 import channel  # noqa: F401  (keeps numpy on one thread)
+import klayout.db as db
 import numpy as np
 import pytest
 from scipy.special import ellipe, ellipk
 
-from channel.__main__ import CornerError, corner_from_limits, main, peak_and_ring, resolve_corner, worst_neighbour
+from channel.__main__ import (LADDER_SECTIONS, CornerError, corner_from_limits, main, peak_and_ring, pulses,
+                              resolve_corner, worst_neighbour)
 from channel.extract import M8, M9, extract, inductance_matrix, piece_resistance
 from channel.layout import GeometryError, load_geometry, write_gds
-from channel.network import PulseCase, build_circuit, fft_grid, fft_pulse, network, transient_pulse, write_spice
+from channel.network import (Circuit, PulseCase, build_circuit, fft_grid, fft_pulse, network, transient_pulse,
+                             write_spice)
 
 CASES = Path(__file__).resolve().parent / "cases" / "channel"
 MU0 = 4e-7 * math.pi
@@ -177,8 +180,10 @@ def test_corner_from_limits_file():
 def test_cli_writes_the_channel(tmp_path, capsys):
     assert main(["--out", str(tmp_path), "--rc-scale", "1.2", "--gap-um", "18", "--temp", "105"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    for key in ("m_ph", "k_neighbour_pct", "r_loop_ohm", "l_tx_nh", "c_coil_ff", "pulse_est_mv"):
+    for key in ("m_ph", "k_neighbour_pct", "r_loop_ohm", "l_tx_nh", "c_coil_ff", "pulse_est_mv",
+                "neighbour_pulse_pct"):
         assert math.isfinite(float(printed[key])), key
+    assert -6 < float(printed["neighbour_pulse_pct"]) < -2
     assert (tmp_path / "channel.sp").read_text().count(".subckt coil_channel") == 1
     assert (tmp_path / "channel.s12p").exists()
     assert 100 < float(printed["m_ph"]) < 250
@@ -211,3 +216,103 @@ def test_fft_of_network_matches_ngspice_transient(tmp_path):
     expected = result.mutual("tx0", "rx0") * case.step_a
     print(f"pulse area {area * 1e12:.3f} pV s against M dI {expected * 1e12:.3f} pV s")
     assert area == pytest.approx(expected, rel=0.02)
+
+
+# Coupling from the drawn coils
+
+def drawn_spines(gds):
+    """Spines of the coil cell's paths on M8 and M9, each in its drawn current direction, in um."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("coil")
+    spines = set()
+    for layer in (M8, M9):
+        for shape in cell.shapes(layout.layer(*layer)).each():
+            points = [(round(point.x, 4), round(point.y, 4)) for point in shape.dpath.each_point()]
+            spines.add(tuple(points))
+    return sorted(spines)
+
+
+def neumann_mutual(spines, height_m, step_um=1.0):
+    """Neumann's double sum between the spines at z = 0 and the same spines at height_m."""
+    points, lengths = [], []
+    for spine in spines:
+        for (x0, y0), (x1, y1) in zip(spine, spine[1:]):
+            count = max(1, math.ceil(math.hypot(x1 - x0, y1 - y0) / step_um))
+            for k in range(count):
+                middle = (k + 0.5) / count
+                points.append((x0 + middle * (x1 - x0), y0 + middle * (y1 - y0)))
+                lengths.append(((x1 - x0) / count, (y1 - y0) / count))
+    points = np.array(points) * 1e-6
+    lengths = np.array(lengths) * 1e-6
+    planar = np.sum((points[:, None, :] - points[None, :, :]) ** 2, axis=2)
+    distance = np.sqrt(planar + height_m ** 2)
+    return MU0 / (4 * math.pi) * np.sum((lengths @ lengths.T) / distance)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    geometry = load_geometry()
+    return write_gds(tmp_path_factory.mktemp("coil") / "coil.gds", geometry), geometry
+
+
+@pytest.mark.parametrize("gap_um", [12.0, 18.0])
+def test_mutual_at_a_known_gap_matches_neumann(drawn, gap_um):
+    gds, geometry = drawn
+    spines = drawn_spines(gds)
+
+    # Each strip carries its share of the current
+    expected = neumann_mutual(spines, gap_um * 1e-6) / geometry.strips ** 2
+    computed = extract(gds, 1.0, gap_um, 25.0, sections=1).mutual("tx0", "rx0")
+    print(f"M at {gap_um:g} um: extracted {computed * 1e12:.1f} pH, Neumann sum {expected * 1e12:.1f} pH "
+          f"over {len(spines)} drawn pieces")
+    assert computed == pytest.approx(expected, rel=0.05)
+
+
+# Neighbour pulse
+
+def coupled_coils(neighbour_1, neighbour_2):
+    """Six single-section coils; tx1 and tx2 couple to rx0 at the given shares of the own mutual."""
+    coils = ["tx0", "rx0", "tx1", "rx1", "tx2", "rx2"]
+    own = 0.2e-9
+    inductance = np.eye(6) * 0.6e-9
+    for a, b, value in (("tx0", "rx0", own), ("tx1", "rx1", own), ("tx2", "rx2", own),
+                        ("tx1", "rx0", neighbour_1 * own), ("tx2", "rx0", neighbour_2 * own)):
+        i, j = coils.index(a), coils.index(b)
+        inductance[i, j] = inductance[j, i] = value
+    resistors = [(f"{coil}_feed", f"{coil}p", f"{coil}_m", 10.0) for coil in coils]
+    inductors = [(f"{coil}_0", f"{coil}_m", f"{coil}n", 15.0) for coil in coils]
+    capacitors = [(f"{coil}_c", f"{coil}_m", "0", 20e-15) for coil in coils]
+    return Circuit(resistors=resistors, capacitors=capacitors, inductors=inductors, inductance=inductance)
+
+
+@pytest.mark.parametrize("shares", [(-0.03, 0.01), (0.01, -0.03)])
+def test_neighbour_pulse_ratio_known_case(shares):
+    # The victim loop is the same for every drive, so the pulse ratio is the ratio of mutuals
+    own_peak, ring, ratio = pulses(coupled_coils(*shares))
+    print(f"neighbours at {shares}: own peak {own_peak * 1e3:.1f} mV, ratio {100 * ratio:.3f}%")
+    assert ratio == pytest.approx(-0.03, rel=1e-3)
+    assert abs(own_peak) > 0
+
+
+# Coil ladder
+
+SS_COLD = (1.2, 18.0, -10.0)
+
+
+@pytest.fixture(scope="module")
+def six_sections(drawn):
+    return pulses(build_circuit(extract(drawn[0], *SS_COLD, sections=6)))
+
+
+@pytest.mark.parametrize("sections", [
+    LADDER_SECTIONS,
+    pytest.param(2, marks=pytest.mark.xfail(strict=True, reason="two sections ring 11 to 15% short of six")),
+])
+def test_coil_ladder_converged(drawn, six_sections, sections):
+    # ss_cold converges slowest of the five corners
+    peak, ring, ratio = pulses(build_circuit(extract(drawn[0], *SS_COLD, sections=sections)))
+    print(f"{sections} sections against 6 at ss_cold: peak {peak * 1e3:.2f} and {six_sections[0] * 1e3:.2f} mV, "
+          f"ring {ring * 1e3:.2f} and {six_sections[1] * 1e3:.2f} mV")
+    assert peak == pytest.approx(six_sections[0], rel=0.02)
+    assert ring == pytest.approx(six_sections[1], rel=0.02)

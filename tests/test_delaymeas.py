@@ -222,6 +222,18 @@ def test_failed_measure_fails():
         delaymeas.parse_log(log_text(taps(), fall))
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_zero_delay_fails_and_the_smallest_positive_passes(edge):
+    rise, fall = taps(), taps()
+    (rise if edge == "rise" else fall)[40] = 0.0
+    print(f"code 40 with a {edge} delay of exactly zero")
+    with pytest.raises(DelayTableError, match=f"{edge} delay of code 40 was not measured"):
+        delaymeas.parse_log(log_text(rise, fall))
+    (rise if edge == "rise" else fall)[40] = 1e-3
+    assert delaymeas.parse_log(log_text(rise, fall))[40] == pytest.approx(
+        (1e-3, fall[40]) if edge == "rise" else (rise[40], 1e-3))
+
+
 def test_garbled_line_fails():
     text = log_text(taps(), taps()).replace("delayrow 5 ", "delayrow 5 1.0E-10x ", 1)
     print("a garbled row")
@@ -292,3 +304,44 @@ def test_table_with_wrong_header_fails(tmp_path):
     path.write_text(path.read_text().replace("deskew_rise_ps", "rise", 1))
     with pytest.raises(DelayTableError, match="header"):
         delaymeas.read_table(path)
+
+
+# Delay bench run checks
+
+def test_bench_input_edges():
+    import delay
+    bits, grid = delay.input_bits()
+    edges = [delay.FIRST_EDGE - grid + k * grid for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    print(f"input edges at {[round(edge / PS, 1) for edge in edges]} ps")
+    assert [edge / PS for edge in edges] == pytest.approx([30, 155, 280, 405, 905, 1030, 1530, 2030, 2155])
+    assert bits[0] == 0
+
+
+def test_bench_end_times():
+    import delay
+    from benchlib import BenchError
+    text = "delayend 0 1.2000e-09 1.2000e-09\ndelayend 1 9.0000e-10 9.0000e-10\n"
+    delay.check_ends(text, [0, 1], "log")
+    with pytest.raises(BenchError, match="code 1 stopped at 899.0 ps"):
+        delay.check_ends(text.replace("1 9.0000e-10 9", "1 8.9900e-10 9"), [0, 1], "log")
+    with pytest.raises(BenchError, match="no end time for code 2"):
+        delay.check_ends(text, [0, 1, 2], "log")
+    with pytest.raises(BenchError, match="garbled"):
+        delay.check_ends(text + "delayend 2 early\n", [0, 1, 2], "log")
+
+
+def test_bench_code_ports(tmp_path):
+    import delay
+    from benchlib import BenchError
+    from codes import deskew_pins
+    count = len(deskew_pins(0))
+    pins = [f"select{k}" for k in range(count)]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt rx_deskew in {' '.join(pins[:5])}\n+ {' '.join(pins[5:])} out vdd vss\n.ends\n")
+    assert delay.code_ports(netlist) == pins
+    netlist.write_text(f".subckt rx_deskew in {' '.join(pins[:-1])} out vdd vss\n.ends\n")
+    with pytest.raises(BenchError, match=f"do not take {count} code pins"):
+        delay.code_ports(netlist)
+    netlist.write_text(".subckt rx_sampler d ck ckb qr qf vdd vss\n.ends\n")
+    with pytest.raises(BenchError, match="no rx_deskew"):
+        delay.code_ports(netlist)

@@ -1,23 +1,7 @@
 Receive strobe divider testbench
 
-* Bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends drv
-
-* Array wire, 200 um at 1 Ohm/um and 0.2 fF/um
-.subckt array_wire near far
-R1 near w1 50
-R2 w1 w2 50
-R3 w2 w3 50
-R4 w3 far 50
-C0 near 0 {5f*wire_scale}
-C1 w1 0 {10f*wire_scale}
-C2 w2 0 {10f*wire_scale}
-C3 w3 0 {10f*wire_scale}
-C4 far 0 {5f*wire_scale}
-.ends array_wire
+.include $ROOT/benches/blocks/bench_driver.inc
+.include $ROOT/benches/blocks/array_wire.inc
 
 vdd vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}

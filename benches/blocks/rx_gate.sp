@@ -1,10 +1,6 @@
 Strobe gate testbench
 
-* Bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends drv
+.include $ROOT/benches/blocks/bench_driver.inc
 
 * Stimulus settings: enable phase in ps, and the mode of each run
 .param phase=0 tunit=1p

@@ -1,10 +1,6 @@
 Receive sampler testbench
 
-* Bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends drv
+.include $ROOT/benches/blocks/bench_driver.inc
 
 * Stimulus settings, search times in ps at the source
 .param d_pol=1 d_t1=3000 d_t2=4000 tunit=1p bits_on=0

@@ -6,11 +6,7 @@ tx_hbridge block testbench: predriver and bridge at 8 Gb/s
 
 .param rloop=45
 
-* bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends
+.include $ROOT/benches/blocks/bench_driver.inc
 
 Vdd vdd 0 {vdd}
 Vpre vpre 0 {vdd}

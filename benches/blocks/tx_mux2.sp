@@ -5,11 +5,7 @@ tx_mux2 block testbench: 2:1 at 4 GHz
 
 .param period=250p t0=200p
 
-* bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends
+.include $ROOT/benches/blocks/bench_driver.inc
 
 Vdd vdd 0 {vdd}
 Vclk vclk 0 {vdd}

@@ -5,11 +5,7 @@ tx_predrv block testbench: gate drives into the bridge load
 
 .param cload=130f
 
-* bench driver
-.subckt drv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-.ends
+.include $ROOT/benches/blocks/bench_driver.inc
 
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
