@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane eye delay channel plots signoff clean
+.PHONY: all deps test lane logic eye delay channel plots signoff clean
 
 all: test
 
@@ -21,6 +21,10 @@ test: deps
 # Transistor lane at one corner (channel, trim, PRBS7)
 lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Logic bench: RTL on the bit-level model, with the reset test
+logic: deps
+	signoff sim $(CONFIG) logic
 
 # Eye picture of the last lane run at one corner
 eye: deps
