@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Read path bench: model, training, transistor lane"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import benchlib as bl  # noqa: E402
+import lane  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from model.params import ParamsError  # noqa: E402
+from model.predict import predict  # noqa: E402
+
+STAGES = ("model", "lane")
+
+
+def code_figures(codes):
+    """The trained codes as flat figures."""
+    flat = {}
+    for key, value in codes.items():
+        if isinstance(value, list):
+            flat.update({f"code_{key}_{index}": int(item) for index, item in enumerate(value)})
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            flat[f"code_{key}"] = value
+    return flat
+
+
+def error_pct(model_value, lane_value):
+    if lane_value <= 0:
+        raise bl.BenchError(f"the transistor figure {lane_value} leaves no base for the model's error")
+    return 100.0 * abs(model_value - lane_value) / lane_value
+
+
+def compare(params, codes, sequences, figures):
+    """Model against transistors on the lane's own bit sequences, at the logic's codes."""
+    heights, widths, setups, holds = [], [], [], []
+    for sequence in sequences:
+        got = predict(params, sequence["bits"], sequence["neighbours"], codes["deskew"][0],
+                      codes["strobe_delay"], start=sequence["start"])
+        heights.append(got["eye_height_mv"])
+        widths.append(got["eye_width_ui"])
+        setups.append(got["setup_ps"])
+        holds.append(got["hold_ps"])
+    model = {"model_eye_height_mv": min(heights), "model_eye_width_ui": min(widths),
+             "model_setup_ps": min(setups), "model_hold_ps": min(holds)}
+    model["height_error_pct"] = error_pct(model["model_eye_height_mv"], figures["eye_height_mv"])
+    model["width_error_pct"] = error_pct(model["model_eye_width_ui"], figures["eye_width_ui"])
+    return model
+
+
+def main(argv):
+    stage = argv[1] if len(argv) > 1 else "model"
+    if stage not in STAGES:
+        print(f"[readpath] error: unknown stage {stage}; use one of {', '.join(STAGES)}", file=sys.stderr)
+        return 2
+    try:
+        settings = bl.setup(stage)
+        paths = {"header": settings["header"], "netlist": settings["netlist"]}
+
+        # Characterise, build the model and train the logic on it
+        result = model_bench.run(settings["workdir"], paths, settings["corner"])
+        codes = result.pop("codes")
+        models = result.pop("models")
+        bl.print_figures({key: value for key, value in result.items()
+                          if isinstance(value, (int, float)) and not isinstance(value, bool)})
+        bl.print_figures(code_figures(codes))
+        if stage == "model":
+            return 0
+
+        # Run the transistor lane at the logic's codes and compare
+        params = models["cold"] if "cold" in models else models["corner"]
+        figures = lane.run(settings["workdir"], paths, settings, codes, model=params)
+        sequences = figures.pop("sequences")
+        figures.update(compare(params, codes, sequences, figures))
+        bl.print_figures(figures)
+    except (bl.BenchError, MeasureError, ParamsError, ValueError, KeyError) as error:
+        print(f"[{stage}] error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

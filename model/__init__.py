@@ -1,0 +1,1 @@
+"""Gurd read-path model"""

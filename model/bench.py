@@ -1,0 +1,497 @@
+"""Model bench"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import decks, eye, measure, params as params_file
+from model.decks import UI, T0
+from model.predict import phase_ps
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import benchlib  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from channel.__main__ import generate, peak_and_ring  # noqa: E402
+from channel.network import PORT_LEAK_OHM, build_circuit, network  # noqa: E402
+
+TAG = "model"
+PARALLEL_RUNS = 2
+CHANNEL_SECTIONS = 4
+HOT_C = 105.0
+HOT_LOW_VDD = 0.70
+UI_PS = UI * 1e12
+FFT_STEP = 1e-12
+FFT_POINTS = 4096
+PULSE_BEFORE_UI = 1.0
+PULSE_AFTER_UI = 5.0
+STROBE_CODE_GUESS = 31
+DESKEW_CODE_GUESS = 64
+
+
+def log(message):
+    benchlib.log(TAG, message)
+
+
+# Runs
+
+class Runner:
+    """ngspice runs of one corner, at most two at a time, with their CPU added up."""
+
+    def __init__(self, workdir):
+        self.workdir = Path(workdir)
+        self.pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+        self.cpu = {}
+
+    def transient(self, name, deck, t_end, wave):
+        def job():
+            self.cpu[name] = benchlib.run_ngspice(deck, name, self.workdir, t_end, wave)
+            return measure.read_table(self.workdir / wave)
+        return self.pool.submit(job)
+
+    def control(self, name, deck, outputs):
+        """A deck whose control block writes its own files; checked like a transient run."""
+        return self.pool.submit(self.control_run, name, deck, outputs)
+
+    def control_run(self, name, deck, outputs):
+        path = self.workdir / f"{name}.sp"
+        path.write_text(deck)
+        logfile = self.workdir / f"{name}.log"
+        for output in outputs:
+            (self.workdir / output).unlink(missing_ok=True)
+        log(f"{name}: ngspice")
+        with open(logfile, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.workdir, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        text = logfile.read_text(errors="replace")
+        where = f"ngspice run {name} (see {logfile})"
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise benchlib.BenchError(f"{where}: ngspice exited with an error")
+        benchlib.check_log(text, where)
+        if "analysis complete" not in text:
+            raise benchlib.BenchError(f"{where}: the analysis did not complete")
+        log(f"{name}: done in {self.cpu[name]:.1f} CPU s")
+        return text, [measure.read_table(self.workdir / output) for output in outputs]
+
+
+def corner_header(paths, workdir, label, temp_c=None, vdd=None):
+    """A copy of the corner's header at another temperature or supply."""
+    text = Path(paths["header"]).read_text()
+    if temp_c is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp_c:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise benchlib.BenchError(f"{paths['header']}: no single .temp line to change")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise benchlib.BenchError(f"{paths['header']}: no single vdd parameter to change")
+    path = Path(workdir) / f"header_{label}.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def make_channel(workdir, rc_scale, gap_um, temp_c):
+    out = Path(workdir)
+    out.mkdir(parents=True, exist_ok=True)
+    extraction, figures = generate(out, {"rc_scale": rc_scale, "gap_um": gap_um, "temp": temp_c},
+                                   sections=CHANNEL_SECTIONS)
+    return out / "channel.sp", extraction, figures
+
+
+# Characterisation of one set of conditions
+
+def characterise(runner, paths, vdd, label):
+    """Submit every deck of one condition and return a function that gathers their figures."""
+    work = runner.workdir
+    name = lambda deck: f"{label}_{deck}"  # noqa: E731
+    jobs = {}
+    deck, _, t_end = decks.front_deck(paths, vdd, f"{name('front')}.txt")
+    jobs["front"] = runner.transient(name("front"), deck, t_end, f"{name('front')}.txt")
+    deck, _, t_end = decks.paths_deck(paths, vdd, f"{name('paths')}.txt")
+    jobs["paths"] = runner.transient(name("paths"), deck, t_end, f"{name('paths')}.txt")
+    deck, _, t_end = decks.delay_deck(paths, vdd, f"{name('delays')}.txt")
+    jobs["delays"] = runner.transient(name("delays"), deck, t_end, f"{name('delays')}.txt")
+    deck, _, t_end, offsets = decks.aperture_deck(paths, vdd, f"{name('aperture')}.txt")
+    jobs["aperture"] = runner.transient(name("aperture"), deck, t_end, f"{name('aperture')}.txt")
+    for code in range(4):
+        deck, _, t_end = decks.trips_deck(paths, code, f"{name(f'trips{code}')}.txt")
+        jobs[f"trips{code}"] = runner.transient(name(f"trips{code}"), deck, t_end, f"{name(f'trips{code}')}.txt")
+    jobs["ac"] = runner.control(name("ac"), decks.preamp_ac_deck(paths, f"{name('ac')}.txt"), [f"{name('ac')}.txt"])
+    deck, _, t_end = decks.crosstalk_deck(paths, vdd, f"{name('crosstalk')}.txt")
+    jobs["crosstalk"] = runner.transient(name("crosstalk"), deck, t_end, f"{name('crosstalk')}.txt")
+    deck, _, t_end, t_en = decks.settle_deck(paths, vdd, f"{name('settle')}.txt")
+    jobs["settle"] = runner.transient(name("settle"), deck, t_end, f"{name('settle')}.txt")
+
+    def gather():
+        found = {"vdd": vdd, "label": label}
+        text, (table,) = jobs["ac"].result()
+        points = measure.op_values(text, ["v(pa_op)-v(pa_on)", "v(step_op)-v(step_on)"])
+        found["preamp"] = measure.preamp(table, points["v(pa_op)-v(pa_on)"], points["v(step_op)-v(step_on)"],
+                                         decks.STEP_CODE - decks.TRIM_MID)
+        gain = found["preamp"]["gain"]
+        found["trips"] = []
+        for code in range(4):
+            found["trips"].append(measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
+                                               decks.TRIP_HOLD))
+
+        table = jobs["front"].result()
+        found["rows"], found["bridge"] = {}, None
+        for chain in decks.BRIDGE_IREF_UA:
+            rows, bridge = measure.front_chain(table, chain, vdd, UI, gain)
+            found["rows"][chain] = rows
+            if chain == "a":
+                found["bridge"] = bridge
+                found["grid"], found["responses"] = measure.isolated_responses(
+                    table, chain, rows, UI, PULSE_BEFORE_UI, PULSE_AFTER_UI, FFT_STEP)
+
+        table = jobs["crosstalk"].result()
+        _, found["crosstalk"] = measure.crosstalk_response(table, vdd, UI, gain, PULSE_BEFORE_UI, PULSE_AFTER_UI,
+                                                           FFT_STEP)
+
+        table = jobs["paths"].result()
+        t_from = T0 + 6 * UI
+        guess = measure.lag(table["time"], table["v(dq)"], table["v(dsin)"], vdd, 5 * UI, t_from)
+        found["data_digital"] = measure.path_delays(table["time"], table["v(dq)"], table["v(dsin)"], vdd,
+                                                    t_from, guess)
+        found["strobe_digital"] = measure.path_delays(table["time"], table["v(sq)"], table["v(ck)"], vdd,
+                                                      t_from, guess)
+
+        table = jobs["delays"].result()
+        delays = {code: measure.line_delay(table["time"], table["v(dly_in)"], table[f"v(dk{code})"], vdd,
+                                           T0 + 2.5 * UI) for code in decks.DESKEW_CODES}
+        found["deskew_table"] = measure.build_table(delays)
+
+        table = jobs["aperture"].result()
+        found["sampler"] = measure.aperture(table, offsets, vdd, UI, T0 + 3 * UI)
+
+        table = jobs["settle"].result()
+        found["settle_s"], _ = measure.settle_time(table, t_en)
+        return found
+
+    return gather
+
+
+# Crosstalk through the channel network
+
+def transfer_impedances(extraction, r_in, c_in):
+    """Transfer impedance from the current into each transmit pin to the own receive pair, per frequency."""
+    freqs = np.fft.rfftfreq(FFT_POINTS, FFT_STEP)
+    freqs[0] = 1e6
+    net = network(build_circuit(extraction), freqs)
+    ports = list(net.port_names)
+    unit = np.eye(len(ports))
+    y = np.linalg.solve(unit + net.s, unit - net.s) / net.z0[0, 0].real
+    y[:, range(len(ports)), range(len(ports))] += 1 / PORT_LEAK_OHM
+    load = 1 / r_in + 2j * np.pi * freqs * c_in
+    for coil in ("rx0", "rx1", "rx2"):
+        p, n = ports.index(coil + "p"), ports.index(coil + "n")
+        for a, b, sign in ((p, p, 1), (n, n, 1), (p, n, -1), (n, p, -1)):
+            y[:, a, b] += sign * load
+    z = np.linalg.inv(y)
+    sp, sn = ports.index("rx0p"), ports.index("rx0n")
+    return freqs, {pin: z[:, sp, ports.index(pin)] - z[:, sn, ports.index(pin)]
+                   for coil in ("tx0", "tx1", "tx2") for pin in (coil + "p", coil + "n")}
+
+
+def through_network(freqs, transfers, preamp, currents):
+    """Comparator input, referred to the preamp input, for the currents into the pins of a transmit pair.
+
+    Both pins are driven with their own measured currents, because the plate capacitance of the
+    coil and feed line carries a common-mode share that a differential drive would miss.
+    """
+    response = np.interp(freqs, preamp["frequency_hz"], preamp["response"].real, right=0.0) + \
+        1j * np.interp(freqs, preamp["frequency_hz"], preamp["response"].imag, right=0.0)
+    spectrum = np.zeros(freqs.size, complex)
+    for transfer, current in zip(transfers, currents):
+        slope = np.zeros(FFT_POINTS)
+        di = np.diff(current) / FFT_STEP
+        slope[:di.size] = di
+        spectrum += np.fft.rfft(slope) * transfer / (2j * np.pi * freqs)
+    spectrum *= response / preamp["gain"]
+    spectrum[0] = 0.0
+    return np.fft.irfft(spectrum, n=FFT_POINTS)[:currents[0].size]
+
+
+# Model from the figures of one condition
+
+def fit_delay(rows, gain, trip_mv):
+    """Comparator delay from the serial edge against overdrive: a rise and a fall term and one 1/overdrive term."""
+    x, y = [], []
+    for row in rows:
+        overdrive = abs(row["out_peak_mv"]) / gain - trip_mv
+        if overdrive <= 0:
+            raise measure.MeasureError(f"a pulse of {row['out_peak_mv']:.1f} mV did not clear the trip")
+        x.append([1.0 if row["sign"] > 0 else 0.0, 1.0 if row["sign"] < 0 else 0.0, 1.0 / overdrive])
+        y.append((row["q_t"] - row["edge"]) * 1e12)
+    (rise, fall, k), *_ = np.linalg.lstsq(np.array(x), np.array(y), rcond=None)
+    return {"rise_ps": float(rise), "fall_ps": float(fall), "overdrive_ps_mv": float(k)}
+
+
+def delay_of(receiver, sign, overdrive_mv):
+    base = receiver["rise_ps"] if sign > 0 else receiver["fall_ps"]
+    return base + receiver["overdrive_ps_mv"] / max(overdrive_mv, 1.0)
+
+
+def build(found, extraction, corner, temp_c):
+    """Parameters and figures of the model at one condition."""
+    gain = found["preamp"]["gain"]
+    grid = found["grid"]
+    responses = found["responses"]
+    trips = found["trips"]
+    hysteresis = list(trips)
+    offset = 0.0
+
+    # Own pulses from the transistors, the neighbour through the channel network
+    freqs, transfer = transfer_impedances(extraction, found["preamp"]["r_in_ohm"], found["preamp"]["c_in_f"])
+    currents = [responses[1]["current"] - responses[1]["current"][0],
+                responses[1]["current_n"] - responses[1]["current_n"][0]]
+    own_net = through_network(freqs, [transfer["tx0p"], transfer["tx0n"]], found["preamp"], currents)
+    neighbour_network = max((through_network(freqs, [transfer[coil + "p"], transfer[coil + "n"]], found["preamp"],
+                                             currents) for coil in ("tx1", "tx2")),
+                            key=lambda wave: np.max(np.abs(wave)))
+
+    # The neighbour pulse is taken from the transistors, the larger of its two edge signs
+    neighbour = max(found["crosstalk"][1], -found["crosstalk"][-1], key=lambda wave: np.max(np.abs(wave)))
+    pulse = {
+        "step_ps": FFT_STEP * 1e12, "start_ps": float(grid[0] * 1e12),
+        "rise_mv": list(1e3 * responses[1]["out"] / gain),
+        "fall_mv": list(1e3 * responses[-1]["out"] / gain),
+        "neighbour_mv": list(1e3 * neighbour),
+    }
+    pulses = eye.Pulses(pulse, UI_PS)
+    own_peak = float(np.max(pulses.rise))
+    network_ratio = float(np.max(1e3 * own_net)) / own_peak
+    crosstalk_share = float(np.max(np.abs(pulses.neighbour))) / own_peak
+    network_share = float(np.max(np.abs(neighbour_network)) / np.max(own_net))
+
+    # Ring after the pulse, as a share of its peak
+    ring = max(peak_and_ring(pulses.rise)[1] / own_peak,
+               peak_and_ring(pulses.fall)[1] / float(np.max(-pulses.fall)))
+
+    # Margins at every hysteresis code, the code with the best worse-of-two margin in use
+    by_code = [eye.margins(pulses, h) for h in hysteresis]
+    code = best_code([min(found_code["miss"], found_code["flip"]) for found_code in by_code])
+    chosen = by_code[code]
+    amplitude = eye.amplitude_ber(chosen)
+
+    # Transition spread at the sampler from the comparator delay against overdrive
+    receiver = fit_delay(found["rows"]["a"] + found["rows"]["b"], gain, hysteresis[decks.HYS_NOMINAL])
+    digital = {"data": {s: float(np.mean(v)) * 1e12 for s, v in found["data_digital"].items()},
+               "strobe": {s: float(np.mean(v)) * 1e12 for s, v in found["strobe_digital"].items()}}
+    crosstalk_peak = 2 * eye.neighbour_extreme(pulses, np.array([pulses.peak_time(1)]))
+    toggling = [1, 0] * (eye.MEMORY_UI + 2)
+    strobe_peaks = {}
+    for sign in (1, -1):
+        bits = toggling if sign > 0 else [1 - b for b in toggling]
+        times = np.arange(-15.0, 16.0) + pulses.peak_time(sign) + (len(bits) - 2) * UI_PS
+        strobe_peaks[sign] = float(np.max(sign * pulses.signal(bits[:-1], times)))
+    spreads = []
+    data_times, strobe_times = [], []
+    for off in (eye.OFFSET_MV, -eye.OFFSET_MV):
+        data, strobe = [], []
+        for sign in (1, -1):
+            _, _, smallest, largest = chosen["by_sign"][(sign, off)]
+            for peak in (smallest - crosstalk_peak, largest + crosstalk_peak):
+                data.append(delay_of(receiver, sign, peak - hysteresis[code] - sign * off) + digital["data"][sign])
+            for peak in (strobe_peaks[sign] - crosstalk_peak, strobe_peaks[sign] + crosstalk_peak):
+                strobe.append(delay_of(receiver, sign, peak - hysteresis[code] - sign * off)
+                              + digital["strobe"][sign])
+        data_times += data
+        strobe_times += strobe
+        spreads.append((data, strobe))
+    data_mean = (min(data_times) + max(data_times)) / 2
+    strobe_mean = (min(strobe_times) + max(strobe_times)) / 2
+    low = min(min(d) - data_mean - (max(s) - strobe_mean) for d, s in spreads)
+    high = max(max(d) - data_mean - (min(s) - strobe_mean) for d, s in spreads)
+
+    # Random jitter with the noise on each receiver's slope at its trip
+    slopes = [eye.crossing_slope(pulses, sign, hysteresis[code] + eye.OFFSET_MV) for sign in (1, -1)]
+    sigma = float(np.sqrt(eye.JITTER_PS ** 2 + 2 * (eye.NOISE_MV / min(slopes)) ** 2))
+    sampler = found["sampler"]
+    phases, rates = eye.bathtub(UI_PS, (low, high), sigma, sampler["instant_ps"], sampler["aperture_ps"], amplitude)
+    width = eye.eye_width(phases, rates, UI_PS, amplitude)
+
+    in_peak = float(np.mean([row["in_peak_t"] - row["edge"] for row in found["rows"]["a"]])) * 1e12
+    table = list(found["deskew_table"] * 1e12)
+    model = {
+        "corner": corner, "temp_c": float(temp_c), "vdd_v": float(found["vdd"]), "ui_ps": UI_PS,
+        "settle_ns": float(found["settle_s"] * 1e9),
+        "offset_mv": [offset] * params_file.RECEIVERS,
+        "trim_step_mv": found["preamp"]["trim_step_mv"], "trim_sign": found["preamp"]["trim_sign"],
+        "trip_mv": hysteresis, "hys_code": int(code),
+        "deskew_ps": table, "strobe_delay_ps": table,
+        "data_path_ps": data_mean - in_peak, "strobe_path_ps": strobe_mean - in_peak,
+        "phase_ps": [float(p) for p in phases], "ber": [float(r) for r in rates],
+        "strobe_latency_ps": float(np.mean([delay_of(receiver, s, strobe_peaks[s] - hysteresis[code])
+                                            for s in (1, -1)])),
+        "pulse": pulse, "preamp_gain": gain, "receiver_delay": receiver,
+        "digital_ps": {f"{path}_{'rise' if s > 0 else 'fall'}": digital[path][s]
+                       for path in digital for s in (1, -1)},
+        "input_peak_ps": in_peak, "sampler": sampler,
+        "spread_ps": [low, high], "sigma_ps": sigma, "amplitude_ber": amplitude,
+    }
+    figures = {
+        "eye_width_ui": width,
+        "amplitude_ber_log10": float(np.log10(max(amplitude, 1e-300))),
+        "ring_share": ring,
+        "hys_code": int(code),
+        "margin_miss_mv": chosen["miss"], "margin_flip_mv": chosen["flip"],
+        "margin_miss_sigma": chosen["miss"] / eye.NOISE_MV, "margin_flip_sigma": chosen["flip"] / eye.NOISE_MV,
+        "pulse_rise_mv": float(np.max([r["in_peak_mv"] for r in found["rows"]["a"]])),
+        "pulse_fall_mv": float(-np.min([r["in_peak_mv"] for r in found["rows"]["a"]])),
+        "pulse_min_mv": float(np.min([abs(r["in_peak_mv"]) for r in found["rows"]["a"]])),
+        "crosstalk_share": crosstalk_share, "crosstalk_network_share": network_share,
+        "own_network_ratio": network_ratio,
+        "bridge_ma": found["bridge"]["current_a"] * 1e3,
+        "reversal_rise_ps": found["bridge"]["reversal_rise_s"] * 1e12,
+        "reversal_fall_ps": found["bridge"]["reversal_fall_s"] * 1e12,
+        "preamp_gain": gain, "preamp_bandwidth_ghz": found["preamp"]["bandwidth_hz"] * 1e-9,
+        "trim_step_mv": found["preamp"]["trim_step_mv"], "settle_ns": model["settle_ns"],
+        "data_path_ps": model["data_path_ps"], "strobe_path_ps": model["strobe_path_ps"],
+        "spread_ps": high - low, "sigma_ps": sigma,
+        "sampler_instant_ps": sampler["instant_ps"], "sampler_aperture_ps": sampler["aperture_ps"],
+        "deskew_range_ps": table[-1], "deskew_step_ps": float(np.max(np.diff(table))),
+    }
+    for index, (h, found_code) in enumerate(zip(hysteresis, by_code)):
+        figures[f"hys{index}_mv"] = h
+        figures[f"hys{index}_miss_mv"] = found_code["miss"]
+        figures[f"hys{index}_flip_mv"] = found_code["flip"]
+    return model, figures
+
+
+def best_code(worse_margins):
+    """Index of the largest of the worse-of-two margins; the lower code wins a tie."""
+    if not worse_margins:
+        raise ValueError("no hysteresis code to choose from")
+    return int(max(range(len(worse_margins)), key=lambda k: (worse_margins[k], -k)))
+
+
+def worse_case(cases):
+    """Name of the case with the larger sampling-point shift from the cold parameters."""
+    if not cases:
+        raise ValueError("no hot case to choose from")
+    return max(cases, key=lambda name: (abs(cases[name]), name))
+
+
+# Training entry
+
+def train(workdir, params_path, hot_path=None):
+    codes_path = Path(workdir) / "codes.json"
+    codes_path.unlink(missing_ok=True)
+    if not (ROOT / "model" / "train.py").is_file():
+        raise benchlib.BenchError("the training entry model/train.py is not in the tree, so no codes "
+                                  "can be trained on the model")
+    command = [sys.executable, "-m", "model.train", str(params_path), "--out", str(codes_path)]
+    if hot_path:
+        command += ["--hot", str(hot_path)]
+    log("training: " + " ".join(command[1:]))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise benchlib.BenchError(f"training failed with exit code {result.returncode}")
+    try:
+        return json.loads(codes_path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise benchlib.BenchError(f"training wrote no readable {codes_path}: {error}") from None
+
+
+# Bench
+
+def run(workdir, paths, corner):
+    """Characterise the blocks, build and check the model, train the logic on it and return the figures."""
+    return train_stage(*model_stage(workdir, paths, corner))
+
+
+def model_stage(workdir, paths, corner):
+    """Characterise the blocks and write the parameter files; returns what the training stage needs."""
+    workdir = Path(workdir)
+    runner = Runner(workdir)
+    settings = corner_settings(corner)
+    conditions = [("cold" if settings["hot_cases"] else "corner", settings["temp"], None)]
+    conditions += [(name, HOT_C, vdd) for name, vdd in settings["hot_cases"]]
+
+    # Channels and characterisation decks of every condition
+    gathers = {}
+    for label, temp_c, vdd in conditions:
+        log(f"{label}: channel at {temp_c:g} C, rc_scale {settings['rc_scale']:g}, gap {settings['gap_um']:g} um")
+        channel_sp, extraction, channel_figures = make_channel(workdir / f"channel_{label}", settings["rc_scale"],
+                                                               settings["gap_um"], temp_c)
+        condition_paths = dict(paths, channel=str(channel_sp))
+        if label != conditions[0][0]:
+            condition_paths["header"] = corner_header(paths, workdir, label, temp_c, vdd)
+        gathers[label] = (characterise(runner, condition_paths, vdd or settings["vdd"], label), extraction,
+                          temp_c, channel_figures)
+
+    # Build each condition's model, dropping the queued runs if one fails
+    models, figures = {}, {}
+    try:
+        for label, (gather, extraction, temp_c, channel_figures) in gathers.items():
+            found = gather()
+            log(f"{label}: building the model")
+            models[label], figures[label] = build(found, extraction, settings["corner"], temp_c)
+            figures[label]["channel_k_neighbour_pct"] = channel_figures["k_neighbour_pct"]
+    finally:
+        runner.pool.shutdown(cancel_futures=True)
+    main = conditions[0][0]
+    result = dict(figures[main])
+    params_path = params_file.write(models[main], workdir / "params.json")
+
+    # Pick the hot case whose sampling point moves most at mid codes
+    hot_path = None
+    if settings["hot_cases"]:
+        shifts = {label: phase_ps(models[label], DESKEW_CODE_GUESS, STROBE_CODE_GUESS)
+                  - phase_ps(models[main], DESKEW_CODE_GUESS, STROBE_CODE_GUESS)
+                  for label, _ in settings["hot_cases"]}
+        hot = worse_case(shifts)
+        log(f"hot cases: shift at mid codes {', '.join(f'{k} {v:+.1f} ps' for k, v in shifts.items())}; using {hot}")
+        hot_path = params_file.write(models[hot], workdir / "params_hot.json")
+        for label, _ in settings["hot_cases"]:
+            result[f"{label}_eye_width_ui"] = figures[label]["eye_width_ui"]
+            result[f"{label}_hys_code"] = figures[label]["hys_code"]
+
+    result["cpu_s_characterisation"] = float(sum(runner.cpu.values()))
+    result["models"] = models
+    return workdir, result, params_path, hot_path, settings
+
+
+def train_stage(workdir, result, params_path, hot_path, settings):
+    """Train the logic on the model and add its codes and figures to the result."""
+    models = result["models"]
+    main = "cold" if settings["hot_cases"] else "corner"
+    codes = train(workdir, params_path, hot_path)
+    result["codes"] = codes
+    for key in ("wake_clocks", "training_us"):
+        if not isinstance(codes.get(key), (int, float)):
+            raise benchlib.BenchError(f"training reported no {key}")
+        result[key] = float(codes[key])
+    if hot_path:
+        for key in ("wake_clocks_hot", "sampling_shift_ui"):
+            if not isinstance(codes.get(key), (int, float)):
+                raise benchlib.BenchError(f"training with hot parameters reported no {key}")
+            result[key] = float(codes[key])
+        deskew, strobe = codes["deskew"][0], codes["strobe_delay"]
+        result["model_shift_ui"] = max(abs(phase_ps(models[label], deskew, strobe) - phase_ps(models[main], deskew,
+                                                                                               strobe))
+                                       for label, _ in settings["hot_cases"]) / UI_PS
+    return result
+
+
+def corner_settings(corner):
+    """Corner values from the signoff environment; hot cases at the cold corners."""
+    settings = {"corner": corner, "vdd": benchlib.number("SIGNOFF_VDD"), "temp": benchlib.number("SIGNOFF_TEMP"),
+                "rc_scale": benchlib.number("SIGNOFF_RC_SCALE"), "gap_um": benchlib.number("SIGNOFF_GAP_UM")}
+    settings["hot_cases"] = []
+    if corner in ("ss_cold", "ff_cold"):
+        settings["hot_cases"].append(("hot", None))
+    if corner == "ff_cold":
+        settings["hot_cases"].append(("hot_low_vdd", HOT_LOW_VDD))
+    return settings

@@ -1,0 +1,298 @@
+"""Model tests"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import bench, eye, measure, params  # noqa: E402
+from model.predict import phase_ps, predict  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+UI = 125.0
+
+
+def triangle(peak, width=30.0, centre=40.0, ring=0.0, start=-125.0, end=625.0):
+    """A pulse of known peak on the model's grid, with an optional negative lobe one UI later."""
+    time = np.arange(start, end, 1.0)
+    wave = peak * np.clip(1 - np.abs(time - centre) / width, 0, None)
+    wave -= ring * np.clip(1 - np.abs(time - centre - UI) / width, 0, None)
+    return list(wave)
+
+
+def known_pulses(rise=60.0, fall=50.0, ring=0.0, neighbour=0.0):
+    pulse = {"step_ps": 1.0, "start_ps": -125.0, "rise_mv": triangle(rise, ring=ring),
+             "fall_mv": list(-np.array(triangle(fall, ring=ring * fall / rise if rise else 0))),
+             "neighbour_mv": triangle(neighbour)}
+    return eye.Pulses(pulse, UI)
+
+
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+# Amplitude terms
+
+def test_margins_of_a_known_pulse_and_offset():
+    found = eye.margins(known_pulses(rise=60, fall=50), trip_mv=20, neighbours=0, offset_mv=8)
+    miss_rise_pos, flip_rise_pos, _, _ = found["by_sign"][(1, 8)]
+    miss_fall_pos, flip_fall_pos, _, _ = found["by_sign"][(-1, 8)]
+    miss_fall_neg, _, _, _ = found["by_sign"][(-1, -8)]
+    assert miss_rise_pos == pytest.approx(60 - 20 - 8, abs=0.05)
+    assert miss_fall_pos == pytest.approx(50 - 20 + 8, abs=0.05)
+    assert miss_fall_neg == pytest.approx(50 - 20 - 8, abs=0.05)
+    assert flip_rise_pos == pytest.approx(20 - 8, abs=0.05)
+    assert flip_fall_pos == pytest.approx(20 + 8, abs=0.05)
+    assert found["miss"] == pytest.approx(22, abs=0.05)
+    assert found["flip"] == pytest.approx(12, abs=0.05)
+
+
+def test_ring_and_crosstalk_reduce_the_flip_margin():
+    found = eye.margins(known_pulses(rise=60, fall=60, ring=6, neighbour=2), trip_mv=20, neighbours=2,
+                        offset_mv=8)
+    assert found["flip"] == pytest.approx(20 - 8 - 6 - 2 * 2, abs=0.1)
+    assert found["miss"] == pytest.approx(60 - 2 * 2 - 20 - 8, abs=0.1)
+
+
+def test_amplitude_rate_against_analytic_q_values():
+    found = eye.margins(known_pulses(rise=60, fall=50), trip_mv=20, neighbours=0, offset_mv=8)
+    rate = eye.amplitude_ber(found, noise_mv=4.0)
+
+    # Positive offset: rise misses at 32 and flips at 12, fall misses at 38 and flips at 28
+    positive = 2 * 0.25 * (q(32 / 4) + q(12 / 4) + q(38 / 4) + q(28 / 4))
+    negative = 2 * 0.25 * (q(48 / 4) + q(28 / 4) + q(22 / 4) + q(12 / 4))
+    assert rate == pytest.approx(max(positive, negative), rel=1e-3)
+    assert rate > 2 * 0.25 * q(12 / 4)
+
+
+def test_eye_is_closed_when_the_amplitude_terms_exceed_the_target():
+    phases, rates = eye.bathtub(UI, (0, 0), 1.0, 0.0, 0.0, amplitude=1e-9)
+    assert eye.eye_width(phases, rates, UI, 1e-9) == 0.0
+    phases, rates = eye.bathtub(UI, (0, 0), 1.0, 0.0, 0.0, amplitude=0.0)
+    assert 0.8 < eye.eye_width(phases, rates, UI, 0.0) < 0.9
+
+
+def test_timing_term_against_analytic_q_values():
+    assert eye.timing_ber(10.0, UI, (0, 0), 2.0, 0.0, 0.0) == pytest.approx(0.5 * (q(5) + q(57.5)))
+    assert eye.timing_ber(10.0, UI, (-4, 6), 2.0, 3.0, 2.0) == pytest.approx(0.5 * (q((10 + 3 - 1 - 6) / 2)
+                                                                                    + q((125 - 10 - 3 - 1 - 4) / 2)))
+
+
+def test_bathtub_width_follows_the_spread():
+    narrow = eye.eye_width(*eye.bathtub(UI, (-5, 5), 1.5, 0, 0, 0.0), UI, 0.0)
+    wide = eye.eye_width(*eye.bathtub(UI, (-25, 25), 1.5, 0, 0, 0.0), UI, 0.0)
+    assert narrow - wide == pytest.approx(40 / UI, abs=0.02)
+
+
+# Worst and best picks
+
+def test_best_code_in_both_orders():
+    assert bench.best_code([1.0, 3.0, 2.0]) == 1
+    assert bench.best_code([2.0, 3.0, 1.0]) == 1
+    assert bench.best_code([-4.0, -1.0]) == 1
+    assert bench.best_code([-1.0, -4.0]) == 0
+
+
+def test_worse_hot_case_in_both_orders():
+    assert bench.worse_case({"hot": 3.0, "hot_low_vdd": -5.0}) == "hot_low_vdd"
+    assert bench.worse_case({"hot": -5.0, "hot_low_vdd": 3.0}) == "hot"
+
+
+def test_margins_pick_the_worse_edge_sign_in_both_orders():
+    one = eye.margins(known_pulses(rise=60, fall=40), trip_mv=20, neighbours=0, offset_mv=0)
+    other = eye.margins(known_pulses(rise=40, fall=60), trip_mv=20, neighbours=0, offset_mv=0)
+    assert one["miss"] == pytest.approx(20, abs=0.05)
+    assert other["miss"] == pytest.approx(20, abs=0.05)
+
+
+# Pulse response against the channel's FFT
+
+def test_pulse_through_network_matches_the_channel_fft(tmp_path):
+    from channel.network import PulseCase, fft_grid, fft_pulse, network, build_circuit
+
+    _, extraction, _ = bench.make_channel(tmp_path, 1.0, 15.0, 25.0)
+    case = PulseCase()
+    freqs, transfer = bench.transfer_impedances(extraction, case.load_ohm, case.load_f)
+    time = np.arange(bench.FFT_POINTS) * bench.FFT_STEP
+    current = case.start_a + case.step_a * np.clip((time - case.delay_s) / case.edge_s, 0, 1)
+    flat = {"frequency_hz": np.array([1e6, 1e13]), "response": np.array([1.0, 1.0]) + 0j, "gain": 1.0}
+    wave = bench.through_network(freqs, [transfer["tx0p"], transfer["tx0n"]], flat, [current, -current])
+    _, reference = fft_pulse(network(build_circuit(extraction), fft_grid(case)[1]), case)
+    reference_peak = reference[np.argmax(np.abs(reference))]
+    assert np.min(wave) == pytest.approx(reference_peak, rel=0.03)
+    assert abs(np.max(wave)) < abs(reference_peak)
+
+
+# Measurements
+
+def staircase(code, trip_mv, vdd=0.7, start_high=False, lag=40e-12):
+    """A staircase run of 1 mV steps 150 ps long from 2 ns, with q rising lag after the trip is passed."""
+    t = np.arange(0, 12e-9, 1e-12)
+    step = np.floor((t - 2e-9) / 150e-12)
+    vin = np.where(t < 2e-9, -50e-3, 1e-3 * step)
+    passed = t[np.argmax(vin > trip_mv * 1e-3)] if np.any(vin > trip_mv * 1e-3) else np.inf
+    q = np.where(t > passed + lag, vdd, 0.0)
+    if start_high:
+        q[t < 1.95e-9] = vdd
+    return {"time": t, f"v(h{code}_inp)": 0.4 + vin / 2, f"v(h{code}_inn)": 0.4 - vin / 2, f"v(h{code}_q)": q}
+
+
+def test_trip_of_a_known_staircase():
+    assert measure.trip(staircase(2, 30.2), 0.7, 2, 2e-9, 150e-12) == pytest.approx(30.5, abs=0.01)
+    assert measure.trip(staircase(1, 12.7), 0.7, 1, 2e-9, 150e-12) == pytest.approx(12.5, abs=0.01)
+
+
+@pytest.mark.parametrize("trip_mv, start_high", [(80.0, False), (-10.0, False), (20.0, True)])
+def test_trip_fails_on_a_bad_staircase(trip_mv, start_high):
+    with pytest.raises(measure.MeasureError):
+        measure.trip(staircase(0, trip_mv, start_high=start_high), 0.7, 0, 2e-9, 150e-12)
+
+
+def test_delay_table_of_known_weights():
+    table = measure.build_table({0: 100e-12, 15: 130e-12, 127: 130e-12 + 7 * 33e-12})
+    assert table[1] == pytest.approx(2e-12)
+    assert table[16] == pytest.approx(33e-12)
+    assert table[127] == pytest.approx(7 * 33e-12 + 30e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.build_table({0: 100e-12, 15: 90e-12, 127: 300e-12})
+
+
+def test_delay_fit_recovers_a_known_law():
+    rows = []
+    for sign, base in ((1, 60.0), (-1, 58.0)):
+        for peak in (40.0, 60.0, 100.0):
+            overdrive = peak - 20.0
+            rows.append({"sign": sign, "out_peak_mv": sign * 3 * peak, "edge": 1e-9,
+                         "q_t": 1e-9 + (base + 300.0 / overdrive) * 1e-12})
+    found = bench.fit_delay(rows, 3.0, 20.0)
+    assert found["rise_ps"] == pytest.approx(60.0)
+    assert found["fall_ps"] == pytest.approx(58.0)
+    assert found["overdrive_ps_mv"] == pytest.approx(300.0)
+
+
+def test_path_delay_pairs_edges_past_one_ui():
+    t = np.arange(0, 3e-9, 1e-12)
+    source = np.where((t // 250e-12) % 2 == 0, 0.7, 0.0)
+    target = np.interp(t - 290e-12, t, source, left=0.7)
+    guess = measure.lag(t, source, target, 0.7, 600e-12, 0.5e-9)
+    found = measure.path_delays(t, source, target, 0.7, 0.5e-9, guess)
+    assert np.allclose(found[1], 290e-12, atol=1.5e-12)
+    assert np.allclose(found[-1], 290e-12, atol=1.5e-12)
+
+
+# Parameter files
+
+def valid_params():
+    return {
+        "corner": "tt", "temp_c": 25.0, "vdd_v": 0.70, "ui_ps": UI, "settle_ns": 4.0,
+        "offset_mv": [0.0] * 9, "trim_step_mv": 2.0, "trim_sign": 1, "trip_mv": [14.5, 22.5, 31.5, 40.4],
+        "hys_code": 1, "deskew_ps": [2.0 * k for k in range(128)], "strobe_delay_ps": [2.0 * k for k in range(128)],
+        "data_path_ps": 244.0, "strobe_path_ps": 252.0, "phase_ps": [float(p) for p in range(125)],
+        "ber": [0.5] * 125, "strobe_latency_ps": 60.0,
+    }
+
+
+def test_valid_parameters_round_trip(tmp_path):
+    path = params.write(valid_params(), tmp_path / "params.json")
+    assert params.read(path)["trip_mv"][3] == 40.4
+
+
+@pytest.mark.parametrize("name", ["garbled.json", "missing_key.json", "absent.json"])
+def test_bad_parameter_files_fail(name):
+    with pytest.raises(params.ParamsError):
+        params.read(CASES / name)
+
+
+@pytest.mark.parametrize("key, value", [("deskew_ps", [0.0] * 127), ("trim_sign", 0), ("hys_code", 4),
+                                        ("settle_ns", float("nan")), ("ber", [1.5] * 125), ("trip_mv", "22")])
+def test_garbled_fields_fail(tmp_path, key, value):
+    broken = valid_params()
+    broken[key] = value
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(params.ParamsError):
+        params.read(path)
+
+
+# Phase and prediction
+
+def test_phase_moves_with_the_codes():
+    found = valid_params()
+    assert phase_ps(found, 0, 0) == pytest.approx(8.0)
+    assert phase_ps(found, 0, 10) == pytest.approx(28.0)
+    assert phase_ps(found, 10, 0) == pytest.approx(125 - 12.0)
+
+
+def test_prediction_of_a_known_pulse():
+    found = valid_params()
+    found.update({"pulse": {"step_ps": 1.0, "start_ps": -125.0, "rise_mv": triangle(60), "fall_mv":
+                            list(-np.array(triangle(50))), "neighbour_mv": triangle(0)},
+                  "preamp_gain": 3.0, "receiver_delay": {"rise_ps": 60.0, "fall_ps": 60.0, "overdrive_ps_mv": 0.0},
+                  "digital_ps": {"data_rise": 200.0, "data_fall": 200.0}, "input_peak_ps": 40.0})
+    bits = [1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+    result = predict(found, bits, start=1)
+    assert result["eye_height_mv"] == pytest.approx(3 * 50, abs=0.5)
+    assert result["eye_width_ui"] == pytest.approx(1.0)
+
+    # A rise and fall delay split of 10 ps closes the eye by 10 ps
+    found["receiver_delay"]["fall_ps"] = 70.0
+    assert predict(found, bits, start=1)["eye_width_ui"] == pytest.approx(1 - 10 / UI)
+
+
+def test_prediction_with_a_shifted_neighbour():
+    found = valid_params()
+    found.update({"pulse": {"step_ps": 1.0, "start_ps": -125.0, "rise_mv": triangle(60), "fall_mv":
+                            list(-np.array(triangle(60))), "neighbour_mv": triangle(5)},
+                  "preamp_gain": 2.0, "receiver_delay": {"rise_ps": 60.0, "fall_ps": 60.0, "overdrive_ps_mv": 0.0},
+                  "digital_ps": {"data_rise": 200.0, "data_fall": 200.0}, "input_peak_ps": 40.0})
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0]
+    aligned = predict(found, bits, [bits], start=1)["eye_height_mv"]
+    apart = predict(found, bits, [(bits, 62.0)], start=1)["eye_height_mv"]
+    against = predict(found, bits, [[1 - b for b in bits]], start=1)["eye_height_mv"]
+    assert aligned == pytest.approx(2 * (60 + 5), abs=0.5)
+    assert apart == pytest.approx(2 * (60 - 5), abs=0.5)
+    assert against == pytest.approx(2 * (60 - 5), abs=0.5)
+
+
+def front_table(q_starts_high=False):
+    """A front-end run with known pulses, delays and bridge current, from 100 ps."""
+    ui, vdd = 125e-12, 0.7
+    t = np.arange(0, 3.3e-9, 1e-12)
+    bits = [0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0]
+    level = np.array([bits[min(int(max(x - 100e-12, 0) // ui), len(bits) - 1)] for x in t], float)
+    edges = [(100e-12 + k * ui, bits[k] - bits[k - 1]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    vin = np.zeros_like(t)
+    current = np.where(level > 0, 5e-3, -5e-3)
+    q = np.zeros_like(t)
+    for edge, sign in edges:
+        height = 0.15 if sign > 0 else 0.12
+        vin += sign * height * np.clip(1 - np.abs(t - edge - 40e-12) / 20e-12, 0, None)
+    for edge, sign in edges:
+        q = np.where(t > edge + 60e-12, vdd if sign > 0 else 0.0, q)
+    if q_starts_high:
+        q[t < 250e-12] = vdd
+    table = {"time": t, "v(a_ser)": level * vdd, "i(vasense)": current, "v(a_rxp)": vin / 2, "v(a_rxn)": -vin / 2,
+             "v(a_op)": 1.5 * vin, "v(a_on)": -1.5 * vin, "v(a_q)": q}
+    return table
+
+
+def test_front_chain_reads_known_pulses_and_delays():
+    rows, bridge = measure.front_chain(front_table(), "a", 0.7, 125e-12, 3.0)
+    assert [row["sign"] for row in rows] == [1, -1] * 4
+    assert rows[6]["in_peak_mv"] == pytest.approx(150, abs=0.5)
+    assert rows[7]["in_peak_mv"] == pytest.approx(-120, abs=0.5)
+    assert rows[0]["out_peak_mv"] == pytest.approx(450, abs=1.5)
+    assert (rows[0]["q_t"] - rows[0]["edge"]) * 1e12 == pytest.approx(60, abs=1.5)
+    assert (rows[0]["in_peak_t"] - rows[0]["edge"]) * 1e12 == pytest.approx(40, abs=1)
+    assert bridge["current_a"] == pytest.approx(5e-3)
+
+
+def test_front_chain_skips_an_edge_that_finds_q_moved_already():
+    rows, _ = measure.front_chain(front_table(q_starts_high=True), "a", 0.7, 125e-12, 3.0)
+    assert [row["sign"] for row in rows] == [-1] + [1, -1] * 3
