@@ -1,77 +1,8 @@
 * rx_deskew delay line
-.subckt rx_deskew in code6 code5 code4 code3 code2 code1 code0 out vdd vss
+.subckt rx_deskew in th7 th6 th5 th4 th3 th2 th1 bin3 bin2 bin1 bin0 th7b th6b th5b th4b th3b th2b th1b bin3b bin2b bin1b bin0b out vdd vss
 
-* code complements
-Ninv_code6_p code6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code6_n code6_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code3_p code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code3_n code3_b code3 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code2_p code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code2_n code2_b code2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code1_p code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code1_n code1_b code1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code0_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_code0_n code0_b code0 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm1 = code6 | code5 | code4
-Nnor_th1_p1 th1_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th1_p2 th1_s2 code5 th1_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th1_p3 therm1_b code4 th1_s2 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th1_n1 therm1_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th1_n2 therm1_b code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th1_n3 therm1_b code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm2 = code6 | code5
-Nnor_th2_p1 th2_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th2_p2 therm2_b code5 th2_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th2_n1 therm2_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnor_th2_n2 therm2_b code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm3 = code6 | code5 & code4
-Naoi_th3_p1 th3_s1 code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Naoi_th3_p2 therm3_b code5 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Naoi_th3_p3 therm3_b code4 th3_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Naoi_th3_n1 therm3_b code6 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Naoi_th3_n2 therm3_b code5 th3_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Naoi_th3_n3 th3_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm4 is code6
-
-* therm5 = code6 & (code5 | code4)
-Noai_th5_p1 therm5_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Noai_th5_p2 th5_s1 code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Noai_th5_p3 therm5_b code4 th5_s1 vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Noai_th5_n1 therm5_b code6 th5_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Noai_th5_n2 th5_s2 code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Noai_th5_n3 th5_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm6 = code6 & code5
-Nnand_th6_p1 therm6_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th6_p2 therm6_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th6_n1 therm6_b code6 th6_s1 vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th6_n2 th6_s1 code5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* therm7 = code6 & code5 & code4
-Nnand_th7_p1 therm7_b code6 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th7_p2 therm7_b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th7_p3 therm7_b code4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th7_n1 therm7_b code6 th7_s1 vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th7_n2 th7_s1 code5 th7_s2 vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Nnand_th7_n3 th7_s2 code4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-
-* true thermometer lines
-Ninv_th1_p therm1 therm1_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th1_n therm1 therm1_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th2_p therm2 therm2_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th2_n therm2 therm2_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th3_p therm3 therm3_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th3_n therm3 therm3_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th5_p therm5 therm5_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th5_n therm5 therm5_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th6_p therm6 therm6_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th6_n therm6 therm6_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th7_p therm7 therm7_b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size
-Ninv_th7_n therm7 therm7_b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size
+* Every select comes from the register in both polarities, so the line holds no
+* decode gates.
 
 * input buffer
 Nlead_p lead in vdd vdd pmos_lvt l=20n nfin=3 $ drives the binary tap driver
@@ -89,21 +20,21 @@ Nlead_n lead in vss vss nmos_lvt l=20n nfin=3 $ drives the binary tap driver
 Ndrive1_p tap1 lead vdd vdd pmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
 Ndrive1_n tap1 lead vss vss nmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
 Ncap1_3_n bn1_3 tap1 bn1_3 vss nmos_lvt l=20n nfin=52 $ 8 codes at twice the drive, above 48 for the plate wire
-Nsw1_3_n bn1_3 code3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw1_3_n bn1_3 bin3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap1_3_p bp1_3 tap1 bp1_3 vdd pmos_lvt l=20n nfin=51 $ 8 codes at twice the drive, above 48 for the plate wire
-Nsw1_3_p bp1_3 code3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw1_3_p bp1_3 bin3b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap1_2_n bn1_2 tap1 bn1_2 vss nmos_lvt l=20n nfin=28 $ 4 codes at twice the drive, above 24 for the plate wire
-Nsw1_2_n bn1_2 code2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Nsw1_2_n bn1_2 bin2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
 Ncap1_2_p bp1_2 tap1 bp1_2 vdd pmos_lvt l=20n nfin=27 $ 4 codes at twice the drive, above 24 for the plate wire
-Nsw1_2_p bp1_2 code2_b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Nsw1_2_p bp1_2 bin2b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
 Ncap1_1_n bn1_1 tap1 bn1_1 vss nmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
-Nsw1_1_n bn1_1 code1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Nsw1_1_n bn1_1 bin1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
 Ncap1_1_p bp1_1 tap1 bp1_1 vdd pmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
-Nsw1_1_p bp1_1 code1_b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Nsw1_1_p bp1_1 bin1b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
 Ncap1_0_n bn1_0 tap1 bn1_0 vss nmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
-Nsw1_0_n bn1_0 code0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Nsw1_0_n bn1_0 bin0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Ncap1_0_p bp1_0 tap1 bp1_0 vdd pmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
-Nsw1_0_p bp1_0 code0_b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Nsw1_0_p bp1_0 bin0b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Nrestore1_p buf1 tap1 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore1_n buf1 tap1 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
@@ -120,57 +51,57 @@ Nspace2_n space2 space1 vss vss nmos_lvt l=20n nfin=2 $ same as a restore invert
 Ndrive2_p tap2 space2 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive2_n tap2 space2 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap2_n bn2 tap2 bn2 vss nmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
-Nsw2_n bn2 therm7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw2_n bn2 th7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap2_p bp2 tap2 bp2 vdd pmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
-Nsw2_p bp2 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw2_p bp2 th7b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore2_p buf2 tap2 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore2_n buf2 tap2 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive3_p tap3 buf2 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive3_n tap3 buf2 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap3_n bn3 tap3 bn3 vss nmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
-Nsw3_n bn3 therm6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw3_n bn3 th6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap3_p bp3 tap3 bp3 vdd pmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
-Nsw3_p bp3 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw3_p bp3 th6b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore3_p buf3 tap3 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore3_n buf3 tap3 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive4_p tap4 buf3 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive4_n tap4 buf3 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap4_n bn4 tap4 bn4 vss nmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
-Nsw4_n bn4 therm5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw4_n bn4 th5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap4_p bp4 tap4 bp4 vdd pmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
-Nsw4_p bp4 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw4_p bp4 th5b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore4_p buf4 tap4 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore4_n buf4 tap4 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive5_p tap5 buf4 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive5_n tap5 buf4 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap5_n bn5 tap5 bn5 vss nmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
-Nsw5_n bn5 code6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw5_n bn5 th4 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap5_p bp5 tap5 bp5 vdd pmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
-Nsw5_p bp5 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw5_p bp5 th4b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore5_p buf5 tap5 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore5_n buf5 tap5 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive6_p tap6 buf5 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive6_n tap6 buf5 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap6_n bn6 tap6 bn6 vss nmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
-Nsw6_n bn6 therm3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw6_n bn6 th3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap6_p bp6 tap6 bp6 vdd pmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
-Nsw6_p bp6 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw6_p bp6 th3b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore6_p buf6 tap6 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore6_n buf6 tap6 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive7_p tap7 buf6 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive7_n tap7 buf6 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap7_n bn7 tap7 bn7 vss nmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
-Nsw7_n bn7 therm2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw7_n bn7 th2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap7_p bp7 tap7 bp7 vdd pmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
-Nsw7_p bp7 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw7_p bp7 th2b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore7_p buf7 tap7 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore7_n buf7 tap7 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive8_p tap8 buf7 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive8_n tap8 buf7 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap8_n bn8 tap8 bn8 vss nmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
-Nsw8_n bn8 therm1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw8_n bn8 th1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap8_p bp8 tap8 bp8 vdd pmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
-Nsw8_p bp8 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw8_p bp8 th1b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore8_p buf8 tap8 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore8_n buf8 tap8 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
@@ -184,21 +115,21 @@ Nflip_n flip buf8 vss vss nmos_lvt l=20n nfin=3 $ drives the binary tap driver
 Ndrive9_p tap9 flip vdd vdd pmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
 Ndrive9_n tap9 flip vss vss nmos_lvt l=20n nfin=6 $ twice a unit driver, so the small caps are twice as large
 Ncap9_3_n bn9_3 tap9 bn9_3 vss nmos_lvt l=20n nfin=52 $ 8 codes at twice the drive, above 48 for the plate wire
-Nsw9_3_n bn9_3 code3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw9_3_n bn9_3 bin3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap9_3_p bp9_3 tap9 bp9_3 vdd pmos_lvt l=20n nfin=51 $ 8 codes at twice the drive, above 48 for the plate wire
-Nsw9_3_p bp9_3 code3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw9_3_p bp9_3 bin3b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap9_2_n bn9_2 tap9 bn9_2 vss nmos_lvt l=20n nfin=28 $ 4 codes at twice the drive, above 24 for the plate wire
-Nsw9_2_n bn9_2 code2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Nsw9_2_n bn9_2 bin2 vss vss nmos_lvt l=20n nfin=6 $ a quarter of the cap fins
 Ncap9_2_p bp9_2 tap9 bp9_2 vdd pmos_lvt l=20n nfin=27 $ 4 codes at twice the drive, above 24 for the plate wire
-Nsw9_2_p bp9_2 code2_b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
+Nsw9_2_p bp9_2 bin2b vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the cap fins
 Ncap9_1_n bn9_1 tap9 bn9_1 vss nmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
-Nsw9_1_n bn9_1 code1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Nsw9_1_n bn9_1 bin1 vss vss nmos_lvt l=20n nfin=3 $ a quarter of the cap fins
 Ncap9_1_p bp9_1 tap9 bp9_1 vdd pmos_lvt l=20n nfin=15 $ 2 codes at twice the drive, above 12 for the plate wire
-Nsw9_1_p bp9_1 code1_b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
+Nsw9_1_p bp9_1 bin1b vdd vdd pmos_lvt l=20n nfin=3 $ a quarter of the cap fins
 Ncap9_0_n bn9_0 tap9 bn9_0 vss nmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
-Nsw9_0_n bn9_0 code0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Nsw9_0_n bn9_0 bin0 vss vss nmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Ncap9_0_p bp9_0 tap9 bp9_0 vdd pmos_lvt l=20n nfin=9 $ 1 code at twice the drive, above 6 for the plate wire
-Nsw9_0_p bp9_0 code0_b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
+Nsw9_0_p bp9_0 bin0b vdd vdd pmos_lvt l=20n nfin=2 $ a quarter of the cap fins
 Nrestore9_p buf9 tap9 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore9_n buf9 tap9 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
@@ -212,57 +143,57 @@ Nspace4_n space4 space3 vss vss nmos_lvt l=20n nfin=2 $ same as a restore invert
 Ndrive10_p tap10 space4 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive10_n tap10 space4 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap10_n bn10 tap10 bn10 vss nmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
-Nsw10_n bn10 therm7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw10_n bn10 th7 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap10_p bp10 tap10 bp10 vdd pmos_lvt l=20n nfin=48 $ unit 7, 16 codes with the group b half
-Nsw10_p bp10 therm7_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw10_p bp10 th7b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore10_p buf10 tap10 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore10_n buf10 tap10 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive11_p tap11 buf10 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive11_n tap11 buf10 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap11_n bn11 tap11 bn11 vss nmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
-Nsw11_n bn11 therm6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw11_n bn11 th6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap11_p bp11 tap11 bp11 vdd pmos_lvt l=20n nfin=48 $ unit 6, 16 codes with the group b half
-Nsw11_p bp11 therm6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw11_p bp11 th6b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore11_p buf11 tap11 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore11_n buf11 tap11 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive12_p tap12 buf11 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive12_n tap12 buf11 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap12_n bn12 tap12 bn12 vss nmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
-Nsw12_n bn12 therm5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw12_n bn12 th5 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap12_p bp12 tap12 bp12 vdd pmos_lvt l=20n nfin=48 $ unit 5, 16 codes with the group b half
-Nsw12_p bp12 therm5_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw12_p bp12 th5b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore12_p buf12 tap12 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore12_n buf12 tap12 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive13_p tap13 buf12 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive13_n tap13 buf12 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap13_n bn13 tap13 bn13 vss nmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
-Nsw13_n bn13 code6 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw13_n bn13 th4 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap13_p bp13 tap13 bp13 vdd pmos_lvt l=20n nfin=48 $ unit 4, 16 codes with the group b half
-Nsw13_p bp13 code6_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw13_p bp13 th4b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore13_p buf13 tap13 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore13_n buf13 tap13 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive14_p tap14 buf13 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive14_n tap14 buf13 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap14_n bn14 tap14 bn14 vss nmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
-Nsw14_n bn14 therm3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw14_n bn14 th3 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap14_p bp14 tap14 bp14 vdd pmos_lvt l=20n nfin=48 $ unit 3, 16 codes with the group b half
-Nsw14_p bp14 therm3_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw14_p bp14 th3b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore14_p buf14 tap14 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore14_n buf14 tap14 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive15_p tap15 buf14 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive15_n tap15 buf14 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap15_n bn15 tap15 bn15 vss nmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
-Nsw15_n bn15 therm2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw15_n bn15 th2 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap15_p bp15 tap15 bp15 vdd pmos_lvt l=20n nfin=48 $ unit 2, 16 codes with the group b half
-Nsw15_p bp15 therm2_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw15_p bp15 th2b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore15_p buf15 tap15 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore15_n buf15 tap15 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Ndrive16_p tap16 buf15 vdd vdd pmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ndrive16_n tap16 buf15 vss vss nmos_lvt l=20n nfin=3 $ sets 2 ps a code at tt with 48-fin units
 Ncap16_n bn16 tap16 bn16 vss nmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
-Nsw16_n bn16 therm1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw16_n bn16 th1 vss vss nmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Ncap16_p bp16 tap16 bp16 vdd pmos_lvt l=20n nfin=48 $ unit 1, 16 codes with the group b half
-Nsw16_p bp16 therm1_b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
+Nsw16_p bp16 th1b vdd vdd pmos_lvt l=20n nfin=12 $ a quarter of the cap fins
 Nrestore16_p buf16 tap16 vdd vdd pmos_lvt l=20n nfin=2 $ restores the slow tap edge
 Nrestore16_n buf16 tap16 vss vss nmos_lvt l=20n nfin=2 $ restores the slow tap edge
 
@@ -273,33 +204,6 @@ Nout_p out outb vdd vdd pmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer inpu
 Nout_n out outb vss vss nmos_lvt l=20n nfin=3 $ drives 1 fF of clock buffer input with wire
 
 * wire load
-Cw_code6_b code6_b vss {0.15f*wire_scale}
-Cw_code3_b code3_b vss {0.15f*wire_scale}
-Cw_code2_b code2_b vss {0.15f*wire_scale}
-Cw_code1_b code1_b vss {0.15f*wire_scale}
-Cw_code0_b code0_b vss {0.15f*wire_scale}
-Cw_th1_s1 th1_s1 vss {0.15f*wire_scale}
-Cw_th1_s2 th1_s2 vss {0.15f*wire_scale}
-Cw_therm1_b therm1_b vss {0.15f*wire_scale}
-Cw_th2_s1 th2_s1 vss {0.15f*wire_scale}
-Cw_therm2_b therm2_b vss {0.15f*wire_scale}
-Cw_th3_s1 th3_s1 vss {0.15f*wire_scale}
-Cw_th3_s2 th3_s2 vss {0.15f*wire_scale}
-Cw_therm3_b therm3_b vss {0.15f*wire_scale}
-Cw_th5_s1 th5_s1 vss {0.15f*wire_scale}
-Cw_th5_s2 th5_s2 vss {0.15f*wire_scale}
-Cw_therm5_b therm5_b vss {0.15f*wire_scale}
-Cw_th6_s1 th6_s1 vss {0.15f*wire_scale}
-Cw_therm6_b therm6_b vss {0.15f*wire_scale}
-Cw_th7_s1 th7_s1 vss {0.15f*wire_scale}
-Cw_th7_s2 th7_s2 vss {0.15f*wire_scale}
-Cw_therm7_b therm7_b vss {0.15f*wire_scale}
-Cw_therm1 therm1 vss {0.15f*wire_scale}
-Cw_therm2 therm2 vss {0.15f*wire_scale}
-Cw_therm3 therm3 vss {0.15f*wire_scale}
-Cw_therm5 therm5 vss {0.15f*wire_scale}
-Cw_therm6 therm6 vss {0.15f*wire_scale}
-Cw_therm7 therm7 vss {0.15f*wire_scale}
 Cw_lead lead vss {0.15f*wire_scale}
 Cw_tap1 tap1 vss {0.15f*wire_scale}
 Cw_bn1_3 bn1_3 vss {0.15f*wire_scale}

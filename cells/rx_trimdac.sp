@@ -1,5 +1,5 @@
 * Receiver offset trim DAC
-.subckt rx_trimdac code6 code5 code4 code3 code2 code1 code0 en iref itrimp itrimn vdd vss
+.subckt rx_trimdac enn5 enn4 enn3 enn2 enn1 enn0 enp5 enp4 enp3 enp2 enp1 enp0 enx en iref itrimp itrimn vdd vss
 
 * bias reference
 Nbias iref iref vss vss nmos_lvt l=20n nfin=8 $ same mirror diode as the preamp, so the replica tail matches its tail
@@ -39,46 +39,23 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ minimum inverter, static
 Nunit_pass vbu en ug vss nmos_lvt l=20n nfin=1 $ passes the unit bias, only gate charge flows
 Nunit_off ug enb vss vss nmos_lvt l=20n nfin=1 $ holds the unit gates at vss when idle
 
-* code inverters
-Ninv6_p sb code6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv6_n sb code6 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv5_p b5b code5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv5_n b5b code5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv4_p b4b code4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv4_n b4b code4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv3_p b3b code3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv3_n b3b code3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv2_p b2b code2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv2_n b2b code2 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv1_p b1b code1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv1_n b1b code1 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv0_p b0b code0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninv0_n b0b code0 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
-
-* Sign and magnitude: code6 high enables the set bits of the array on itrimn, code6
-* low enables the clear bits and one extra unit of the array on itrimp, so code 64
-* carries no current. Every switch gate is filtered (about 40 ps) so that a skew
-* between code bits and the charge of a starved source drain reach the preamp load
-* as a small slow current instead of a spike that could flip the comparator.
+* Sign and magnitude: the register enables the set bits of the itrimn array while
+* code6 is high, and the clear bits with one extra unit of the itrimp array while
+* it is low, so code 64 carries no current. Every switch gate is filtered (about
+* 40 ps) so that a skew between enables and the charge of a starved source drain
+* reach the preamp load as a small slow current instead of a spike that could flip
+* the comparator.
 
 * extra unit of the itrimp array
 Nsrcx dx ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswx dx gx itrimp vss nmos_slvt l=20n nfin=1 $ one-unit switch
-Rgx sb gx 30k
+Rgx enx gx 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgx gx vss 1f
 
 * bit 0, one unit on each side
-Nenn0_pa enn0x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b0b, minimum size
-Nenn0_pb enn0 b0b enn0x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b0b, minimum size
-Nenn0_na enn0 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b0b, minimum size
-Nenn0_nb enn0 b0b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b0b, minimum size
-Nenp0_pa enp0x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code0, minimum size
-Nenp0_pb enp0 code0 enp0x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code0, minimum size
-Nenp0_na enp0 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code0, minimum size
-Nenp0_nb enp0 code0 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code0, minimum size
-Rgn0 enn0 gn0 30k
+Rgn0 enn0 gn0 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn0 gn0 vss 1f
-Rgp0 enp0 gp0 30k
+Rgp0 enp0 gp0 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp0 gp0 vss 1f
 Nsrcn0 dn0 ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswn0 dn0 gn0 itrimn vss nmos_slvt l=20n nfin=1 $ one-unit switch
@@ -86,17 +63,9 @@ Nsrcp0 dp0 ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswp0 dp0 gp0 itrimp vss nmos_slvt l=20n nfin=1 $ one-unit switch
 
 * bit 1, two units on each side
-Nenn1_pa enn1x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b1b, minimum size
-Nenn1_pb enn1 b1b enn1x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b1b, minimum size
-Nenn1_na enn1 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b1b, minimum size
-Nenn1_nb enn1 b1b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b1b, minimum size
-Nenp1_pa enp1x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code1, minimum size
-Nenp1_pb enp1 code1 enp1x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code1, minimum size
-Nenp1_na enp1 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code1, minimum size
-Nenp1_nb enp1 code1 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code1, minimum size
-Rgn1 enn1 gn1 30k
+Rgn1 enn1 gn1 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn1 gn1 vss 1f
-Rgp1 enp1 gp1 30k
+Rgp1 enp1 gp1 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp1 gp1 vss 1f
 Nsrcn1 dn1 ug vss vss nmos_lvt l=20n nfin=2 $ two units
 Nswn1 dn1 gn1 itrimn vss nmos_slvt l=20n nfin=1 $ two-unit switch
@@ -104,17 +73,9 @@ Nsrcp1 dp1 ug vss vss nmos_lvt l=20n nfin=2 $ two units
 Nswp1 dp1 gp1 itrimp vss nmos_slvt l=20n nfin=1 $ two-unit switch
 
 * bit 2, four units on each side
-Nenn2_pa enn2x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b2b, minimum size
-Nenn2_pb enn2 b2b enn2x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b2b, minimum size
-Nenn2_na enn2 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b2b, minimum size
-Nenn2_nb enn2 b2b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b2b, minimum size
-Nenp2_pa enp2x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code2, minimum size
-Nenp2_pb enp2 code2 enp2x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code2, minimum size
-Nenp2_na enp2 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code2, minimum size
-Nenp2_nb enp2 code2 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code2, minimum size
-Rgn2 enn2 gn2 30k
+Rgn2 enn2 gn2 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn2 gn2 vss 1f
-Rgp2 enp2 gp2 30k
+Rgp2 enp2 gp2 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp2 gp2 vss 1f
 Nsrcn2 dn2 ug vss vss nmos_lvt l=20n nfin=4 $ four units
 Nswn2 dn2 gn2 itrimn vss nmos_slvt l=20n nfin=2 $ four-unit switch
@@ -122,17 +83,9 @@ Nsrcp2 dp2 ug vss vss nmos_lvt l=20n nfin=4 $ four units
 Nswp2 dp2 gp2 itrimp vss nmos_slvt l=20n nfin=2 $ four-unit switch
 
 * bit 3, eight units on each side
-Nenn3_pa enn3x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b3b, minimum size
-Nenn3_pb enn3 b3b enn3x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b3b, minimum size
-Nenn3_na enn3 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b3b, minimum size
-Nenn3_nb enn3 b3b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b3b, minimum size
-Nenp3_pa enp3x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code3, minimum size
-Nenp3_pb enp3 code3 enp3x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code3, minimum size
-Nenp3_na enp3 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code3, minimum size
-Nenp3_nb enp3 code3 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code3, minimum size
-Rgn3 enn3 gn3 30k
+Rgn3 enn3 gn3 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn3 gn3 vss 1f
-Rgp3 enp3 gp3 30k
+Rgp3 enp3 gp3 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp3 gp3 vss 1f
 Nsrcn3a dn3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate instances average mismatch
 Nsrcn3b dn3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate instances average mismatch
@@ -142,17 +95,9 @@ Nsrcp3b dp3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate ins
 Nswp3 dp3 gp3 itrimp vss nmos_slvt l=20n nfin=4 $ eight-unit switch
 
 * bit 4, sixteen units on each side
-Nenn4_pa enn4x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b4b, minimum size
-Nenn4_pb enn4 b4b enn4x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b4b, minimum size
-Nenn4_na enn4 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b4b, minimum size
-Nenn4_nb enn4 b4b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b4b, minimum size
-Nenp4_pa enp4x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code4, minimum size
-Nenp4_pb enp4 code4 enp4x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code4, minimum size
-Nenp4_na enp4 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code4, minimum size
-Nenp4_nb enp4 code4 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code4, minimum size
-Rgn4 enn4 gn4 30k
+Rgn4 enn4 gn4 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn4 gn4 vss 1f
-Rgp4 enp4 gp4 30k
+Rgp4 enp4 gp4 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp4 gp4 vss 1f
 Nsrcn4a dn4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate instances average mismatch
 Nsrcn4b dn4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate instances average mismatch
@@ -166,17 +111,9 @@ Nsrcp4d dp4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate i
 Nswp4 dp4 gp4 itrimp vss nmos_slvt l=20n nfin=8 $ sixteen-unit switch
 
 * bit 5, thirty-two units on each side
-Nenn5_pa enn5x sb vdd vdd pmos_lvt l=20n nfin=1 $ nor of sb and b5b, minimum size
-Nenn5_pb enn5 b5b enn5x vdd pmos_lvt l=20n nfin=1 $ nor of sb and b5b, minimum size
-Nenn5_na enn5 sb vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b5b, minimum size
-Nenn5_nb enn5 b5b vss vss nmos_lvt l=20n nfin=1 $ nor of sb and b5b, minimum size
-Nenp5_pa enp5x code6 vdd vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code5, minimum size
-Nenp5_pb enp5 code5 enp5x vdd pmos_lvt l=20n nfin=1 $ nor of code6 and code5, minimum size
-Nenp5_na enp5 code6 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code5, minimum size
-Nenp5_nb enp5 code5 vss vss nmos_lvt l=20n nfin=1 $ nor of code6 and code5, minimum size
-Rgn5 enn5 gn5 30k
+Rgn5 enn5 gn5 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgn5 gn5 vss 1f
-Rgp5 enp5 gp5 30k
+Rgp5 enp5 gp5 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
 Cgp5 gp5 vss 1f
 Nsrcn5a dn5 ug vss vss nmos_lvt l=20n nfin=4 $ four units of thirty-two, separate instances average mismatch
 Nsrcn5b dn5 ug vss vss nmos_lvt l=20n nfin=4 $ four units of thirty-two, separate instances average mismatch
@@ -208,47 +145,16 @@ Cw_rb rb vss {0.15f*wire_scale}
 Cw_vbu vbu vss {0.15f*wire_scale}
 Cw_enb enb vss {0.15f*wire_scale}
 Cw_ug ug vss {0.15f*wire_scale}
-Cw_sb sb vss {0.15f*wire_scale}
-Cw_b5b b5b vss {0.15f*wire_scale}
-Cw_b4b b4b vss {0.15f*wire_scale}
-Cw_b3b b3b vss {0.15f*wire_scale}
-Cw_b2b b2b vss {0.15f*wire_scale}
-Cw_b1b b1b vss {0.15f*wire_scale}
-Cw_b0b b0b vss {0.15f*wire_scale}
-Cw_enn0x enn0x vss {0.15f*wire_scale}
-Cw_enn0 enn0 vss {0.15f*wire_scale}
-Cw_enp0x enp0x vss {0.15f*wire_scale}
-Cw_enp0 enp0 vss {0.15f*wire_scale}
 Cw_dn0 dn0 vss {0.15f*wire_scale}
 Cw_dp0 dp0 vss {0.15f*wire_scale}
-Cw_enn1x enn1x vss {0.15f*wire_scale}
-Cw_enn1 enn1 vss {0.15f*wire_scale}
-Cw_enp1x enp1x vss {0.15f*wire_scale}
-Cw_enp1 enp1 vss {0.15f*wire_scale}
 Cw_dn1 dn1 vss {0.15f*wire_scale}
 Cw_dp1 dp1 vss {0.15f*wire_scale}
-Cw_enn2x enn2x vss {0.15f*wire_scale}
-Cw_enn2 enn2 vss {0.15f*wire_scale}
-Cw_enp2x enp2x vss {0.15f*wire_scale}
-Cw_enp2 enp2 vss {0.15f*wire_scale}
 Cw_dn2 dn2 vss {0.15f*wire_scale}
 Cw_dp2 dp2 vss {0.15f*wire_scale}
-Cw_enn3x enn3x vss {0.15f*wire_scale}
-Cw_enn3 enn3 vss {0.15f*wire_scale}
-Cw_enp3x enp3x vss {0.15f*wire_scale}
-Cw_enp3 enp3 vss {0.15f*wire_scale}
 Cw_dn3 dn3 vss {0.15f*wire_scale}
 Cw_dp3 dp3 vss {0.15f*wire_scale}
-Cw_enn4x enn4x vss {0.15f*wire_scale}
-Cw_enn4 enn4 vss {0.15f*wire_scale}
-Cw_enp4x enp4x vss {0.15f*wire_scale}
-Cw_enp4 enp4 vss {0.15f*wire_scale}
 Cw_dn4 dn4 vss {0.15f*wire_scale}
 Cw_dp4 dp4 vss {0.15f*wire_scale}
-Cw_enn5x enn5x vss {0.15f*wire_scale}
-Cw_enn5 enn5 vss {0.15f*wire_scale}
-Cw_enp5x enp5x vss {0.15f*wire_scale}
-Cw_enp5 enp5 vss {0.15f*wire_scale}
 Cw_dn5 dn5 vss {0.15f*wire_scale}
 Cw_dp5 dp5 vss {0.15f*wire_scale}
 Cw_dx dx vss {0.15f*wire_scale}

@@ -4,11 +4,7 @@ Receiver front end and hysteresis comparator testbench
 * corners when the input starts away from zero.
 .option rshunt=1e12
 
-* Digital input driver
-.subckt drv in out vdd vss
-Ndrv_p out in vdd vdd pmos_lvt l=20n nfin=4
-Ndrv_n out in vss vss nmos_lvt l=20n nfin=4
-.ends
+.include $ROOT/benches/blocks/bench_driver.inc
 
 * Stage 1 holds code 64, sweeps the input at dc for the trips, then sweeps the trim
 * code in time. Stage 2 holds the midpoint code m6..m0, sweeps the input again at dc
@@ -75,13 +71,34 @@ Vhold3 code3_in code3_sweep dc {(1-sw)*vdd*(1-m3)}
 Vhold2 code2_in code2_sweep dc {(1-sw)*vdd*(1-m2)}
 Vhold1 code1_in code1_sweep dc {(1-sw)*vdd*(1-m1)}
 Vhold0 code0_in code0_sweep dc {(1-sw)*vdd*(1-m0)}
-Xc6 code6_in code6 vdd_drv 0 drv
-Xc5 code5_in code5 vdd_drv 0 drv
-Xc4 code4_in code4 vdd_drv 0 drv
-Xc3 code3_in code3 vdd_drv 0 drv
-Xc2 code2_in code2 vdd_drv 0 drv
-Xc1 code1_in code1 vdd_drv 0 drv
-Xc0 code0_in code0 vdd_drv 0 drv
+
+* Decode the code into the trim enables as the register does, into inverting drivers
+Benn5 enn5_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code5_in)/{vdd}))
+Benn4 enn4_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code4_in)/{vdd}))
+Benn3 enn3_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code3_in)/{vdd}))
+Benn2 enn2_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code2_in)/{vdd}))
+Benn1 enn1_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code1_in)/{vdd}))
+Benn0 enn0_in 0 V={vdd}*(1-(1-v(code6_in)/{vdd})*(1-v(code0_in)/{vdd}))
+Benp5 enp5_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code5_in)/{vdd})))
+Benp4 enp4_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code4_in)/{vdd})))
+Benp3 enp3_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code3_in)/{vdd})))
+Benp2 enp2_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code2_in)/{vdd})))
+Benp1 enp1_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code1_in)/{vdd})))
+Benp0 enp0_in 0 V={vdd}*(1-(1-(1-v(code6_in)/{vdd}))*(1-(1-v(code0_in)/{vdd})))
+Benx enx_in 0 V={vdd}*(1-v(code6_in)/{vdd})
+Xenn5 enn5_in enn5 vdd_drv 0 drv
+Xenn4 enn4_in enn4 vdd_drv 0 drv
+Xenn3 enn3_in enn3 vdd_drv 0 drv
+Xenn2 enn2_in enn2 vdd_drv 0 drv
+Xenn1 enn1_in enn1 vdd_drv 0 drv
+Xenn0 enn0_in enn0 vdd_drv 0 drv
+Xenp5 enp5_in enp5 vdd_drv 0 drv
+Xenp4 enp4_in enp4 vdd_drv 0 drv
+Xenp3 enp3_in enp3 vdd_drv 0 drv
+Xenp2 enp2_in enp2 vdd_drv 0 drv
+Xenp1 enp1_in enp1 vdd_drv 0 drv
+Xenp0 enp0_in enp0 vdd_drv 0 drv
+Xenx enx_in enx vdd_drv 0 drv
 
 * Set q low with a -60 mV pulse at 0.3 ns. In stage 2, from 1 ns, send alternating
 * pulses of 30 ps FWHM every 3 UI, eight of 60 mV and eight of 115 mV, each followed
@@ -101,14 +118,30 @@ Lcoil_n coil_n inn 0.25n
 
 * Place the blocks
 Xpre inp inn en iref_pre itrimp itrimn outp outn vdd_pre 0 rx_preamp
-Xdac code6 code5 code4 code3 code2 code1 code0 en iref_dac itrimp itrimn vdd_dac 0 rx_trimdac
+Xdac enn5 enn4 enn3 enn2 enn1 enn0 enp5 enp4 enp3 enp2 enp1 enp0 enx en iref_dac itrimp itrimn vdd_dac 0 rx_trimdac
 Xhys outp outn en iref_hys hys1 hys0 q qb vdd_hys 0 rx_hyst
 
 * Load the nets between blocks with wire, and q and qb with the data path input (1 fF)
-Cwire_op outp 0 {0.15f*wire_scale}
-Cwire_on outn 0 {0.15f*wire_scale}
-Cwire_tp itrimp 0 {0.15f*wire_scale}
-Cwire_tn itrimn 0 {0.15f*wire_scale}
+Cwire_op outp 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_on outn 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_tp itrimp 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_tn itrimn 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_enn5 enn5 0 {0.15f*wire_scale}
+Cwire_enn4 enn4 0 {0.15f*wire_scale}
+Cwire_enn3 enn3 0 {0.15f*wire_scale}
+Cwire_enn2 enn2 0 {0.15f*wire_scale}
+Cwire_enn1 enn1 0 {0.15f*wire_scale}
+Cwire_enn0 enn0 0 {0.15f*wire_scale}
+Cwire_enp5 enp5 0 {0.15f*wire_scale}
+Cwire_enp4 enp4 0 {0.15f*wire_scale}
+Cwire_enp3 enp3 0 {0.15f*wire_scale}
+Cwire_enp2 enp2 0 {0.15f*wire_scale}
+Cwire_enp1 enp1 0 {0.15f*wire_scale}
+Cwire_enp0 enp0 0 {0.15f*wire_scale}
+Cwire_enx enx 0 {0.15f*wire_scale}
+Cwire_inp inp 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_inn inn 0 {0.15f*wire_scale*front_wire_scale}
+Cwire_en en 0 {0.15f*wire_scale}
 Cload_q q 0 1f
 Cload_qb qb 0 1f
 
