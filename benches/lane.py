@@ -23,7 +23,7 @@ PRBS_PERIOD = 127
 TAIL_UI = 16
 PROBE_BITS = 16
 RAMP = 300e-12
-CHANNEL_SECTIONS = 2
+CHANNEL_SECTIONS = 5
 
 # Integration settings, chosen on a full lane at ff_cold. Gear capped at 3 to 5 ps collapsed
 # the trim deck there while its transmitters were held on, and took twice the CPU of trap.
@@ -168,6 +168,15 @@ class Plan:
 
     def ui_simulated(self):
         return self.t_end / UI
+
+    def sequence(self):
+        """The data bits and the neighbours' bits with their launch times after the data's, in ps."""
+        t_data = self.t_tx_start + SERIALIZER_LATENCY
+        t_aggressor = self.t_tx_start + 6 * TCK
+        shifts = [t_aggressor - t_data, t_aggressor + UI / 2 - t_data]
+        return {"bits": list(self.serial), "start": self.prbs_start,
+                "neighbours": [(list(bits[:len(self.serial)]), 1e12 * shift)
+                               for bits, shift in zip(self.aggressors, shifts)]}
 
 
 def lane_deck(plan, paths, codes, strobe_latency, probes, out_file):
@@ -393,7 +402,7 @@ def make_channel(workdir):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise LaneError(f"channel generation failed:\n{result.stdout}\n{result.stderr}")
-    sys.stderr.write(result.stdout)
+    sys.stderr.write("".join(f"[channel] {line}\n" for line in result.stdout.splitlines()))
     channel = out / "channel.sp"
     if not channel.exists():
         raise LaneError(f"channel generation wrote no {channel}")
@@ -453,268 +462,5 @@ def run(workdir, paths, corner, codes, model=None):
     figures = combine(parts)
     figures["cpu_s_per_ui"] = sum(cpu) / sum(plan.ui_simulated() for plan in plans)
     figures["cpu_s"] = sum(cpu)
+    figures["sequences"] = [plan.sequence() for plan in plans]
     return figures
-
-
-# Codes found by the bench, until the logic trains them
-
-STROBE_CODE = 31
-DATA_CODE_START = 64
-HYS_CODE = 1
-GATE_OPEN_UI = 40.0
-DIVIDER_RELEASE_UI = 8.0
-TRIM_STEP_COARSE = 200e-12
-TRIM_STEP_FINE = 250e-12
-TRIM_SETTLE = 1.2e-9
-SWEEP_CODES = (0, 32, 64, 96, 127)
-
-
-def coarse_schedule():
-    """Up from 0 to 127 and down again in steps of 8, each step judged at its end."""
-    up = list(range(0, 128, 8)) + [127]
-    down = list(range(127, -1, -8)) + [0]
-    return [(0, False)] + [(c, True) for c in up] + [(c, True) for c in down], len(up)
-
-
-def fine_schedule(up_coarse, down_coarse):
-    """Single steps into each trip, each segment started from the rail that sets the comparator state.
-
-    The approach from the rail goes in unjudged steps of 8, because a large code jump kicks the
-    preamp load hard enough to trip the comparator on its own. For the same reason a coarse trip
-    can come early, so each fine segment runs a whole coarse step past it.
-    """
-    low = max(up_coarse - 12, 0)
-    high = min(down_coarse + 12, 127)
-    up = list(range(low, min(up_coarse + 8, 127) + 1))
-    down = list(range(high, max(down_coarse - 8, 0) - 1, -1))
-    rise = [(c, False) for c in range(0, low, 8)]
-    fall = [(c, False) for c in range(127, high, -8)]
-    return rise + [(c, True) for c in up] + fall + [(c, True) for c in down], len(up)
-
-
-def trim_deck(paths, vdd, schedules, step, out_file):
-    """Both receivers behind their coils, transmitters static, each trim code stepped from its own schedule."""
-    d = (f"* Gurd coil-referenced trim\n.include {paths['header']}\n.include {paths['netlist']}\n"
-         f".include {paths['channel']}\n")
-    d += bl.drivers()
-    d += bl.supply("tx", "vdd_tx", RAMP) + bl.supply("rx", "vdd_rx", RAMP) + bl.supply("bench", "vdd_bench", RAMP)
-
-    # Hold the transmitters idle
-    # A bridge held on gives the coils no edge either, but at ff_cold its predriver's static
-    # enable node made the time step collapse.
-    for prefix in ("td", "ts"):
-        d += f"X{prefix}pd vdd_tx 0 {prefix}_p {prefix}_n vdd_tx 0 tx_predrv\n"
-        d += bl.iref(f"{prefix}hb", f"{prefix}_iref", "vdd_tx", RAMP)
-        d += f"X{prefix}hb {prefix}_p {prefix}_n 0 {prefix}_iref {prefix}cp {prefix}cn vdd_tx 0 tx_hbridge\n"
-        d += joins([f"{prefix}_p", f"{prefix}_n", f"{prefix}cp", f"{prefix}cn"])
-    d += "Xchd tdcp tdcn rxdp rxdn 0 0 n1p n1n 0 0 n2p n2n coil_channel\n"
-    d += "Xchs tscp tscn rxsp rxsn 0 0 n3p n3n 0 0 n4p n4n coil_channel\n"
-    for node in ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n"):
-        d += f"Rload_{node} {node} 0 10k\n"
-
-    # Code schedules through the register decode, the first step held for the settle time
-    for key, prefix, q in (("data", "rd", "dq"), ("strobe", "rs", "sq")):
-        levels = [pins.trim_pins(code) for code, _ in schedules[key]]
-        nodes = [f"{prefix}_en{k}" for k in range(len(levels[0]))]
-        for k, node in enumerate(nodes):
-            d += bl.driven(f"{prefix}en{k}", node, [pin[k] for pin in levels], TRIM_SETTLE - step, step, vdd)
-        d += joins(nodes)
-        d += trim_receiver(prefix, f"rx{key[0]}p", f"rx{key[0]}n", " ".join(nodes), "vdd_rx", q, f"{q}b")
-        d += f"Cload_{q} {q} 0 1f\n"
-    steps = max(len(schedule) for schedule in schedules.values())
-    t_end = TRIM_SETTLE + steps * step
-    d += bl.transient(t_end, TMAX_QUIET, ["v(dq)", "v(sq)"], out_file, "trim", method=METHOD, reltol=RELTOL)
-    return d, t_end
-
-
-def trim_receiver(prefix, inp, inn, trim_nodes, supply, out_q, out_qb):
-    """Receiver whose trim enables come from bench nodes."""
-    hys = bl.tied([(HYS_CODE >> 1) & 1, HYS_CODE & 1], supply)
-    return (
-        bl.iref(f"{prefix}pa", f"{prefix}_iref_pa", supply, RAMP)
-        + bl.iref(f"{prefix}dac", f"{prefix}_iref_dac", supply, RAMP)
-        + bl.iref(f"{prefix}hy", f"{prefix}_iref_hy", supply, RAMP)
-        + f"X{prefix}pa {inp} {inn} {supply} {prefix}_iref_pa {prefix}_tp {prefix}_tn {prefix}_op {prefix}_on "
-          f"{supply} 0 rx_preamp\n"
-        + f"X{prefix}dac {trim_nodes} {supply} {prefix}_iref_dac {prefix}_tp {prefix}_tn {supply} 0 rx_trimdac\n"
-        + f"X{prefix}hy {prefix}_op {prefix}_on {supply} {prefix}_iref_hy {hys} {out_q} {out_qb} {supply} 0 rx_hyst\n"
-        + joins([inp, inn, f"{prefix}_tp", f"{prefix}_tn", f"{prefix}_op", f"{prefix}_on", out_q, out_qb], FRONT)
-    )
-
-
-def trip_codes(t, q, schedule, n_up, step, vth):
-    """Codes at which q first rises in the up segment and first falls in the down segment."""
-    ends = TRIM_SETTLE + np.arange(len(schedule)) * step - 0.1 * step
-    level = np.interp(ends, t, q) > vth
-    judged = [(k, code) for k, (code, judge) in enumerate(schedule) if judge]
-    up = judged[:n_up]
-    down = judged[n_up:]
-    if level[up[0][0]]:
-        raise LaneError(f"trim: the comparator was already high at code {up[0][1]}")
-    rising = [code for k, code in up if level[k]]
-    falling = [code for k, code in down if not level[k]]
-    if not rising:
-        raise LaneError("trim: the comparator never tripped high on the rising code sweep")
-    if not falling:
-        raise LaneError("trim: the comparator never tripped low on the falling code sweep")
-    if falling[0] == down[0][1] and falling[0] < 127:
-        raise LaneError(f"trim: the falling sweep began at code {falling[0]}, already past the trip")
-    return rising[0], falling[0]
-
-
-def midpoint(up, down):
-    """Code halfway between the trips, halves rounded up."""
-    return (up + down + 1) // 2
-
-
-def delay_sweep_deck(paths, vdd, out_file):
-    """Five deskew lines at spread codes, driven together by edges 1 ns apart.
-
-    The edges are spaced wider than the longest delay, so each output edge pairs with its own input edge.
-    """
-    d = f"* Gurd deskew sweep\n.include {paths['header']}\n.include {paths['netlist']}\n"
-    d += bl.drivers()
-    d += bl.supply("dly", "vdd_dly", RAMP) + bl.supply("bench", "vdd_bench", RAMP)
-    t0 = 3 * RAMP
-    d += bl.driven("in", "dly_in", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, t0, UI, vdd)
-    d += joins(["dly_in"])
-    for code in SWEEP_CODES:
-        d += f"Xdk{code} dly_in {bl.tied(pins.deskew_pins(code), 'vdd_dly')} dly{code} vdd_dly 0 rx_deskew\n"
-        d += f"Xsm{code} dly{code} vdd_dly 0 smp{code}r smp{code}f vdd_dly 0 rx_sampler\n"
-        d += joins([f"dly{code}"])
-    probes = ["v(dly_in)"] + [f"v(dly{code})" for code in SWEEP_CODES]
-    t_end = t0 + 34 * UI
-    d += bl.transient(t_end, TMAX, probes, out_file, "sweep", method=METHOD, reltol=RELTOL)
-    return d, probes, t0, t_end
-
-
-def delay_table(t, cols, probes, t0, vdd):
-    """Deskew delay of every code in ps, interpolated between the simulated codes."""
-    start = t0 + 4 * UI
-    delays = []
-    for code in SWEEP_CODES:
-        edges = []
-        for sign in (+1, -1):
-            inputs = crossings(t, cols["v(dly_in)"], vdd / 2, sign)
-            outputs = crossings(t, cols[f"v(dly{code})"], vdd / 2, sign)
-            inputs = inputs[(inputs > start) & (inputs < t[-1] - 6 * UI)]
-            if len(inputs) == 0 or len(outputs) == 0:
-                raise LaneError(f"delay sweep: no edges at code {code}")
-            # Pair each input edge with the first output edge of the same sign after it
-            after = np.searchsorted(outputs, inputs)
-            if after.max() >= len(outputs):
-                raise LaneError(f"delay sweep: an input edge at code {code} has no output edge")
-            edges.append(np.mean(outputs[after] - inputs))
-        delays.append(1e12 * np.mean(edges))
-    if np.any(np.diff(delays) <= 0):
-        raise LaneError(f"delay sweep: the delay does not rise with the code: {np.round(delays, 1)}")
-    log("deskew delay at codes " + ", ".join(f"{c}: {v:.1f} ps" for c, v in zip(SWEEP_CODES, delays)))
-    return np.interp(np.arange(128), SWEEP_CODES, delays)
-
-
-def pick_code(deskew_ps, centre_ps, code):
-    """Code that puts the data eye centre on the strobe edge, of the whole-UI choices nearest mid-range."""
-    ui_ps = UI * 1e12
-    target = deskew_ps[code] - centre_ps
-    choices = []
-    for k in range(-3, 4):
-        wanted = target + k * ui_ps
-        best = int(np.argmin(np.abs(deskew_ps - wanted)))
-        if abs(deskew_ps[best] - wanted) <= 0.1 * ui_ps:
-            choices.append(best)
-    if not choices:
-        raise LaneError("no deskew code brings the eye centre to the strobe edge")
-    return min(choices, key=lambda c: abs(c - 64))
-
-
-def strobe_latency(plan, t, cols, vdd):
-    """Strobe serializer edge to the strobe receiver output, the median over the settled preamble.
-
-    The receivers settle during the first half of the preamble, so the edges of its second
-    half are paired, each output rise with the last serializer rise before it.
-    """
-    start = plan.t_preamble_edge + PREAMBLE_UI // 2 * UI
-    stop = plan.t_preamble_edge + (PREAMBLE_UI - 2) * UI
-    serial = crossings(t, cols["v(ts_ser)"], vdd / 2, +1)
-    received = crossings(t, cols["v(sq)"], vdd / 2, +1)
-    received = received[(received > start) & (received < stop)]
-    if len(received) < 4 or len(serial) == 0 or serial[0] >= received[0]:
-        raise LaneError("the strobe receiver output does not follow the strobe through the preamble")
-    before = serial[np.searchsorted(serial, received) - 1]
-    return float(np.median(received - before))
-
-
-def bench_codes(workdir, paths, vdd):
-    """Codes from the bench's own trim, probe run and deskew sweep, in the logic's format."""
-    workdir = Path(workdir)
-
-    # Trim both receivers coarsely beside the deskew sweep
-    log("trimming both receivers through their coils, sweeping the deskew line beside them")
-    coarse, n_coarse = coarse_schedule()
-    deck, t_trim = trim_deck(paths, vdd, {"data": coarse, "strobe": coarse}, TRIM_STEP_COARSE, "trim_coarse.txt")
-    sweep, probes, t0, t_sweep = delay_sweep_deck(paths, vdd, "sweep.txt")
-    run_decks([(deck, "trim_coarse", t_trim, "trim_coarse.txt"), (sweep, "sweep", t_sweep, "sweep.txt")], workdir)
-    t, cols = lanemeas.read_waveforms(workdir / "trim_coarse.txt", ["v(dq)", "v(sq)"])
-    brackets = {key: trip_codes(t, cols[col], coarse, n_coarse, TRIM_STEP_COARSE, vdd / 2)
-                for key, col in (("data", "v(dq)"), ("strobe", "v(sq)"))}
-    t, cols = lanemeas.read_waveforms(workdir / "sweep.txt", probes)
-    deskew_ps = delay_table(t, cols, probes, t0, vdd)
-
-    # Trim in single steps across each trip
-    fine = {key: fine_schedule(*brackets[key]) for key in brackets}
-    deck, t_trim = trim_deck(paths, vdd, {key: fine[key][0] for key in fine}, TRIM_STEP_FINE, "trim_fine.txt")
-    bl.run_ngspice(deck, "trim_fine", workdir, t_trim, "trim_fine.txt")
-    t, cols = lanemeas.read_waveforms(workdir / "trim_fine.txt", ["v(dq)", "v(sq)"])
-    trim = {}
-    for key, col in (("data", "v(dq)"), ("strobe", "v(sq)")):
-        up, down = trip_codes(t, cols[col], fine[key][0], fine[key][1], TRIM_STEP_FINE, vdd / 2)
-        trim[key] = midpoint(up, down)
-        log(f"trim {key}: rising trip at code {up}, falling trip at code {down}, midpoint {trim[key]}")
-
-    # Probe run at the starting deskew code, for the eye centre and the strobe latency
-    codes = {"trim": [trim["data"]] * 8 + [trim["strobe"]], "hys": HYS_CODE,
-             "deskew": [DATA_CODE_START] * 8, "strobe_delay": STROBE_CODE,
-             "gate_open_ui": GATE_OPEN_UI, "divider_release_ui": DIVIDER_RELEASE_UI}
-    log(f"probe run: {PROBE_BITS} PRBS bits at data code {DATA_CODE_START}, strobe code {STROBE_CODE}")
-    plan = Plan(PROBE_BITS, vdd)
-    # Time the gate with a nominal strobe latency until the probe has measured it
-    deck = lane_deck(plan, paths, codes, 100e-12, PROBES, "probe.txt")
-    bl.run_ngspice(deck, "probe", workdir, plan.t_end, "probe.txt", "lane")
-    t, cols = lanemeas.read_waveforms(workdir / "probe.txt", ["v(dsin)", "v(ck)", "v(td_ser)", "v(ts_ser)", "v(sq)"])
-    latency = strobe_latency(plan, t, cols, vdd)
-    # Judge the probe eye from the second half of the preamble on
-    rise = crossings(t, cols["v(td_ser)"], vdd / 2, +1)
-    t_settled = rise[rise > plan.t_tx_start][0] + PREAMBLE_UI // 2 * UI
-    eye = lanemeas.eye_width(t, cols["v(dsin)"], cols["v(ck)"], UI, vdd / 2, t_settled)
-    log(f"probe eye: width {eye.width_ui:.3f} UI, centre offset {eye.centre_ps:.1f} ps, "
-        f"strobe latency {latency * 1e12:.1f} ps")
-    codes["deskew"] = [pick_code(deskew_ps, eye.centre_ps, DATA_CODE_START)] * 8
-    codes["strobe_latency_ps"] = latency * 1e12
-    log(f"data deskew code {codes['deskew'][0]}")
-    return codes
-
-
-def main():
-    settings = bl.setup(TAG)
-    workdir = settings["workdir"]
-    paths = {"header": settings["header"], "netlist": settings["netlist"]}
-    log("generating the channel")
-    paths["channel"] = make_channel(workdir)
-
-    codes = bench_codes(workdir, paths, settings["vdd"])
-    cpu_codes = bl.cpu_total()
-    figures = run(workdir, paths, settings, codes)
-    figures["trim_data_code"] = codes["trim"][0]
-    figures["trim_strobe_code"] = codes["trim"][8]
-    figures["data_code"] = codes["deskew"][0]
-    figures["strobe_code"] = codes["strobe_delay"]
-    figures["cpu_s_codes"] = cpu_codes
-    bl.print_figures(figures)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (bl.BenchError, lanemeas.MeasurementError) as error:
-        print(f"[lane] error: {error}", file=sys.stderr)
-        sys.exit(1)

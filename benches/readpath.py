@@ -16,6 +16,7 @@ from model.params import ParamsError  # noqa: E402
 from model.predict import predict  # noqa: E402
 
 STAGES = ("model", "lane")
+TRAINING_FIGURES = ("wake_clocks", "training_us", "wake_clocks_hot", "sampling_shift_ui", "model_shift_ui")
 
 
 def code_figures(codes):
@@ -45,10 +46,10 @@ def compare(params, codes, sequences, figures):
         widths.append(got["eye_width_ui"])
         setups.append(got["setup_ps"])
         holds.append(got["hold_ps"])
-    model = {"model_eye_height_mv": min(heights), "model_eye_width_ui": min(widths),
-             "model_setup_ps": min(setups), "model_hold_ps": min(holds)}
-    model["height_error_pct"] = error_pct(model["model_eye_height_mv"], figures["eye_height_mv"])
-    model["width_error_pct"] = error_pct(model["model_eye_width_ui"], figures["eye_width_ui"])
+    model = {"predicted_eye_height_mv": min(heights), "predicted_eye_width_ui": min(widths),
+             "predicted_setup_ps": min(setups), "predicted_hold_ps": min(holds)}
+    model["height_error_pct"] = error_pct(model["predicted_eye_height_mv"], figures["eye_height_mv"])
+    model["width_error_pct"] = error_pct(model["predicted_eye_width_ui"], figures["eye_width_ui"])
     return model
 
 
@@ -61,12 +62,27 @@ def main(argv):
         settings = bl.setup(stage)
         paths = {"header": settings["header"], "netlist": settings["netlist"]}
 
-        # Characterise, build the model and train the logic on it
-        result = model_bench.run(settings["workdir"], paths, settings["corner"])
-        codes = result.pop("codes")
-        models = result.pop("models")
-        bl.print_figures({key: value for key, value in result.items()
+        # Characterise and build the model
+        state = model_bench.model_stage(settings["workdir"], paths, settings["corner"])
+        result = state[1]
+        models = result["models"]
+
+        # The lane judges its own eye, so there the model's figures carry a prefix
+        prefix = "" if stage == "model" else "model_"
+        bl.print_figures({f"{prefix}{key}": value for key, value in result.items()
                           if isinstance(value, (int, float)) and not isinstance(value, bool)})
+
+        # Train the logic on the model. A logic that cannot train leaves the training and wake rows
+        # without a value, which fails them, while the model's own figures above still stand.
+        try:
+            trained = model_bench.train_stage(*state)
+        except model_bench.TrainingFailed as error:
+            print(f"[{stage}] the logic did not train on the model: {error}", file=sys.stderr, flush=True)
+            bl.print_figures({"trained": 0})
+            return 0 if stage == "model" else 1
+        codes = trained["codes"]
+        bl.print_figures({f"{prefix}{key}": trained[key] for key in TRAINING_FIGURES if key in trained})
+        bl.print_figures({"trained": 1})
         bl.print_figures(code_figures(codes))
         if stage == "model":
             return 0

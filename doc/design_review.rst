@@ -41,15 +41,17 @@ Findings
      - An eye at 1e-12 taken as the UI less the transition spread cannot see a false flip or a
        missed pulse of a hysteresis receiver.
      - The model's bathtub adds both amplitude terms and reads zero when they alone exceed 1e-12.
-     - Not built: the model bench and its unit test against analytic Q values (pending).
+     - Model unit tests against analytic Q values for a known hysteresis, offset and sigma
+       (``tests/test_model.py``). Row ``eye_1e12`` (model bench).
    * - R4
      - serious
      - A +-64 mV trim with the midpoint method needs both trips in range, so 1 to 4% of dies lose a
        bit.
      - 7-bit DAC, +-128 mV in 2 mV steps, unit current from a replica of the preamp pair. A trip not
        found ends by time-out with the end code kept and a flag set.
-     - Block bench ``tb_rx_trimdac``. The 50-seed ``offset`` bench and the logic case with an offset
-       out of range are not built (pending).
+     - Block bench ``tb_rx_trimdac``. Logic case ``offset_out_of_range`` (+150 and -150 mV flagged
+       with end codes 0 and 127, the other bits trained). The 50-seed ``offset`` bench is not built
+       (pending).
    * - R5
      - serious
      - A gate enable from the word clock at any strobe phase makes a runt, and closing at a word
@@ -57,14 +59,14 @@ Findings
      - ``en`` is retimed by two flip-flops on the falling edge of the ungated strobe, then held by a
        latch transparent while the strobe is low. The gated logic is reset while the gate is closed.
      - Block bench ``tb_rx_gate`` sweeps the enable over a strobe period and prints the narrowest
-       pulse. The logic bench with repeated wakes is not built (pending).
+       pulse. Logic cases ``wakes`` (100 wakes at random strobe phase) and ``idle_entry``.
    * - R6
      - serious
      - A gate setting judged by the sync word passes every opening before the preamble and needs
        trained deskew. Wake had no time-out.
      - A setting is judged by the gated strobe's edge count through rx_div2, with a 64 UI preamble
        and a wake time-out with one retry.
-     - Not built: logic cases for the gate search, a missing strobe and a late sideband (pending).
+     - Logic cases ``training``, ``strobe_missing``, ``sideband_late`` and ``wake_timeout``.
    * - R7
      - serious
      - rx_div2 and the rising-edge sampler launch on the same edge, leaving 3 to 5 ps at the demux.
@@ -78,8 +80,9 @@ Findings
        waking hot moves the sampling point by 0.15 to 0.2 UI.
      - The data path carries unloaded copies of rx_gate and rx_clkbuf. Centring keeps the passing
        run nearest mid-range.
-     - The replica is in the lane. The model case that trains at -10 C and wakes at 105 C is not
-       built (pending).
+     - The replica is in the lane. At ss_cold and ff_cold the model bench characterises the blocks
+       at 105 C as well, wakes the logic with the cold-trained codes and prints the shift and the
+       worse wake (row ``wake``).
    * - R9
      - serious
      - A transistor eye at its 0.45 UI limit leaves 0.20 to 0.23 UI at 1e-12.
@@ -89,7 +92,8 @@ Findings
      - minor
      - A 0.1 us bias settle takes most of the 64-clock wake budget.
      - Bias mirrors and common-mode references stay on in idle.
-     - The cells keep their mirrors on with ``en`` low. Row ``wake`` waits for the model (pending).
+     - The cells keep their mirrors on with ``en`` low. The model bench measures one settle time
+       (3.3 to 4.9 ns) and the logic uses it for training and wake (row ``wake``).
    * - R11
      - minor
      - The smallest pulse over the run includes the half-size first step from zero current.
@@ -105,7 +109,8 @@ Findings
      - minor
      - A coil-layout fault judged through the lane reruns the lane at five corners.
      - The coil fault is aimed at the model bench, and the doubled-wire study is a make target.
-     - Not built: the model bench, the coil fault and the doubled-wire target (pending).
+     - The circuit fault ``model_hys_bit1_fins`` is aimed at the model bench. The coil fault and
+       the doubled-wire target are not built (pending).
    * - W1
      - serious
      - At ss the strobe code of half a UI at tt leaves passing deskew runs one UI apart. A few ps of
@@ -115,7 +120,8 @@ Findings
      - After lock, the logic delays early bits by whole words so that all eight sync words leave
        together. The logic bench must compare words across bits with bits one UI apart at all 16
        boundaries.
-     - Not built: the logic and its bench (pending, ``case_word_alignment``).
+     - Logic case ``word_boundaries``: bits one UI apart at all 16 positions, words compared
+       across bits.
    * - W2
      - serious
      - The model's 1e-12 eye leaves out the residual offset. At ff the 114 mV pulse and two 3%
@@ -124,8 +130,9 @@ Findings
      - The statistical eye takes the offset bench's worst residual, in both signs, into its
        amplitude terms at each corner. The hysteresis is set from the ff sum of crosstalk, offset
        and noise as well as the ss pulse.
-     - Not built: the model and the offset bench (pending, ``case_offset_in_eye``). The lane's
-       two PRBS7 neighbours at ff cover the crosstalk part on transistors.
+     - The model's amplitude terms carry the 8 mV residual in both signs at every corner (row
+       ``eye_1e12``). The offset bench that holds the 8 mV is not built (pending). The lane's two
+       PRBS7 neighbours cover the crosstalk part on transistors.
    * - W3
      - serious
      - Entering idle closes the gate at a word boundary, so the last words in the demux,
@@ -133,5 +140,126 @@ Findings
        not, so the host reads stale entries.
      - The strobe keeps running until the last word is written and read, then the gate closes and
        both pointers are reset together.
-     - Not built: the logic and a bench that compares the whole word sequence across idle entry
-       (pending, ``case_idle_entry``).
+     - Logic case ``idle_entry``: PRBS7 words compared across six idle entries, both pointers at
+       zero, nothing read while idle. The logic fault ``logic_fifo_read_reset`` leaves the read
+       pointer out of the gate's reset and fails the logic bench.
+
+Second round
+------------
+
+After the first lane landed, the lane was read as a designer would (netlists, decks, logs and
+waveforms of a CI run at all five corners), the channel was recomputed independently, the
+measurement code was mutated by hand, and a reviewer who had no part in the plan read the changed
+plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Every lane code came from the bench (strobe code fixed, trim from the lane's own decks, data
+       code from a probe run that centred the eye on the strobe edge), so zero errors showed only
+       that an oracle-centred lane works.
+     - The lane is the second stage of the model script and takes every code from the logic trained
+       on the model.
+     - Bench ``lane`` (``benches/readpath.py lane``) with rows ``prbs``, ``eye_width`` and the
+       project's own row ``centring``.
+   * - S2
+     - serious
+     - Without mismatch the lane's trim midpoint is 64 at every corner, so the lane's trim measures
+       nothing.
+     - The trim search with mismatch is the ``offset`` bench.
+     - Not built (pending, ``bench_offset``).
+   * - S3
+     - serious
+     - Nets between blocks in the lane deck carried no wire load, so the lane ran faster than the
+       rule allows and the doubled-wire study could not move it.
+     - Every net that joins two blocks in a bench deck carries 0.15 fF times the wire scale, and the
+       front end's nets also the front-end scale.
+     - Unit test of the lane's deck builder that finds such a capacitor on every shared net
+       (``tests/test_lane.py``).
+   * - S4
+     - serious
+     - Step collapses reran whole decks at a 1 ps cap, and the CPU of a failed attempt was not
+       counted.
+     - Integration method and step cap chosen on a full lane at ff_cold; no rerun path; failed
+       attempts counted.
+     - The lane log at every corner (no rerun); ``benchlib.run_ngspice`` counts every attempt.
+   * - S5
+     - serious
+     - The first lane cost 7 to 8 CPU s a UI, and CI took 97 of its 120 minutes with two benches.
+     - Static decode moved into the logic, the strobe's static 4:2 stage tied with its clock load
+       kept, the full run split into two decks side by side, no probe run or sweep.
+     - ``cpu_s_per_ui`` printed by the lane; the CI time of each landing.
+   * - S6
+     - serious
+     - The run check accepted ``simulation(s) aborted`` in lower case with exit code 0 and never
+       checked that the waveform reached the end time.
+     - A run counts only if its waveform reaches the deck's end time, and markers are matched
+       without regard to case.
+     - ``tests/test_benchlib.py`` with constructed logs and truncated, missing, garbled and stale
+       waveforms on a stand-in simulator.
+   * - S7
+     - minor
+     - Seven of 23 hand-made mutants of the measurement code survived.
+     - Tests for the energy's strobe share, the preamble offset of the PRBS window, the trim
+       midpoint's rounding, the delay parser's zero-delay boundary and the gap-to-mutual mapping.
+     - Each mutant was made by hand once and failed its test (``tests/test_lane.py``,
+       ``tests/test_delaymeas.py``, ``tests/test_channel.py``).
+   * - S8
+     - minor
+     - The stated neighbour coupling was the M ratio at 12 um, not the worst received pulse, and
+       the lane's two-section coil ladder rang 9 to 12% low.
+     - The channel prints the neighbour pulse ratio at its corner, and the ladder has five sections
+       (ring within 1.2% of six at ss_cold).
+     - ``tests/test_channel.py`` (known six-coil case, ladder convergence at ss_cold, with two
+       sections kept as a listed miss).
+   * - S9
+     - minor
+     - The bench plumbing was written twice and the bench driver twelve times.
+     - ``benches/benchlib.py`` serves every bench script, and the block decks include
+       ``benches/blocks/bench_driver.inc``.
+     - ``duplicates`` on the change.
+   * - S10
+     - serious
+     - The two current reversals of the bridge differ by about 20% in dI/dt.
+     - The model carries pulse responses of both signs.
+     - Model figures ``pulse_rise_mv`` and ``pulse_fall_mv`` at every corner.
+   * - F1
+     - serious
+     - With the hysteresis near 22 mV the ff sum of crosstalk, ring, 8 mV offset and noise exceeds
+       it, so the model eye at 1e-12 is zero.
+     - The model bench prints the ring share, the hysteresis of all four codes, the code in use and
+       both amplitude margins.
+     - Row ``eye_1e12`` at every corner.
+   * - F2
+     - serious
+     - A skew between the trim DAC's top bit and the others at the major carry sends the DAC to a
+       rail and trips the comparator.
+     - The DAC's switch drives are slow against code steps, and its decode is register bits, so the
+       step from 63 to 64 toggles only the extra unit's enable.
+     - The transient check of the offset bench is not built (pending, ``bench_offset``).
+   * - F3
+     - serious
+     - The noiseless transistor eye is nearly a whole UI, so a code 0.45 UI off still gives zero
+       errors.
+     - The lane prints setup and hold at the logic's codes beside the model's, and a project row
+       holds the centring error within 0.1 UI.
+     - Row ``centring`` (lane bench).
+   * - F4
+     - serious
+     - At 6 to 7 CPU s a UI one lane bench alone sets CI's wall time.
+     - Two decks of one PRBS7 period side by side; the model and other benches start alongside.
+     - The CI time of each landing.
+   * - F5
+     - serious
+     - Nothing checked that a die trained cold wakes hot without retraining.
+     - At ss_cold and ff_cold the model bench wakes at 105 C (and at ff_cold also 0.70 V) with the
+       cold-trained codes.
+     - Row ``wake`` at ss_cold and ff_cold, with ``sampling_shift_ui`` printed.

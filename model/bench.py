@@ -24,7 +24,7 @@ from channel.network import PORT_LEAK_OHM, build_circuit, network  # noqa: E402
 
 TAG = "model"
 PARALLEL_RUNS = 2
-CHANNEL_SECTIONS = 4
+CHANNEL_SECTIONS = 5
 HOT_C = 105.0
 HOT_LOW_VDD = 0.70
 UI_PS = UI * 1e12
@@ -384,6 +384,13 @@ def worse_case(cases):
 
 # Training entry
 
+LINK_FAILED = 3
+
+
+class TrainingFailed(benchlib.BenchError):
+    """The logic ran on the model but did not train or wake."""
+
+
 def train(workdir, params_path, hot_path=None):
     codes_path = Path(workdir) / "codes.json"
     codes_path.unlink(missing_ok=True)
@@ -396,6 +403,8 @@ def train(workdir, params_path, hot_path=None):
     log("training: " + " ".join(command[1:]))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(result.stdout + result.stderr)
+    if result.returncode == LINK_FAILED:
+        raise TrainingFailed("the logic did not train or wake on this corner's model")
     if result.returncode != 0:
         raise benchlib.BenchError(f"training failed with exit code {result.returncode}")
     try:

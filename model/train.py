@@ -19,6 +19,15 @@ class TrainingError(RuntimeError):
     """The RTL could not be trained or woken on the model."""
 
 
+class LinkFailed(TrainingError):
+    """The simulation ran, but the logic did not train or wake on these parameters."""
+
+
+# Checks of the training entry that fail on the link, not on the bench; exit code for them
+LINK_OUTCOMES = ("training did not complete", "words lost after training", "idle not reached", "wake failed")
+LINK_FAILED = 3
+
+
 def log(message):
     print(f"[train] {message}", flush=True)
 
@@ -65,7 +74,10 @@ def train(params_path, out_path, hot_path=None, work=None):
         if problem is None:
             problem = testcase.find("error")
         if problem is not None:
-            raise TrainingError(f"{problem.get('message') or 'the training entry failed'}")
+            message = problem.get("message") or "the training entry failed"
+            if any(outcome in message for outcome in LINK_OUTCOMES):
+                raise LinkFailed(message)
+            raise TrainingError(message)
     if not out_path.exists():
         raise TrainingError("the training entry wrote no codes")
     codes = json.loads(out_path.read_text())
@@ -84,6 +96,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         codes = train(args.params, args.out, args.hot, args.work)
+    except LinkFailed as error:
+        log(f"the logic did not train or wake: {error}")
+        return LINK_FAILED
     except (bitlevel.ParamsError, TrainingError, OSError) as error:
         log(f"failed: {error}")
         return 1

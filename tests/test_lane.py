@@ -9,7 +9,7 @@ import lane
 
 PS = 1e-12
 VDD = 0.7
-STEP = 200 * PS
+
 
 
 def square(t, period, t_rise, vdd=VDD, edge=4 * PS):
@@ -27,63 +27,6 @@ def test_crossings_direction():
     falling = lane.crossings(t, v, VDD / 2, -1)
     np.testing.assert_allclose(rising, [102e-12, 352e-12, 602e-12, 852e-12], atol=0.01 * PS)
     np.testing.assert_allclose(falling, [227e-12, 477e-12, 727e-12, 977e-12], atol=0.01 * PS)
-
-
-def trim_waveform(schedule, n_up, up_code, down_code):
-    """q rises in the up segment at up_code and falls in the down segment at down_code."""
-    t = np.arange(0, lane.TRIM_SETTLE + len(schedule) * STEP, 1 * PS)
-    q = np.zeros_like(t)
-    high = False
-    judged = 0
-    for k, (code, judge) in enumerate(schedule):
-        if judge:
-            judged += 1
-            if judged <= n_up and code == up_code:
-                high = True
-            if judged > n_up and code == down_code:
-                high = False
-        start = lane.TRIM_SETTLE + (k - 1) * STEP + 0.3 * STEP
-        q[t >= max(start, 0)] = VDD if high else 0.0
-    return t, q
-
-
-@pytest.mark.parametrize("up_code, down_code", [(77, 51), (51, 40)])
-def test_trip_codes_fine(up_code, down_code):
-    schedule, n_up = lane.fine_schedule(up_code + 3, down_code - 3)
-    t, q = trim_waveform(schedule, n_up, up_code, down_code)
-    assert lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2) == (up_code, down_code)
-
-
-def test_trip_codes_after_early_coarse_trip():
-    # A code step of 8 can trip the comparator before its static trip
-    schedule, n_up = lane.fine_schedule(72, 47)
-    t, q = trim_waveform(schedule, n_up, 75, 43)
-    assert lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2) == (75, 43)
-
-
-def test_trip_codes_coarse():
-    schedule, n_up = lane.coarse_schedule()
-    t, q = trim_waveform(schedule, n_up, 80, 47)
-    assert lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2) == (80, 47)
-
-
-def test_trip_codes_bad_bracket():
-    schedule, n_up = lane.fine_schedule(70, 50)
-    t, q = trim_waveform(schedule, n_up, 58, 50)
-    with pytest.raises(lane.LaneError, match="already high at code 58"):
-        lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2)
-    t, q = trim_waveform(schedule, n_up, 70, 62)
-    with pytest.raises(lane.LaneError, match="already past the trip"):
-        lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2)
-
-
-def test_trip_codes_refuses():
-    schedule, n_up = lane.coarse_schedule()
-    t = np.arange(0, lane.TRIM_SETTLE + len(schedule) * STEP, 1 * PS)
-    with pytest.raises(lane.LaneError, match="never tripped high"):
-        lane.trip_codes(t, np.zeros_like(t), schedule, n_up, STEP, VDD / 2)
-    with pytest.raises(lane.LaneError, match="already high"):
-        lane.trip_codes(t, np.full_like(t, VDD), schedule, n_up, STEP, VDD / 2)
 
 
 def test_serial_from_demux_order():
@@ -107,20 +50,6 @@ def test_serial_from_demux_order():
     first = int(round(times[0] / (125 * PS)))
     np.testing.assert_array_equal(received, bits[first:first + len(received)])
 
-
-@pytest.mark.parametrize("centre_ps, expected", [(10.0, 59), (-40.0, 84), (40.0, 44), (-10.0, 69)])
-def test_pick_code(centre_ps, expected):
-    deskew = 20.0 + 2.0 * np.arange(128)
-    assert lane.pick_code(deskew, centre_ps, 64) == expected
-
-
-def test_pick_code_refuses():
-    flat = np.full(128, 50.0)
-    with pytest.raises(lane.LaneError):
-        lane.pick_code(flat, 60.0, 64)
-
-
-# Deck builder: wire on every net between blocks
 
 PATHS = {"header": "header.sp", "netlist": "cells.spice", "channel": "channel.sp"}
 CODES = {"trim": [60] * 8 + [70], "hys": 1, "deskew": [40] * 8, "strobe_delay": 31,
@@ -189,17 +118,6 @@ def test_lane_deck_wires_caught():
     deck = re.sub(r"^Cwire_dsin .*\n", "", deck, flags=re.M)
     with pytest.raises(AssertionError, match="dsin"):
         check_wires(deck)
-
-
-def test_trim_deck_wires():
-    schedule, _ = lane.coarse_schedule()
-    deck, _ = lane.trim_deck(PATHS, VDD, {"data": schedule, "strobe": schedule}, STEP, "trim.txt")
-    check_wires(deck, FRONT_NETS)
-
-
-def test_sweep_deck_wires():
-    deck, *_ = lane.delay_sweep_deck(PATHS, VDD, "sweep.txt")
-    check_wires(deck)
 
 
 def test_lane_deck_codes():
@@ -279,17 +197,6 @@ def test_energy_strobe_share():
     assert figures["energy_pj"] == pytest.approx(0.175, rel=1e-6)
 
 
-@pytest.mark.parametrize("up, down, expected", [(67, 60, 64), (66, 60, 63), (70, 57, 64), (64, 64, 64)])
-def test_midpoint_rounds_half_up(up, down, expected):
-    assert lane.midpoint(up, down) == expected
-
-
-def test_trim_midpoint_from_waveform():
-    schedule, n_up = lane.fine_schedule(70, 57)
-    t, q = trim_waveform(schedule, n_up, 68, 59)
-    assert lane.midpoint(*lane.trip_codes(t, q, schedule, n_up, STEP, VDD / 2)) == 64
-
-
 def part(errors, width, centre, energy):
     return {"errors": errors, "bits": 127, "pulse_mv": 70.0 + width, "eye_height_mv": 50.0 + width,
             "eye_height_pos_mv": 51.0, "eye_height_neg_mv": 49.0, "eye_width_ui": width,
@@ -308,19 +215,6 @@ def test_combine_worst_in_both_orders():
         assert figures["setup_ps"] == pytest.approx(40.7) and figures["hold_ps"] == pytest.approx(44.1)
         assert figures["centre_offset_ps"] == -6.0 and figures["centring_ui"] == pytest.approx(0.048)
         assert figures["energy_pj"] == pytest.approx((0.8 * 100 + 1.0 * 102) / 202)
-
-
-def test_strobe_latency_settled_preamble():
-    # The receiver output follows the strobe 60 ps late, but only after 4 ns of settling
-    plan = lane.Plan(lane.PROBE_BITS, VDD)
-    t = np.arange(0, plan.t_end, 0.5 * PS)
-    strobe = square(t, 2 * lane.UI, plan.t_preamble_edge)
-    received = np.where(t > 4e-9, square(t, 2 * lane.UI, plan.t_preamble_edge + 60 * PS), 0.0)
-    cols = {"v(ts_ser)": strobe, "v(sq)": received}
-    assert lane.strobe_latency(plan, t, cols, VDD) == pytest.approx(60 * PS, abs=0.1 * PS)
-    cols["v(sq)"] = np.zeros_like(t)
-    with pytest.raises(lane.LaneError, match="does not follow"):
-        lane.strobe_latency(plan, t, cols, VDD)
 
 
 def lane_waveforms(plan, path, flip=None):
