@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane logic eye delay channel plots signoff clean
+.PHONY: all deps test lane model logic eye delay channel plots signoff clean
 
 all: test
 
@@ -18,9 +18,13 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-# Transistor lane at one corner (channel, trim, PRBS7)
+# Model, training on it, then the transistor lane at the logic's codes, at one corner
 lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Model bench at one corner: block characterisation, statistical eye, training and wake
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Logic bench: RTL on the bit-level model, with the reset test
 logic: deps
@@ -28,7 +32,7 @@ logic: deps
 
 # Eye picture of the last lane run at one corner
 eye: deps
-	$(PYTHON) benches/eyeplot.py build/signoff/gurd.sim.lane/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png --corner $(CORNER)
+	$(PYTHON) benches/eyeplot.py build/signoff/gurd/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png --corner $(CORNER)
 
 # Deskew and strobe delay lines over every code
 delay: deps

@@ -24,7 +24,8 @@ def fold(t, v, t_ref, window, t_from, t_to):
 
 def main():
     parser = argparse.ArgumentParser(description="eye of a lane run at the sampler input and the preamp output")
-    parser.add_argument("run", help="lane run folder holding lane.txt")
+    parser.add_argument("run", help="lane run folder holding the deck waveforms")
+    parser.add_argument("--deck", default="lane1", help="deck whose waveform is folded")
     parser.add_argument("png", help="output picture")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
@@ -35,7 +36,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    wave = Path(args.run) / "lane.txt"
+    wave = Path(args.run) / f"{args.deck}.txt"
     print(f"reading {wave}")
     t, cols = lanemeas.read_waveforms(wave, ["v(dsin)", "v(ck)", "v(rd_op)", "v(rd_on)"])
     t_from, t_to = args.from_ns * 1e-9, t[-1]
