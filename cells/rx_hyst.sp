@@ -11,27 +11,29 @@ Ntail_pass iref en tailg vss nmos_lvt l=20n nfin=1 $ passes the 0.3 V bias, only
 Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds every tail gate at vss when idle
 
 * input pair, degenerated so that it stays linear up to the trip
-Nin_p on inp sa vss nmos_lvt l=20n nfin=12 $ 28 uA, gm about 0.5 mS, linear over the 70 mV trip
+Nin_p on inp sa vss nmos_lvt l=20n nfin=12 $ 39 uA, 1/gm about as large as half of Rdegen
 Nin_n op inn sb vss nmos_lvt l=20n nfin=12 $ matches Nin_p
-Rdegen sa sb 1k
-Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=10 $ 28 uA for each half
-Ntail_b sb tailg vss vss nmos_lvt l=20n nfin=10 $ 28 uA for each half
+Rdegen sa sb 3k $ halves the pair's gm, so the transconductance moves little with corner
+Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=14 $ 39 uA for each half, the pair can steer 78 uA
+Ntail_b sb tailg vss vss nmos_lvt l=20n nfin=14 $ 39 uA for each half, the pair can steer 78 uA
 
 * cross-coupled pair, its tail current sets the hysteresis
-Nx_p op on sx vss nmos_lvt l=20n nfin=12 $ loop gain about 3 at 80 uA, holds 0.27 V of swing
-Nx_n on op sx vss nmos_lvt l=20n nfin=12 $ matches Nx_p
-Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=22 $ 63 uA always on, about 15 mV at the preamp input
-Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=6 $ adds about 8 mV
-Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 $ switch, small drop at 17 uA
-Nhys_1 sx1 tailg vss vss nmos_lvt l=20n nfin=12 $ adds about 16 mV
-Nhys_1sw sx hys1 sx1 vss nmos_slvt l=20n nfin=8 $ switch, small drop at 35 uA
+* The pair runs at low density, so its loop gain stays well above one at every corner. The
+* hysteresis then follows the tail current instead of shrinking with the loop gain when hot.
+Nx_p op on sx vss nmos_slvt l=20n nfin=16 $ 3 uA a fin at code 3, high gm/Id, low vt for tail headroom
+Nx_n on op sx vss nmos_slvt l=20n nfin=16 $ matches Nx_p
+Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=16 $ 45 uA always on, about 13 mV at the preamp input
+Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=3 $ adds about 5 mV, so code 1 stays under 20 mV
+Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 $ switch, small drop at 8 uA
+Nhys_1 sx1 tailg vss vss nmos_lvt l=20n nfin=15 $ adds about 26 mV, code 3 from 43 to 47 mV over the corners
+Nhys_1sw sx hys1 sx1 vss nmos_slvt l=20n nfin=10 $ switch, small drop at 42 uA
 
 * loads
-Rload_p vdd op 3.5k
-Rload_n vdd on 3.5k
+Rload_p vdd op 3.5k $ 0.16 to 0.33 V of latched swing over the codes
+Rload_n vdd on 3.5k $ matches Rload_p
 
 * second CML stage with a wide swing, then inverters
-Nc2_p c2n op c2s vss nmos_lvt l=20n nfin=6 $ fully steered by the 0.27 V first-stage swing
+Nc2_p c2n op c2s vss nmos_lvt l=20n nfin=6 $ steered by the 0.16 V or more of first-stage swing
 Nc2_n c2p on c2s vss nmos_lvt l=20n nfin=6 $ matches Nc2_p
 Nc2_tail c2s tailg vss vss nmos_lvt l=20n nfin=14 $ 40 uA
 Rc2_p vdd c2p 11k

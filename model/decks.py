@@ -42,6 +42,11 @@ TRIP_START = 2e-9
 TRIP_HOLD = 150e-12
 
 
+# A 1 GOhm shunt on every node lets the operating point of the front end converge at ss_cold
+# (-10 C), where Newton, gmin and source stepping all fail with 1 TOhm. It takes under 1 nA a node.
+SHUNT = ".option rshunt=1e9\n"
+
+
 def pins(levels, supply):
     return benchlib.tied(levels, supply)
 
@@ -113,7 +118,7 @@ def channel(prefix, txp, txn, rxp, rxn):
 
 def front_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model front end", channel=True)
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("tx", "vdd_tx") + constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     probes = []
     for chain, iref_ua in BRIDGE_IREF_UA.items():
@@ -133,7 +138,7 @@ def front_deck(paths, vdd, out_file):
 
 def crosstalk_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model crosstalk", channel=True)
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("tx", "vdd_tx") + constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     d += transmitter("v", [0] * 4, "vdd_tx", 20.0, vdd)
     d += transmitter("g", CROSSTALK_BITS, "vdd_tx", 20.0, vdd)
@@ -152,7 +157,7 @@ def crosstalk_deck(paths, vdd, out_file):
 
 def settle_deck(paths, vdd, out_file, t_en=200e-12, t_end=8e-9):
     d = header(paths, "Gurd model settle", channel=True)
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("tx", "vdd_tx") + constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     d += benchlib.step_input("en", "en", t_en, vdd)
     d += benchlib.wire("en", WIRE)
@@ -174,7 +179,7 @@ def settle_deck(paths, vdd, out_file, t_en=200e-12, t_end=8e-9):
 
 def paths_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model receive paths")
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     zero = pins(codes.deskew_pins(0), "vdd_rx")
 
@@ -210,7 +215,7 @@ def paths_deck(paths, vdd, out_file):
 
 def delay_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model delay codes")
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     d += benchlib.driven("in", "dly_in", DELAY_BITS, T0, UI, vdd)
     d += benchlib.wire("dly_in", WIRE)
@@ -230,7 +235,7 @@ def delay_deck(paths, vdd, out_file):
 
 def aperture_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model sampler aperture")
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     d += benchlib.driven("clk", "clk_in", [1, 0] * (len(APERTURE_BITS) // 2 + 2), T0, UI, vdd)
     d += "Xcb clk_in ck ckb vdd_rx 0 rx_clkbuf\n"
@@ -290,7 +295,7 @@ def trips_deck(paths, code, out_file):
 
 def preamp_ac_deck(paths, out_file):
     d = header(paths, "Gurd model preamp response")
-    d += ".option rshunt=1e12\n"
+    d += SHUNT
     d += constant_supply("rx", "vdd_rx")
     d += "Vin ac_p ac_m dc 0 ac 1\n"
     d += "Rcoil_p ac_p pa_inp 15\nRcoil_n ac_m pa_inn 15\n"

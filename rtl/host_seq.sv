@@ -281,7 +281,7 @@ module host_seq (
       settle_clocks    <= 8'd10;
       gate_setting     <= 4'd4;
       min_run          <= 7'd8;
-      hys_code         <= 2'd1;
+      hys_code         <= 2'd3;
       strobe_code      <= 7'd31;
       trim_code        <= {9{7'd64}};
       trim_flags       <= '0;
