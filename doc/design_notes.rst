@@ -35,6 +35,24 @@ Resonance near 41 GHz
    ringing is left to the H-bridge's own damping and the preamp's bandwidth, and the lane measures
    the eye height with it included.
 
+Coil ladder too short
+   Two ladder sections gave the right pulse peak but a ring 11 to 15% low against six sections. The
+   ring converges slowest at ss_cold, where five sections are the fewest within 2% of six (1.2%), so
+   the channel and the lane use five (``tests/test_channel.py``).
+
+Neighbour pulse above the M ratio
+   The received neighbour pulse is 0.3 to 0.4 points larger than the M ratio at every corner, -3.63%
+   at ss_cold against the plan's 3% (``python3 -m channel`` at each corner). The model carries the
+   neighbour pulse from a transistor deck, not M.
+
+Common-mode current at the neighbour
+   Each reversal of the bridge moves the common mode of both coil terminals and drives about 5 mA
+   (tt) into the feed line and the coil's plate capacitance. A transistor deck puts 6.4 to 8.9% of
+   the own pulse on a quiet neighbour's preamp input (model bench at tt, ss_hot and ff_cold), twice
+   the share from the differential current alone. Driving the channel with the p-pin current alone
+   overstated it (401 mV at the preamp input against 173 mV on transistors), so the model takes the
+   neighbour's pulse from the transistor deck.
+
 Transmitter
 -----------
 
@@ -101,6 +119,28 @@ Hysteresis read high from a ramp
    A 60 mV/ns ramp overstated the trips by about 4 mV because the comparator slows near its trip.
    ``tb_rx_hyst`` now finds the trips by DC sweeps, and the lane holds each trim code for 250 ps in
    its fine sweep.
+
+Hysteresis shrank when hot
+   The model bench found no hysteresis code whose false-flip margin cleared 7 sigma at ss_hot: code
+   3 gave 32.5 mV at ss_hot against 49.4 mV at ff_cold (input-referred), and the eye at 1e-12 was
+   zero there. The cross-coupled pair ran at 6.7 uA a fin with a loop gain near 3, so the current
+   that holds its own steering voltage grew with temperature and ate into the trip, while the input
+   pair (28 uA halves, 1 kOhm degeneration) steered fully near the code-3 trip at ff_cold. A
+   low-density SLVT cross pair (16 fins), 39 uA input halves with 3 kOhm degeneration and hysteresis
+   currents of 45, 53, 87 and 95 uA hold code 3 at 43 to 47 mV over the five corners (model bench).
+   ss_cold (smallest pulse, 117 mV) and ff_cold (largest ring and crosstalk) set the window, so the
+   ff_cold hysteresis must be at least 0.97 of the ss_cold one. Code 1 stays under 20 mV, because the
+   model's front-end deck runs at code 1 with a reduced bridge current.
+
+Crosstalk against the predriver crossing
+   The predriver's p and n gate drives crossed near 0.28 V, while a bridge leg switches near 0.5 V
+   because its NMOS sources sit at the tail node. At the crossing both PMOS were on and both NMOS off,
+   so the coil common mode jumped by 100 to 150 mV. Skewing the second predriver stage so that the
+   rising gate leads by 2 to 7 ps, with the last PMOS widened from 450 to 580 fins to keep the edge
+   under 15 ps at ss_hot, cut the neighbour's pulse by 29 to 34% (model bench at tt, ss_hot, ff_cold
+   and ff_hot) but raised the ring share at every corner (0.20 to 0.25 at ff_cold). It was tried on
+   a copy of the tree and not adopted, because the comparator change above clears every corner
+   without it and the two were not run together.
 
 Receive clocking
 ----------------
@@ -174,24 +214,6 @@ Trim sweep too fast for the comparator
    every 250 ps. A large code jump at the start of the fine sweep tripped the comparator at ff_hot
    on its own, so the fine sweep approaches its bracket in steps of 8.
 
-Coil ladder too short
-   Two ladder sections gave the right pulse peak but a ring 11 to 15% low against six sections. The
-   ring converges slowest at ss_cold, where five sections are the fewest within 2% of six (1.2%), so
-   the channel and the lane use five (``tests/test_channel.py``).
-
-Neighbour pulse above the M ratio
-   The received neighbour pulse is 0.3 to 0.4 points larger than the M ratio at every corner, -3.63%
-   at ss_cold against the plan's 3% (``python3 -m channel`` at each corner). The model carries the
-   neighbour pulse from a transistor deck, not M.
-
-Common-mode current at the neighbour
-   Each reversal of the bridge moves the common mode of both coil terminals and drives about 5 mA
-   (tt) into the feed line and the coil's plate capacitance. A transistor deck puts 6.4 to 8.9% of
-   the own pulse on a quiet neighbour's preamp input (model bench at tt, ss_hot and ff_cold), twice
-   the share from the differential current alone. Driving the channel with the p-pin current alone
-   overstated it (401 mV at the preamp input against 173 mV on transistors), so the model takes the
-   neighbour's pulse from the transistor deck.
-
 Trim decks collapsed at ff_cold
    A trim deck with its transmitters held on stopped with its time step too small at the enable
    node of a predriver, under gear with a 3 to 5 ps cap and trap with 5 ps. The trim decks now hold
@@ -215,8 +237,16 @@ Tail counted in the eye height
    as excursions in the eye height (-7 mV). Pulses, energy and eye height stop at the last window of
    the PRBS run.
 
+
 Model
 -----
+
+No operating point at ss_cold
+   At ss_cold the front end's operating point failed under Newton, gmin stepping, source stepping
+   and the transient operating point, with a singular matrix at the preamp's replica node. A
+   transient operating point with the supplies ramped left the coil common mode and the bridge
+   reference still moving after 10 ns. The model decks now put a 1 GOhm shunt on every node, which
+   converges at every corner and draws under 1 nA a node.
 
 Trip measurement stalled
    DC sweeps of the comparator stalled at the falling fold, slow ramps stalled under both methods,
