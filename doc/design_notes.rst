@@ -366,3 +366,11 @@ Ring at the slow-cold transistors with the fast channel
    did it at ff_cold. A ring above about a quarter of the pulse leaves no hysteresis code that
    clears both the fast-corner false flips and the slow-corner missed pulses, so this crossing must
    be included where the model bench judges the ring.
+
+   After the comparator was reworked (see "Hysteresis shrank when hot"), the model bench was run at
+   this crossing (``signoff sim signoff/gurd.toml model --corner ss_cold --at rc_scale=0.8 --at
+   gap_um=12``). It gives a ring share of 0.240 at the comparator input, hysteresis code 3 at
+   44.4 mV, a false-flip margin of 10.9 sigma and a missed-pulse margin of 17.9 sigma, a model eye
+   of 0.64 UI at 1e-12, and a wake of 16 word clocks, so nothing fails there. The lane was not run
+   at this crossing, and the rx_hyst rows of the table above come from the comparator before that
+   change.

@@ -229,15 +229,18 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
    * - S10
      - serious
      - The two current reversals of the bridge differ by about 20% in dI/dt.
-     - The model carries pulse responses of both signs.
+     - The model carries pulse responses of both signs. A predriver skew that matches the
+       reversals and cuts the common-mode kick was tried and not adopted yet (design notes).
      - Model figures ``pulse_rise_mv`` and ``pulse_fall_mv`` at every corner.
    * - F1
      - serious
      - With the hysteresis near 22 mV the ff sum of crosstalk, ring, 8 mV offset and noise exceeds
        it, so the model eye at 1e-12 is zero.
      - The model bench prints the ring share, the hysteresis of all four codes, the code in use and
-       both amplitude margins.
-     - Row ``eye_1e12`` at every corner.
+       both amplitude margins. The comparator was reworked so that code 3 holds 43 to 47 mV over
+       the corners, which clears both margins by 7 sigma at every corner, so code 3 is fixed as the
+       register's reset value.
+     - Row ``eye_1e12`` at every corner, and the lane at code 3 (rows ``prbs`` and ``centring``).
    * - F2
      - serious
      - A skew between the trim DAC's top bit and the others at the major carry sends the DAC to a

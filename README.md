@@ -16,6 +16,11 @@ The receive coil shorts the preamp inputs at DC, so a quiet channel is an exact 
 offset trim uses this: with the transmitters static, the trim code is swept up to the comparator's
 rising trip and down to its falling trip, and the midpoint is kept. No input switch loads the preamp.
 
+The host logic trains the lane itself. After reset it trims the nine receivers through their quiet
+coils, finds the strobe gate opening, centres each bit's deskew code and aligns the words of the eight
+bits. The transistor lane is simulated with the codes that this logic finds when it runs on a model
+built from the blocks at the same corner, so no code in the lane comes from the bench.
+
 ```
 memory die                                              host die
  4 x 2 Gb/s -> tx_mux2 4:2 -> tx_mux2 2:1 -> tx_predrv    rx coil -> rx_preamp (+ rx_trimdac) -> rx_hyst
@@ -34,9 +39,9 @@ memory die                                              host die
 | tx_hbridge | `cells/tx_hbridge.sp` | H-bridge with a 5 mA tail source |
 | channel | `channel/` | drawn coils, extracted R, C and inductance matrix, RLGC subcircuit per corner |
 | rx_preamp | `cells/rx_preamp.sp` | NMOS pair with resistive load, gain about 3 |
-| rx_trimdac | `cells/rx_trimdac.sp` | 7-bit signed current DAC, 2 mV input-referred step |
-| rx_hyst | `cells/rx_hyst.sp` | CML comparator with hysteresis, CMOS outputs |
-| rx_deskew | `cells/rx_deskew.sp` | switched-load delay line, top three bits thermometer-coded |
+| rx_trimdac | `cells/rx_trimdac.sp` | signed current DAC, 2 mV input-referred step, driven by decoded register bits |
+| rx_hyst | `cells/rx_hyst.sp` | CML comparator with hysteresis (code 3 near 45 mV input-referred), CMOS outputs |
+| rx_deskew | `cells/rx_deskew.sp` | switched-load delay line, thermometer and binary register bits |
 | rx_gate | `cells/rx_gate.sp` | strobe gate retimed on the falling strobe edge |
 | rx_clkbuf | `cells/rx_clkbuf.sp` | strobe buffer with a matched complement for the eight bits |
 | rx_sampler | `cells/rx_sampler.sp` | rising and falling samplers, both launching on the falling edge |
@@ -46,56 +51,118 @@ memory die                                              host die
 The plan gives rx_clkbuf the ports `in out`. This design adds `outb`, driven from a phase splitter
 inside the buffer, because the samplers' `ckb` pins need a complement matched to `out`.
 
+The codes of rx_deskew and rx_trimdac are decoded in the logic, so the two cells take register bits
+instead of `code[6:0]` and hold no static decode gates. rx_deskew takes the thermometer bits
+`th7..th1` (set for `code[6:4] >= k`) and `bin3..bin0` (`code[3:0]`) with their complements from the
+registers' inverted outputs. rx_trimdac takes the sign-magnitude enables `enn5..enn0`
+(`code[6] & code[k]`), `enp5..enp0` (`~code[6] & ~code[k]`) and `enx` (`~code[6]`), so code 64 carries
+no current and the step from 63 to 64 toggles only `enx`. `benches/codes.py` gives these levels for
+every deck, and `rtl/code_decode.sv` drives them on the chip.
+
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, and `rtl/README.md` gives its
+ports, sideband commands and registers. `mem_phy` on the memory die serialises 16-bit words 16:4 at
+2 GHz into each lane's 4:2 stage, with the PRBS7 generator, the 64 UI preamble and the sync word.
+`host_phy` on the host die trains the receivers and rebuilds the words. After reset it waits the bias
+settle time, trims the offset of all nine receivers at once through the quiet coils, finds the strobe
+gate opening by counting gated strobe edges through rx_div2, centres each bit's deskew with the
+self-synchronising PRBS7 checker (the passing run whose centre is nearest mid-range), and aligns the
+eight bits' words on the sync word. A receiver whose trip is not found keeps its end code and sets its
+flag, and a strobe that never arrives ends the gate search by time-out. Idle is entered only after
+the last word has been written and read. The gate then closes at a word boundary and both FIFO
+pointers are reset together. A wake sends 64 UI of preamble and the sync word, and the aligner locks
+again, with a time-out and one retry.
+
+The logic bench (`make logic`) runs the RTL under cocotb on Icarus against the bit-level model
+(`model/bitlevel.py`) with hand-written nominal parameters (`tests/cases/model/params_nominal.json`).
+Its nine cases are training from reset, 100 wakes at random strobe phase, PRBS7 words compared across
+idle entry, bits one UI apart at all 16 word boundaries, a receiver offset beyond the DAC's range, a
+missing strobe, a late sideband, a wake time-out with retry, and the reset test, which fails on any
+unknown output.
+
+## Model
+
+The model in `model/` takes its parameters from short transistor decks at the corner: the bridge
+current and both reversal edges, the channel network, the preamp's gain and bandwidth, the
+comparator's trips at all four hysteresis codes and its delay against overdrive, the delay-line
+steps, the sampler's aperture, the settle time after `en`, and the data and strobe path delays
+through both receive chains. It builds pulse responses of both signs for the victim and its two
+neighbours, and a statistical eye with 1.5 ps rms random jitter, 2 mV rms noise at the preamp input
+and a residual offset of 8 mV in both signs. The error rate at each sampling phase adds the timing
+term and the two amplitude terms of a hysteresis receiver (a false flip between pulses and a missed
+pulse), and the eye width at 1e-12 is zero if the amplitude terms alone exceed 1e-12. The hysteresis
+code in use is the one with the best worse-of-two amplitude margin.
+
+`benches/readpath.py` serves two benches. As `model` it characterises the blocks, builds the model,
+trains the RTL on it (`python3 -m model.train`) and wakes it, and at ss_cold and ff_cold it also wakes
+with the cold-trained codes on blocks characterised at 105 C (and at ff_cold also at 0.70 V). As
+`lane` it goes on to the transistor lane with every code from the logic: trim of both receivers,
+hysteresis, data deskew, strobe delay, gate opening and divider release. The lane then compares the
+model's eye height and width on its own bit sequence with the transistors, and prints the setup and
+hold margins of both at the logic's codes.
+
 ## Results
 
-All figures below come from schematic simulation (transistors with estimated wire loads, no
-extracted layout) in ngspice at the corners of `signoff/gurd.limits.toml`. The `lane` bench compares
-every bit at the demux outputs after a 64 UI preamble, and the first row gives how many bits were
-compared. A short run like this proves no low error rate, and no model figure exists yet, so no rate
-at 1e-12 is claimed.
+Every figure below comes from the `.ci/run` of commit 853ba31 on a clean clone, at the five corners of
+`signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated wire loads in
+ngspice (no extracted layout). Model figures come from the model built from block simulations at
+the same corner. The lane runs two decks side by side, each with a 64 UI preamble and 128 PRBS7 bits
+after it, and compares all 256 bits at the demux outputs with those sent. Every lane code comes from
+the logic trained on the model at that corner. A run this short proves no low error rate. The model's
+eye width at 1e-12 is an estimate that assumes 1.5 ps rms random jitter, 2 mV rms noise at the
+preamp input and a residual offset of 8 mV in both signs.
 
-The figures at tt, ss_cold, ff_cold and ff_hot, and the delay figures, come from `.ci/run` on a
-clean clone of commit a1993e8. Its trim failed at ss_hot, because the fine code sweep stopped two
-codes past a coarse trip that a code step had set off early. Commit f2a7adf runs the fine sweep a
-whole coarse step further, which finds the same trip codes at the corners whose trim had passed, so
-their decks are unchanged. The ss_hot column comes from `signoff sim signoff/gurd.toml lane --corner
-ss_hot` of commit f2a7adf. A corner marked "not finished" had not completed when these figures were
-recorded.
-
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| figure | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 errors, 254 bits | 0 / 282 | 0 / 284 | 0 / 284 | not finished | not finished |
-| smallest pulse at the preamp input (mV) | at least 40 at ss | 144 | 133 | 124 | not finished | not finished |
-| eye width at the sampler input (UI) | at least 0.45 at ss | 0.96 | 0.95 | 0.98 | not finished | not finished |
-| eye height at the preamp output (mV) |  | 240 | 192 | 193 | not finished | not finished |
-| energy, both dies, one eighth of the strobe path (pJ/bit) | at most 1.2 at tt | 0.63 | 0.57 | 0.56 | not finished | not finished |
-| data H-bridge current (mA) |  | 5.06 | 4.81 | 4.93 | not finished | not finished |
-| trim midpoint, data and strobe |  | 64, 64 | 64, 64 | 64, 64 | not finished | not finished |
-| data deskew code (strobe at 31) |  | 67 | 60 | 63 | not finished | not finished |
-| strobe edge from the eye centre (ps) |  | -1.9 | -0.4 | -1.9 | not finished | not finished |
-| CPU seconds per simulated bit |  | 8.0 | 6.6 | 7.4 | not finished | not finished |
-| deskew step (ps) | at most 4 at ss | not run | 2.94 | 2.88 | 2.24 | 2.48 |
-| deskew range (ps) | at least 125 at ff | not run | 325 | 295 | 226 | 251 |
-| strobe delay step (ps) | at most 4 at ss | not run | 2.94 | 2.88 | 2.24 | 2.48 |
-| strobe delay range (ps) | at least 125 at ff | not run | 325 | 295 | 226 | 251 |
+| PRBS7 errors | schematic, 256 bits | 0 | 0 | 0 | 0 | 0 |
+| bits compared | schematic, 256 bits | 256 | 256 | 256 | 256 | 256 |
+| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | 148 | 134 | 163 | 164 |
+| eye width at the sampler input (UI) | schematic, 256 bits | 0.990 | 0.866 | 0.963 | 0.985 | 0.971 |
+| eye height at the preamp output (mV) | schematic, 256 bits | 242 | 182 | 195 | 239 | 254 |
+| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.034 | 0.041 | 0.042 | 0.033 | 0.045 |
+| setup / hold at the sampler (ps) | schematic, 256 bits | 66 / 58 | 59 / 49 | 65 / 55 | 66 / 58 | 66 / 55 |
+| model setup / hold at the same codes (ps) | model and schematic | 67 / 56 | 70 / 52 | 70 / 53 | 68 / 54 | 68 / 54 |
+| model against transistors, height (%) | model and schematic | 0.8 | 8.8 | 3.3 | 4.6 | 1.0 |
+| model against transistors, width (%) | model and schematic | 0.1 | 12.5 | 2.5 | 0.6 | 1.1 |
+| energy (pJ/bit) | schematic, 256 bits | 0.633 | 0.568 | 0.564 | 0.707 | 0.716 |
+| data bridge current (mA) | schematic, 256 bits | 5.08 | 4.80 | 4.94 | 5.26 | 5.20 |
+| CPU s per simulated UI | lane decks | 4.13 | 3.54 | 3.93 | 4.97 | 4.37 |
+| model eye width at 1e-12 (UI) | model | 0.744 | 0.656 | 0.648 | 0.592 | 0.720 |
+| false-flip / missed-pulse margin (sigma) | model | 12.1 / 18.5 | 10.8 / 17.5 | 11.6 / 10.0 | 10.0 / 16.9 | 12.1 / 22.2 |
+| ring at the comparator input (share of the pulse) | model | 0.090 | 0.083 | 0.121 | 0.208 | 0.072 |
+| hysteresis at code 3 (mV, input-referred) | model | 46.4 | 43.4 | 44.4 | 44.4 | 46.4 |
+| wake (word clocks) | model | 16 | 17 | 17 | 16 | 16 |
+| training (us) | model | 6.16 | 6.14 | 6.21 | 6.12 | 6.09 |
+| wake hot with cold codes (word clocks) | model | not applicable | not applicable | 17 | 16 | not applicable |
+| sampling-point shift, cold to hot (UI) | model | not applicable | not applicable | -0.050 | -0.067 | not applicable |
+| data deskew code / strobe code | model | 64 / 31 | 57 / 31 | 60 / 31 | 68 / 31 | 64 / 31 |
+| deskew step (ps) | schematic, 22 codes | not held | 2.93 | 2.74 | 2.23 | 2.46 |
+| deskew range (ps) | schematic, 22 codes | not held | 324 | 294 | 226 | 251 |
 
-The delay figures come from the `delay` bench of the same run, at ss_hot, ss_cold, ff_cold and
-ff_hot, where the rows are held. It simulates 22 codes of the deskew line (every carry of the low
-bits and both ends of every thermometer level) and 4 of the strobe line, and builds the other codes
-from them. The bench fails if a built code is more than 0.5 ps off a simulated one. The strobe line
-is built as the deskew line plus an offset, so its step and range equal the deskew line's.
-`python3 benches/delay.py --every-code` simulates all 128 codes of both lines, which takes about
-45 minutes a corner and has not been run.
+The trim codes from the logic are 64 for both receivers at every corner (no mismatch in these runs),
+and the hysteresis code is 3. At ss_cold and ff_cold the model bench also wakes the logic at 105 C
+with the codes trained cold (at ff_cold also at 0.70 V) and prints the worse case. The delay rows are
+held at ss (step) and ff (range), so the delay bench does not run at tt. It simulates 22 codes of each
+line and builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
+hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
 
-The channel is extracted from the drawn coils by `python3 -m channel`. It gives M = 159 pH at the
-18 um gap of the slow corners, the worst neighbour couples -2.6% at the 12 um gap of the fast
-corners, and the passive loop is 47.8 Ohm at tt.
+The channel is extracted from the drawn coils by `python3 -m channel` with five ladder sections. It
+gives M = 159 pH at the 18 um gap of the slow corners. The worst neighbour coupling over the corners is
+-3.25% of M at 18 um, and the worst neighbour pulse from the channel network is -3.63% of the own
+pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet receiver is 5.7 to 7.7%
+of the own pulse (model bench, same run), because each reversal also drives common-mode current
+through the coil's plate capacitance. The model carries that transistor figure.
+
+The lane decks cost 3.5 to 5.0 CPU s a simulated UI in this run, with the five lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 41 minutes of wall time.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The eye above is generated by `benches/eyeplot.py` from the tt lane run. The channel's
-own and neighbour transfer is in `doc/img/channel_s21.png` and the drawn coils in
-`doc/img/coil_layout.png`, both generated by `channel/plots.py`.
+The eye above is generated by `benches/eyeplot.py` from the first deck of a tt lane run at the
+logic's codes (`signoff sim signoff/gurd.toml lane --corner tt` of commit 337787f's circuits, 128
+PRBS7 bits). The channel's own and neighbour transfer is in `doc/img/channel_s21.png` and the drawn
+coils in `doc/img/coil_layout.png`, both generated by `channel/plots.py`.
 
 ## Running it
 
@@ -105,12 +172,14 @@ The project needs these tools on the machine:
   the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
   that every failure is listed in `signoff/pending`.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT`.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the logic bench and the training on the model.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest,
-  klayout), which the make targets install.
+  klayout, cocotb), which the make targets install.
 
-Run the transistor lane at the typical corner (channel, coil-referenced trim, PRBS7):
+Run the model and the transistor lane at the logic's codes at one corner:
 
 ```
+make model CORNER=tt
 make lane CORNER=tt
 ```
 
@@ -120,13 +189,17 @@ Run the tests (`.ci/run` calls this, then the whole sign-off):
 make test
 ```
 
-Other targets are `make delay CORNER=...` for the delay lines, `make channel CORNER=...` for one
-corner's channel, `make plots` for the channel plots in `doc/img`, and `make signoff` for the whole
-sign-off. Each block has a testbench in `benches/blocks`, which you run with
-`signoff sim signoff/gurd.toml tb_<block> --corner tt`.
+Other targets are `make logic` for the logic bench, `make delay CORNER=...` for the delay lines,
+`make channel CORNER=...` for one corner's channel, `make eye CORNER=...` for the lane eye picture,
+`make plots` for the channel plots in `doc/img`, and `make signoff` for the whole sign-off. Each block
+has a testbench in `benches/blocks`, which you run with `signoff sim signoff/gurd.toml tb_<block>
+--corner tt`. The shared bench pieces (supplies, drivers, sources and the run check, which accepts a
+run only if its waveform reaches the deck's end time) are in `benches/benchlib.py`, and the block
+decks include `benches/blocks/bench_driver.inc`.
 
 ## Status
 
 `signoff/pending` lists every row, block, bench and fault that is not met or not built, with its
-reason. The review of the plan and what covers each finding are in `doc/design_review.rst`, and the
-design failures met so far are in `doc/design_notes.rst`.
+reason and, for a missed row, the attempts so far. The review of the plan and what covers each
+finding are in `doc/design_review.rst`, and the design failures met so far, with the crossed-corner
+runs, are in `doc/design_notes.rst`.
