@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
 import codes  # noqa: E402
+from lane import ARRAY_WIRE_F, DEMUX_CK_PIN_F, RTL_CLOCK_F, SAMPLER_CK_PIN_F  # noqa: E402
 
 UI = 125e-12
 T0 = 100e-12
@@ -14,11 +15,6 @@ TMAX = "2p"
 FRONT = "wire_scale*front_wire_scale"
 WIRE = "wire_scale"
 
-# Loads taken from the lane deck
-SAMPLER_CK_PIN_F = 0.6e-15
-DEMUX_CK_PIN_F = 0.3e-15
-ARRAY_WIRE_F = 40e-15
-RTL_CLOCK_F = 2e-15
 
 TRIM_MID = 64
 HYS_NOMINAL = 1
