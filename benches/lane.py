@@ -21,16 +21,14 @@ TCK = 2 * UI
 PREAMBLE_UI = 64
 PRBS_PERIOD = 127
 TAIL_UI = 16
-PROBE_BITS = 16
 RAMP = 300e-12
 CHANNEL_SECTIONS = 5
 
 # Integration settings, chosen on a full lane at ff_cold. Gear capped at 3 to 5 ps collapsed
-# the trim deck there while its transmitters were held on, and took twice the CPU of trap.
+# the first lane's trim deck there, and took twice the CPU of trap.
 METHOD = "trap"
 RELTOL = 1e-3
 TMAX = "2p"
-TMAX_QUIET = "5p"
 
 # Clock pin load of one tx_mux2 from its gate area: 17 fins on ck and 17 on ckb, each
 # L = 20 nm by (2 HFIN + TFIN) = 70.5 nm, at eps_ox / EOT = 34.5 mF/m2 (EOT 1 nm) plus
