@@ -415,11 +415,6 @@ def train(workdir, params_path, hot_path=None):
 
 # Bench
 
-def run(workdir, paths, corner):
-    """Characterise the blocks, build and check the model, train the logic on it and return the figures."""
-    return train_stage(*model_stage(workdir, paths, corner))
-
-
 def model_stage(workdir, paths, corner):
     """Characterise the blocks and write the parameter files; returns what the training stage needs."""
     workdir = Path(workdir)
