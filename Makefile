@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane model logic eye delay channel plots signoff clean
+.PHONY: all deps test lane model logic eye delay channel plots margins signoff clean
 
 all: test
 
@@ -45,6 +45,12 @@ channel: deps
 # Datasheet plots
 plots: deps
 	$(PYTHON) -m channel.plots
+
+# Front end with its wire load at 1 and 2 times, every corner, into the margins table
+MARGINS_SOURCE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches model channel rtl || echo ' with uncommitted changes')
+margins: deps
+	-signoff sim $(CONFIG) lane model offset --at front_wire_scale=1,2 -j 8 --out build/margins
+	$(PYTHON) benches/margins.py doc/margins.rst build/margins --source "$(MARGINS_SOURCE)"
 
 # Whole sign-off
 signoff: deps

@@ -50,18 +50,18 @@ Nqb2_p qb qb1 vdd vdd pmos_lvt l=20n nfin=3 $ matches the q driver
 Nqb2_n qb qb1 vss vss nmos_lvt l=20n nfin=3 $ matches the q driver
 
 * wire load
-Cw_enb enb vss {0.15f*wire_scale}
-Cw_tailg tailg vss {0.15f*wire_scale}
-Cw_sa sa vss {0.15f*wire_scale}
-Cw_sb sb vss {0.15f*wire_scale}
-Cw_sx sx vss {0.15f*wire_scale}
-Cw_sx0 sx0 vss {0.15f*wire_scale}
-Cw_sx1 sx1 vss {0.15f*wire_scale}
-Cw_op op vss {0.15f*wire_scale}
-Cw_on on vss {0.15f*wire_scale}
-Cw_c2p c2p vss {0.15f*wire_scale}
-Cw_c2n c2n vss {0.15f*wire_scale}
-Cw_c2s c2s vss {0.15f*wire_scale}
-Cw_q1 q1 vss {0.15f*wire_scale}
-Cw_qb1 qb1 vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale*front_wire_scale}
+Cw_tailg tailg vss {0.15f*wire_scale*front_wire_scale}
+Cw_sa sa vss {0.15f*wire_scale*front_wire_scale}
+Cw_sb sb vss {0.15f*wire_scale*front_wire_scale}
+Cw_sx sx vss {0.15f*wire_scale*front_wire_scale}
+Cw_sx0 sx0 vss {0.15f*wire_scale*front_wire_scale}
+Cw_sx1 sx1 vss {0.15f*wire_scale*front_wire_scale}
+Cw_op op vss {0.15f*wire_scale*front_wire_scale}
+Cw_on on vss {0.15f*wire_scale*front_wire_scale}
+Cw_c2p c2p vss {0.15f*wire_scale*front_wire_scale}
+Cw_c2n c2n vss {0.15f*wire_scale*front_wire_scale}
+Cw_c2s c2s vss {0.15f*wire_scale*front_wire_scale}
+Cw_q1 q1 vss {0.15f*wire_scale*front_wire_scale}
+Cw_qb1 qb1 vss {0.15f*wire_scale*front_wire_scale}
 .ends

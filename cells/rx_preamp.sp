@@ -34,10 +34,10 @@ Rbias_p inp vcm 10k
 Rbias_n inn vcm 10k
 
 * wire load
-Cw_enb enb vss {0.15f*wire_scale}
-Cw_tailg tailg vss {0.15f*wire_scale}
-Cw_tail tail vss {0.15f*wire_scale}
-Cw_vbp vbp vss {0.15f*wire_scale}
-Cw_vcm vcm vss {0.15f*wire_scale}
-Cw_vrep vrep vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale*front_wire_scale}
+Cw_tailg tailg vss {0.15f*wire_scale*front_wire_scale}
+Cw_tail tail vss {0.15f*wire_scale*front_wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale*front_wire_scale}
+Cw_vcm vcm vss {0.15f*wire_scale*front_wire_scale}
+Cw_vrep vrep vss {0.15f*wire_scale*front_wire_scale}
 .ends

@@ -1,0 +1,92 @@
+"""Front-end wire-load margins table"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import margins  # noqa: E402
+from margins import MarginsError, Row  # noqa: E402
+
+ALL = margins.CORNERS
+
+
+def row(name="eye", bench="model", figure="eye_width_ui", bound=0.25, kind="min", corners=ALL, stretch=False):
+    return Row(name, bench, figure, bound, kind, "UI", corners, stretch)
+
+
+def write_values(folder, lines):
+    spec = folder / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return spec / "values.csv"
+
+
+def test_margin_sign_follows_the_bound():
+    assert row(bound=0.25, kind="min").margin(0.72) == pytest.approx(0.47)
+    assert row(bound=0.25, kind="min").margin(0.20) == pytest.approx(-0.05)
+    assert row(bound=8, kind="max").margin(3) == pytest.approx(5)
+    assert row(bound=8, kind="max").margin(11) == pytest.approx(-3)
+
+
+def test_place_gives_corner_and_factor():
+    assert margins.parse_where("ss_cold front_wire_scale=2.0") == ("ss_cold", 2.0)
+    assert margins.parse_where("ff_hot") == ("ff_hot", 1.0)
+    for text in ("nokit_slow front_wire_scale=2", "tt vdd=0.7", "tt front_wire_scale=two", ""):
+        with pytest.raises(MarginsError):
+            margins.parse_where(text)
+
+
+def test_values_are_keyed_by_row_corner_and_factor(tmp_path):
+    path = write_values(tmp_path, ["eye,tt front_wire_scale=1.0,0.744,UI,schematic",
+                                   "eye,tt front_wire_scale=2.0,0.72,UI,schematic"])
+    assert margins.read_values(path) == {("eye", "tt", 1.0): 0.744, ("eye", "tt", 2.0): 0.72}
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(MarginsError):
+        margins.read_values(tmp_path / "none.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("row,place\neye,tt\n")
+    with pytest.raises(MarginsError):
+        margins.read_values(bad)
+    with pytest.raises(MarginsError):
+        margins.read_values(write_values(tmp_path / "x", ["eye,tt front_wire_scale=1.0,n/a,UI,schematic"]))
+
+
+def test_bench_figures_skip_log_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("[model] corner tt\nmargin_flip_mv = 24.242\nnote: x = y\nring_share = 0.09\n")
+    assert margins.read_figures(log) == {"margin_flip_mv": 24.242, "ring_share": 0.09}
+    with pytest.raises(MarginsError):
+        margins.read_figures(tmp_path / "absent.log")
+
+
+def test_row_table_marks_a_miss_at_two_and_a_missing_figure():
+    rows = [row(corners=("tt", "ss_hot"))]
+    values = {("eye", "tt", 1.0): 0.30, ("eye", "tt", 2.0): 0.20, ("eye", "ss_hot", 1.0): 0.5}
+    lines, missing = margins.row_table(rows, values)
+    assert lines[0][3:] == ["0.3", "0.2", "0.05", "-0.05", "missed"]
+    assert lines[1][-1] == "no figure"
+    assert missing == ["eye at ss_hot, factor 2"]
+
+
+def test_rows_of_unreached_benches_are_left_out():
+    lines, missing = margins.row_table([row(name="step", bench="delay", corners=("ss_hot",))], {})
+    assert lines == [] and missing == []
+
+
+def test_table_from_a_sweep_folder(tmp_path):
+    write_values(tmp_path, ["eye,tt front_wire_scale=1.0,0.744,UI,schematic",
+                            "eye,tt front_wire_scale=2.0,0.72,UI,schematic"])
+    log = margins.bench_log(tmp_path, "model", "tt", 2.0)
+    log.parent.mkdir(parents=True)
+    log.write_text("margin_flip_mv = 25.2\n")
+    out = tmp_path / "margins.rst"
+    missing = margins.write_table([tmp_path], out, "commit abc1234", rows=[row(corners=("tt",))])
+    text = out.read_text()
+    assert "commit abc1234" in text and "0.744" in text and "0.47" in text
+    assert "model.margin_flip_mv at tt, factor 1" in missing
+    assert not any(item.startswith("eye ") for item in missing)
