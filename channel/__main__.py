@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from channel.extract import ExtractionError, extract
-from channel.layout import GEOMETRY_FILE, GeometryError, load_geometry, write_gds
+from channel.layout import GEOMETRY_FILE, DrcError, GeometryError, draw_and_check, load_geometry
 from channel.network import NetworkError, PulseCase, build_circuit, fft_grid, fft_pulse, network, write_spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,7 +100,7 @@ def pulses(circuit, case=SUMMARY_CASE):
     return own_peak, ring, ratio
 
 
-def figures(result, net_pulse_v):
+def figures(result, net_pulse_v, drc_items):
     own = result.mutual("tx0", "rx0")
     neighbours = [result.mutual(f"tx{k}", "rx0") for k in (1, 2)]
     r_coil = sum(result.section_r["tx0"])
@@ -123,6 +123,7 @@ def figures(result, net_pulse_v):
         "pulse_peak_mv": abs(net_pulse_v[0]) * 1e3,
         "ring_mv": net_pulse_v[1] * 1e3,
         "neighbour_pulse_pct": 100 * net_pulse_v[2],
+        "drc_items": sum(drc_items.values()),
     }
 
 
@@ -130,10 +131,13 @@ def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=LADDER_SECTIONS)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     start = time.time()
+
+    # Extract only the files that passed DRC
     log(f"drawing the coils from {geometry_file}")
-    gds = write_gds(out / "coil.gds", load_geometry(geometry_file))
-    log(f"extracting {gds} at rc_scale {corner['rc_scale']:g}, gap {corner['gap_um']:g} um, {corner['temp']:g} C")
-    result = extract(gds, corner["rc_scale"], corner["gap_um"], corner["temp"], sections=sections)
+    layouts, drc_items = draw_and_check(out, load_geometry(geometry_file), log)
+    log(f"extracting {' and '.join(str(path) for path in layouts.values())} at rc_scale {corner['rc_scale']:g}, "
+        f"gap {corner['gap_um']:g} um, {corner['temp']:g} C")
+    result = extract(layouts, corner["rc_scale"], corner["gap_um"], corner["temp"], sections=sections)
     circuit = build_circuit(result)
     log(f"writing {write_spice(circuit, out / 'channel.sp')}")
     net = network(circuit, TOUCHSTONE_GHZ * 1e9)
@@ -142,12 +146,12 @@ def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=LADDER_SECTIONS)
     log("computing the own and neighbour pulses of the network")
     net_pulse_v = pulses(circuit)
     log(f"done in {time.time() - start:.1f} s")
-    return result, figures(result, net_pulse_v)
+    return result, figures(result, net_pulse_v, drc_items)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m channel", description="Gurd coil channel at one corner")
-    parser.add_argument("--out", required=True, help="folder for coil.gds, channel.sp and channel.s12p")
+    parser.add_argument("--out", required=True, help="folder for the die layouts, channel.sp and channel.s12p")
     parser.add_argument("--corner", help="corner name in signoff/gurd.limits.toml")
     parser.add_argument("--rc-scale", dest="rc_scale", type=float)
     parser.add_argument("--gap-um", dest="gap_um", type=float)
@@ -161,7 +165,7 @@ def main(argv=None):
         if args.sections < 1:
             raise NetworkError(f"--sections must be at least 1, not {args.sections}")
         _, values = generate(args.out, corner, args.geometry, args.sections)
-    except (CornerError, GeometryError, ExtractionError, NetworkError) as error:
+    except (CornerError, GeometryError, DrcError, ExtractionError, NetworkError) as error:
         print(f"channel: error: {error}", file=sys.stderr)
         return 1
     for key, value in values.items():

@@ -1,12 +1,13 @@
 """Coil extraction from the drawn layout"""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-from channel.layout import M8, M9, M9_LABEL
+from channel.layout import DIES, M8, M9, M9_LABEL, M9_PIN
 
 # Metal resistance at 25 C. The sheet resistance comes from the minimum-width resistance per
 # length in $FLOW_HOME/platforms/asap7/rcx_patterns.rules (M8 8.447, M9 8.895 ohm/um at 40 nm),
@@ -85,7 +86,8 @@ def chains(pieces):
     return strips
 
 
-def read_gds(path):
+def read_die(path):
+    """The single top cell of one die's layout, with its labels."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"layout {path} not found")
@@ -94,14 +96,40 @@ def read_gds(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise ExtractionError(f"layout {path} cannot be read: {error}") from None
-    coils = {}
-    for die, prefix in (("memory_die", "tx"), ("host_die", "rx")):
-        top = layout.cell(die)
-        if top is None:
-            raise ExtractionError(f"layout {path} has no cell {die}")
-        labels = [(s.text.string, db.Point(s.text.x, s.text.y))
-                  for s in top.shapes(layout.layer(*M9_LABEL)).each() if s.is_text()]
-        feeds = []
+    tops = [cell.name for cell in layout.top_cells()]
+    if len(tops) != 1 or tops[0] not in DIES:
+        raise ExtractionError(f"layout {path} has top cells {tops}, expected one of {sorted(DIES)}")
+    top = layout.cell(tops[0])
+    labels = [(s.text.string, db.DPoint(s.text.x * layout.dbu, s.text.y * layout.dbu))
+              for s in top.shapes(layout.layer(*M9_LABEL)).each() if s.is_text()]
+    pins = db.Region(top.shapes(layout.layer(*M9_PIN)))
+    return layout, top, labels, pins
+
+
+def check_pins(where, name, ends, labels, pins, dbu):
+    """Each strip end in ends, given as (side, point), carries exactly the label name_side on a pin shape."""
+    for side, (x, y) in ends:
+        found = [text for text, at in labels if at.distance(db.DPoint(x, y)) < 2 * dbu]
+        spot = db.Region(db.Box(round(x / dbu), round(y / dbu), round(x / dbu), round(y / dbu)).enlarged(1))
+        if found != [f"{name}_{side}"]:
+            raise ExtractionError(f"{where}: the {side} end of {name} at ({x:g}, {y:g}) um has pin labels {found}, "
+                                  f"expected {name}_{side}")
+        if pins.interacting(spot).is_empty():
+            raise ExtractionError(f"{where}: the {side} end of {name} at ({x:g}, {y:g}) um has no pin shape")
+
+
+def read_gds(paths):
+    """Coils of both dies, from one layout file a die; each coil is named by the label at its centre."""
+    paths = list(paths.values()) if isinstance(paths, dict) else list(paths)
+    coils, dies = {}, {}
+    for path in paths:
+        layout, top, labels, pins = read_die(path)
+        if top.name in dies:
+            raise ExtractionError(f"layouts {dies[top.name]} and {path} are both {top.name}")
+        dies[top.name] = path
+        prefix = DIES[top.name]
+        names = [(text, at) for text, at in labels if re.fullmatch(rf"{prefix}\d+", text)]
+        feeds, found = [], []
         for instance in top.each_inst():
             cell = layout.cell(instance.cell_index)
             pieces = read_cell_pieces(cell, layout, instance.dcplx_trans)
@@ -109,18 +137,22 @@ def read_gds(path):
                 feeds.append(chains(pieces))
                 continue
             if cell.name != "coil":
-                raise ExtractionError(f"unexpected cell {cell.name} in {die}")
-            names = [text for text, at in labels if instance.bbox().contains(at)]
-            if len(names) != 1 or not names[0].startswith(prefix) or names[0] in coils:
-                raise ExtractionError(f"coil at {instance.dcplx_trans.disp} in {die} has labels {names}")
+                raise ExtractionError(f"unexpected cell {cell.name} in {top.name}")
+            box = instance.dbbox()
+            inside = [text for text, at in names if box.contains(at)]
+            if len(inside) != 1 or inside[0] in coils:
+                raise ExtractionError(f"coil at {instance.dcplx_trans.disp} in {top.name} has labels {inside}")
             strips = chains(pieces)
-            coils[names[0]] = Coil(names[0], strips, strip_region(strips))
+            coils[inside[0]] = Coil(inside[0], strips, strip_region(strips))
+            found.append(inside[0])
+            ends = [("p", strip[0][0]) for strip in strips] + [("n", strip[-1][1]) for strip in strips]
+            check_pins(path, inside[0], ends, labels, pins, layout.dbu)
 
         # Hook each feed strip to the coil strip it meets
         for feed in feeds:
             for strip in feed:
                 start, end = strip[0][0], strip[-1][1]
-                for coil in (c for c in coils.values() if c.name.startswith(prefix)):
+                for coil in (coils[name] for name in found):
                     if any(end == s[0][0] for s in coil.strips):
                         coil.feed_go.append(strip)
                         break
@@ -129,9 +161,14 @@ def read_gds(path):
                         break
                 else:
                     raise ExtractionError(f"feed strip at {start} um meets no coil")
+        for coil in (coils[name] for name in found):
+            ends = [("p", strip[0][0]) for strip in coil.feed_go] + [("n", strip[-1][1]) for strip in coil.feed_return]
+            check_pins(path, coil.name, ends, labels, pins, layout.dbu)
+    if set(dies) != set(DIES):
+        raise ExtractionError(f"layouts {[str(p) for p in paths]} hold dies {sorted(dies)}, expected {sorted(DIES)}")
     expected = {f"{p}{i}" for p in ("tx", "rx") for i in range(3)}
     if set(coils) != expected:
-        raise ExtractionError(f"layout {path} has coils {sorted(coils)}, expected {sorted(expected)}")
+        raise ExtractionError(f"layouts hold coils {sorted(coils)}, expected {sorted(expected)}")
     for coil in coils.values():
         if coil.name.startswith("tx") and not (coil.feed_go and coil.feed_return):
             raise ExtractionError(f"coil {coil.name} has no complete feed line")
@@ -300,9 +337,9 @@ class Extraction:
         return self.inductance[self.block(a), self.block(b)].sum()
 
 
-def extract(gds, rc_scale=1.0, gap_um=15.0, temp_c=25.0, sections=4):
-    """R, L and C of the drawn coils; gap_um is the distance between the tx and rx coil planes."""
-    coils = read_gds(gds)
+def extract(layouts, rc_scale=1.0, gap_um=15.0, temp_c=25.0, sections=4):
+    """R, L and C of the drawn coils of both dies' layouts; gap_um is the distance between the coil planes."""
+    coils = read_gds(layouts)
 
     # Cut every strip into sections and stack the filaments, tx on the upper die
     segments, weights, groups, section_r = [], [], [], {}

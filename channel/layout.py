@@ -2,7 +2,12 @@
 
 import argparse
 import math
+import os
+import shutil
+import subprocess
 import tomllib
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,8 +20,15 @@ M8 = (80, 0)
 V8 = (85, 0)
 M9 = (90, 0)
 M9_LABEL = (90, 2)
+M9_PIN = (90, 251)
 
-# ASAP7 design rule manual, M8-M9 design rules (M8.W.5, M8.S.1 to M8.S.8)
+# One file and one top cell a die, because the DRC deck reads a single top cell
+DIES = {"memory_die": "tx", "host_die": "rx"}
+DRC_DECK = Path("platforms") / "asap7" / "drc" / "asap7.lydrc"
+DRC_TIMEOUT_S = 600
+
+# ASAP7 design rule manual, M8-M9 design rules (M8.W.5, M8.S.1 to M8.S.8). The kit's DRC deck
+# shrinks twice by 1 um for M8.W.5 and M9.W.5, so it flags only strips over 4 um; the 2 um limit is held here.
 MAX_STRIP_UM = 2.0
 MIN_STRIP_UM = 0.04
 SPACING_BINS = ((1.0, 1.0), (0.5, 0.5), (0.12, 0.12), (0.08, 0.08), (0.0, 0.04))
@@ -35,6 +47,10 @@ FIELDS = {
 
 
 class GeometryError(ValueError):
+    pass
+
+
+class DrcError(RuntimeError):
     pass
 
 
@@ -200,56 +216,175 @@ def draw(cell, layout, pieces, width, via_cell):
         for layer in piece.layers:
             cell.shapes(layout.layer(*layer)).insert(path)
 
-        # Strap M8 to M9 with a row of cuts at each end
+        # Strap M8 to M9 with a row of cuts near each end
         if len(piece.layers) == 2:
             count = int((width - VIA_UM) / VIA_PITCH_UM) + 1
             span = (count - 1) * VIA_PITCH_UM
             dx, dy = piece.x1 - piece.x0, piece.y1 - piece.y0
             length = math.hypot(dx, dy)
             ux, uy = dx / length, dy / length
-            for x, y in ((piece.x0, piece.y0), (piece.x1, piece.y1)):
+
+            # Keep each row a cut pitch clear of the corner square, where it would crowd the next piece's row
+            inset = width / 2 + VIA_PITCH_UM
+            rows = ((piece.x0 + ux * inset, piece.y0 + uy * inset), (piece.x1 - ux * inset, piece.y1 - uy * inset))
+            for x, y in rows:
                 start = db.DVector(x + uy * span / 2, y - ux * span / 2)
                 step = db.DVector(-uy * VIA_PITCH_UM, ux * VIA_PITCH_UM)
                 cell.insert(db.DCellInstArray(via_cell.cell_index(), db.DTrans(start), step, db.DVector(), count, 1))
 
 
-def build(geometry):
+def terminals(geometry):
+    """Strip ends of each terminal, relative to the coil centre: coil p and n, feed p and n far ends."""
+    y_end = -geometry.outer_um / 2 - TAIL_UM
+    y_far = y_end - geometry.feed_length_um
+    x_outer, x_inner = geometry.turn_pitch_um / 2, -geometry.turn_pitch_um / 2
+    offsets = strip_offsets(geometry)
+    return {
+        "coil": {"p": [(x_outer - d, y_end) for d in offsets], "n": [(x_inner + d, y_end) for d in offsets]},
+        "feed": {"p": [(x_outer - d, y_far) for d in offsets], "n": [(x_inner + d, y_far) for d in offsets]},
+    }
+
+
+def build(geometry, die):
+    """One die's coils (and feed lines on the memory die) under a single top cell."""
+    if die not in DIES:
+        raise GeometryError(f"unknown die {die}, expected one of {sorted(DIES)}")
+    prefix = DIES[die]
     layout = db.Layout()
     layout.dbu = DBU
     via = layout.create_cell("v8_cut")
     via.shapes(layout.layer(*V8)).insert(db.DBox(-VIA_UM / 2, -VIA_UM / 2, VIA_UM / 2, VIA_UM / 2))
-    coil = layout.create_cell("coil")
-    draw(coil, layout, coil_pieces(geometry), geometry.strip_width_um, via)
-    feed = layout.create_cell("feed")
-    draw(feed, layout, feed_pieces(geometry), geometry.strip_width_um, via)
+    cells = [layout.create_cell("coil")]
+    draw(cells[0], layout, coil_pieces(geometry), geometry.strip_width_um, via)
+    if prefix == "tx":
+        cells.append(layout.create_cell("feed"))
+        draw(cells[1], layout, feed_pieces(geometry), geometry.strip_width_um, via)
 
     # Victim in the middle, neighbours one array pitch to each side
-    positions = (0.0, -geometry.pitch_um, geometry.pitch_um)
-    label = layout.layer(*M9_LABEL)
-    for die, prefix, cells in (("memory_die", "tx", (coil, feed)), ("host_die", "rx", (coil,))):
-        top = layout.create_cell(die)
-        for index, x in enumerate(positions):
-            for cell in cells:
-                top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0.0)))
-            top.shapes(label).insert(db.DText(f"{prefix}{index}", db.DTrans(x, 0.0)))
+    top = layout.create_cell(die)
+    label, pin = layout.layer(*M9_LABEL), layout.layer(*M9_PIN)
+    ends = terminals(geometry)
+    half = geometry.strip_width_um / 2
+    for index, x in enumerate((0.0, -geometry.pitch_um, geometry.pitch_um)):
+        name = f"{prefix}{index}"
+        for cell in cells:
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0.0)))
+        top.shapes(label).insert(db.DText(name, db.DTrans(x, 0.0)))
+
+        # Pin every strip end of both terminals; the feed and its coil tail are one net, so share a name
+        for part in ("coil", "feed")[:len(cells)]:
+            for side in ("p", "n"):
+                for px, py in ends[part][side]:
+                    top.shapes(pin).insert(db.DBox(x + px - half, py - half, x + px + half, py + half))
+                    top.shapes(label).insert(db.DText(f"{name}_{side}", db.DTrans(x + px, py)))
     return layout
 
 
-def write_gds(path, geometry=None):
+def write_gds(folder, geometry=None):
+    """One GDS a die in folder; returns the paths by die."""
     geometry = geometry or load_geometry()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for die in DIES:
+        paths[die] = folder / f"{die}.gds"
+        build(geometry, die).write(str(paths[die]))
+    return paths
+
+
+# Design rule check
+
+def drc_deck(environ=os.environ):
+    flow = environ.get("FLOW_HOME", "")
+    if not flow:
+        raise DrcError("FLOW_HOME is not set, so the ASAP7 DRC deck cannot be found")
+    deck = Path(flow) / DRC_DECK
+    if not deck.is_file():
+        raise DrcError(f"DRC deck {deck} not found")
+    return deck
+
+
+def read_drc_report(path, top_cell):
+    """Item count per rule in a KLayout report database; the report must be of top_cell."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    build(geometry).write(str(path))
-    return path
+    if not path.is_file():
+        raise DrcError(f"DRC report {path} not found")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise DrcError(f"DRC report {path} cannot be parsed: {error}") from None
+    if root.tag != "report-database":
+        raise DrcError(f"DRC report {path} is not a report database (root {root.tag})")
+    found = (root.findtext("top-cell") or "").strip()
+    if found != top_cell:
+        raise DrcError(f"DRC report {path} is of top cell {found or 'none'}, expected {top_cell}")
+    items = root.find("items")
+    if items is None:
+        raise DrcError(f"DRC report {path} has no items section")
+
+    # Count items by rule; the database quotes a category name that holds dots
+    counts = Counter()
+    for item in items.findall("item"):
+        category = (item.findtext("category") or "").strip()
+        if len(category) > 1 and category[0] == category[-1] == "'":
+            category = category[1:-1]
+        if not category:
+            raise DrcError(f"DRC report {path} has an item without a category")
+        counts[category] += 1
+    return counts
+
+
+def run_drc(gds, top_cell, report, deck=None, klayout=None):
+    """Run the kit's DRC deck on one die; returns the item count per rule."""
+    deck = Path(deck) if deck else drc_deck()
+    klayout = klayout or shutil.which("klayout")
+    if not klayout:
+        raise DrcError("klayout is not on PATH, so the DRC cannot run")
+    report = Path(report)
+    report.unlink(missing_ok=True)
+    logfile = report.with_suffix(".log")
+    command = [klayout, "-b", "-r", str(deck), "-rd", f"in_gds={Path(gds).resolve()}",
+               "-rd", f"report_file={report.resolve()}"]
+    try:
+        with open(logfile, "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=DRC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise DrcError(f"DRC of {gds} timed out after {DRC_TIMEOUT_S} s (see {logfile})") from None
+    if result.returncode != 0:
+        raise DrcError(f"DRC of {gds} exited with code {result.returncode} (see {logfile})")
+    return read_drc_report(report, top_cell)
+
+
+def describe(counts):
+    return ", ".join(f"{count} of {rule}" for rule, count in sorted(counts.items()))
+
+
+def draw_and_check(folder, geometry=None, log=print):
+    """Draw both dies and pass each through DRC; returns the paths and the item count by die."""
+    paths = write_gds(folder, geometry)
+    items = {}
+    for die, gds in paths.items():
+        counts = run_drc(gds, die, Path(folder) / f"{die}_drc.lyrdb")
+        items[die] = sum(counts.values())
+        log(f"DRC of {gds.name}: {items[die]} items")
+        if counts:
+            raise DrcError(f"DRC of {gds} gives {items[die]} items: {describe(counts)}")
+    return paths, items
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the Gurd coil pairs as GDS")
+    parser = argparse.ArgumentParser(description="Draw the Gurd coil pairs as one GDS a die and check them")
     parser.add_argument("--geometry", default=str(GEOMETRY_FILE))
-    parser.add_argument("--out", default="build/channel/coil.gds")
+    parser.add_argument("--out", default="build/channel/layout")
     args = parser.parse_args()
-    print(f"wrote {write_gds(args.out, load_geometry(args.geometry))}")
+    try:
+        paths, _ = draw_and_check(args.out, load_geometry(args.geometry))
+    except (GeometryError, DrcError) as error:
+        print(f"layout: error: {error}")
+        return 1
+    print(f"wrote {', '.join(str(path) for path in paths.values())}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())

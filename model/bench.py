@@ -443,6 +443,7 @@ def model_stage(workdir, paths, corner):
             log(f"{label}: building the model")
             models[label], figures[label] = build(found, extraction, settings["corner"], temp_c)
             figures[label]["channel_k_neighbour_pct"] = channel_figures["k_neighbour_pct"]
+            figures[label]["channel_drc_items"] = channel_figures["drc_items"]
     finally:
         runner.pool.shutdown(cancel_futures=True)
     main = conditions[0][0]

@@ -13,8 +13,9 @@ from scipy.special import ellipe, ellipk
 
 from channel.__main__ import (LADDER_SECTIONS, CornerError, corner_from_limits, main, peak_and_ring, pulses,
                               resolve_corner, worst_neighbour)
-from channel.extract import M8, M9, extract, inductance_matrix, piece_resistance
-from channel.layout import GeometryError, load_geometry, write_gds
+from channel.extract import M8, M9, ExtractionError, extract, inductance_matrix, piece_resistance
+from channel.layout import (M9_LABEL, M9_PIN, V8, DrcError, Geometry, GeometryError, draw_and_check, drc_deck,
+                            load_geometry, read_drc_report, run_drc, write_gds)
 from channel.network import (Circuit, PulseCase, build_circuit, fft_grid, fft_pulse, network, transient_pulse,
                              write_spice)
 
@@ -196,8 +197,7 @@ def test_cli_fails_on_bad_geometry(tmp_path, capsys):
 
 def test_fft_of_network_matches_ngspice_transient(tmp_path):
     assert shutil.which("ngspice"), "ngspice is needed for the pulse check"
-    gds = write_gds(tmp_path / "coil.gds", load_geometry())
-    result = extract(gds, 1.0, 15.0, 25.0)
+    result = extract(write_gds(tmp_path, load_geometry()), 1.0, 15.0, 25.0)
     circuit = build_circuit(result)
     channel_sp = write_spice(circuit, tmp_path / "channel.sp")
     case = PulseCase()
@@ -223,7 +223,7 @@ def test_fft_of_network_matches_ngspice_transient(tmp_path):
 def drawn_spines(gds):
     """Spines of the coil cell's paths on M8 and M9, each in its drawn current direction, in um."""
     layout = db.Layout()
-    layout.read(str(gds))
+    layout.read(str(gds["host_die"]))
     cell = layout.cell("coil")
     spines = set()
     for layer in (M8, M9):
@@ -253,7 +253,7 @@ def neumann_mutual(spines, height_m, step_um=1.0):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     geometry = load_geometry()
-    return write_gds(tmp_path_factory.mktemp("coil") / "coil.gds", geometry), geometry
+    return write_gds(tmp_path_factory.mktemp("coil"), geometry), geometry
 
 
 @pytest.mark.parametrize("gap_um", [12.0, 18.0])
@@ -316,3 +316,161 @@ def test_coil_ladder_converged(drawn, six_sections, sections):
           f"ring {ring * 1e3:.2f} and {six_sections[1] * 1e3:.2f} mV")
     assert peak == pytest.approx(six_sections[0], rel=0.02)
     assert ring == pytest.approx(six_sections[1], rel=0.02)
+
+
+# DRC report
+
+def test_drc_report_clean():
+    assert read_drc_report(CASES / "drc_clean.lyrdb", "memory_die") == {}
+
+
+def test_drc_report_counts_items_by_rule():
+    # The deck joins the V8.AUX.1 name and its text into one category name, and the reader keeps it whole
+    counts = read_drc_report(CASES / "drc_items.lyrdb", "memory_die")
+    print(f"items by rule: {dict(counts)}")
+    assert counts == {"M8.W.5": 3, "V8.S.1-2": 1, "V8.AUX.1V8.AUX.1 : V8 must be inside M8 and M9": 2}
+
+
+@pytest.mark.parametrize("case, top, message", [
+    ("absent.lyrdb", "memory_die", "not found"),
+    ("drc_garbled.lyrdb", "memory_die", "cannot be parsed"),
+    ("garbled.toml", "memory_die", "cannot be parsed"),
+    ("drc_no_items.lyrdb", "memory_die", "no items section"),
+    ("drc_no_category.lyrdb", "memory_die", "without a category"),
+    ("drc_clean.lyrdb", "host_die", "of top cell memory_die, expected host_die"),
+])
+def test_drc_report_bad(case, top, message):
+    with pytest.raises(DrcError, match=message):
+        read_drc_report(CASES / case, top)
+
+
+# DRC runs
+
+def test_drc_deck_needs_flow_home(tmp_path):
+    with pytest.raises(DrcError, match="FLOW_HOME is not set"):
+        drc_deck({})
+    with pytest.raises(DrcError, match="not found"):
+        drc_deck({"FLOW_HOME": str(tmp_path)})
+
+
+def fake_klayout(folder, body):
+    path = folder / "klayout"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_drc_run_failures(tmp_path, monkeypatch):
+    gds = write_gds(tmp_path, load_geometry())["host_die"]
+    deck = tmp_path / "deck.lydrc"
+    deck.write_text("")
+
+    # Check a crash, a run without a report and a missing binary
+    with pytest.raises(DrcError, match="exited with code 3"):
+        run_drc(gds, "host_die", tmp_path / "crash.lyrdb", deck, fake_klayout(tmp_path, "exit 3"))
+    with pytest.raises(DrcError, match="not found"):
+        run_drc(gds, "host_die", tmp_path / "none.lyrdb", deck, fake_klayout(tmp_path, "exit 0"))
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(DrcError, match="klayout is not on PATH"):
+        run_drc(gds, "host_die", tmp_path / "path.lyrdb", deck)
+
+
+def test_drc_of_the_drawn_coils_is_clean(tmp_path):
+    messages = []
+    paths, items = draw_and_check(tmp_path, load_geometry(), messages.append)
+    print("\n".join(messages))
+    assert items == {"memory_die": 0, "host_die": 0}
+    assert sorted(path.name for path in paths.values()) == ["host_die.gds", "memory_die.gds"]
+
+
+def test_drc_catches_a_wide_strip(tmp_path):
+    # The deck's width check shrinks twice by 1 um, so only strips over 4 um give items
+    wide = Geometry(outer_um=80.0, turns=3, turn_pitch_um=12.0, strip_width_um=5.0, strips=2, strip_gap_um=1.0,
+                    pitch_um=120.0, feed_length_um=50.0)
+    with pytest.raises(DrcError, match=r"of M8\.W\.5.*of M9\.W\.5") as error:
+        draw_and_check(tmp_path, wide)
+    print(error.value)
+
+
+def test_drc_catches_a_via_off_its_metal(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("host_die")
+    for layer in (M8, M9):
+        top.shapes(layout.layer(*layer)).insert(db.DPath([db.DPoint(0, 0), db.DPoint(20, 0)], 2.0))
+    top.shapes(layout.layer(*V8)).insert(db.DBox(9.98, -0.02, 10.02, 0.02))
+    top.shapes(layout.layer(*V8)).insert(db.DBox(29.98, -0.02, 30.02, 0.02))
+    layout.write(str(tmp_path / "host_die.gds"))
+    counts = run_drc(tmp_path / "host_die.gds", "host_die", tmp_path / "host_die.lyrdb")
+    print(f"items by rule: {dict(counts)}")
+    # The stray cut is outside both metals, so the deck reports it once for each
+    assert counts == {"V8.AUX.1V8.AUX.1 : V8 must be inside M8 and M9": 2}
+
+
+# Pins and labels
+
+def die_texts(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    assert len(tops) == 1
+    pins = db.Region(tops[0].shapes(layout.layer(*M9_PIN)))
+    texts = [(shape.text.string, db.Point(shape.text.x, shape.text.y))
+             for shape in tops[0].shapes(layout.layer(*M9_LABEL)).each() if shape.is_text()]
+    return tops[0].name, texts, pins
+
+
+def test_pins_and_labels_on_each_die(drawn):
+    counts = {"memory_die": ("tx", 8), "host_die": ("rx", 4)}
+    for die, gds in drawn[0].items():
+        name, texts, pins = die_texts(gds)
+        prefix, per_side = counts[die]
+        assert name == die
+        names = sorted(text for text, _ in texts)
+        expected = sorted([f"{prefix}{k}" for k in range(3)]
+                          + [f"{prefix}{k}_{side}" for k in range(3) for side in "pn" for _ in range(per_side // 2)])
+        print(f"{die}: {len(texts)} labels, {pins.count()} pin shapes")
+        assert names == expected
+
+        # Every pin label sits on a pin shape; the coil names sit in the empty coil centres
+        for text, at in texts:
+            on_pin = not pins.interacting(db.Region(db.Box(at, at).enlarged(1))).is_empty()
+            assert on_pin == text.endswith(("_p", "_n")), text
+
+
+def test_extraction_needs_the_pins(drawn, tmp_path):
+    layout = db.Layout()
+    layout.read(str(drawn[0]["memory_die"]))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.layer(*M9_LABEL))
+    shapes.erase(next(shape for shape in shapes.each() if shape.is_text() and shape.text.string == "tx1_n"))
+    layout.write(str(tmp_path / "memory_die.gds"))
+    with pytest.raises(ExtractionError, match=r"n end of tx1 .* pin labels \[\]"):
+        extract([tmp_path / "memory_die.gds", drawn[0]["host_die"]])
+
+
+def test_extraction_needs_one_die_a_file(drawn, tmp_path):
+    with pytest.raises(ExtractionError, match="are both host_die"):
+        extract([drawn[0]["host_die"], drawn[0]["host_die"]])
+    with pytest.raises(ExtractionError, match="expected"):
+        extract([drawn[0]["memory_die"]])
+
+    # Two top cells in one file
+    layout = db.Layout()
+    layout.read(str(drawn[0]["host_die"]))
+    layout.create_cell("memory_die")
+    layout.write(str(tmp_path / "both.gds"))
+    with pytest.raises(ExtractionError, match="top cells"):
+        extract([tmp_path / "both.gds", drawn[0]["memory_die"]])
+
+
+def test_figures_as_before_the_split(tmp_path, capsys):
+    # The tt figures printed when both dies were drawn into one file
+    assert main(["--out", str(tmp_path), "--corner", "tt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    before = dict(line.split(" = ") for line in (CASES / "figures_tt.txt").read_text().splitlines())
+    assert float(printed.pop("drc_items")) == 0
+    assert set(printed) == set(before)
+    for key, value in before.items():
+        print(f"{key}: {printed[key]} now, {value} before")
+        assert float(printed[key]) == pytest.approx(float(value), rel=1e-3, abs=1e-3), key
