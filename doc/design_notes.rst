@@ -53,6 +53,22 @@ Common-mode current at the neighbour
    overstated it (401 mV at the preamp input against 173 mV on transistors), so the model takes the
    neighbour's pulse from the transistor deck.
 
+Two top cells in one layout
+   The flow's ASAP7 DRC deck reads one top cell, and the first drawing held both dies in one GDS, so
+   the deck stopped before checking anything. Each die is now written to its own file, and the
+   extraction reads exactly the two files that the deck passed (``channel/layout.py``).
+
+Strap vias too close at the corners
+   Once the deck ran, it reported 216 V8.S.1-2 items on each die. At every corner of the spiral the
+   strap rows at the ends of the two meeting pieces came within about 14 nm of each other. Each row
+   is now set back by half a strip width plus 0.1 um from its piece's end, and both dies pass with
+   0 items. The extraction does not read vias, so no channel figure moved.
+
+Strip width not held by the deck
+   The deck's M8.W.5 and M9.W.5 rules shrink a shape twice by 1 um, so they flag only strips wider
+   than 4 um (3 and 4 um strips pass, 4.02 um fails). The 2 um limit on M8 and M9 strips is therefore
+   held by ``load_geometry`` in ``channel/layout.py``, which refuses a wider strip.
+
 Transmitter
 -----------
 
