@@ -41,52 +41,62 @@ Nunit_off ug enb vss vss nmos_lvt l=20n nfin=1 $ holds the unit gates at vss whe
 
 * Sign and magnitude: the register enables the set bits of the itrimn array while
 * code6 is high, and the clear bits with one extra unit of the itrimp array while
-* it is low, so code 64 carries no current. Every switch gate is filtered (about
-* 40 ps) so that a skew between enables and the charge of a starved source drain
-* reach the preamp load as a small slow current instead of a spike that could flip
-* the comparator.
+* it is low, so code 64 carries no current. Every switch gate turns on slowly
+* (about 200 ps) through its resistor and off at once through a diode to its
+* enable, so at a carry the old switches stop before the new ones conduct even with
+* the new enable 50 ps early. A faster or symmetric drive overlaps the two sets and
+* sends the DAC toward code 0 or 127 for long enough to flip the comparator.
 
 * extra unit of the itrimp array
 Nsrcx dx ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswx dx gx itrimp vss nmos_slvt l=20n nfin=1 $ one-unit switch
-Rgx enx gx 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgx gx vss 1f
+Rgx enx gx 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastx gx gx enx vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgx gx vss 6f
 
 * bit 0, one unit on each side
-Rgn0 enn0 gn0 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn0 gn0 vss 1f
-Rgp0 enp0 gp0 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp0 gp0 vss 1f
+Rgn0 enn0 gn0 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn0 gn0 gn0 enn0 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn0 gn0 vss 6f
+Rgp0 enp0 gp0 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp0 gp0 gp0 enp0 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp0 gp0 vss 6f
 Nsrcn0 dn0 ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswn0 dn0 gn0 itrimn vss nmos_slvt l=20n nfin=1 $ one-unit switch
 Nsrcp0 dp0 ug vss vss nmos_lvt l=20n nfin=1 $ one unit
 Nswp0 dp0 gp0 itrimp vss nmos_slvt l=20n nfin=1 $ one-unit switch
 
 * bit 1, two units on each side
-Rgn1 enn1 gn1 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn1 gn1 vss 1f
-Rgp1 enp1 gp1 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp1 gp1 vss 1f
+Rgn1 enn1 gn1 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn1 gn1 gn1 enn1 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn1 gn1 vss 6f
+Rgp1 enp1 gp1 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp1 gp1 gp1 enp1 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp1 gp1 vss 6f
 Nsrcn1 dn1 ug vss vss nmos_lvt l=20n nfin=2 $ two units
 Nswn1 dn1 gn1 itrimn vss nmos_slvt l=20n nfin=1 $ two-unit switch
 Nsrcp1 dp1 ug vss vss nmos_lvt l=20n nfin=2 $ two units
 Nswp1 dp1 gp1 itrimp vss nmos_slvt l=20n nfin=1 $ two-unit switch
 
 * bit 2, four units on each side
-Rgn2 enn2 gn2 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn2 gn2 vss 1f
-Rgp2 enp2 gp2 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp2 gp2 vss 1f
+Rgn2 enn2 gn2 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn2 gn2 gn2 enn2 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn2 gn2 vss 6f
+Rgp2 enp2 gp2 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp2 gp2 gp2 enp2 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp2 gp2 vss 6f
 Nsrcn2 dn2 ug vss vss nmos_lvt l=20n nfin=4 $ four units
 Nswn2 dn2 gn2 itrimn vss nmos_slvt l=20n nfin=2 $ four-unit switch
 Nsrcp2 dp2 ug vss vss nmos_lvt l=20n nfin=4 $ four units
 Nswp2 dp2 gp2 itrimp vss nmos_slvt l=20n nfin=2 $ four-unit switch
 
 * bit 3, eight units on each side
-Rgn3 enn3 gn3 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn3 gn3 vss 1f
-Rgp3 enp3 gp3 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp3 gp3 vss 1f
+Rgn3 enn3 gn3 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn3 gn3 gn3 enn3 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn3 gn3 vss 6f
+Rgp3 enp3 gp3 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp3 gp3 gp3 enp3 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp3 gp3 vss 6f
 Nsrcn3a dn3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate instances average mismatch
 Nsrcn3b dn3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate instances average mismatch
 Nswn3 dn3 gn3 itrimn vss nmos_slvt l=20n nfin=4 $ eight-unit switch
@@ -95,10 +105,12 @@ Nsrcp3b dp3 ug vss vss nmos_lvt l=20n nfin=4 $ four units of eight, separate ins
 Nswp3 dp3 gp3 itrimp vss nmos_slvt l=20n nfin=4 $ eight-unit switch
 
 * bit 4, sixteen units on each side
-Rgn4 enn4 gn4 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn4 gn4 vss 1f
-Rgp4 enp4 gp4 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp4 gp4 vss 1f
+Rgn4 enn4 gn4 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn4 gn4 gn4 enn4 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn4 gn4 vss 6f
+Rgp4 enp4 gp4 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp4 gp4 gp4 enp4 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp4 gp4 vss 6f
 Nsrcn4a dn4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate instances average mismatch
 Nsrcn4b dn4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate instances average mismatch
 Nsrcn4c dn4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate instances average mismatch
@@ -111,10 +123,12 @@ Nsrcp4d dp4 ug vss vss nmos_lvt l=20n nfin=4 $ four units of sixteen, separate i
 Nswp4 dp4 gp4 itrimp vss nmos_slvt l=20n nfin=8 $ sixteen-unit switch
 
 * bit 5, thirty-two units on each side
-Rgn5 enn5 gn5 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgn5 gn5 vss 1f
-Rgp5 enp5 gp5 30k $ slow gate drive, about 40 ps with its 1 fF and the switch gate
-Cgp5 gp5 vss 1f
+Rgn5 enn5 gn5 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastn5 gn5 gn5 enn5 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgn5 gn5 vss 6f
+Rgp5 enp5 gp5 30k $ slow turn-on, about 200 ps with its 6 fF and the switch gate
+Nfastp5 gp5 gp5 enp5 vss nmos_slvt l=20n nfin=1 $ diode to the enable, pulls the gate to about its threshold at once
+Cgp5 gp5 vss 6f
 Nsrcn5a dn5 ug vss vss nmos_lvt l=20n nfin=4 $ four units of thirty-two, separate instances average mismatch
 Nsrcn5b dn5 ug vss vss nmos_lvt l=20n nfin=4 $ four units of thirty-two, separate instances average mismatch
 Nsrcn5c dn5 ug vss vss nmos_lvt l=20n nfin=4 $ four units of thirty-two, separate instances average mismatch

@@ -131,6 +131,34 @@ Trim codes tripped early
    With several code bits changing at once, glitches and starved source drains tripped the
    comparator at code 72 going up. Every DAC switch gate now has an RC of about 40 ps.
 
+Trim trips read early with the top bit early
+   The offset bench steps the nominal receiver's code with register edges, and with the top pins
+   50 ps early it read trips 80 and 47 against 88 and 40 from the dc sweep at tt. At the 79 to 80
+   and 48 to 47 carries the new switches conducted before the old ones stopped, so the DAC passed
+   near one end of its range for long enough to flip the comparator. Each switch gate now charges
+   through its 30 kOhm into 6 fF (about 200 ps) and discharges at once through a diode to its
+   enable, so the old switches stop first. Both skews then read 88 and 40.
+
+Comparator flip in dc and in gear
+   When the comparator flips under slow drive, its held state stops existing and the solver must
+   jump to the other one. The dc sweep's Newton iteration, with its gmin and source-stepping
+   fallbacks, often loses that jump, and gear, or trap with steps above about 5 ps, collapses its
+   time step at the flip. The offset bench therefore reads the comparator's thresholds from slow
+   ramps in trap with a 5 ps cap (rerun at 4 and 3 ps), takes off the nominal receiver's measured
+   ramp lag, and keeps dc sweeps for the code and input sweeps, where the comparator is held far
+   from its thresholds by a series source.
+
+Residual offset far over the limit (open)
+   With 10 mV sigma on every transistor the offset bench at tt gave a raw offset sigma of 20.7 mV
+   against the 15 mV that the plan assumed, 4 of 50 seeds out of the DAC's range and in-range
+   residuals up to -17.7 mV (``make offset`` at tt). Three causes were seen. The DAC's unit current
+   is the difference of two replica currents, which mismatch can shrink to 36% of full scale. The
+   two halves of the sign-magnitude DAC differ in gain, so the midpoint of the trip codes, which
+   lie about 22 codes either side of zero at hysteresis code 3, is not the zero-offset code. In one
+   seed the output stage of rx_hyst sat mid-rail and stopped following its latch. Trimming at the
+   smallest hysteresis code, a DAC whose two signs share one array and a unit reference that does
+   not subtract two currents are the repairs to try. The row stays pending with this attempt.
+
 Hysteresis read high from a ramp
    A 60 mV/ns ramp overstated the trips by about 4 mV because the comparator slows near its trip.
    ``tb_rx_hyst`` now finds the trips by DC sweeps, and the lane holds each trim code for 250 ps in
@@ -147,6 +175,23 @@ Hysteresis shrank when hot
    ss_cold (smallest pulse, 117 mV) and ff_cold (largest ring and crosstalk) set the window, so the
    ff_cold hysteresis must be at least 0.97 of the ss_cold one. Code 1 stays under 20 mV, because the
    model's front-end deck runs at code 1 with a reduced bridge current.
+
+Missed pulses with the front-end wire load doubled (open)
+   At ss_hot with ``front_wire_scale`` at 2 the lane gave 66 errors in 186 bits compared, because
+   the comparator at hysteresis code 3 missed most pulses of one sign. Every other corner, and ss_hot
+   at the nominal load, gave 0 errors in 256 bits (``make margins`` sweep of commit a7f122f). At code
+   3 the latch carries 95 uA while the input pair can steer at most 78 uA, so a 25 ps pulse flips it
+   only through the latch's own regeneration, and 0.15 fF more on each internal net is enough to
+   stop that. The margin is thin at the nominal load too. In copies of the model's front-end deck at
+   ss_hot, set to code 3 and run by hand, the comparator flips on every pulse at 1 and 1.5 times the
+   load, but not at all on the pulse of the 65% bridge current (about 92 mV, twice the 43 mV DC
+   hysteresis). The model's missed-pulse term compares the DC trip with the pulse, so it reports
+   35 mV of margin there. An 18-fin input tail (100 uA of steering) brought the flips back at twice
+   the load but lowered code 3 to 34 mV at ss_hot, which closed the model eye at 1e-12. A 4 kOhm
+   degeneration to win the hysteresis back lost the flips again. The case stays in
+   ``signoff/pending`` with its repair: the model measures the missed-pulse trip of each code with
+   the received pulse, so that the code in use follows the dynamic trip, and the input pair is given
+   more steering than the code-3 latch current without lowering the hysteresis.
 
 Crosstalk against the predriver crossing
    The predriver's p and n gate drives crossed near 0.28 V, while a bridge leg switches near 0.5 V
