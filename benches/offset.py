@@ -119,7 +119,7 @@ METHOD = "trap"
 TMAX_TRIES = ("5p", "4p", "3p")
 
 # Register skew of the top pins against the others: clock skew across one decode bank plus the
-# spread of its flops' clock-to-q, and more than the 40 ps gate filter of the DAC switches
+# spread of its flops' clock-to-q
 SKEW = 50e-12
 
 END_MARK = "offset sweep complete"

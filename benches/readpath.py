@@ -62,8 +62,9 @@ def main(argv):
         settings = bl.setup(stage)
         paths = {"header": settings["header"], "netlist": settings["netlist"]}
 
-        # Characterise and build the model
-        state = model_bench.model_stage(settings["workdir"], paths, settings["corner"])
+        # Characterise and build the model. The lane needs only the corner's own condition, so it
+        # leaves the hot wake to the model bench, which is off its critical path.
+        state = model_bench.model_stage(settings["workdir"], paths, settings["corner"], hot_cases=stage == "model")
         result = state[1]
         models = result["models"]
 

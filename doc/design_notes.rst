@@ -129,7 +129,8 @@ Slow or skewed comparator outputs
 
 Trim codes tripped early
    With several code bits changing at once, glitches and starved source drains tripped the
-   comparator at code 72 going up. Every DAC switch gate now has an RC of about 40 ps.
+   comparator at code 72 going up. Every DAC switch gate now has an RC of about 40 ps, later slowed
+   to about 200 ps (next note).
 
 Trim trips read early with the top bit early
    The offset bench steps the nominal receiver's code with register edges, and with the top pins

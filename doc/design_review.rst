@@ -50,8 +50,9 @@ Findings
      - 7-bit DAC, +-128 mV in 2 mV steps, unit current from a replica of the preamp pair. A trip not
        found ends by time-out with the end code kept and a flag set.
      - Block bench ``tb_rx_trimdac``. Logic case ``offset_out_of_range`` (+150 and -150 mV flagged
-       with end codes 0 and 127, the other bits trained). The 50-seed ``offset`` bench is not built
-       (pending).
+       with end codes 0 and 127, the other bits trained). The 50-seed offset bench
+       (``make offset``) runs outside CI. At tt 4 of 50 seeds ran out of range, because mismatch
+       shrinks the DAC's unit current, so the case is open (pending row ``offset``).
    * - R5
      - serious
      - A gate enable from the word clock at any strobe phase makes a runt, and closing at a word
@@ -109,8 +110,8 @@ Findings
      - minor
      - A coil-layout fault judged through the lane reruns the lane at five corners.
      - The coil fault is aimed at the model bench, and the doubled-wire study is a make target.
-     - The circuit fault ``model_hys_bit1_fins`` is aimed at the model bench. The coil fault and
-       the doubled-wire target are not built (pending).
+     - The circuit fault ``model_hys_bit1_fins`` and the coil fault ``coil_pitch_typed_72`` are
+       aimed at the model bench, and ``make margins`` runs the doubled-wire study outside CI.
    * - W1
      - serious
      - At ss the strobe code of half a UI at tt leaves passing deskew runs one UI apart. A few ps of
@@ -131,7 +132,7 @@ Findings
        amplitude terms at each corner. The hysteresis is set from the ff sum of crosstalk, offset
        and noise as well as the ss pulse.
      - The model's amplitude terms carry the 8 mV residual in both signs at every corner (row
-       ``eye_1e12``). The offset bench that holds the 8 mV is not built (pending). The lane's two
+       ``eye_1e12``). The offset bench misses the 8 mV at tt (pending row ``offset``). The lane's two
        PRBS7 neighbours cover the crosstalk part on transistors.
    * - W3
      - serious
@@ -175,7 +176,7 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
      - Without mismatch the lane's trim midpoint is 64 at every corner, so the lane's trim measures
        nothing.
      - The trim search with mismatch is the ``offset`` bench.
-     - Not built (pending, ``bench_offset``).
+     - The offset bench (``make offset``, outside CI), run at tt only (pending row ``offset``).
    * - S3
      - serious
      - Nets between blocks in the lane deck carried no wire load, so the lane ran faster than the
@@ -247,7 +248,9 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
        rail and trips the comparator.
      - The DAC's switch drives are slow against code steps, and its decode is register bits, so the
        step from 63 to 64 toggles only the extra unit's enable.
-     - The transient check of the offset bench is not built (pending, ``bench_offset``).
+     - The transient check of the offset bench at tt: with the top enables 50 ps early it first
+       read trips 80 and 47 against 88 and 40, so the switches now turn on in about 200 ps and off
+       at once, and both skews read 88 and 40. The other corners have not been run.
    * - F3
      - serious
      - The noiseless transistor eye is nearly a whole UI, so a code 0.45 UI off still gives zero

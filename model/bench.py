@@ -415,11 +415,16 @@ def train(workdir, params_path, hot_path=None):
 
 # Bench
 
-def model_stage(workdir, paths, corner):
-    """Characterise the blocks and write the parameter files; returns what the training stage needs."""
+def model_stage(workdir, paths, corner, hot_cases=True):
+    """Characterise the blocks and write the parameter files; returns what the training stage needs.
+
+    With hot_cases false the cold corners skip their 105 C conditions, which only the wake rows use.
+    """
     workdir = Path(workdir)
     runner = Runner(workdir)
     settings = corner_settings(corner)
+    if not hot_cases:
+        settings["hot_cases"] = []
     conditions = [("cold" if settings["hot_cases"] else "corner", settings["temp"], None)]
     conditions += [(name, HOT_C, vdd) for name, vdd in settings["hot_cases"]]
 

@@ -97,7 +97,8 @@ code in use is the one with the best worse-of-two amplitude margin.
 `benches/readpath.py` serves two benches. As `model` it characterises the blocks, builds the model,
 trains the RTL on it (`python3 -m model.train`) and wakes it, and at ss_cold and ff_cold it also wakes
 with the cold-trained codes on blocks characterised at 105 C (and at ff_cold also at 0.70 V). As
-`lane` it goes on to the transistor lane with every code from the logic: trim of both receivers,
+`lane` it characterises the corner's own condition only, trains the RTL, and goes on to the
+transistor lane with every code from the logic: trim of both receivers,
 hysteresis, data deskew, strobe delay, gate opening and divider release. The lane then compares the
 model's eye height and width on its own bit sequence with the transistors, and prints the setup and
 hold margins of both at the logic's codes.
@@ -175,6 +176,8 @@ The project needs these tools on the machine:
 - Icarus Verilog 13 (`iverilog`, `vvp`) for the logic bench and the training on the model.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest,
   klayout, cocotb), which the make targets install.
+- KLayout (`klayout` on the path) and OpenROAD-flow-scripts under `$FLOW_HOME`, whose KLayout DRC
+  deck for ASAP7 checks the coil drawing before every extraction.
 
 Run the model and the transistor lane at the logic's codes at one corner:
 
@@ -190,6 +193,8 @@ make test
 ```
 
 Other targets are `make logic` for the logic bench, `make delay CORNER=...` for the delay lines,
+`make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 38 CPU minutes, outside
+CI), `make margins` for the front end with its wire load doubled at every corner,
 `make channel CORNER=...` for one corner's channel, `make eye CORNER=...` for the lane eye picture,
 `make plots` for the channel plots in `doc/img`, and `make signoff` for the whole sign-off. Each block
 has a testbench in `benches/blocks`, which you run with `signoff sim signoff/gurd.toml tb_<block>
@@ -198,6 +203,9 @@ run only if its waveform reaches the deck's end time) are in `benches/benchlib.p
 decks include `benches/blocks/bench_driver.inc`.
 
 ## Status
+
+The datasheet, `doc/datasheet.rst`, gives the coil layout and its DRC, the offset trim and how every
+margin moves when the front end's wire load doubles.
 
 `signoff/pending` lists every row, block, bench and fault that is not met or not built, with its
 reason and, for a missed row, the attempts so far. The review of the plan and what covers each
