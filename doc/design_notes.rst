@@ -289,6 +289,16 @@ Static decode cost little
    decks side by side halve the wall time. With the selects tied to the rails the deskew line is
    1.0 ps slower at code 0 and its range 1.1 ps shorter at tt.
 
+CI over its budget again (open)
+   With the coil fault added, the clean-clone ``.ci/run`` took 50.4 minutes (commit 792553d) and then
+   52.4 minutes (commit 2a77116), against 41 minutes for commit 853ba31. Taking the hot conditions
+   out of the lane bench's model stage did not help, because the lane decks themselves cost 16 to
+   30% more CPU a UI in that run with nearly the same circuits. The ff_cold lane decks (about
+   1,400 CPU s each) start about 12 minutes in and end the spec stage, and the faults stage adds
+   11 minutes after it, with two faults aimed at the model bench at five corners. The cuts to try
+   are three shorter lane decks side by side in place of two, and a cheaper model bench at the cold
+   corners, whose 105 C conditions triple its characterisation at ff_cold.
+
 Strobe latency read at the first edge
    The strobe latency measured on the first preamble edge read 1.8 ns, because the receivers settle
    during the first 2 ns of the supply ramp. It is taken as the median over the second half of the

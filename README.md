@@ -105,7 +105,7 @@ hold margins of both at the logic's codes.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 853ba31 on a clean clone, at the five corners of
+Every figure in the table below comes from the `.ci/run` of commit 2a77116 on a clean clone, at the five corners of
 `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated wire loads in
 ngspice (no extracted layout). Model figures come from the model built from block simulations at
 the same corner. The lane runs two decks side by side, each with a 64 UI preamble and 128 PRBS7 bits
@@ -119,16 +119,16 @@ preamp input and a residual offset of 8 mV in both signs.
 | PRBS7 errors | schematic, 256 bits | 0 | 0 | 0 | 0 | 0 |
 | bits compared | schematic, 256 bits | 256 | 256 | 256 | 256 | 256 |
 | smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | 148 | 134 | 163 | 164 |
-| eye width at the sampler input (UI) | schematic, 256 bits | 0.990 | 0.866 | 0.963 | 0.985 | 0.971 |
+| eye width at the sampler input (UI) | schematic, 256 bits | 0.991 | 0.866 | 0.963 | 0.985 | 0.971 |
 | eye height at the preamp output (mV) | schematic, 256 bits | 242 | 182 | 195 | 239 | 254 |
-| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.034 | 0.041 | 0.042 | 0.033 | 0.045 |
+| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.035 | 0.041 | 0.042 | 0.033 | 0.045 |
 | setup / hold at the sampler (ps) | schematic, 256 bits | 66 / 58 | 59 / 49 | 65 / 55 | 66 / 58 | 66 / 55 |
 | model setup / hold at the same codes (ps) | model and schematic | 67 / 56 | 70 / 52 | 70 / 53 | 68 / 54 | 68 / 54 |
-| model against transistors, height (%) | model and schematic | 0.8 | 8.8 | 3.3 | 4.6 | 1.0 |
-| model against transistors, width (%) | model and schematic | 0.1 | 12.5 | 2.5 | 0.6 | 1.1 |
+| model against transistors, height (%) | model and schematic | 0.8 | 8.8 | 3.3 | 4.2 | 1.0 |
+| model against transistors, width (%) | model and schematic | 0.1 | 12.6 | 2.6 | 0.6 | 1.1 |
 | energy (pJ/bit) | schematic, 256 bits | 0.633 | 0.568 | 0.564 | 0.707 | 0.716 |
 | data bridge current (mA) | schematic, 256 bits | 5.08 | 4.80 | 4.94 | 5.26 | 5.20 |
-| CPU s per simulated UI | lane decks | 4.13 | 3.54 | 3.93 | 4.97 | 4.37 |
+| CPU s per simulated UI | lane decks | 5.13 | 4.12 | 4.63 | 6.45 | 5.30 |
 | model eye width at 1e-12 (UI) | model | 0.744 | 0.656 | 0.648 | 0.592 | 0.720 |
 | false-flip / missed-pulse margin (sigma) | model | 12.1 / 18.5 | 10.8 / 17.5 | 11.6 / 10.0 | 10.0 / 16.9 | 12.1 / 22.2 |
 | ring at the comparator input (share of the pulse) | model | 0.090 | 0.083 | 0.121 | 0.208 | 0.072 |
@@ -148,15 +148,30 @@ held at ss (step) and ff (range), so the delay bench does not run at tt. It simu
 line and builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
 hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
 
-The channel is extracted from the drawn coils by `python3 -m channel` with five ladder sections. It
+The offset rows are not met. The offset bench (`make offset`, 50 seeds with 10 mV sigma on every
+transistor of the preamp, trim DAC and comparator) costs about 38 CPU minutes a corner, so CI does
+not run it. Its one full run, at tt on the schematic, gave a worst residual offset of 81.7 mV against
+the 8 mV limit. Four seeds ran out of the DAC's range, the worst of the seeds in range was -17.7 mV,
+and 45 of the 50 seeds were measured. The other four corners have not been run. The causes are in
+`doc/design_notes.rst` and the figures in `doc/datasheet.rst`.
+
+With the front end's wire load doubled (`make margins`, the lane and model benches at every corner)
+every row stays met except at ss_hot, where the comparator at hysteresis code 3 misses pulses (66
+errors in 186 bits compared). That case is listed in `signoff/pending`, and the whole table is in
+`doc/margins.rst`.
+
+The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
+one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
 gives M = 159 pH at the 18 um gap of the slow corners. The worst neighbour coupling over the corners is
 -3.25% of M at 18 um, and the worst neighbour pulse from the channel network is -3.63% of the own
 pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet receiver is 5.7 to 7.7%
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 3.5 to 5.0 CPU s a simulated UI in this run, with the five lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 41 minutes of wall time.
+The lane decks cost 4.1 to 6.5 CPU s a simulated UI in this run, with the five lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 52.4 minutes of wall time (spec 2376 s,
+faults 672 s), over the 50-minute budget. The same decks cost 3.5 to 5.0 CPU s a UI in the run of
+commit 853ba31, which took 41 minutes with three faults. `signoff/pending` carries the overrun.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
