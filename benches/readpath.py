@@ -89,7 +89,7 @@ def main(argv):
             return 0
 
         # Run the transistor lane at the logic's codes and compare
-        params = models["cold"] if "cold" in models else models["corner"]
+        params = models["corner"]
         figures = lane.run(settings["workdir"], paths, settings, codes, model=params)
         sequences = figures.pop("sequences")
         figures.update(compare(params, codes, sequences, figures))
