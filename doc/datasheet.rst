@@ -52,7 +52,8 @@ with register edges across 63 to 64 and both trips, with the top enables 50 ps e
 requires the trip codes of the dc sweep.
 
 The bench costs about 38 CPU minutes a corner, so CI does not run it and the offset rows stand in
-``signoff/pending``. Its one full run, at tt on the schematic with 50 seeds, misses the limit:
+``signoff/pending``. Its one full run, at tt on the schematic with 50 seeds and the circuits of commit
+792553d, misses the limit:
 
 =======================================  ===============  ===================
 figure                                   at tt            limit
