@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane model logic eye delay offset channel plots margins signoff clean
+.PHONY: all deps test lane model logic eye delay offset offset-corners channel plots margins signoff clean
 
 all: test
 
@@ -38,9 +38,13 @@ eye: deps
 delay: deps
 	signoff sim $(CONFIG) delay --corner $(CORNER)
 
-# Offset trim of 50 mismatch seeds at one corner (about 38 CPU minutes, two ngspice runs at a time)
+# Offset trim of 50 mismatch seeds at one corner (about 30 CPU minutes, two ngspice runs at a time)
 offset: deps
 	signoff sim $(CONFIG) offset_trim --corner $(CORNER)
+
+# Offset trim at every corner, one corner at a time with eight ngspice runs (about 25 minutes)
+offset-corners: deps
+	OFFSET_WORKERS=8 signoff sim $(CONFIG) offset_trim -j 1 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/offset_corners
 
 # Coil channel of one corner into build/channel
 channel: deps
@@ -50,10 +54,10 @@ channel: deps
 plots: deps
 	$(PYTHON) -m channel.plots
 
-# Front end with its wire load at 1 and 2 times, every corner, into the margins table
+# Front end with its wire load at 1 and 2 times, every corner, into the margins table (about two hours)
 MARGINS_SOURCE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches model channel rtl || echo ' with uncommitted changes')
 margins: deps
-	-signoff sim $(CONFIG) lane model --at front_wire_scale=1,2 -j 8 --out build/margins
+	-signoff sim $(CONFIG) lane model offset_trim --at front_wire_scale=1,2 -j 8 --out build/margins
 	$(PYTHON) benches/margins.py doc/margins.rst build/margins --source "$(MARGINS_SOURCE)"
 
 # Whole sign-off

@@ -23,8 +23,9 @@ from channel.__main__ import generate  # noqa: E402
 
 TAG = "offset"
 
-# ngspice runs at a time, two unless OFFSET_WORKERS asks for one when another bench shares the machine
+# ngspice runs at a time, two unless OFFSET_WORKERS asks for another count from one to eight
 WORKERS = 2
+MAX_WORKERS = 8
 
 # Mismatch: a threshold offset of 10 mV sigma on every transistor instance of the three cells,
 # drawn from seeds fixed here so that every run and corner sees the same dies
@@ -88,8 +89,10 @@ MOVE_SETTLE = 2.5e-9
 FOLD_SETTLE = 0.3e-9
 END_GRID = 10e-12
 
-# The preamp output at the start of a slow ramp must match the dc sweep at that code
+# The preamp output at the start of a slow ramp must match the dc sweep at that code, within 0.5 mV
+# or 0.5% of the output, whichever is larger (0.8 mV at 160 mV, 0.25 mV at the input at ff_cold)
 SETTLE_TOLERANCE = 0.5e-3
+SETTLE_SHARE = 0.005
 
 # Coil emf steps: the nominal curve over its whole span, and each seed's windows around its trips
 INPUT_FINE = 0.2e-3
@@ -101,7 +104,7 @@ CURVE_FINE_SPAN = 0.06
 CURVE_COARSE = 1e-3
 
 # A search whose trips, kept code or folds move from the estimates is run again, at most this often
-ROUNDS = 12
+ROUNDS = 20
 
 # Timed code steps of the nominal receiver. The logic changes the code every four clocks, but
 # the decode register moves the pins one clock later and the synchronizer samples the
@@ -154,7 +157,7 @@ def decoded_pins(vdd):
     return text
 
 
-def receiver(r_coil, pin_nodes, series, supply="vdd_rx"):
+def receiver(r_coil, pin_nodes, series, supply="vdd_rx", emf=0.0):
     """Preamp, trim DAC and comparator behind the coil.
 
     With series set, the coil emf follows node vinx and a source between the preamp and the
@@ -177,7 +180,7 @@ def receiver(r_coil, pin_nodes, series, supply="vdd_rx"):
                  "Esp cinp outp vdx 0 0.5\nEsn cinn outn vdx 0 -0.5\n"
                  f"Xhy cinp cinn {supply} iref_hy {hys} q qb {supply} 0 rx_hyst\n")
     else:
-        text += ("Vemf coil inn dc 0\n"
+        text += (f"Vemf coil inn dc {emf:.6e}\n"
                  f"Xhy outp outn {supply} iref_hy {hys} q qb {supply} 0 rx_hyst\n")
     for node in ("inp", "inn", "itrimp", "itrimn", "outp", "outn", "q", "qb"):
         text += bl.wire(node, FRONT)
@@ -224,7 +227,7 @@ def tran_deck(title, netlist, paths, r_coil, vdd, ramps, out_file, tmax):
     return d
 
 
-def step_deck(paths, r_coil, sequence, skew, vdd, out_file, tmax):
+def step_deck(paths, r_coil, sequence, skew, emf, vdd, out_file, tmax):
     """Nominal receiver stepped through sequence with register edges, the top pins skewed."""
     d = header(f"Gurd offset timed code steps, skew {skew * 1e12:+.0f} ps", paths["netlist"], paths)
     d += bl.drivers()
@@ -234,7 +237,7 @@ def step_deck(paths, r_coil, sequence, skew, vdd, out_file, tmax):
         d += f"V{pin} {pin}_src 0 pwl({om.pwl_points(waves[pin], vdd, bl.EDGE)})\n"
         d += f"Xdrv_{pin} {pin}_src {pin} vdd_bench 0 drv\n"
         d += bl.wire(pin, WIRE)
-    d += receiver(r_coil, " ".join(om.PINS), series=False)
+    d += receiver(r_coil, " ".join(om.PINS), series=False, emf=emf)
     t_end = T_FIRST + (len(sequence) - 1) * DWELL
     d += bl.transient(t_end, tmax, ["v(q)", "v(outp)", "v(outn)"], out_file, "offset steps", method=METHOD)
     return d, t_end
@@ -364,7 +367,7 @@ def check_settled(result, name, vp, code):
     """Raise unless the preamp had settled to its dc output when a slow ramp began."""
     slow = result.ramps.folds[name][1]
     value = float(np.interp(slow, result.time, result.tran_vp))
-    if abs(value - vp[code]) > SETTLE_TOLERANCE:
+    if abs(value - vp[code]) > max(SETTLE_TOLERANCE, SETTLE_SHARE * abs(vp[code])):
         raise bl.BenchError(f"fold {name}: the preamp output is {value * 1e3:.3f} mV at code {code}, "
                             f"{vp[code] * 1e3:.3f} mV in the dc sweep")
 
@@ -643,7 +646,8 @@ def trim_one(label, netlist, paths, r_coil, workdir, vdd, calibration, nominal=N
                    "hysteresis_mv": 1e3 * hysteresis,
                    "trip_up_mv": 1e3 * trips["rise"], "trip_down_mv": 1e3 * trips["fall"],
                    "residual_mv": 1e3 * om.residual(trips["rise"], trips["fall"]), "invert": invert,
-                   "vp": vp, "slopes": {key: lines[key].slope for key in lines}, "cpu": cpu}
+                   "vp": vp, "rise": lines["rise"](cm), "fall": lines["fall"](cm),
+                   "slopes": {key: lines[key].slope for key in lines}, "cpu": cpu}
     if nominal is None:
         result_dict["curve"] = inputs[kept]["rise"][:2]
     log(f"{label}: trips {rising} and {falling}, kept {kept}{', out of range' if flagged else ''}, "
@@ -667,10 +671,20 @@ def near(found, planned, codes=2):
 
 
 def input_centres(nominal, vp_zero, estimate, common):
-    """Expected input trips of a receiver from the nominal's curve."""
-    emf, curve = nominal["curve"]
-    return {key: om.input_estimate(emf, curve, vp_zero, float(estimate[key](common)))
-            for key in ("rise", "fall")}
+    """Expected input trips of a receiver from the nominal's curve.
+
+    A level past the ends of the curve takes the curve's mean slope instead, which only places the
+    first window; a trip outside it moves the window.
+    """
+    emf, curve = (np.asarray(values, float) for values in nominal["curve"])
+    centres = {}
+    for key in ("rise", "fall"):
+        level = float(estimate[key](common))
+        if curve.min() <= min(level, vp_zero) and max(level, vp_zero) <= curve.max():
+            centres[key] = om.input_estimate(emf, curve, vp_zero, level)
+        else:
+            centres[key] = (level - vp_zero) * np.ptp(emf) / np.ptp(curve)
+    return centres
 
 
 def code_slope(vp):
@@ -686,37 +700,37 @@ def emf_gain(emf, curve):
     return float(np.polyfit(emf[near_zero], curve[near_zero], 1)[0])
 
 
-def step_run(paths, r_coil, sequence, skew, workdir, vdd):
+def step_run(paths, r_coil, sequence, skew, emf, workdir, vdd):
     """Timed code steps of the nominal receiver, the top pins skewed by skew."""
     name = f"steps_{'early' if skew < 0 else 'late'}"
     t_end = T_FIRST + (len(sequence) - 1) * DWELL
-    cpu, where = run_transient(lambda tmax: step_deck(paths, r_coil, sequence, skew, vdd, f"{name}.txt", tmax)[0],
+    cpu, where = run_transient(lambda tmax: step_deck(paths, r_coil, sequence, skew, emf, vdd, f"{name}.txt", tmax)[0],
                                name, workdir)
     bl.check_wave(workdir / f"{name}.txt", t_end, where)
     log(f"{name}: done in {cpu:.1f} CPU s")
     return cpu
 
 
-def step_jobs(paths, r_coil, sequence, workdir, vdd, pool):
+def step_jobs(paths, r_coil, sequence, emf, workdir, vdd, pool):
     """Timed code steps of the nominal receiver, top pins early and late."""
     return {f"steps_{'early' if skew < 0 else 'late'}": pool.submit(step_run, paths, r_coil, sequence, skew,
-                                                                    workdir, vdd)
+                                                                    emf, workdir, vdd)
             for skew in (-SKEW, SKEW)}
 
 
-def step_error(jobs, sequence, nominal, workdir, vdd):
+def step_error(jobs, sequence, dc_trips, invert, workdir, vdd):
     """Largest distance of a timed trip from the dc trip, in codes."""
     errors = []
     times = om.read_times(sequence, T_FIRST, DWELL, READ_GUARD)
     for name, job in jobs.items():
         job.result()
         time, wave = bl.read_waveforms(workdir / f"{name}.txt", ["v(q)"])
-        high = [(level > vdd / 2) != nominal["invert"] for level in np.interp(times, time, wave["v(q)"])]
+        high = [(level > vdd / 2) != invert for level in np.interp(times, time, wave["v(q)"])]
         stepped = om.stepped_trips(sequence, high)
-        errors.append(om.step_error((nominal["rising"], nominal["falling"]), stepped, sequence))
+        errors.append(om.step_error(dc_trips, stepped, sequence))
         flips = int(np.count_nonzero(np.diff((wave["v(q)"] > vdd / 2).astype(int))))
-        log(f"{name}: trips {stepped[0]} and {stepped[1]} against {nominal['rising']} and "
-            f"{nominal['falling']} from the dc sweeps, {flips} output edges")
+        log(f"{name}: trips {stepped[0]} and {stepped[1]} against {dc_trips[0]} and {dc_trips[1]} from the "
+            f"dc sweeps, {flips} output edges")
     return max(errors)
 
 
@@ -767,14 +781,21 @@ def main(argv):
         log(f"{len(values)} transistors a seed carry delvtrand")
 
         # Timed steps and seeds, two ngspice at a time
-        sequence = om.step_sequence(nominal["rising"], nominal["falling"])
+        # Set the emf of the timed steps so that neither threshold sits within a fifth of a code of a step
+        slope = code_slope(nominal["vp"])
+        shift, step_rising, step_falling = om.centred_shift(nominal["vp"], nominal["rise"], nominal["fall"], slope,
+                                                            nominal["invert"])
+        step_emf = shift * slope / gain
+        log(f"timed steps at an emf of {step_emf * 1e3:+.3f} mV ({shift:+.2f} codes), dc trips {step_rising} "
+            f"and {step_falling}")
+        sequence = om.step_sequence(step_rising, step_falling)
         log(f"timed steps: codes {sequence[0]} to {max(sequence)} and back, {DWELL * 1e9:g} ns a code, "
             f"top pins {SKEW * 1e12:.0f} ps early and late")
         workers = int(os.environ.get("OFFSET_WORKERS", WORKERS))
-        if workers not in (1, 2):
-            raise bl.BenchError(f"OFFSET_WORKERS must be 1 or 2, not {workers}")
+        if not 1 <= workers <= MAX_WORKERS:
+            raise bl.BenchError(f"OFFSET_WORKERS must be 1 to {MAX_WORKERS}, not {workers}")
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            steps = step_jobs(paths, r_coil, sequence, workdir, vdd, pool)
+            steps = step_jobs(paths, r_coil, sequence, step_emf, workdir, vdd, pool)
             seed_jobs = [pool.submit(trim_seed, index, str(netlist), paths, r_coil, workdir, vdd, calibration, nominal)
                          for index, netlist in enumerate(netlists)]
             try:
@@ -785,7 +806,8 @@ def main(argv):
                     except (bl.BenchError, om.MeasureError) as error:
                         log(f"seed{index:02d} not measured: {error}")
                         failed.append(index)
-                trip_error = step_error(steps, sequence, nominal, workdir, vdd)
+                trip_error = step_error(steps, sequence, (step_rising, step_falling), nominal["invert"], workdir,
+                                        vdd)
             except Exception:
                 # Drop the runs not yet started, so a failure ends the bench at once
                 pool.shutdown(wait=True, cancel_futures=True)
@@ -821,6 +843,9 @@ def main(argv):
         "nominal_kept_code": nominal["kept"],
         "nominal_residual_mv": nominal["residual_mv"],
         "polarity_bit": int(nominal["invert"]),
+        "step_emf_mv": 1e3 * step_emf,
+        "step_rising_code": step_rising,
+        "step_falling_code": step_falling,
         "step_trip_error_codes": trip_error,
         "seed_cpu_s": sum(seed["cpu"] for seed in seeds),
         "step_cpu_s": sum(job.result() for job in steps.values()),
@@ -830,10 +855,14 @@ def main(argv):
         figures["raw_sigma_mv"] = float(np.std(middles, ddof=1) * lsb_mv)
     figures["cpu_s"] = figures.pop("cpu_s")
     bl.print_figures(figures)
+    status = 0
     if failed:
         log(f"error: seeds {', '.join(str(index) for index in failed)} were not measured")
-        return 1
-    return 0
+        status = 1
+    if trip_error:
+        log(f"error: a timed trip lies {trip_error} code(s) from the dc sweep's")
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

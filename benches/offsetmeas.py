@@ -325,23 +325,37 @@ def lag_at(rate, slow_rate, reading, slow_reading, exponent=2.0 / 3.0):
 # Thresholds
 
 class Threshold:
-    """Comparator threshold against its input common mode, a line through measured folds."""
+    """Comparator threshold against its input common mode, through measured folds.
+
+    Between the folds it is linear from one to the next. Past them it follows slope where one is
+    given (the nominal receiver's), since a line through two close folds can run far off; without
+    one it follows the line through the outer folds, whose slope is kept in slope either way.
+    """
 
     def __init__(self, points, slope=None):
-        points = sorted(points)
-        if not points:
+        merged = {}
+        for cm, value in points:
+            merged.setdefault(round(float(cm), 6), []).append(float(value))
+        if not merged:
             raise MeasureError("no fold to draw a threshold through")
-        self.points = points
-        if len(points) == 1 or abs(points[-1][0] - points[0][0]) < 1e-6:
+        self.cms = np.array(sorted(merged))
+        self.values = np.array([np.mean(merged[cm]) for cm in self.cms])
+        self.points = list(zip(self.cms, self.values))
+        if len(self.cms) == 1:
             if slope is None:
                 raise MeasureError("one common mode gives no slope for the threshold")
             self.slope = slope
         else:
-            self.slope = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
-        self.cm0, self.value0 = points[0]
+            self.slope = (self.values[-1] - self.values[0]) / (self.cms[-1] - self.cms[0])
+        self.outer = self.slope if slope is None else slope
+        self.cm0, self.value0 = self.cms[0], self.values[0]
 
     def __call__(self, cm):
-        return self.value0 + self.slope * (np.asarray(cm, float) - self.cm0)
+        cm = np.asarray(cm, float)
+        inside = np.interp(cm, self.cms, self.values)
+        below = self.values[0] + self.outer * (cm - self.cms[0])
+        above = self.values[-1] + self.outer * (cm - self.cms[-1])
+        return np.where(cm < self.cms[0], below, np.where(cm > self.cms[-1], above, inside))
 
 
 # Trim search
@@ -405,6 +419,32 @@ def trim_search(vp, rise, fall, invert=False):
         state = settle(state, code)
     return rising, code, midpoint(rising, code), False
 
+
+
+def centred_shift(vp, rise, fall, slope, invert=False, clearance=0.2, step=0.025):
+    """Smallest shift of the preamp output, in codes, that keeps both trips of the search the same
+    for a further clearance of a code either way.
+
+    The timed check runs at that shift, so a threshold that the dc sweep puts within a hair of a
+    code cannot read as a one-code error. slope is the preamp output step a code. The trips move
+    in steps with the shift, so trips equal at both ends of the clearance hold across it. Returns
+    (shift, rising, falling).
+    """
+    vp = np.asarray(vp, float)
+    if len(vp) != CODES:
+        raise MeasureError(f"the preamp output holds {len(vp)} codes, not {CODES}")
+    if not math.isfinite(slope) or slope == 0:
+        raise MeasureError("the preamp output does not move with the code")
+    count = int(round(0.5 / step))
+    shifts = sorted((index * step for index in range(-count, count + 1)), key=lambda shift: (abs(shift), shift))
+    for shift in shifts:
+        trips = {trim_search(vp + (shift + side) * slope, rise, fall, invert)[:2]
+                 for side in (-clearance, 0.0, clearance)}
+        if len(trips) == 1:
+            rising, falling = trips.pop()
+            if rising is not None and falling is not None:
+                return float(shift), rising, falling
+    raise MeasureError(f"no shift within half a code keeps both trips {clearance} of a code from a step")
 
 # Input trips and residual
 

@@ -2,7 +2,10 @@
 .subckt rx_preamp inp inn en iref itrimp itrimn outp outn vdd vss
 
 * bias reference
-Nbias iref iref vss vss nmos_lvt l=20n nfin=8 $ 24 uA reference at 3 uA a fin, low density for tail headroom
+Nbias1 iref iref vss vss nmos_lvt l=20n nfin=2 $ 24 uA reference at 3 uA a fin, low density for tail headroom
+Nbias2 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
+Nbias3 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
+Nbias4 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
 
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
@@ -11,9 +14,31 @@ Ntail_pass iref en tailg vss nmos_lvt l=20n nfin=1 $ passes the 0.3 V bias, only
 Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds the tail gate at vss when idle
 
 * input pair and tail
-Ntail tail tailg vss vss nmos_lvt l=20n nfin=28 $ 3.5x mirror, about 75 uA with 0.13 V across it
-Npair_p outn inp tail vss nmos_lvt l=20n nfin=16 $ 2.5 uA a fin, gm about 0.75 mS at high gm/Id
-Npair_n outp inn tail vss nmos_lvt l=20n nfin=16 $ matches Npair_p
+* Each side and the tail mirror are split into parallel instances, which averages their threshold
+* offsets. The tail sets gm, and so the trim step and the hysteresis seen at the input.
+Ntail1 tail tailg vss vss nmos_lvt l=20n nfin=4 $ 3.5x mirror in seven parts, about 75 uA with 0.13 V across it
+Ntail2 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Ntail3 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Ntail4 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Ntail5 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Ntail6 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Ntail7 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
+Npair_p1 outn inp tail vss nmos_lvt l=20n nfin=2 $ 2.5 uA a fin, gm about 0.75 mS at high gm/Id with all eight
+Npair_p2 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p3 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p4 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p5 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p6 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p7 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_p8 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
+Npair_n1 outp inn tail vss nmos_lvt l=20n nfin=2 $ matches Npair_p
+Npair_n2 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n3 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n4 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n5 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n6 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n7 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+Npair_n8 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
 
 * loads, the trim current enters at the taps (itrimp, itrimn) a quarter of the way down
 Rtop_p vdd itrimp 1.2k

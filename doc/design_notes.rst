@@ -149,16 +149,47 @@ Comparator flip in dc and in gear
    ramp lag, and keeps dc sweeps for the code and input sweeps, where the comparator is held far
    from its thresholds by a series source.
 
-Residual offset far over the limit (open)
-   With 10 mV sigma on every transistor the offset bench at tt gave a raw offset sigma of 20.7 mV
-   against the 15 mV that the plan assumed, 4 of 50 seeds out of the DAC's range and in-range
-   residuals up to -17.7 mV (``make offset`` at tt). Three causes were seen. The DAC's unit current
-   is the difference of two replica currents, which mismatch can shrink to 36% of full scale. The
-   two halves of the sign-magnitude DAC differ in gain, so the midpoint of the trip codes, which
-   lie about 22 codes either side of zero at hysteresis code 3, is not the zero-offset code. In one
-   seed the output stage of rx_hyst sat mid-rail and stopped following its latch. Trimming at the
-   smallest hysteresis code, a DAC whose two signs share one array and a unit reference that does
-   not subtract two currents are the repairs to try. The row stays pending with this attempt.
+Residual offset far over the limit
+   With 10 mV sigma on every transistor the offset bench at tt first gave a raw offset sigma of
+   20.7 mV against the 15 mV that the plan assumed, 4 of 50 seeds out of the DAC's range and
+   in-range residuals up to -17.7 mV (``make offset`` at tt, commit 792553d). The DAC's unit current
+   was the difference of two replica currents, and every mirror on its way was one instance at high
+   gm/Id, so a DC check of the DAC alone over the 50 seeds found 30% sigma on its full scale and
+   one die whose DAC was nearly dead. The two halves of the sign-magnitude DAC also differed in gain.
+
+   The DAC now takes its unit as a fixed share of iref, and every source, the reference diode
+   included, carries 0.2 V on its own source resistor, which cuts the current error of a threshold
+   offset by about four. One array serves both signs, each bit with a switch to either tap. The same
+   DC check gives 3% sigma on the full scale and 0.3% between the signs. The input-referred step now
+   follows the preamp's 1/gm over the corners (2.28 mV at tt). The preamp pair and tail, the
+   comparator's pairs, its split tail, its reference and its second-stage tail are built of parallel
+   instances, which averages their threshold offsets.
+
+   One die held q high whatever its input. Its reference diode and its second-stage tail differed by
+   32 mV, so the second stage ran at 55% of its current and its low level (0.46 V) stayed above the
+   level-shifting inverter's switching point (0.43 V). The split reference and tail and a 6-fin PMOS
+   in that inverter (switching point 0.46 V) hold the low level clear of it.
+
+   With these the residual at tt fell to 8.5 mV with a raw sigma of 10.7 mV, and the residual
+   followed the offset at about -0.7 mV for each code that the kept code lies from 64. A receiver
+   with an offset has its trips at unequal distances from code 64, and the preamp's output step
+   shrinks as the trim current pulls one output down (6.9 mV a code at mid-range, 5.9 mV at 34 codes
+   out), so the midpoint of the trip codes is not the zero-offset code. Splitting each side of the
+   preamp pair and of the cross pair into eight instances halved the raw sigma (5.7 mV) and brought
+   the worst residual at tt to 3.2 mV. A trim current that does not move the preamp's output common
+   mode would remove the cause.
+
+   At ff_cold the worst residual over 48 seeds is 7.72 mV. The comparators of two seeds did not flip
+   within 0.276 V either way at the comparator input at code 64, about twice the nominal threshold,
+   so the bench's search of those two wandered to codes 0 and 117 and did not end. That is the
+   comparator weakness of the missed pulses below, where the code-3 latch current exceeds what the
+   input pair can steer, and it shares that repair.
+
+   The timed code-step check of the new DAC first read the rising trip one code early (84 against
+   85). The nominal threshold lay within a fifth of a code (0.46 mV) of code 84's level, which is
+   about the ramp lag that the DC reading takes off, so the check
+   now runs at a coil emf that puts both nominal thresholds at least a fifth of a code from a code
+   step, and takes the DC trips at that emf.
 
 Hysteresis read high from a ramp
    A 60 mV/ns ramp overstated the trips by about 4 mV because the comparator slows near its trip.

@@ -47,12 +47,14 @@ Findings
      - serious
      - A +-64 mV trim with the midpoint method needs both trips in range, so 1 to 4% of dies lose a
        bit.
-     - 7-bit DAC, +-128 mV in 2 mV steps, unit current from a replica of the preamp pair. A trip not
-       found ends by time-out with the end code kept and a flag set.
+     - 7-bit DAC of one array for both signs, its unit a degenerated share of the bias reference
+       (2.28 mV a step at tt, following the preamp's 1/gm over the corners). A trip not found ends
+       by time-out with the end code kept and a flag set.
      - Block bench ``tb_rx_trimdac``. Logic case ``offset_out_of_range`` (+150 and -150 mV flagged
        with end codes 0 and 127, the other bits trained). The 50-seed offset bench
-       (``make offset``) runs outside CI. At tt 4 of 50 seeds ran out of range, because mismatch
-       shrinks the DAC's unit current, so the case is open (pending row ``offset``).
+       (``make offset``) runs outside CI. At tt the first DAC lost 4 of 50 seeds out of range,
+       because mismatch shrank its unit current. With the present DAC no seed runs out of range at
+       tt. The other corners have not been run (pending row ``offset``).
    * - R5
      - serious
      - A gate enable from the word clock at any strobe phase makes a runt, and closing at a word
@@ -132,8 +134,8 @@ Findings
        amplitude terms at each corner. The hysteresis is set from the ff sum of crosstalk, offset
        and noise as well as the ss pulse.
      - The model's amplitude terms carry the 8 mV residual in both signs at every corner (row
-       ``eye_1e12``). The offset bench misses the 8 mV at tt (pending row ``offset``). The lane's two
-       PRBS7 neighbours cover the crosstalk part on transistors.
+       ``eye_1e12``). The offset bench gives -3.19 mV at tt, outside CI (pending row ``offset``).
+       The lane's two PRBS7 neighbours cover the crosstalk part on transistors.
    * - W3
      - serious
      - Entering idle closes the gate at a word boundary, so the last words in the demux,
@@ -176,7 +178,8 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
      - Without mismatch the lane's trim midpoint is 64 at every corner, so the lane's trim measures
        nothing.
      - The trim search with mismatch is the ``offset`` bench.
-     - The offset bench (``make offset``, outside CI), run at tt only (pending row ``offset``).
+     - The offset bench (``make offset``, outside CI), run at tt with the present cells (pending row
+       ``offset``).
    * - S3
      - serious
      - Nets between blocks in the lane deck carried no wire load, so the lane ran faster than the
@@ -250,7 +253,9 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
        step from 63 to 64 toggles only the extra unit's enable.
      - The transient check of the offset bench at tt: with the top enables 50 ps early it first
        read trips 80 and 47 against 88 and 40, so the switches now turn on in about 200 ps and off
-       at once, and both skews read 88 and 40. The other corners have not been run.
+       at once, and both skews read 88 and 40. With the present DAC the check runs at a coil emf
+       that keeps both thresholds a fifth of a code from a step, and both skews read 85 and 44 at
+       tt. The other corners have not been run.
    * - F3
      - serious
      - The noiseless transistor eye is nearly a whole UI, so a code 0.45 UI off still gives zero

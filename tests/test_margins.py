@@ -90,3 +90,35 @@ def test_table_from_a_sweep_folder(tmp_path):
     assert "commit abc1234" in text and "0.744" in text and "0.47" in text
     assert "model.margin_flip_mv at tt, factor 1" in missing
     assert not any(item.startswith("eye ") for item in missing)
+
+
+def test_offset_rows_come_from_the_offset_bench_log(tmp_path):
+    rows = [row(name="offset", bench="offset", figure="residual_mv", bound=8, kind="max", corners=("tt", "ss_hot"))]
+    print("the offset bench met at tt at both factors")
+    for factor, value in ((1.0, 3.19), (2.0, 4.5)):
+        log = margins.bench_log(tmp_path, "offset_trim", "tt", factor)
+        log.parent.mkdir(parents=True)
+        log.write_text(f"[offset] corner tt\nresidual_mv = {value}\nseeds = 50\n")
+    print("a failed run at ss_hot prints figures and an error line")
+    log = margins.bench_log(tmp_path, "offset_trim", "ss_hot", 1.0)
+    log.parent.mkdir(parents=True)
+    log.write_text("residual_mv = 2.0\n[offset] error: seeds 5 were not measured\n")
+    values = margins.logged_values(tmp_path, rows)
+    assert values == {("offset", "tt", 1.0): 3.19, ("offset", "tt", 2.0): 4.5}
+    lines, missing = margins.row_table(rows, values)
+    assert lines[0][3:] == ["3.19", "4.5", "4.81", "3.5", "met"]
+    assert missing == ["offset at ss_hot, factor 1", "offset at ss_hot, factor 2"]
+
+
+def test_a_run_without_the_factor_serves_factor_one(tmp_path):
+    plain = tmp_path / "spec" / "model" / "tt" / "command.log"
+    plain.parent.mkdir(parents=True)
+    plain.write_text("margin_flip_mv = 24.2\n")
+    assert margins.bench_log(tmp_path, "model", "tt", 1.0) == plain
+    print("the factor 2 never falls back to the plain run")
+    assert margins.bench_log(tmp_path, "model", "tt", 2.0) != plain
+    swept = margins.bench_log(tmp_path, "model", "tt", 1.0).parent.parent / "tt_front_wire_scale_1.0" / "command.log"
+    swept.parent.mkdir(parents=True)
+    swept.write_text("margin_flip_mv = 25.0\n")
+    print("a swept run at the factor 1 comes first")
+    assert margins.bench_log(tmp_path, "model", "tt", 1.0) == swept

@@ -329,6 +329,48 @@ def test_stepped_trips_and_error():
     assert om.step_error((87, 41), om.stepped_trips(sequence, [False] * len(sequence)), sequence) > 1
 
 
+
+def test_centred_shift_clears_a_threshold_on_a_code():
+    step = 6e-3
+    vp = ideal_vp(step)
+    print("rising threshold 0.1 mV above code 86, falling halfway between 41 and 42")
+    rise, fall = np.full(CODES, vp[86] + 1e-4), np.full(CODES, FALL)
+    shift, rising, falling = om.centred_shift(vp, rise, fall, step)
+    print(f"shift {shift:+.3f} codes, trips {rising} and {falling}")
+    assert (rising, falling) == (87, 41)
+    assert -0.25 < shift <= -0.2 + 1e-9
+    for side in (-0.2, 0.0, 0.2):
+        assert om.trim_search(vp + (shift + side) * step, rise, fall)[:2] == (87, 41)
+    print("a falling threshold 0.1 mV above code 41 lowers the output too, and the trips hold")
+    rise, fall = np.full(CODES, RISE), np.full(CODES, vp[41] + 1e-4)
+    shift, rising, falling = om.centred_shift(vp, rise, fall, step)
+    assert -0.25 < shift <= -0.2 + 1e-9 and (rising, falling) == (87, 41)
+    print("a falling threshold 0.1 mV under code 42 raises it")
+    fall = np.full(CODES, vp[42] - 1e-4)
+    shift, rising, falling = om.centred_shift(vp, rise, fall, step)
+    assert 0.2 - 1e-9 <= shift < 0.25 and (rising, falling) == (87, 41)
+
+
+def test_centred_shift_keeps_clear_thresholds_and_polarity():
+    step = 6e-3
+    print("thresholds halfway between codes need no shift")
+    rise, fall = np.full(CODES, ideal_vp(step)[86] + step / 2), np.full(CODES, FALL)
+    assert om.centred_shift(ideal_vp(step), rise, fall, step) == (0.0, 87, 41)
+    print("a falling DAC read through the polarity bit gives the mirrored shift")
+    rise = np.full(CODES, ideal_vp(step)[86] + 1e-4)
+    shift, rising, falling = om.centred_shift(-ideal_vp(step), -fall, -rise, -step, invert=True)
+    assert (rising, falling) == (87, 41) and abs(shift) >= 0.2 - 1e-9
+
+
+def test_centred_shift_rejects_bad_input():
+    rise, fall = thresholds()
+    with pytest.raises(MeasureError):
+        om.centred_shift(ideal_vp()[:100], rise, fall, 6e-3)
+    with pytest.raises(MeasureError):
+        om.centred_shift(ideal_vp(), rise, fall, 0.0)
+    with pytest.raises(MeasureError):
+        om.centred_shift(ideal_vp(), rise, fall, float("nan"))
+
 def test_skew_moves_top_pins_only():
     waves = om.pin_waves([62, 63, 64, 65], codes.trim_pins, 1e-9, 2e-9, 50e-12, 10e-12)
     print("63 to 64 moves enx alone, 50 ps late")
@@ -440,6 +482,22 @@ def test_threshold_line_through_folds():
         om.Threshold([(0.54, 0.133)])
     with pytest.raises(MeasureError):
         om.Threshold([])
+
+
+def test_threshold_between_and_past_folds():
+    print("three folds: linear between neighbours, not through the outer two")
+    line = om.Threshold([(0.40, 0.200), (0.50, 0.140), (0.54, 0.134)], -0.05)
+    assert float(line(0.45)) == pytest.approx(0.170)
+    assert float(line(0.52)) == pytest.approx(0.137)
+    print("past the folds it follows the given slope, not the steep one between them")
+    assert float(line(0.30)) == pytest.approx(0.200 + 0.005)
+    assert float(line(0.60)) == pytest.approx(0.134 - 0.003)
+    assert line.slope == pytest.approx(-0.066 / 0.14)
+    print("without a given slope it follows the outer folds' line")
+    bare = om.Threshold([(0.40, 0.200), (0.54, 0.134)])
+    assert float(bare(0.30)) == pytest.approx(0.200 + 0.066 / 0.14 * 0.10)
+    print("two folds at one common mode take their mean")
+    assert float(om.Threshold([(0.5, 0.13), (0.5, 0.14)], 0.0)(0.6)) == pytest.approx(0.135)
 
 
 # Sweep programs

@@ -39,7 +39,7 @@ memory die                                              host die
 | tx_hbridge | `cells/tx_hbridge.sp` | H-bridge with a 5 mA tail source |
 | channel | `channel/` | drawn coils, extracted R, C and inductance matrix, RLGC subcircuit per corner |
 | rx_preamp | `cells/rx_preamp.sp` | NMOS pair with resistive load, gain about 3 |
-| rx_trimdac | `cells/rx_trimdac.sp` | signed current DAC, 2 mV input-referred step, driven by decoded register bits |
+| rx_trimdac | `cells/rx_trimdac.sp` | signed current DAC of one array for both signs, 2.3 mV input-referred step at tt, driven by decoded register bits |
 | rx_hyst | `cells/rx_hyst.sp` | CML comparator with hysteresis (code 3 near 45 mV input-referred), CMOS outputs |
 | rx_deskew | `cells/rx_deskew.sp` | switched-load delay line, thermometer and binary register bits |
 | rx_gate | `cells/rx_gate.sp` | strobe gate retimed on the falling strobe edge |
@@ -148,12 +148,21 @@ held at ss (step) and ff (range), so the delay bench does not run at tt. It simu
 line and builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
 hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
 
-The offset rows are not met. The offset bench (`make offset`, 50 seeds with 10 mV sigma on every
-transistor of the preamp, trim DAC and comparator) costs about 38 CPU minutes a corner, so CI does
-not run it. Its one full run, at tt on the schematic, gave a worst residual offset of 81.7 mV against
-the 8 mV limit. Four seeds ran out of the DAC's range, the worst of the seeds in range was -17.7 mV,
-and 45 of the 50 seeds were measured. The other four corners have not been run. The causes are in
-`doc/design_notes.rst` and the figures in `doc/datasheet.rst`.
+The offset rows stand in `signoff/pending`, because CI does not run the offset bench (`make offset`,
+50 seeds with 10 mV sigma on every transistor of the preamp, trim DAC and comparator, about 30 CPU
+minutes a corner). With the cells of this commit it gave these figures on the schematic:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst residual offset (mV, limit 8) | -3.19 | -3.70 | 7.72 |
+| seeds measured (limit 50) | 50 | 50 | 48 |
+| seeds out of the DAC's range | 0 | 0 | 0 |
+| raw offset sigma (mV) | 5.74 | 6.35 | 6.13 |
+| timed code steps against the dc trips (codes) | 0 | 0 | 0 |
+
+At ff_cold the comparators of two seeds hardly flip (their thresholds lie beyond twice the nominal),
+so the bench's search of those two did not end. ss_cold and ff_hot have not been run with these
+cells. The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
 
 With the front end's wire load doubled (`make margins`, the lane and model benches at every corner)
 every row stays met except at ss_hot, where the comparator at hysteresis code 3 misses pulses (66
@@ -208,8 +217,8 @@ make test
 ```
 
 Other targets are `make logic` for the logic bench, `make delay CORNER=...` for the delay lines,
-`make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 38 CPU minutes, outside
-CI), `make margins` for the front end with its wire load doubled at every corner,
+`make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 33 CPU minutes, outside
+CI), `make offset-corners` for the same at every corner with eight runs at a time, `make margins` for the front end with its wire load doubled at every corner,
 `make channel CORNER=...` for one corner's channel, `make eye CORNER=...` for the lane eye picture,
 `make plots` for the channel plots in `doc/img`, and `make signoff` for the whole sign-off. Each block
 has a testbench in `benches/blocks`, which you run with `signoff sim signoff/gurd.toml tb_<block>
