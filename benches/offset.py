@@ -542,11 +542,14 @@ def next_window(estimate, window, reading, position, rising, lag, bounds):
         return estimate, window
     if math.isfinite(low) and math.isfinite(high):
         return 0.5 * (low + high), max(0.5 * (high - low) + FOLD_WINDOW, FOLD_WINDOW)
+
+    # Reach a fold window past the known edge, because a fold on the edge flips in the settle
+    # before a slow ramp or in the fast exit after it, and would miss again
     if position < 0:
         span = max(3 * window, APPROACH)
-        return reading - sign * span, span
+        return reading - sign * (span - FOLD_WINDOW), span
     span = max(abs(reading - (estimate + sign * window)) / 2, FOLD_WINDOW)
-    return estimate + sign * (window + span), span
+    return estimate + sign * (window + span - FOLD_WINDOW), span
 
 
 def trim_one(label, netlist, paths, r_coil, workdir, vdd, calibration, nominal=None):

@@ -528,20 +528,24 @@ def test_ramps_fold_times():
 def test_next_window_moves_toward_the_fold():
     import offset
     unknown = [-np.inf, np.inf]
-    print("a rising fold read before its window: the next window lies below the reading")
+    print("a rising fold read before its window: the next window lies below the reading and reaches")
+    print("a fold window past it")
     bounds = list(unknown)
     estimate, window = offset.next_window(0.133, 3e-3, 0.125, -1, True, 0.5e-3, bounds)
-    assert estimate + window == pytest.approx(0.125) and window == pytest.approx(20e-3)
+    assert estimate + window == pytest.approx(0.125 + offset.FOLD_WINDOW) and window == pytest.approx(20e-3)
     assert bounds == [-np.inf, pytest.approx(0.125)]
-    print("a falling fold read after its window: the next window lies below the window's end")
+    print("a falling fold read after its window: the next window lies below the window's end and")
+    print("starts a fold window above it")
     bounds = list(unknown)
     estimate, window = offset.next_window(-0.133, 3e-3, -0.3, 1, False, -0.5e-3, bounds)
-    assert estimate + window == pytest.approx(-0.136) and estimate - window == pytest.approx(-0.3)
+    assert estimate + window == pytest.approx(-0.136 + offset.FOLD_WINDOW)
+    assert estimate - window == pytest.approx(-0.3 + offset.FOLD_WINDOW)
     assert bounds == [-np.inf, pytest.approx(-0.1355)]
     print("a rising fold read after its window: the next window lies above it")
     bounds = list(unknown)
     estimate, window = offset.next_window(0.133, 3e-3, 0.3, 1, True, 0.5e-3, bounds)
-    assert estimate - window == pytest.approx(0.136) and estimate + window == pytest.approx(0.3)
+    assert estimate - window == pytest.approx(0.136 - offset.FOLD_WINDOW)
+    assert estimate + window == pytest.approx(0.3 - offset.FOLD_WINDOW)
     print("bounds that cross by more than a window cannot hold a static fold")
     bounds = [0.150, np.inf]
     with pytest.raises(MeasureError, match="moves"):
@@ -554,6 +558,10 @@ def test_next_window_moves_toward_the_fold():
     print("a reading inside a fast window: the lag comes off and the window shrinks to it")
     estimate, window = offset.next_window(0.150, 30e-3, 0.160, 0, True, 4e-3, list(unknown))
     assert estimate == pytest.approx(0.156) and window == pytest.approx(4e-3)
+    print("a fold on the edge of the last window lies inside the next")
+    bounds = list(unknown)
+    estimate, window = offset.next_window(0.1347, 6e-3, 0.1288, -1, True, 0.0, bounds)
+    assert estimate - window < 0.1287 < estimate + window
     print("the ramp through a wide window is faster, so that it takes no longer")
     assert offset.ramp_rate(30e-3) == pytest.approx(10 * offset.FINE_RATE)
     assert offset.ramp_rate(1e-3) == offset.FINE_RATE
