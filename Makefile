@@ -54,10 +54,12 @@ channel: deps
 plots: deps
 	$(PYTHON) -m channel.plots
 
-# Front end with its wire load at 1 and 2 times, every corner, into the margins table (about two hours)
+# Front end with its wire load at 1 and 2 times, every corner, into the margins table. Four benches
+# at a time, because each lane runs two decks and a lane slowed by more sharing passes its time-out
+# (about three hours)
 MARGINS_SOURCE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches model channel rtl || echo ' with uncommitted changes')
 margins: deps
-	-signoff sim $(CONFIG) lane model offset_trim --at front_wire_scale=1,2 -j 8 --out build/margins
+	-signoff sim $(CONFIG) lane model offset_trim --at front_wire_scale=1,2 -j 4 --out build/margins
 	$(PYTHON) benches/margins.py doc/margins.rst build/margins --source "$(MARGINS_SOURCE)"
 
 # Whole sign-off

@@ -142,11 +142,12 @@ def read_figures(path):
 
 
 def logged_values(run, rows):
-    """Row figures that a bench of another name printed: {(row, corner, factor): value}.
+    """Row figures that a bench of another name printed, and the places where that bench failed.
 
-    A log with an error line gives no figure, because the bench failed.
+    Returns ({(row, corner, factor): value}, {(row, corner, factor)}). A bench that failed may still
+    have printed its figures, which are kept, so that the table shows them beside the failure.
     """
-    values = {}
+    values, failed = {}, set()
     for row in rows:
         bench = BENCH_OF_ROW.get(row.bench)
         if bench is None:
@@ -157,12 +158,15 @@ def logged_values(run, rows):
                 if not path.is_file():
                     continue
                 lines = path.read_text(errors="replace").splitlines()
+                key = (row.name, corner, factor)
                 if any(ERROR_LINE.match(line.strip()) for line in lines):
-                    continue
+                    failed.add(key)
+                else:
+                    failed.discard(key)
                 value = read_figures(path).get(row.figure)
                 if value is not None:
-                    values[(row.name, corner, factor)] = value
-    return values
+                    values[key] = value
+    return values, failed
 
 
 def bench_log(run, bench, corner, factor):
@@ -176,8 +180,8 @@ def number(value, digits=4):
     return "no figure" if value is None else f"{value:.{digits}g}"
 
 
-def row_table(rows, values):
-    """Lines of the row table and the list of rows without a figure."""
+def row_table(rows, values, failed=frozenset()):
+    """Lines of the row table and the list of rows without a figure or whose bench failed."""
     lines, missing = [], []
     for row in rows:
         if row.bench in UNREACHED:
@@ -186,7 +190,11 @@ def row_table(rows, values):
             at = [values.get((row.name, corner, factor)) for factor in FACTORS]
             missing += [f"{row.name} at {corner}, factor {f:g}" for f, v in zip(FACTORS, at) if v is None]
             margins = [None if v is None else row.margin(v) for v in at]
+            broken = [f for f in FACTORS if (row.name, corner, f) in failed]
+            missing += [f"{row.name} at {corner}, factor {f:g}, whose bench failed" for f in broken]
             status = "no figure" if None in at else ("met" if margins[1] >= 0 else "missed")
+            if broken and status != "no figure":
+                status = "bench failed"
             if row.stretch and status != "no figure":
                 status += " (stretch)"
             lines.append([row.name, corner, f"{row.limit_text} {row.unit}".strip(), *map(number, at),
@@ -216,17 +224,19 @@ def rst_table(header, lines):
 def write_table(runs, out, source, rows=None):
     """Write the margins tables from the sweep folders; returns what had no figure."""
     rows = read_rows() if rows is None else rows
-    values, figures = {}, {}
+    values, figures, failed = {}, {}, set()
     for run in map(Path, runs):
         values.update(read_values(run / "spec" / "values.csv"))
-        values.update(logged_values(run, rows))
+        logged, broken = logged_values(run, rows)
+        values.update(logged)
+        failed = (failed - set(logged)) | broken
         for bench in sorted({bench for bench, *_ in DESIGN}):
             for corner in CORNERS:
                 for factor in FACTORS:
                     path = bench_log(run, bench, corner, factor)
                     if path.is_file():
                         figures[(bench, corner, factor)] = read_figures(path)
-    rows_lines, rows_missing = row_table(rows, values)
+    rows_lines, rows_missing = row_table(rows, values, failed)
     design_lines, design_missing = design_table(figures)
     unreached = sorted({row.name for row in rows if row.bench in UNREACHED})
     text = [
@@ -246,7 +256,7 @@ def write_table(runs, out, source, rows=None):
     ]
     missing = rows_missing + design_missing
     if missing:
-        text += ["No figure, so the run failed or was not made: " + "; ".join(missing) + ".", ""]
+        text += ["No figure, or a failed bench: " + "; ".join(missing) + ".", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(text))
     return missing

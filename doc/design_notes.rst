@@ -149,6 +149,13 @@ Comparator flip in dc and in gear
    ramp lag, and keeps dc sweeps for the code and input sweeps, where the comparator is held far
    from its thresholds by a series source.
 
+Offset search lost a fold on a window edge
+   At ff_hot the offset bench stopped in its nominal calibration, reporting that the falling fold
+   moved with the ramps. The nominal threshold lay within 0.1 mV of the start of its first slow
+   window, so the comparator flipped in the settle before the ramp, and the next window was drawn to
+   end exactly at that reading, so the fold fell on its edge again and flipped in the fast exit. A
+   window drawn after a miss now reaches a fold window (3 mV) past the known edge.
+
 Residual offset far over the limit
    With 10 mV sigma on every transistor the offset bench at tt first gave a raw offset sigma of
    20.7 mV against the 15 mV that the plan assumed, 4 of 50 seeds out of the DAC's range and
@@ -170,6 +177,13 @@ Residual offset far over the limit
    level-shifting inverter's switching point (0.43 V). The split reference and tail and a 6-fin PMOS
    in that inverter (switching point 0.46 V) hold the low level clear of it.
 
+   The 6-fin PMOS loads the second stage more. The comparator's delay spread over the pulse heights
+   (model bench) rose from 7.4 to 12.2 ps at tt and by 5 to 7 ps at ss_hot, ss_cold and ff_hot, and
+   fell by 2.6 ps at ff_cold (sweep of commit a7f122f at the nominal load against the CI run of
+   commit 96c8727). The model eye at 1e-12 fell by 0.04 to 0.06 UI at those four corners, to 0.608 UI
+   at the worst against the 0.25 UI limit, and rose by 0.024 UI at ff_cold. The lane's eye width at
+   ss_hot rose from 0.866 to 0.945 UI (CI runs of commits 2a77116 and 96c8727).
+
    With these the residual at tt fell to 8.5 mV with a raw sigma of 10.7 mV, and the residual
    followed the offset at about -0.7 mV for each code that the kept code lies from 64. A receiver
    with an offset has its trips at unequal distances from code 64, and the preamp's output step
@@ -179,17 +193,21 @@ Residual offset far over the limit
    the worst residual at tt to 3.2 mV. A trim current that does not move the preamp's output common
    mode would remove the cause.
 
-   At ff_cold the worst residual over 48 seeds is 7.72 mV. The comparators of two seeds did not flip
+   At ff_cold the worst residual over 48 seeds is -7.72 mV. The comparators of two seeds did not flip
    within 0.276 V either way at the comparator input at code 64, about twice the nominal threshold,
-   so the bench's search of those two wandered to codes 0 and 117 and did not end. That is the
-   comparator weakness of the missed pulses below, where the code-3 latch current exceeds what the
-   input pair can steer, and it shares that repair.
+   so the bench's search of those two wandered to codes 0 and 117 and did not end. Alone at the
+   ff_cold corner with its inputs at 0.54 V, the comparator of seed 48 trips at +-247 mV against
+   +-149 mV for the nominal one. Its hysteresis tails, Nhys_base and Nhys_1, are still single
+   instances and carry +20 and +18 mV of threshold offset on that die, and seed 18 carries +26 mV on
+   Nhys_1, so their latch currents run far above the input pair's steering. Splitting the hysteresis
+   tails into parallel instances is the next repair, with the steering margin of the missed pulses
+   below.
 
    The timed code-step check of the new DAC first read the rising trip one code early (84 against
    85). The nominal threshold lay within a fifth of a code (0.46 mV) of code 84's level, which is
-   about the ramp lag that the DC reading takes off, so the check
-   now runs at a coil emf that puts both nominal thresholds at least a fifth of a code from a code
-   step, and takes the DC trips at that emf.
+   about the ramp lag that the DC reading takes off, so the check now runs at a coil emf that puts
+   both nominal thresholds at least a fifth of a code from a code step, and takes the DC trips at
+   that emf.
 
 Hysteresis read high from a ramp
    A 60 mV/ns ramp overstated the trips by about 4 mV because the comparator slows near its trip.
@@ -210,7 +228,8 @@ Hysteresis shrank when hot
 
 Missed pulses with the front-end wire load doubled (open)
    At ss_hot with ``front_wire_scale`` at 2 the lane gave 66 errors in 186 bits compared, because
-   the comparator at hysteresis code 3 missed most pulses of one sign. Every other corner, and ss_hot
+   the comparator at hysteresis code 3 missed most pulses of one sign. With the offset repairs of
+   commit 96c8727 it still gives 60 errors in 192 bits there. Every other corner, and ss_hot
    at the nominal load, gave 0 errors in 256 bits (``make margins`` sweep of commit a7f122f). At code
    3 the latch carries 95 uA while the input pair can steer at most 78 uA, so a 25 ps pulse flips it
    only through the latch's own regeneration, and 0.15 fF more on each internal net is enough to
@@ -320,15 +339,19 @@ Static decode cost little
    decks side by side halve the wall time. With the selects tied to the rails the deskew line is
    1.0 ps slower at code 0 and its range 1.1 ps shorter at tt.
 
-CI over its budget again (open)
+CI over its budget again
    With the coil fault added, the clean-clone ``.ci/run`` took 50.4 minutes (commit 792553d) and then
-   52.4 minutes (commit 2a77116), against 41 minutes for commit 853ba31. Taking the hot conditions
-   out of the lane bench's model stage did not help, because the lane decks themselves cost 16 to
-   30% more CPU a UI in that run with nearly the same circuits. The ff_cold lane decks (about
-   1,400 CPU s each) start about 12 minutes in and end the spec stage, and the faults stage adds
-   11 minutes after it, with two faults aimed at the model bench at five corners. The cuts to try
-   are three shorter lane decks side by side in place of two, and a cheaper model bench at the cold
-   corners, whose 105 C conditions triple its characterisation at ff_cold.
+   52.4 minutes (commit 2a77116), against 41 minutes for commit 853ba31. The ff_cold lane decks
+   (about 1,400 CPU s each) started about 6 minutes in and ended the spec stage, and the faults stage
+   added 11 minutes after it. The offset repairs replaced the trim DAC's 87 transistors, most of them
+   static, by 38, and split the receiver pairs into parallel instances. The lane decks then cost 3.1
+   to 4.8 CPU s a UI against 4.1 to 6.5, and the run of commit 96c8727 took 38.0 minutes (spec
+   1743 s, faults 462 s). Which of the changes saved the time was not measured apart.
+
+Margins sweep past its time-outs
+   With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
+   nominal load shared eight cores about three times over, and signoff stopped all five lanes and
+   two offset runs at their 45-minute limits. ``make margins`` now runs four benches at a time.
 
 Strobe latency read at the first edge
    The strobe latency measured on the first preamble edge read 1.8 ns, because the receivers settle

@@ -53,8 +53,8 @@ Findings
      - Block bench ``tb_rx_trimdac``. Logic case ``offset_out_of_range`` (+150 and -150 mV flagged
        with end codes 0 and 127, the other bits trained). The 50-seed offset bench
        (``make offset``) runs outside CI. At tt the first DAC lost 4 of 50 seeds out of range,
-       because mismatch shrank its unit current. With the present DAC no seed runs out of range at
-       tt. The other corners have not been run (pending row ``offset``).
+       because mismatch shrank its unit current. With the present DAC no measured seed runs out of range at
+       any corner (pending row ``offset``).
    * - R5
      - serious
      - A gate enable from the word clock at any strobe phase makes a runt, and closing at a word
@@ -134,7 +134,8 @@ Findings
        amplitude terms at each corner. The hysteresis is set from the ff sum of crosstalk, offset
        and noise as well as the ss pulse.
      - The model's amplitude terms carry the 8 mV residual in both signs at every corner (row
-       ``eye_1e12``). The offset bench gives -3.19 mV at tt, outside CI (pending row ``offset``).
+       ``eye_1e12``). The offset bench gives -2.92 to -7.72 mV over the corners, outside CI, with 4
+       of 250 seeds not measured (pending row ``offset``).
        The lane's two PRBS7 neighbours cover the crosstalk part on transistors.
    * - W3
      - serious
@@ -178,8 +179,8 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
      - Without mismatch the lane's trim midpoint is 64 at every corner, so the lane's trim measures
        nothing.
      - The trim search with mismatch is the ``offset`` bench.
-     - The offset bench (``make offset``, outside CI), run at tt with the present cells (pending row
-       ``offset``).
+     - The offset bench (``make offset``, outside CI), run at every corner with the present cells
+       (pending row ``offset``).
    * - S3
      - serious
      - Nets between blocks in the lane deck carried no wire load, so the lane ran faster than the
@@ -254,8 +255,8 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
      - The transient check of the offset bench at tt: with the top enables 50 ps early it first
        read trips 80 and 47 against 88 and 40, so the switches now turn on in about 200 ps and off
        at once, and both skews read 88 and 40. With the present DAC the check runs at a coil emf
-       that keeps both thresholds a fifth of a code from a step, and both skews read 85 and 44 at
-       tt. The other corners have not been run.
+       that keeps both thresholds a fifth of a code from a step, and both skews read the dc trips
+       at every corner.
    * - F3
      - serious
      - The noiseless transistor eye is nearly a whole UI, so a code 0.45 UI off still gives zero

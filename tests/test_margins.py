@@ -103,11 +103,17 @@ def test_offset_rows_come_from_the_offset_bench_log(tmp_path):
     log = margins.bench_log(tmp_path, "offset_trim", "ss_hot", 1.0)
     log.parent.mkdir(parents=True)
     log.write_text("residual_mv = 2.0\n[offset] error: seeds 5 were not measured\n")
-    values = margins.logged_values(tmp_path, rows)
-    assert values == {("offset", "tt", 1.0): 3.19, ("offset", "tt", 2.0): 4.5}
-    lines, missing = margins.row_table(rows, values)
+    values, failed = margins.logged_values(tmp_path, rows)
+    assert values == {("offset", "tt", 1.0): 3.19, ("offset", "tt", 2.0): 4.5, ("offset", "ss_hot", 1.0): 2.0}
+    assert failed == {("offset", "ss_hot", 1.0)}
+    lines, missing = margins.row_table(rows, values, failed)
     assert lines[0][3:] == ["3.19", "4.5", "4.81", "3.5", "met"]
-    assert missing == ["offset at ss_hot, factor 1", "offset at ss_hot, factor 2"]
+    assert lines[1][3] == "2" and lines[1][-1] == "no figure"
+    assert missing == ["offset at ss_hot, factor 2", "offset at ss_hot, factor 1, whose bench failed"]
+    print("a failed bench beside a figure at both factors reads as failed, not met")
+    values[("offset", "ss_hot", 2.0)] = 2.5
+    lines, _ = margins.row_table(rows, values, failed)
+    assert lines[1][-1] == "bench failed"
 
 
 def test_a_run_without_the_factor_serves_factor_one(tmp_path):

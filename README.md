@@ -105,7 +105,7 @@ hold margins of both at the logic's codes.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit 2a77116 on a clean clone, at the five corners of
+Every figure in the table below comes from the `.ci/run` of commit 96c8727 on a clean clone, at the five corners of
 `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated wire loads in
 ngspice (no extracted layout). Model figures come from the model built from block simulations at
 the same corner. The lane runs two decks side by side, each with a 64 UI preamble and 128 PRBS7 bits
@@ -118,26 +118,26 @@ preamp input and a residual offset of 8 mV in both signs.
 |---|---|---|---|---|---|---|
 | PRBS7 errors | schematic, 256 bits | 0 | 0 | 0 | 0 | 0 |
 | bits compared | schematic, 256 bits | 256 | 256 | 256 | 256 | 256 |
-| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | 148 | 134 | 163 | 164 |
-| eye width at the sampler input (UI) | schematic, 256 bits | 0.991 | 0.866 | 0.963 | 0.985 | 0.971 |
-| eye height at the preamp output (mV) | schematic, 256 bits | 242 | 182 | 195 | 239 | 254 |
-| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.035 | 0.041 | 0.042 | 0.033 | 0.045 |
-| setup / hold at the sampler (ps) | schematic, 256 bits | 66 / 58 | 59 / 49 | 65 / 55 | 66 / 58 | 66 / 55 |
-| model setup / hold at the same codes (ps) | model and schematic | 67 / 56 | 70 / 52 | 70 / 53 | 68 / 54 | 68 / 54 |
-| model against transistors, height (%) | model and schematic | 0.8 | 8.8 | 3.3 | 4.2 | 1.0 |
-| model against transistors, width (%) | model and schematic | 0.1 | 12.6 | 2.6 | 0.6 | 1.1 |
-| energy (pJ/bit) | schematic, 256 bits | 0.633 | 0.568 | 0.564 | 0.707 | 0.716 |
+| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | 148 | 134 | 162 | 164 |
+| eye width at the sampler input (UI) | schematic, 256 bits | 0.960 | 0.945 | 0.983 | 0.957 | 0.923 |
+| eye height at the preamp output (mV) | schematic, 256 bits | 242 | 182 | 195 | 238 | 254 |
+| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | 0.044 | 0.043 | 0.045 | 0.045 |
+| setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | 65 / 54 | 67 / 56 | 65 / 54 | 63 / 52 |
+| model setup / hold at the same codes (ps) | model and schematic | 66 / 55 | 68 / 50 | 68 / 53 | 69 / 53 | 67 / 53 |
+| model against transistors, height (%) | model and schematic | 0.8 | 8.6 | 3.2 | 4.6 | 0.9 |
+| model against transistors, width (%) | model and schematic | 1.0 | 0.4 | 1.6 | 2.0 | 3.6 |
+| energy (pJ/bit) | schematic, 256 bits | 0.629 | 0.564 | 0.559 | 0.702 | 0.711 |
 | data bridge current (mA) | schematic, 256 bits | 5.08 | 4.80 | 4.94 | 5.26 | 5.20 |
-| CPU s per simulated UI | lane decks | 5.13 | 4.12 | 4.63 | 6.45 | 5.30 |
-| model eye width at 1e-12 (UI) | model | 0.744 | 0.656 | 0.648 | 0.592 | 0.720 |
-| false-flip / missed-pulse margin (sigma) | model | 12.1 / 18.5 | 10.8 / 17.5 | 11.6 / 10.0 | 10.0 / 16.9 | 12.1 / 22.2 |
-| ring at the comparator input (share of the pulse) | model | 0.090 | 0.083 | 0.121 | 0.208 | 0.072 |
+| CPU s per simulated UI | lane decks | 3.74 | 3.12 | 3.42 | 4.81 | 3.87 |
+| model eye width at 1e-12 (UI) | model | 0.704 | 0.608 | 0.608 | 0.616 | 0.664 |
+| false-flip / missed-pulse margin (sigma) | model | 12.1 / 18.5 | 10.8 / 17.5 | 11.6 / 9.9 | 10.0 / 16.9 | 12.1 / 22.1 |
+| ring at the comparator input (share of the pulse) | model | 0.090 | 0.083 | 0.121 | 0.209 | 0.072 |
 | hysteresis at code 3 (mV, input-referred) | model | 46.4 | 43.4 | 44.4 | 44.4 | 46.4 |
 | wake (word clocks) | model | 16 | 17 | 17 | 16 | 16 |
-| training (us) | model | 6.16 | 6.14 | 6.21 | 6.12 | 6.09 |
+| training (us) | model | 6.09 | 5.97 | 6.09 | 6.14 | 6.04 |
 | wake hot with cold codes (word clocks) | model | not applicable | not applicable | 17 | 16 | not applicable |
-| sampling-point shift, cold to hot (UI) | model | not applicable | not applicable | -0.050 | -0.067 | not applicable |
-| data deskew code / strobe code | model | 64 / 31 | 57 / 31 | 60 / 31 | 68 / 31 | 64 / 31 |
+| sampling-point shift, cold to hot (UI) | model | not applicable | not applicable | -0.048 | -0.068 | not applicable |
+| data deskew code / strobe code | model | 63 / 31 | 57 / 31 | 60 / 31 | 67 / 31 | 64 / 31 |
 | deskew step (ps) | schematic, 22 codes | not held | 2.93 | 2.74 | 2.23 | 2.46 |
 | deskew range (ps) | schematic, 22 codes | not held | 324 | 294 | 226 | 251 |
 
@@ -150,37 +150,38 @@ hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
 
 The offset rows stand in `signoff/pending`, because CI does not run the offset bench (`make offset`,
 50 seeds with 10 mV sigma on every transistor of the preamp, trim DAC and comparator, about 30 CPU
-minutes a corner). With the cells of this commit it gave these figures on the schematic:
+minutes a corner). With the cells of commit 96c8727 it gave these figures on the schematic (ff_hot
+with the bench of commit 80f9822):
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| worst residual offset (mV, limit 8) | -3.19 | -3.70 | 7.72 |
-| seeds measured (limit 50) | 50 | 50 | 48 |
-| seeds out of the DAC's range | 0 | 0 | 0 |
-| raw offset sigma (mV) | 5.74 | 6.35 | 6.13 |
-| timed code steps against the dc trips (codes) | 0 | 0 | 0 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst residual offset (mV, limit 8) | -3.19 | -3.70 | -2.92 | -7.72 | -5.64 |
+| seeds measured (limit 50) | 50 | 50 | 49 | 48 | 49 |
+| seeds out of the DAC's range | 0 | 0 | 0 | 0 | 0 |
+| raw offset sigma (mV) | 5.74 | 6.35 | 5.69 | 6.13 | 6.05 |
+| timed code steps against the dc trips (codes) | 0 | 0 | 0 | 0 | 0 |
 
-At ff_cold the comparators of two seeds hardly flip (their thresholds lie beyond twice the nominal),
-so the bench's search of those two did not end. ss_cold and ff_hot have not been run with these
-cells. The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
+Four seeds were not measured: one dc sweep at ss_cold did not converge, and two dies whose
+comparators hardly flip (one trips at 1.7 times the nominal threshold, because its single-instance
+hysteresis tails carry large threshold offsets) stopped the bench's search at ff_cold and ff_hot.
+The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
 
-With the front end's wire load doubled (`make margins`, the lane and model benches at every corner)
-every row stays met except at ss_hot, where the comparator at hysteresis code 3 misses pulses (66
-errors in 186 bits compared). That case is listed in `signoff/pending`, and the whole table is in
-`doc/margins.rst`.
+With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
+corner) every lane and model row stays met except at ss_hot, where the comparator at hysteresis code
+3 misses pulses (60 errors in 192 bits compared). The offset figures barely move with the load. That
+case is listed in `signoff/pending`, and the whole table is in `doc/margins.rst`.
 
 The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
 one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
 gives M = 159 pH at the 18 um gap of the slow corners. The worst neighbour coupling over the corners is
 -3.25% of M at 18 um, and the worst neighbour pulse from the channel network is -3.63% of the own
-pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet receiver is 5.7 to 7.7%
+pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet receiver is 5.7 to 7.8%
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 4.1 to 6.5 CPU s a simulated UI in this run, with the five lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 52.4 minutes of wall time (spec 2376 s,
-faults 672 s), over the 50-minute budget. The same decks cost 3.5 to 5.0 CPU s a UI in the run of
-commit 853ba31, which took 41 minutes with three faults. `signoff/pending` carries the overrun.
+The lane decks cost 3.1 to 4.8 CPU s a simulated UI in this run, with the five lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 38.0 minutes of wall time (spec 1743 s,
+faults 462 s), within the 50-minute budget.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
