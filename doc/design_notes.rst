@@ -344,9 +344,14 @@ CI over its budget again
    52.4 minutes (commit 2a77116), against 41 minutes for commit 853ba31. The ff_cold lane decks
    (about 1,400 CPU s each) started about 6 minutes in and ended the spec stage, and the faults stage
    added 11 minutes after it. The offset repairs replaced the trim DAC's 87 transistors, most of them
-   static, by 38, and split the receiver pairs into parallel instances. The lane decks then cost 3.1
-   to 4.8 CPU s a UI against 4.1 to 6.5, and the run of commit 96c8727 took 38.0 minutes (spec
-   1743 s, faults 462 s). Which of the changes saved the time was not measured apart.
+   static, by 38, and split the receiver pairs into parallel instances. The run of commit 96c8727 took
+   38.0 minutes (spec 1743 s, faults 462 s), with the lane decks at 3.1 to 4.8 CPU s a UI. The run of
+   commit ea09bb7, with the same cells and decks, took 47.4 minutes (spec 2208 s, faults 543 s), with
+   the lane decks at 4.1 to 5.7 CPU s a UI, 18 to 25% more CPU for the same simulations. The
+   machine's own speed therefore moves CI time about as much as the circuit changes did, and the
+   budget is met with about 3 minutes to spare in the slower run. Three shorter lane decks side by
+   side in place of two, and a cheaper model bench at the cold corners, whose 105 C conditions triple
+   its characterisation at ff_cold, are the cuts that would widen that margin.
 
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the

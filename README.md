@@ -181,7 +181,9 @@ through the coil's plate capacitance. The model carries that transistor figure.
 
 The lane decks cost 3.1 to 4.8 CPU s a simulated UI in this run, with the five lanes and the other
 benches sharing eight cores, and the whole `.ci/run` took 38.0 minutes of wall time (spec 1743 s,
-faults 462 s), within the 50-minute budget.
+faults 462 s), within the 50-minute budget. The next clean-clone run, of commit ea09bb7 with the same
+cells, gave the same results and took 47.4 minutes (spec 2208 s, faults 543 s), because the same lane
+decks took 18 to 25% more CPU.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
