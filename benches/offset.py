@@ -90,7 +90,7 @@ FOLD_SETTLE = 0.3e-9
 END_GRID = 10e-12
 
 # The preamp output at the start of a slow ramp must match the dc sweep at that code, within 0.5 mV
-# or 0.5% of the output, whichever is larger (0.8 mV at 160 mV, 0.25 mV at the input at ff_cold)
+# or 0.5% of the output, whichever is larger (0.8 mV at 160 mV, about 0.2 mV at the input at ff_cold)
 SETTLE_TOLERANCE = 0.5e-3
 SETTLE_SHARE = 0.005
 
