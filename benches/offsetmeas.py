@@ -340,7 +340,6 @@ class Threshold:
             raise MeasureError("no fold to draw a threshold through")
         self.cms = np.array(sorted(merged))
         self.values = np.array([np.mean(merged[cm]) for cm in self.cms])
-        self.points = list(zip(self.cms, self.values))
         if len(self.cms) == 1:
             if slope is None:
                 raise MeasureError("one common mode gives no slope for the threshold")
@@ -348,7 +347,6 @@ class Threshold:
         else:
             self.slope = (self.values[-1] - self.values[0]) / (self.cms[-1] - self.cms[0])
         self.outer = self.slope if slope is None else slope
-        self.cm0, self.value0 = self.cms[0], self.values[0]
 
     def __call__(self, cm):
         cm = np.asarray(cm, float)
@@ -420,7 +418,6 @@ def trim_search(vp, rise, fall, invert=False):
     return rising, code, midpoint(rising, code), False
 
 
-
 def centred_shift(vp, rise, fall, slope, invert=False, clearance=0.2, step=0.025):
     """Smallest shift of the preamp output, in codes, that keeps both trips of the search the same
     for a further clearance of a code either way.
@@ -445,6 +442,7 @@ def centred_shift(vp, rise, fall, slope, invert=False, clearance=0.2, step=0.025
             if rising is not None and falling is not None:
                 return float(shift), rising, falling
     raise MeasureError(f"no shift within half a code keeps both trips {clearance} of a code from a step")
+
 
 # Input trips and residual
 
