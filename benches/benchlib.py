@@ -260,8 +260,10 @@ def run_ngspice(deck_text, name, workdir, t_end, wave, progress=None):
     # Check the exit code, the log and the waveform
     where = f"ngspice run {name} (see {logfile})"
     if process.returncode != 0:
-        tail = "\n".join(logfile.read_text(errors="replace").splitlines()[-15:])
-        raise BenchError(f"{where}: exit code {process.returncode}\n{tail}")
+        text = logfile.read_text(errors="replace")
+        tail = "\n".join(text.splitlines()[-15:])
+        error = StepCollapse if COLLAPSE in text.lower() else BenchError
+        raise error(f"{where}: exit code {process.returncode}\n{tail}")
     check_log(logfile.read_text(errors="replace"), where)
     check_wave(wave, t_end, where)
     log(_tag, f"{name}: done in {cpu:.1f} CPU s")

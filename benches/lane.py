@@ -352,6 +352,7 @@ def measure(plan, wave, vdd):
     # Eye at the sampler input against the delayed strobe
     eye = lanemeas.eye_width(t, cols["v(dsin)"], cols["v(ck)"], UI, vdd / 2, t_prbs + delay_out + 100e-12)
     figures["eye_width_ui"] = eye.width_ui
+    figures["transition_spread_ps"] = eye.spread_ps
     figures["setup_ps"] = eye.setup_ps
     figures["hold_ps"] = eye.hold_ps
     figures["centre_offset_ps"] = eye.centre_ps
@@ -379,6 +380,8 @@ def combine(parts):
     for name in ("pulse_mv", "eye_height_mv", "eye_height_pos_mv", "eye_height_neg_mv", "eye_width_ui",
                  "setup_ps", "hold_ps"):
         figures[name] = min(p[name] for p in parts)
+    # Take the spread of the narrowest eye, which is the UI less its width
+    figures["transition_spread_ps"] = UI * 1e12 * (1 - figures["eye_width_ui"])
     worst = max(parts, key=lambda p: p["centring_ui"])
     figures["centring_ui"] = worst["centring_ui"]
     figures["centre_offset_ps"] = worst["centre_offset_ps"]
@@ -455,7 +458,7 @@ def run(workdir, paths, corner, codes, model=None):
     for number, plan in enumerate(plans, 1):
         part = measure(plan, workdir / f"lane{number}.txt", vdd)
         log(f"lane{number}: {part['errors']} errors in {part['bits']} bits, eye {part['eye_width_ui']:.3f} UI, "
-            f"centre {part['centre_offset_ps']:.1f} ps")
+            f"transition spread {part['transition_spread_ps']:.1f} ps, centre {part['centre_offset_ps']:.1f} ps")
         parts.append(part)
     figures = combine(parts)
     figures["cpu_s_per_ui"] = sum(cpu) / sum(plan.ui_simulated() for plan in plans)

@@ -16,7 +16,8 @@ from model.params import ParamsError  # noqa: E402
 from model.predict import predict  # noqa: E402
 
 STAGES = ("model", "lane")
-TRAINING_FIGURES = ("wake_clocks", "training_us", "wake_clocks_hot", "sampling_shift_ui", "model_shift_ui")
+TRAINING_FIGURES = ("wake_clocks", "training_us", "wake_clocks_hot", "sampling_shift_ui", "model_shift_ui",
+                    "hot_ber_log10", "hot_wake_failed")
 
 
 def code_figures(codes):
@@ -48,6 +49,8 @@ def compare(params, codes, sequences, figures):
         holds.append(got["hold_ps"])
     model = {"predicted_eye_height_mv": min(heights), "predicted_eye_width_ui": min(widths),
              "predicted_setup_ps": min(setups), "predicted_hold_ps": min(holds)}
+    # The model's eye width is the largest gap between its transition phases, so its spread is the rest of the UI
+    model["model_transition_spread_ps"] = lane.UI * 1e12 * (1 - model["predicted_eye_width_ui"])
     model["height_error_pct"] = error_pct(model["predicted_eye_height_mv"], figures["eye_height_mv"])
     model["width_error_pct"] = error_pct(model["predicted_eye_width_ui"], figures["eye_width_ui"])
     return model

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import resource
 import sys
 import time
 import tomllib
@@ -110,6 +111,7 @@ def figures(result, net_pulse_v, drc_items):
         "k_pct": 100 * own / np.sqrt(result.mutual("tx0", "tx0") * result.mutual("rx0", "rx0")),
         "m_neighbour_ph": worst_neighbour(neighbours) * 1e12,
         "k_neighbour_pct": 100 * worst_neighbour(neighbours) / own,
+        "k_neighbour_abs_pct": 100 * abs(worst_neighbour(neighbours) / own),
         "l_tx_nh": result.mutual("tx0", "tx0") * 1e9,
         "l_rx_nh": result.mutual("rx0", "rx0") * 1e9,
         "r_coil_ohm": r_coil,
@@ -125,6 +127,24 @@ def figures(result, net_pulse_v, drc_items):
         "neighbour_pulse_pct": 100 * net_pulse_v[2],
         "drc_items": sum(drc_items.values()),
     }
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it waited for, the DRC runs among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def figure_lines(values):
+    """Figures as name = number lines. A figure that is not a finite number fails the run."""
+    lines = []
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                or not math.isfinite(value):
+            raise ValueError(f"figure {key} = {value!r} is not a finite number")
+        lines.append(f"{key} = {value:.4g}")
+    return lines
 
 
 def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=LADDER_SECTIONS):
@@ -151,7 +171,8 @@ def generate(out, corner, geometry_file=GEOMETRY_FILE, sections=LADDER_SECTIONS)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m channel", description="Gurd coil channel at one corner")
-    parser.add_argument("--out", required=True, help="folder for the die layouts, channel.sp and channel.s12p")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or None,
+                        help="folder for the die layouts, channel.sp and channel.s12p (default: $SIGNOFF_DIR)")
     parser.add_argument("--corner", help="corner name in signoff/gurd.limits.toml")
     parser.add_argument("--rc-scale", dest="rc_scale", type=float)
     parser.add_argument("--gap-um", dest="gap_um", type=float)
@@ -159,17 +180,19 @@ def main(argv=None):
     parser.add_argument("--geometry", default=str(GEOMETRY_FILE))
     parser.add_argument("--sections", type=int, default=LADDER_SECTIONS, help="ladder sections per coil")
     args = parser.parse_args(argv)
+    if not args.out:
+        parser.error("--out is needed outside a signoff run, where SIGNOFF_DIR is not set")
     try:
         name, corner = resolve_corner(args)
         log(f"corner {name}")
         if args.sections < 1:
             raise NetworkError(f"--sections must be at least 1, not {args.sections}")
         _, values = generate(args.out, corner, args.geometry, args.sections)
-    except (CornerError, GeometryError, DrcError, ExtractionError, NetworkError) as error:
+        lines = figure_lines({**values, "cpu_s": cpu_seconds()})
+    except (CornerError, GeometryError, DrcError, ExtractionError, NetworkError, ValueError) as error:
         print(f"channel: error: {error}", file=sys.stderr)
         return 1
-    for key, value in values.items():
-        print(f"{key} = {value:.4g}")
+    print("\n".join(lines))
     return 0
 
 

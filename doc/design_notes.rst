@@ -214,6 +214,19 @@ Hysteresis read high from a ramp
    ``tb_rx_hyst`` now finds the trips by DC sweeps, and the lane holds each trim code for 250 ps in
    its fine sweep.
 
+Offset folds by dc sweeps cost more than the ramps
+   To bring the offset bench into CI (at most 5 CPU minutes a corner), each seed's comparator folds
+   were sought by dc sweeps of the series source in place of the slow transient ramps. A trial
+   version ran at tt with 2 seeds (not kept in the project) and cost 303 CPU s: 146 s for the two
+   timed code-step runs alone and 66 s for the one seed measured, more than the ramp bench's 36 s a
+   seed. Newton fails just past each fold and ngspice falls back to gmin stepping, 300 to 1,400
+   iterations a crossing, and a seed needs at least 12 crossings. A large step past a fold left the
+   comparator in the wrong state, crossings with the preamp output far from zero aborted, and the
+   half-code points of the code sweep are not monotone at the carries. The nominal receiver's timed
+   trip also read 85 against 84 from the dc folds. The dc fold itself agreed with a slow ramp
+   (133.1 to 133.3 mV against about 133.1 mV with the ramp lag taken off). The bench stays outside
+   CI until a crossing costs far less or a seed needs far fewer of them.
+
 Hysteresis shrank when hot
    The model bench found no hysteresis code whose false-flip margin cleared 7 sigma at ss_hot: code
    3 gave 32.5 mV at ss_hot against 49.4 mV at ff_cold (input-referred), and the eye at 1e-12 was
@@ -382,8 +395,9 @@ No operating point at ss_cold
 Trip measurement stalled
    DC sweeps of the comparator stalled at the falling fold, slow ramps stalled under both methods,
    and a current-driven input was kicked back by the flip. The model bench drives a staircase
-   current into a 30 Ohm coil stand-in with a 2 ps cap, ramps slowly from -60 mV to 0, and takes the
-   falling trip as the mirror of the rising one, which holds for the nominal receiver.
+   current into a 30 Ohm coil stand-in with a 2 ps cap, ramps slowly from -60 mV to 0 and steps up.
+   It first took the falling trip as the mirror of the rising one. The same deck now ramps back to
+   zero from the top and steps down, so the falling trip is measured too.
 
 Receivers sharing one sweep
    With four hysteresis codes on one DC sweep, a solver restart at one receiver's trip reset the
@@ -393,6 +407,56 @@ Path delays over two UI
    At the slow corners the data and strobe paths exceed 2 UI, so nearest-edge pairing read the
    wrong edge. The delay is found by lining up a data pattern with runs, and the strobe delay from
    its own edges nearest that delay.
+
+Ring lobes outside the false-flip window
+   The false-flip term looked for an opposing excursion from half a UI after each pulse's peak, so
+   the ring's first opposite lobes, 10 to 50 ps after the peak, never entered it. The window now
+   runs from the wanted pulse's peak to the onset of the next edge's pulse (10% of its peak).
+
+Dc trip against a received pulse
+   A dc trip cannot see how long a pulse stays past the threshold, so no wire load moved the
+   missed-pulse term. The model bench now replays the corner's own received pulse, scaled, into a
+   receiver at every code and takes the smallest scale that flips it. At tt the dynamic trip at
+   code 3 against an opposing 8 mV offset is 81 mV referred to the preamp input, against a dc trip
+   of 46 mV (model bench at tt during this work). A trip first read 20 to 40% high, because the
+   scale was taken of the pulse at the preamp input rather than of the pulse at the comparator
+   input referred to the preamp input, which the preamp's bandwidth does not pass whole. The eye
+   holds the second, so the trip does too.
+
+Replay started before the bias settled
+   The first replay decks ramped the supply from zero and sent their first pulse 0.6 ns later, while
+   the receiver's bias takes about 4 ns to settle, so the first test of every deck read wrong. A
+   deck with steady supplies and a balanced input failed at its first time point instead, with the
+   latch at its metastable point. The deck now starts from an operating point with the input held
+   at -60 mV for 0.2 ns, which sets the latch, then ramps to the offset before the first pulse.
+
+Trip that followed the history
+   A test pulse at one scale flipped the comparator at the start of a later deck and not in the
+   middle of an earlier one. A comparator that has just flipped holds harder than one that has
+   rested, and the full-size pulse before a test had sometimes found the comparator at its level
+   already. Each test now follows a full-size pulse of its own sign and one of the opposite sign,
+   so the comparator has just flipped before every test.
+
+Falling staircase collapsed under gear
+   With the falling staircase added, gear's time step collapsed at the falling flip of code 2 at
+   ff_cold. Trap ran through, and so did gear with a 1 ps cap. A characterisation run whose step
+   collapses is now run once more with trap, and a run that exits with an error after a collapse is
+   reported as a collapse.
+
+Front end at a code that misses the smaller pulses
+   At ss_hot the comparator at code 3 did not follow the chain driven at 65% of the bridge current.
+   The pulses are now read from the serial edges, so they stand whatever the comparator does, and
+   the delay fit takes the chains whose pulses it follows. Where it misses the full-size pulses and
+   the amplitude terms already close the eye, the bench reports the closed eye without a timing
+   model.
+
+Dynamic trips over their budget
+   The first replay plan, with a receiver at no offset beside the two offsets and both test signs on
+   each, cost about 380 CPU s a condition at tt. Each sign is now tested with no offset and against
+   the offset that opposes it, the trip with no offset bounds the one with a helping offset, and the
+   finer rounds run only the scales inside the last bracket. Without the receiver at no offset the
+   cost fell to 107 CPU s, but the trained die then took the opposing offset's trip as its own, and
+   at ss_cold the logic no longer trained on it, so that receiver was kept.
 
 Logic
 -----

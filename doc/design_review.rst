@@ -275,3 +275,133 @@ plan. Findings S1 to S10 come from the lane, F1 to F5 from the changed plan.
      - At ss_cold and ff_cold the model bench wakes at 105 C (and at ff_cold also 0.70 V) with the
        cold-trained codes.
      - Row ``wake`` at ss_cold and ff_cold, with ``sampling_shift_ui`` printed.
+
+Third round
+-----------
+
+After the logic, the model, the corners, the offset bench, the coil drawing and the doubled-wire
+study landed, a clean clone's CI run was read, and three reviewers who had no part in the work read
+the model, the front-end cells with the offset bench, and the logic, each working concrete cases
+with the project's own figures and mismatch draws. G1 to G5 come from the model, C1 to C5 from the
+front end, L1 to L6 from the logic, and P1 to P5 from a reading of the changed plan. A part that is
+not built yet is named, and its case stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - The false-flip term looked for an opposing excursion only from half a UI after the last
+       edge's peak, so the ring lobes 12 to 51 ps after each pulse never entered it.
+     - The opposing excursion is taken over every instant from the wanted pulse's peak to the
+       onset of the next edge's pulse, over every history and both signs (``Pulses.held_window``).
+     - ``tests/test_model.py``: a pulse with an opposite lobe 20, 30 and 40 ps after its peak
+       lowers the flip margin by the lobe. Row ``eye_1e12`` at every corner.
+   * - G2
+     - serious
+     - The missed-pulse term compared a dc trip with the pulse peak, so no wire load moved it, and
+       the comparator was characterised at code 1 only.
+     - Dynamic trips (``dynamic_trips`` in ``model/bench.py``): the condition's own received pulse,
+       scaled, replayed into a receiver at every code with its loads and ``front_wire_scale``,
+       each test right after a full-size pulse of the opposite sign has flipped the comparator,
+       with no offset and with the 8 mV offset that opposes the pulse. A code whose comparator
+       never flips on 1.2 times the pulse is not usable. The front deck and the delay fit run again
+       at the code in use.
+     - ``tests/test_model.py``: known flip scales in both orders, a pulse twice as large, a sweep
+       that does not bracket, a flipping pulse that fails. The model bench prints each code's
+       dynamic trips.
+   * - G3
+     - serious
+     - A mutant that doubled the measured preamp gain passed every test, and several measurements
+       had no known-answer test.
+     - Known-answer and garbled-input tests for every measurement of the model.
+     - ``tests/test_measure.py``.
+   * - G4
+     - serious
+     - Both prediction tests set the overdrive delay to zero.
+     - A prediction test with a nonzero overdrive delay whose width moves by a computed amount; the
+       lane prints its transition spread beside the model's.
+     - ``tests/test_predict.py``; ``transition_spread_ps`` and ``model_transition_spread_ps`` in the
+       lane bench.
+   * - G5
+     - serious
+     - The hot wake case passed with the cold codes at 1e-7 to 4e-6 on the hot bathtub, and the
+       falling trip, the strobe delay table and the serializer latency were typed in or copied.
+     - Both trips come from a rising and a falling staircase, the strobe line has its own table
+       from the delay deck, and the model bench prints ``hot_ber_log10``, the hot model's rate at
+       the cold codes and the cold hysteresis register. The transmit serializer latency of the
+       logic testbench is still a fixed 500 ps.
+     - Project row ``hot_wake_ber`` at ss_cold and ff_cold. The latency stays open in
+       ``signoff/pending``.
+   * - C1
+     - serious
+     - The hysteresis tails are single instances, so the code-3 window runs 73 to 180 mV at the
+       comparator input over the offset bench's seeds.
+     - Not built yet: hysteresis tails and references of parallel instances or degenerated, and a
+       project row on the window spread.
+     - The offset bench prints each code's input-referred window, smallest and largest over the
+       seeds.
+   * - C2
+     - serious
+     - The preamp's common-mode reference puts the tail in triode on 13 of 50 seeds at ss_cold.
+     - Not built yet: a split and degenerated reference.
+     - The offset bench prints the smallest tail headroom and the preamp gain over the seeds.
+   * - C3
+     - serious
+     - No device carries junction areas, so every drain and source has no junction capacitance.
+     - Not built yet: areas and perimeters from the fin count on every device.
+     - ``signoff/pending``.
+   * - C4
+     - serious
+     - At code 3 the latch current is nearly all that the input pair can steer, so the received
+       pulse's shape alone decides the flip.
+     - Not built yet: more input steering against the latch.
+     - G2's dynamic trips at every code, printed by the model bench.
+   * - C5
+     - serious
+     - The offset rows stood outside CI, at about 30 CPU minutes a corner, and the ramp windows
+       ended short of two seeds' folds.
+     - The bench ``offset`` finds each seed's folds by dc sweeps and runs in CI at every corner.
+     - Rows ``offset`` and ``offset_seeds``.
+   * - L1 to L6
+     - serious (L6 minor)
+     - A retrain from the active state trims with data streaming; a 16-bit drain count wraps; the
+       checker counts false errors at every wake; requests in other states are dropped; a retried
+       wake takes about 70 word clocks; the gate keeps the later of two passing settings.
+     - Not built yet: the logic's repairs, each with its logic case.
+     - ``signoff/pending``.
+   * - P1
+     - serious
+     - One preamp pole passes a 41 GHz ring at 0.52 to 0.65 of its size, so no code fits at ff_cold
+       or ss_cold.
+     - Not built yet: damping across the receive coil and a moved code table.
+     - Row ``eye_1e12``; the model bench prints the ring share at every corner.
+   * - P2
+     - serious
+     - A 10% bound on the hysteresis spread cannot be reached with matching alone.
+     - Not built yet: the logic picks each die's code from its measured windows and pulse height.
+     - ``signoff/pending``.
+   * - P3
+     - serious
+     - More instances and the dynamic trips push the lane bench and CI past their budgets.
+     - The coil fault aims at the short bench ``coil`` (own rows ``coil_mutual`` and
+       ``coil_neighbour``) in place of the model bench. Not built yet: devices written once with
+       ``m`` and expanded by the offset bench.
+     - The CI time of each landing.
+   * - P4
+     - serious
+     - With the passing run nearest mid-range, the data line can carry 1.5 UI more delay than the
+       strobe line, and a 27.5 ps drift puts the cold codes at 1e-7 to 4e-6 when hot.
+     - The hot rate at the cold codes is held by its own row.
+     - Project row ``hot_wake_ber``.
+   * - P5
+     - serious
+     - A drain that compares totals still wraps at 131,072 words.
+     - Not built yet: a drain on FIFO occupancy.
+     - ``signoff/pending``.

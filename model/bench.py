@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import decks, eye, measure, params as params_file
+from model import bitlevel, decks, eye, measure, params as params_file
 from model.decks import UI, T0
 from model.predict import phase_ps
 
@@ -35,6 +35,16 @@ PULSE_AFTER_UI = 5.0
 STROBE_CODE_GUESS = 31
 DESKEW_CODE_GUESS = 64
 
+# The front deck runs first at the code that every corner used so far, and again at the code
+# that the margins then choose if that differs
+FRONT_CODE_GUESS = 3
+
+# Scales of the dynamic trips: a sweep of the received pulse up to 1.2 times its size, then two
+# finer sweeps inside each bracket, 0.025 of the pulse at the end
+DYNAMIC_COARSE = (0.0, 0.4, 0.8, 1.2)
+DYNAMIC_SPLIT = 4
+DYNAMIC_ROUNDS = 2
+
 
 def log(message):
     benchlib.log(TAG, message)
@@ -52,7 +62,17 @@ class Runner:
 
     def transient(self, name, deck, t_end, wave):
         def job():
-            self.cpu[name] = benchlib.run_ngspice(deck, name, self.workdir, t_end, wave)
+            try:
+                self.cpu[name] = benchlib.run_ngspice(deck, name, self.workdir, t_end, wave)
+            except benchlib.StepCollapse:
+                # Gear's step collapses at some comparator flips where trap runs through, so a
+                # collapsed run is run once more with trap. The log names the run only, because
+                # ngspice's own lines about the collapse would read as a failed bench.
+                if "method=gear" not in deck:
+                    raise
+                log(f"{name}: the time step collapsed under gear, running again with trap")
+                self.cpu[name] = benchlib.run_ngspice(deck.replace("method=gear", "method=trap"), name,
+                                                      self.workdir, t_end, wave)
             return measure.read_table(self.workdir / wave)
         return self.pool.submit(job)
 
@@ -109,13 +129,42 @@ def make_channel(workdir, rc_scale, gap_um, temp_c):
 
 # Characterisation of one set of conditions
 
+def submit_front(runner, paths, vdd, label, code):
+    name = f"{label}_front{code}"
+    deck, _, t_end = decks.front_deck(paths, vdd, f"{name}.txt", code)
+    return runner.transient(name, deck, t_end, f"{name}.txt")
+
+
+def read_front(found, table, code):
+    """Pulses, bridge and comparator delays of the front-end run at one hysteresis code.
+
+    The pulses are read from the serial edges, so they stand even where the comparator at this
+    code does not follow the data. The delays and the bridge then stay unset.
+    """
+    vdd, gain = found["vdd"], found["preamp"]["gain"]
+    found["front_code"] = code
+    edges = measure.serial_rows(table, "a", vdd)
+    found["grid"], found["responses"] = measure.isolated_responses(table, "a", edges, UI, PULSE_BEFORE_UI,
+                                                                   PULSE_AFTER_UI, FFT_STEP)
+    found["input_grid"], found["inputs"] = measure.isolated_inputs(table, "a", edges, UI, PULSE_BEFORE_UI,
+                                                                   PULSE_AFTER_UI, FFT_STEP)
+    found["rows"], found["bridge"], found["front_error"] = {}, None, None
+    for chain in decks.BRIDGE_IREF_UA:
+        try:
+            found["rows"][chain], bridge = measure.front_chain(table, chain, vdd, UI, gain)
+        except measure.MeasureError as error:
+            found["front_error"] = str(error)
+            log(f"{found['label']}: front end at hysteresis code {code}: {error}")
+            continue
+        if chain == "a":
+            found["bridge"] = bridge
+
+
 def characterise(runner, paths, vdd, label):
     """Submit every deck of one condition and return a function that gathers their figures."""
-    work = runner.workdir
     name = lambda deck: f"{label}_{deck}"  # noqa: E731
     jobs = {}
-    deck, _, t_end = decks.front_deck(paths, vdd, f"{name('front')}.txt")
-    jobs["front"] = runner.transient(name("front"), deck, t_end, f"{name('front')}.txt")
+    jobs["front"] = submit_front(runner, paths, vdd, label, FRONT_CODE_GUESS)
     deck, _, t_end = decks.paths_deck(paths, vdd, f"{name('paths')}.txt")
     jobs["paths"] = runner.transient(name("paths"), deck, t_end, f"{name('paths')}.txt")
     deck, _, t_end = decks.delay_deck(paths, vdd, f"{name('delays')}.txt")
@@ -134,28 +183,24 @@ def characterise(runner, paths, vdd, label):
     def gather():
         found = {"vdd": vdd, "label": label}
         text, (table,) = jobs["ac"].result()
-        points = measure.op_values(text, ["v(pa_op)-v(pa_on)", "v(step_op)-v(step_on)"])
+        points = measure.op_values(text, ["v(pa_op)-v(pa_on)", "v(step_op)-v(step_on)", "v(dcg_op)-v(dcg_on)",
+                                          "v(dcg_inp)-v(dcg_inn)"])
+        dc_gain = (points["v(dcg_op)-v(dcg_on)"] - points["v(pa_op)-v(pa_on)"]) / points["v(dcg_inp)-v(dcg_inn)"]
         found["preamp"] = measure.preamp(table, points["v(pa_op)-v(pa_on)"], points["v(step_op)-v(step_on)"],
-                                         decks.STEP_CODE - decks.TRIM_MID)
-        gain = found["preamp"]["gain"]
+                                         decks.STEP_CODE - decks.TRIM_MID, dc_gain)
+        found["preamp"]["dc_gain"] = dc_gain
         found["trips"] = []
         for code in range(4):
-            found["trips"].append(measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
-                                               decks.TRIP_HOLD))
+            # Rising trip and the falling trip's size
+            rising, falling = measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
+                                           decks.TRIP_HOLD, decks.falling_start())
+            found["trips"].append((rising, -falling))
 
-        table = jobs["front"].result()
-        found["rows"], found["bridge"] = {}, None
-        for chain in decks.BRIDGE_IREF_UA:
-            rows, bridge = measure.front_chain(table, chain, vdd, UI, gain)
-            found["rows"][chain] = rows
-            if chain == "a":
-                found["bridge"] = bridge
-                found["grid"], found["responses"] = measure.isolated_responses(
-                    table, chain, rows, UI, PULSE_BEFORE_UI, PULSE_AFTER_UI, FFT_STEP)
+        read_front(found, jobs["front"].result(), FRONT_CODE_GUESS)
 
         table = jobs["crosstalk"].result()
-        _, found["crosstalk"] = measure.crosstalk_response(table, vdd, UI, gain, PULSE_BEFORE_UI, PULSE_AFTER_UI,
-                                                           FFT_STEP)
+        _, found["crosstalk"] = measure.crosstalk_response(table, vdd, UI, found["preamp"]["gain"], PULSE_BEFORE_UI,
+                                                           PULSE_AFTER_UI, FFT_STEP)
 
         table = jobs["paths"].result()
         t_from = T0 + 6 * UI
@@ -169,6 +214,9 @@ def characterise(runner, paths, vdd, label):
         delays = {code: measure.line_delay(table["time"], table["v(dly_in)"], table[f"v(dk{code})"], vdd,
                                            T0 + 2.5 * UI) for code in decks.DESKEW_CODES}
         found["deskew_table"] = measure.build_table(delays)
+        delays = {code: measure.line_delay(table["time"], table["v(dly_in)"], table[f"v(sk{code})"], vdd,
+                                           T0 + 2.5 * UI) for code in decks.DESKEW_CODES}
+        found["strobe_table"] = measure.build_table(delays)
 
         table = jobs["aperture"].result()
         found["sampler"] = measure.aperture(table, offsets, vdd, UI, T0 + 3 * UI)
@@ -178,6 +226,118 @@ def characterise(runner, paths, vdd, label):
         return found
 
     return gather
+
+
+# Dynamic trips
+
+def run_dynamic(runner, paths, found, stage, plan):
+    """Replay runs of one stage, a deck a hysteresis code; returns the q states of every test.
+
+    plan maps (code, input offset in mV) to the scales of each test sign that it sweeps. The
+    result maps the same keys to each sign's (held, flipped) readings in the order of its scales.
+    """
+    label, vdd = found["label"], found["vdd"]
+    jobs = {}
+    for code in sorted({code for code, _ in plan}):
+        receivers = {}
+        for (other, offset), scales in plan.items():
+            if other != code:
+                continue
+            signs = [sign for sign in (1, -1) if sign in scales]
+            tests = [(sign, scales[sign][k]) for k in range(max(len(scales[sign]) for sign in signs))
+                     for sign in signs if k < len(scales[sign])]
+            receivers[f"d{code}{'p' if offset > 0 else 'n' if offset < 0 else 'z'}"] = (code, offset, tests)
+        name = f"{label}_dynamic_{stage}{code}"
+        deck, _, t_end = decks.dynamic_trip_deck(paths, vdd, found["input_grid"], found["inputs"], receivers,
+                                                 f"{name}.txt")
+        jobs[code] = (runner.transient(name, deck, t_end, f"{name}.txt"), receivers)
+    states = {}
+    for code, (job, receivers) in jobs.items():
+        table = job.result()
+        for receiver_label, (_, offset, tests) in receivers.items():
+            readings = measure.dynamic_states(table, receiver_label, vdd, decks.dynamic_schedule(tests))
+            by_sign = {}
+            for (sign, _), (held, flipped) in zip(tests, readings):
+                by_sign.setdefault(sign, ([], []))
+                by_sign[sign][0].append(held)
+                by_sign[sign][1].append(flipped)
+            states[(code, offset)] = by_sign
+    return states
+
+
+def narrowed(sweep, flipped_at, bracket):
+    """Bracket (last scale that holds, first scale that flips) after a sweep inside bracket."""
+    if flipped_at is None:
+        return sweep[-1], bracket[1]
+    index = sweep.index(flipped_at)
+    return (sweep[index - 1] if index else bracket[0]), flipped_at
+
+
+def dynamic_trips(runner, paths, found, refine=range(4)):
+    """Dynamic trip in mV at the preamp input of every hysteresis code, test sign and threshold offset.
+
+    A test pulse is the condition's own received pulse scaled, one gap after a full-size pulse of
+    the opposite sign that has just flipped the comparator, and the trip is the smallest scale
+    that flips q back, times the pulse's peak at the comparator input referred to the preamp input. A dc input of -x stands for a threshold offset of
+    +x. None marks a code that never flips, or that cannot hold its level, at that sign and
+    offset. The last bracket's upper end is kept, so a trip is never read low. Each sign is
+    measured with no offset and with the offset that opposes it, and the trip with no offset
+    bounds the one with a helping offset. Only the codes in refine get the finer rounds.
+    """
+    # The eye holds its pulses at the comparator input referred to the preamp input, so a trip is
+    # the scale times that pulse's peak, not the peak at the preamp input, which the preamp's
+    # bandwidth does not pass whole
+    gain = found["preamp"]["gain"]
+    peaks = {sign: 1e3 * float(np.max(sign * found["responses"][sign]["out"])) / gain for sign in (1, -1)}
+    keys = [(code, offset, sign) for code in range(4) for offset in decks.DYNAMIC_OFFSETS_MV for sign in (1, -1)
+            if sign * offset <= 0]
+    sweeps = {key: list(DYNAMIC_COARSE) for key in keys}
+    brackets, reasons = {}, {}
+    for stage in range(DYNAMIC_ROUNDS + 1):
+        # Sweep every trip still open, a receiver for each code and offset
+        plan = {}
+        for (code, offset, sign), sweep in sweeps.items():
+            plan.setdefault((code, offset), {})[sign] = sweep
+        states = run_dynamic(runner, paths, found, f"round{stage}", plan)
+
+        # Narrow each bracket and split it for the next round
+        following = {}
+        for key, sweep in sweeps.items():
+            code, offset, sign = key
+            try:
+                flipped_at = measure.flip_scale(sweep, *states[(code, offset)][sign],
+                                                below=brackets[key][0] if stage else None)
+            except measure.MeasureError as error:
+                if stage:
+                    raise
+                reasons[key] = str(error)
+                continue
+            if stage == 0 and flipped_at is None:
+                reasons[key] = f"no scale up to {sweep[-1]:g} of the pulse flips q"
+                continue
+            low, high = narrowed(sweep, flipped_at, brackets.get(key, (None, None)))
+            brackets[key] = (low, high)
+            if stage < DYNAMIC_ROUNDS and code in refine:
+                following[key] = [low + (high - low) * k / DYNAMIC_SPLIT for k in range(1, DYNAMIC_SPLIT)]
+        sweeps = following
+        if not sweeps:
+            break
+
+    trips = [{} for _ in range(4)]
+    for code, offset, sign in keys:
+        bracket = brackets.get((code, offset, sign))
+        trips[code][(sign, -offset)] = None if bracket is None else bracket[1] * peaks[sign]
+        if bracket is None:
+            log(f"{found['label']}: hysteresis code {code}, sign {sign:+d}, input offset {offset:+g} mV: "
+                f"{reasons[(code, offset, sign)]}")
+
+    # An offset that helps a pulse cannot raise its trip, so the trip without offset bounds it
+    for code in range(4):
+        for offset in decks.DYNAMIC_OFFSETS_MV:
+            for sign in (1, -1):
+                if sign * offset > 0:
+                    trips[code][(sign, -offset)] = trips[code][(sign, 0.0)]
+    return trips
 
 
 # Crosstalk through the channel network
@@ -224,10 +384,14 @@ def through_network(freqs, transfers, preamp, currents):
 # Model from the figures of one condition
 
 def fit_delay(rows, gain, trip_mv):
-    """Comparator delay from the serial edge against overdrive: a rise and a fall term and one 1/overdrive term."""
+    """Comparator delay from the serial edge against overdrive: a rise and a fall term and one 1/overdrive term.
+
+    trip_mv is one trip for both signs, or the rising trip and the falling trip's size.
+    """
+    rising, falling = (trip_mv, trip_mv) if np.isscalar(trip_mv) else trip_mv
     x, y = [], []
     for row in rows:
-        overdrive = abs(row["out_peak_mv"]) / gain - trip_mv
+        overdrive = abs(row["out_peak_mv"]) / gain - (rising if row["sign"] > 0 else falling)
         if overdrive <= 0:
             raise measure.MeasureError(f"a pulse of {row['out_peak_mv']:.1f} mV did not clear the trip")
         x.append([1.0 if row["sign"] > 0 else 0.0, 1.0 if row["sign"] < 0 else 0.0, 1.0 / overdrive])
@@ -244,10 +408,9 @@ def delay_of(receiver, sign, overdrive_mv):
 def build(found, extraction, corner, temp_c):
     """Parameters and figures of the model at one condition."""
     gain = found["preamp"]["gain"]
-    grid = found["grid"]
     responses = found["responses"]
     trips = found["trips"]
-    hysteresis = list(trips)
+    hysteresis = [rising for rising, _ in trips]
     offset = 0.0
 
     # Own pulses from the transistors, the neighbour through the channel network
@@ -259,14 +422,7 @@ def build(found, extraction, corner, temp_c):
                                              currents) for coil in ("tx1", "tx2")),
                             key=lambda wave: np.max(np.abs(wave)))
 
-    # The neighbour pulse is taken from the transistors, the larger of its two edge signs
-    neighbour = max(found["crosstalk"][1], -found["crosstalk"][-1], key=lambda wave: np.max(np.abs(wave)))
-    pulse = {
-        "step_ps": FFT_STEP * 1e12, "start_ps": float(grid[0] * 1e12),
-        "rise_mv": list(1e3 * responses[1]["out"] / gain),
-        "fall_mv": list(1e3 * responses[-1]["out"] / gain),
-        "neighbour_mv": list(1e3 * neighbour),
-    }
+    pulse = pulse_shapes(found)
     pulses = eye.Pulses(pulse, UI_PS)
     own_peak = float(np.max(pulses.rise))
     network_ratio = float(np.max(1e3 * own_net)) / own_peak
@@ -278,13 +434,27 @@ def build(found, extraction, corner, temp_c):
                peak_and_ring(pulses.fall)[1] / float(np.max(-pulses.fall)))
 
     # Margins at every hysteresis code, the code with the best worse-of-two margin in use
-    by_code = [eye.margins(pulses, h) for h in hysteresis]
-    code = best_code([min(found_code["miss"], found_code["flip"]) for found_code in by_code])
+    by_code, die, code = code_margins(pulses, found)
     chosen = by_code[code]
     amplitude = eye.amplitude_ber(chosen)
+    die_amplitude = eye.amplitude_ber(die[code])
 
-    # Transition spread at the sampler from the comparator delay against overdrive
-    receiver = fit_delay(found["rows"]["a"] + found["rows"]["b"], gain, hysteresis[decks.HYS_NOMINAL])
+    # Transition spread at the sampler from the comparator delay against overdrive, fitted at the
+    # code in use. A chain whose smaller pulses the comparator does not follow leaves the fit to the
+    # other. Where it misses the full-size pulses too and the amplitude terms already close the
+    # eye, the eye is closed without a timing model.
+    if found["front_code"] == code and "a" not in found["rows"] and amplitude > eye.TARGET_BER:
+        log(f"{found['label']}: the comparator misses full-size pulses at code {code}, so the eye is closed")
+        figures = {"eye_width_ui": 0.0, "amplitude_ber_log10": float(np.log10(max(amplitude, 1e-300))),
+                   "ring_share": ring, "hys_code": int(code), "margin_miss_mv": chosen["miss"],
+                   "margin_flip_mv": chosen["flip"], "preamp_gain": gain, "crosstalk_share": crosstalk_share}
+        figures.update(code_figures(found, by_code))
+        return None, {key: value for key, value in figures.items() if np.isfinite(value)}
+    if found["front_code"] != code or "a" not in found["rows"]:
+        raise measure.MeasureError(f"the front end ran at hysteresis code {found['front_code']}, not at the code in "
+                                   f"use {code}, or its comparator did not follow: {found['front_error']}")
+    receiver = fit_delay(sum(found["rows"].values(), []), gain, trips[code])
+    trip = {1: trips[code][0], -1: trips[code][1]}
     digital = {"data": {s: float(np.mean(v)) * 1e12 for s, v in found["data_digital"].items()},
                "strobe": {s: float(np.mean(v)) * 1e12 for s, v in found["strobe_digital"].items()}}
     crosstalk_peak = 2 * eye.neighbour_extreme(pulses, np.array([pulses.peak_time(1)]))
@@ -301,9 +471,9 @@ def build(found, extraction, corner, temp_c):
         for sign in (1, -1):
             _, _, smallest, largest = chosen["by_sign"][(sign, off)]
             for peak in (smallest - crosstalk_peak, largest + crosstalk_peak):
-                data.append(delay_of(receiver, sign, peak - hysteresis[code] - sign * off) + digital["data"][sign])
+                data.append(delay_of(receiver, sign, peak - trip[sign] - sign * off) + digital["data"][sign])
             for peak in (strobe_peaks[sign] - crosstalk_peak, strobe_peaks[sign] + crosstalk_peak):
-                strobe.append(delay_of(receiver, sign, peak - hysteresis[code] - sign * off)
+                strobe.append(delay_of(receiver, sign, peak - trip[sign] - sign * off)
                               + digital["strobe"][sign])
         data_times += data
         strobe_times += strobe
@@ -314,34 +484,44 @@ def build(found, extraction, corner, temp_c):
     high = max(max(d) - data_mean - (min(s) - strobe_mean) for d, s in spreads)
 
     # Random jitter with the noise on each receiver's slope at its trip
-    slopes = [eye.crossing_slope(pulses, sign, hysteresis[code] + eye.OFFSET_MV) for sign in (1, -1)]
+    slopes = [eye.crossing_slope(pulses, sign, trip[sign] + eye.OFFSET_MV) for sign in (1, -1)]
     sigma = float(np.sqrt(eye.JITTER_PS ** 2 + 2 * (eye.NOISE_MV / min(slopes)) ** 2))
     sampler = found["sampler"]
     phases, rates = eye.bathtub(UI_PS, (low, high), sigma, sampler["instant_ps"], sampler["aperture_ps"], amplitude)
     width = eye.eye_width(phases, rates, UI_PS, amplitude)
 
+    # The logic trains a die with the offsets of offset_mv, so its rates take the amplitude terms
+    # without the offset bound
+    _, die_rates = eye.bathtub(UI_PS, (low, high), sigma, sampler["instant_ps"], sampler["aperture_ps"],
+                               die_amplitude)
+
     in_peak = float(np.mean([row["in_peak_t"] - row["edge"] for row in found["rows"]["a"]])) * 1e12
     table = list(found["deskew_table"] * 1e12)
+    strobe_table = list(found["strobe_table"] * 1e12)
     model = {
         "corner": corner, "temp_c": float(temp_c), "vdd_v": float(found["vdd"]), "ui_ps": UI_PS,
         "settle_ns": float(found["settle_s"] * 1e9),
         "offset_mv": [offset] * params_file.RECEIVERS,
         "trim_step_mv": found["preamp"]["trim_step_mv"], "trim_sign": found["preamp"]["trim_sign"],
-        "trip_mv": hysteresis, "hys_code": int(code),
-        "deskew_ps": table, "strobe_delay_ps": table,
+        "trip_mv": hysteresis, "trip_fall_mv": [falling for _, falling in trips], "hys_code": int(code),
+        "deskew_ps": table, "strobe_delay_ps": strobe_table,
         "data_path_ps": data_mean - in_peak, "strobe_path_ps": strobe_mean - in_peak,
-        "phase_ps": [float(p) for p in phases], "ber": [float(r) for r in rates],
-        "strobe_latency_ps": float(np.mean([delay_of(receiver, s, strobe_peaks[s] - hysteresis[code])
+        "phase_ps": [float(p) for p in phases], "ber": [float(r) for r in die_rates],
+        "strobe_latency_ps": float(np.mean([delay_of(receiver, s, strobe_peaks[s] - trip[s])
                                             for s in (1, -1)])),
         "pulse": pulse, "preamp_gain": gain, "receiver_delay": receiver,
         "digital_ps": {f"{path}_{'rise' if s > 0 else 'fall'}": digital[path][s]
                        for path in digital for s in (1, -1)},
         "input_peak_ps": in_peak, "sampler": sampler,
         "spread_ps": [low, high], "sigma_ps": sigma, "amplitude_ber": amplitude,
+        "amplitude_ber_by_code": [eye.amplitude_ber(found_code) for found_code in by_code],
     }
     figures = {
         "eye_width_ui": width,
         "amplitude_ber_log10": float(np.log10(max(amplitude, 1e-300))),
+        "die_eye_width_ui": eye.eye_width(phases, die_rates, UI_PS, die_amplitude),
+        "die_amplitude_ber_log10": float(np.log10(max(die_amplitude, 1e-300))),
+        "die_margin_miss_mv": die[code]["miss"], "die_margin_flip_mv": die[code]["flip"],
         "ring_share": ring,
         "hys_code": int(code),
         "margin_miss_mv": chosen["miss"], "margin_flip_mv": chosen["flip"],
@@ -354,18 +534,69 @@ def build(found, extraction, corner, temp_c):
         "bridge_ma": found["bridge"]["current_a"] * 1e3,
         "reversal_rise_ps": found["bridge"]["reversal_rise_s"] * 1e12,
         "reversal_fall_ps": found["bridge"]["reversal_fall_s"] * 1e12,
-        "preamp_gain": gain, "preamp_bandwidth_ghz": found["preamp"]["bandwidth_hz"] * 1e-9,
+        "preamp_gain": gain, "preamp_dc_gain": found["preamp"]["dc_gain"],
+        "preamp_bandwidth_ghz": found["preamp"]["bandwidth_hz"] * 1e-9,
         "trim_step_mv": found["preamp"]["trim_step_mv"], "settle_ns": model["settle_ns"],
         "data_path_ps": model["data_path_ps"], "strobe_path_ps": model["strobe_path_ps"],
         "spread_ps": high - low, "sigma_ps": sigma,
         "sampler_instant_ps": sampler["instant_ps"], "sampler_aperture_ps": sampler["aperture_ps"],
         "deskew_range_ps": table[-1], "deskew_step_ps": float(np.max(np.diff(table))),
+        "strobe_range_ps": strobe_table[-1], "strobe_step_ps": float(np.max(np.diff(strobe_table))),
     }
-    for index, (h, found_code) in enumerate(zip(hysteresis, by_code)):
-        figures[f"hys{index}_mv"] = h
+    figures.update(code_figures(found, by_code))
+
+    # A code that never flips has no missed-pulse margin to print
+    return model, {key: value for key, value in figures.items() if np.isfinite(value)}
+
+
+def code_figures(found, by_code):
+    """Trips and margins of every hysteresis code, and how the front end ran."""
+    figures = {}
+    for index, ((rising, falling), found_code) in enumerate(zip(found["trips"], by_code)):
+        figures[f"hys{index}_mv"] = rising
+        figures[f"hys{index}_fall_mv"] = falling
         figures[f"hys{index}_miss_mv"] = found_code["miss"]
         figures[f"hys{index}_flip_mv"] = found_code["flip"]
-    return model, figures
+        figures[f"hys{index}_usable"] = int(np.isfinite(found_code["miss"]))
+        for sign, name in ((1, "rise"), (-1, "fall")):
+            dynamic = [found["dynamic"][index][(sign, offset)] for offset in (eye.OFFSET_MV, -eye.OFFSET_MV)]
+            if None not in dynamic:
+                figures[f"hys{index}_dynamic_{name}_mv"] = max(dynamic)
+            if found["dynamic"][index][(sign, 0.0)] is not None:
+                figures[f"hys{index}_dynamic_{name}_no_offset_mv"] = found["dynamic"][index][(sign, 0.0)]
+    figures["front_code"] = found["front_code"]
+    figures["front_chains_followed"] = len(found["rows"])
+    figures["usable_codes"] = sum(figures[f"hys{index}_usable"] for index in range(len(by_code)))
+    return figures
+
+
+def pulse_shapes(found):
+    """Own pulses at the comparator input referred to the preamp input, and the neighbour's.
+
+    The neighbour pulse is taken from the transistors, the larger of its two edge signs.
+    """
+    gain = found["preamp"]["gain"]
+    responses = found["responses"]
+    neighbour = max(found["crosstalk"][1], -found["crosstalk"][-1], key=lambda wave: np.max(np.abs(wave)))
+    return {"step_ps": FFT_STEP * 1e12, "start_ps": float(found["grid"][0] * 1e12),
+            "rise_mv": list(1e3 * responses[1]["out"] / gain), "fall_mv": list(1e3 * responses[-1]["out"] / gain),
+            "neighbour_mv": list(1e3 * neighbour)}
+
+
+def code_margins(pulses, found):
+    """Margins of every hysteresis code with its dynamic trips, at the offset bound and with none.
+
+    The code in use has the best worse-of-two margin at the bound. Where no code has a positive
+    one, the eye at the bound is closed at every code, and the code in use is the best one of a
+    die without offset, the die that the logic trains and the lane simulates.
+    """
+    by_code = [eye.margins(pulses, h, dynamic=dynamic) for h, dynamic in zip(found["trips"], found["dynamic"])]
+    die = [eye.margins(pulses, h, offset_mv=0.0, dynamic=dynamic)
+           for h, dynamic in zip(found["trips"], found["dynamic"])]
+    bound = [min(found_code["miss"], found_code["flip"]) for found_code in by_code]
+    if max(bound) > 0:
+        return by_code, die, best_code(bound)
+    return by_code, die, best_code([min(found_code["miss"], found_code["flip"]) for found_code in die])
 
 
 def best_code(worse_margins):
@@ -437,14 +668,26 @@ def model_stage(workdir, paths, corner, hot_cases=True):
         condition_paths = dict(paths, channel=str(channel_sp))
         if label != conditions[0][0]:
             condition_paths["header"] = corner_header(paths, workdir, label, temp_c, vdd)
-        gathers[label] = (characterise(runner, condition_paths, vdd or settings["vdd"], label), extraction,
+        gathers[label] = (characterise(runner, condition_paths, vdd or settings["vdd"], label), condition_paths, extraction,
                           temp_c, channel_figures)
 
     # Build each condition's model, dropping the queued runs if one fails
     models, figures = {}, {}
     try:
-        for label, (gather, extraction, temp_c, channel_figures) in gathers.items():
+        for label, (gather, condition_paths, extraction, temp_c, channel_figures) in gathers.items():
             found = gather()
+            # A code whose hysteresis falls short of the ring and crosstalk with no offset cannot
+            # hold a level, so its dynamic trips keep their first bracket
+            pulses = eye.Pulses(pulse_shapes(found), UI_PS)
+            refine = [code for code, trips in enumerate(found["trips"])
+                      if eye.margins(pulses, trips, offset_mv=0.0)["flip"] > 0]
+            log(f"{label}: dynamic trips at every hysteresis code, refined at codes {refine}")
+            found["dynamic"] = dynamic_trips(runner, condition_paths, found, refine)
+            _, _, code = code_margins(pulses, found)
+            if code != found["front_code"] or "a" not in found["rows"]:
+                log(f"{label}: front end again at hysteresis code {code}, the code in use")
+                job = submit_front(runner, condition_paths, found["vdd"], label, code)
+                read_front(found, job.result(), code)
             log(f"{label}: building the model")
             models[label], figures[label] = build(found, extraction, settings["corner"], temp_c)
             figures[label]["channel_k_neighbour_pct"] = channel_figures["k_neighbour_pct"]
@@ -453,11 +696,18 @@ def model_stage(workdir, paths, corner, hot_cases=True):
         runner.pool.shutdown(cancel_futures=True)
     main = conditions[0][0]
     result = dict(figures[main])
+    result["models"] = models
+
+    # Every run so far, collapsed ones included
+    result["cpu_s_characterisation"] = float(benchlib.cpu_total() + sum(cpu for name, cpu in runner.cpu.items()
+                                                                        if name.endswith("_ac")))
+    if models[main] is None:
+        return workdir, result, None, None, settings
     params_path = params_file.write(models[main], workdir / "params.json")
 
     # Pick the hot case whose sampling point moves most at mid codes
     hot_path = None
-    if settings["hot_cases"]:
+    if settings["hot_cases"] and None not in models.values():
         shifts = {label: phase_ps(models[label], DESKEW_CODE_GUESS, STROBE_CODE_GUESS)
                   - phase_ps(models[main], DESKEW_CODE_GUESS, STROBE_CODE_GUESS)
                   for label, _ in settings["hot_cases"]}
@@ -467,9 +717,6 @@ def model_stage(workdir, paths, corner, hot_cases=True):
         for label, _ in settings["hot_cases"]:
             result[f"{label}_eye_width_ui"] = figures[label]["eye_width_ui"]
             result[f"{label}_hys_code"] = figures[label]["hys_code"]
-
-    result["cpu_s_characterisation"] = float(sum(runner.cpu.values()))
-    result["models"] = models
     return workdir, result, params_path, hot_path, settings
 
 
@@ -477,7 +724,20 @@ def train_stage(workdir, result, params_path, hot_path, settings):
     """Train the logic on the model and add its codes and figures to the result."""
     models = result["models"]
     main = "cold" if settings["hot_cases"] else "corner"
-    codes = train(workdir, params_path, hot_path)
+    if params_path is None:
+        raise TrainingFailed("no model was built at the code in use, so the logic has nothing to train on")
+    try:
+        codes = train(workdir, params_path, hot_path)
+    except TrainingFailed:
+        if not hot_path:
+            raise
+
+        # Train again without the hot wake, so the cold figures stand and the hot rate shows the failure
+        log("the logic did not train and wake hot; training again without the hot wake")
+        codes = train(workdir, params_path)
+        hot_path = None
+        result["hot_wake_failed"] = 1
+        result["hot_ber_log10"] = hot_log10(models, settings, codes)
     result["codes"] = codes
     for key in ("wake_clocks", "training_us"):
         if not isinstance(codes.get(key), (int, float)):
@@ -492,7 +752,28 @@ def train_stage(workdir, result, params_path, hot_path, settings):
         result["model_shift_ui"] = max(abs(phase_ps(models[label], deskew, strobe) - phase_ps(models[main], deskew,
                                                                                                strobe))
                                        for label, _ in settings["hot_cases"]) / UI_PS
+        result["hot_ber_log10"] = hot_log10(models, settings, codes)
     return result
+
+
+def hot_log10(models, settings, codes):
+    """log10 of the worst hot case's rate at the codes trained cold."""
+    return max(float(np.log10(max(hot_rate(models[label], codes), 1e-300))) for label, _ in settings["hot_cases"])
+
+
+def hot_rate(model, codes):
+    """Worst error rate of the data bits on a hot model at the codes and hysteresis register trained cold.
+
+    The amplitude terms are the hot model's at the cold register and the offset bound. The
+    timing spread is the hot model's own, fitted at its own code.
+    """
+    sampler = model["sampler"]
+    amplitude = model["amplitude_ber_by_code"][codes["hys"]]
+    phases, rates = eye.bathtub(model["ui_ps"], model["spread_ps"], model["sigma_ps"], sampler["instant_ps"],
+                                sampler["aperture_ps"], amplitude)
+    bathtub = {"ui_ps": model["ui_ps"], "phase_ps": list(phases), "ber": list(rates)}
+    return max(bitlevel.error_rate(bathtub, phase_ps(model, deskew, codes["strobe_delay"]))
+               for deskew in codes["deskew"])
 
 
 def corner_settings(corner):

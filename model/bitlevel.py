@@ -50,7 +50,9 @@ def check_params(params):
         raise ParamsError(f"hys_code is {params.get('hys_code')!r}, not 0 to 3")
     out["offset_mv"] = _numbers(params, "offset_mv", RECEIVERS)
     out["trip_mv"] = _numbers(params, "trip_mv", 4)
-    if any(trip < 0 for trip in out["trip_mv"]):
+    if "trip_fall_mv" in params:
+        out["trip_fall_mv"] = _numbers(params, "trip_fall_mv", 4)
+    if any(trip < 0 for trip in out["trip_mv"] + out.get("trip_fall_mv", [])):
         raise ParamsError("a hysteresis trip is negative")
     out["deskew_ps"] = _numbers(params, "deskew_ps", CODES)
     out["strobe_delay_ps"] = _numbers(params, "strobe_delay_ps", CODES)
@@ -84,21 +86,27 @@ def trim_input_mv(params, receiver, code):
     return params["offset_mv"][receiver] + params["trim_sign"] * (code - 64) * params["trim_step_mv"]
 
 
+def trips(params, code):
+    """Rising trip and the falling trip's size at a hysteresis code; hand-written parameters without
+    falling trips mirror the rising ones."""
+    return params["trip_mv"][code], params.get("trip_fall_mv", params["trip_mv"])[code]
+
+
 class Comparator:
     """Hysteresis comparator that holds its state between the two trips."""
 
     def __init__(self, state=0):
         self.state = state
 
-    def update(self, input_mv, trip_mv):
+    def update(self, input_mv, trip_mv, fall_mv=None):
         if input_mv > trip_mv:
             self.state = 1
-        elif input_mv < -trip_mv:
+        elif input_mv < -(trip_mv if fall_mv is None else fall_mv):
             self.state = 0
         return self.state
 
 
-def trip_codes(offset_mv, step_mv, sign, trip_mv, start_state=0):
+def trip_codes(offset_mv, step_mv, sign, trip_mv, start_state=0, fall_mv=None):
     """Codes the sequencer finds: rising trip going up from 0, falling trip going down from it.
 
     The output is taken as high when the input is above the trip, which is what the sequencer
@@ -108,7 +116,7 @@ def trip_codes(offset_mv, step_mv, sign, trip_mv, start_state=0):
     polarity = 1 if sign > 0 else 0
 
     def high(code):
-        return comparator.update(offset_mv + sign * (code - 64) * step_mv, trip_mv) == polarity
+        return comparator.update(offset_mv + sign * (code - 64) * step_mv, trip_mv, fall_mv) == polarity
 
     code = 0
     while not high(code):

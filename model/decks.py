@@ -3,11 +3,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
 import codes  # noqa: E402
-from lane import ARRAY_WIRE_F, DEMUX_CK_PIN_F, RTL_CLOCK_F, SAMPLER_CK_PIN_F  # noqa: E402
+from lane import ARRAY_WIRE_F, DEMUX_CK_PIN_F, GATE_F_PER_FIN, RTL_CLOCK_F, SAMPLER_CK_PIN_F  # noqa: E402
 
 UI = 125e-12
 T0 = 100e-12
@@ -36,6 +38,7 @@ COIL_OHM = 30.0
 RAMP = 300e-12
 TRIP_START = 2e-9
 TRIP_HOLD = 150e-12
+DC_GAIN_INPUT_V = 2e-3
 
 
 # A 1 GOhm shunt on every node lets the operating point of the front end converge at ss_cold
@@ -112,15 +115,15 @@ def channel(prefix, txp, txn, rxp, rxn):
 
 # Front end: transmitter, channel and receiver at two bridge currents
 
-def front_deck(paths, vdd, out_file):
-    d = header(paths, "Gurd model front end", channel=True)
+def front_deck(paths, vdd, out_file, code=HYS_NOMINAL):
+    d = header(paths, f"Gurd model front end, hysteresis code {code}", channel=True)
     d += SHUNT
     d += constant_supply("tx", "vdd_tx") + constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
     probes = []
     for chain, iref_ua in BRIDGE_IREF_UA.items():
         d += transmitter(chain, FRONT_BITS, "vdd_tx", iref_ua, vdd)
         d += channel(chain, f"{chain}_cp", f"{chain}_cn", f"{chain}_rxp", f"{chain}_rxn")
-        d += receiver(chain, f"{chain}_rxp", f"{chain}_rxn", TRIM_MID, HYS_NOMINAL, "vdd_rx", "vdd_rx")
+        d += receiver(chain, f"{chain}_rxp", f"{chain}_rxn", TRIM_MID, code, "vdd_rx", "vdd_rx")
         d += f"X{chain}g {chain}_q vdd_rx vdd_rx {chain}_qg vdd_rx 0 rx_gate\n"
         d += benchlib.wire(f"{chain}_qg", WIRE)
         probes += [f"v({chain}_ser)", f"i(v{chain}sense)", f"i(v{chain}nsense)", f"v({chain}_rxp)", f"v({chain}_rxn)",
@@ -207,7 +210,7 @@ def paths_deck(paths, vdd, out_file):
     return d, probes, t_end
 
 
-# Deskew line at three codes, each loaded by a sampler
+# Deskew and strobe lines at three codes, each with its own load
 
 def delay_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model delay codes")
@@ -220,6 +223,17 @@ def delay_deck(paths, vdd, out_file):
         node = f"dk{code}"
         d += f"Xdk{code} dly_in {pins(codes.deskew_pins(code), 'vdd_rx')} {node} vdd_rx 0 rx_deskew\n"
         d += f"Xsm{code} {node} 0 vdd_rx sm{code}_qr sm{code}_qf vdd_rx 0 rx_sampler\n"
+        d += benchlib.wire(node, WIRE)
+        probes.append(f"v({node})")
+
+    # Strobe line at the same codes, loaded by the clock buffer and the clock pins of eight bits
+    for code in DESKEW_CODES:
+        node = f"sk{code}"
+        d += f"Xsk{code} dly_in {pins(codes.deskew_pins(code), 'vdd_rx')} {node} vdd_rx 0 rx_deskew\n"
+        d += f"Xsc{code} {node} sc{code}_ck sc{code}_ckb vdd_rx 0 rx_clkbuf\n"
+        for pin in ("ck", "ckb"):
+            d += f"Carray_sc{code}_{pin} sc{code}_{pin} 0 {8 * SAMPLER_CK_PIN_F + ARRAY_WIRE_F:.3e}\n"
+            d += benchlib.wire(f"sc{code}_{pin}", WIRE)
         d += benchlib.wire(node, WIRE)
         probes.append(f"v({node})")
     t_end = T0 + (len(DELAY_BITS) + 3) * UI
@@ -260,31 +274,38 @@ def trip_levels():
 
 
 def trips_deck(paths, code, out_file):
-    """Rising staircase of one receiver's input.
-
-    The falling trip is not stepped. The receiver is symmetric at dc, so its falling trip mirrors
-    the rising one.
-    """
+    """Rising staircase of one receiver's input, then a falling one, so both trips are measured."""
     d = header(paths, f"Gurd model comparator trips, hysteresis code {code}")
     d += benchlib.supply("rx", "vdd_rx", RAMP)
     label = f"h{code}"
 
-    # Power up below every falling trip, come up slowly to zero, then climb in small steps. The input
-    # is a current into a coil stand-in across the inputs, because a voltage source at the input
-    # stalls the solver where the comparator flips.
+    # Power up below every falling trip, come up slowly to zero, then climb in small steps; from the
+    # top, come down slowly to zero and step down. The input is a current into a coil stand-in
+    # across the inputs, because a voltage source at the input stalls the solver where the
+    # comparator flips.
     amps = 1e-3 / COIL_OHM
     points = [(0.0, -SWEEP_MV * amps), (TRIP_START / 2, -SWEEP_MV * amps), (TRIP_START - 10e-12, 0.0)]
     for index, level in enumerate(trip_levels()):
         t = TRIP_START + index * TRIP_HOLD
         points += [(t, level * amps), (t + TRIP_HOLD - 10e-12, level * amps)]
+    t_fall = falling_start()
+    points += [(t_fall - TRIP_START / 2, SWEEP_MV * amps), (t_fall - 10e-12, 0.0)]
+    for index, level in enumerate(trip_levels()):
+        t = t_fall + index * TRIP_HOLD
+        points += [(t, -level * amps), (t + TRIP_HOLD - 10e-12, -level * amps)]
     d += f"Iin {label}_inn {label}_inp pwl(" + " ".join(f"{t:.4e} {i:.4e}" for t, i in points) + ")\n"
     d += f"Rcoil {label}_inp {label}_inn {COIL_OHM:g}\n"
     d += receiver(label, f"{label}_inp", f"{label}_inn", TRIM_MID, code, "vdd_rx", "vdd_rx", ramp=RAMP)
     d += f"X{label}g {label}_q vdd_rx vdd_rx {label}_qg vdd_rx 0 rx_gate\n"
     probes = [f"v({label}_inp)", f"v({label}_inn)", f"v({label}_q)"]
-    t_end = TRIP_START + len(trip_levels()) * TRIP_HOLD
+    t_end = t_fall + len(trip_levels()) * TRIP_HOLD
     d += benchlib.transient(t_end, TMAX, probes, out_file, "trips")
     return d, probes, t_end
+
+
+def falling_start():
+    """Start of the falling staircase, after the rising one and a slow return to zero."""
+    return TRIP_START + len(trip_levels()) * TRIP_HOLD + TRIP_START / 2
 
 
 # Preamp gain and bandwidth with the trim DAC and comparator as its loads
@@ -300,13 +321,18 @@ def preamp_ac_deck(paths, out_file):
     # A second receiver at a higher trim code, for the step at the preamp input
     d += "Rstep_p step_inp step_inn 30\n"
     d += receiver("step", "step_inp", "step_inn", STEP_CODE, HYS_NOMINAL, "vdd_rx", "vdd_rx")
+
+    # A third with a small dc input, whose gain checks the ac run's
+    d += f"Vdcg dcg_p dcg_m dc {DC_GAIN_INPUT_V:g}\n"
+    d += "Rdcg_p dcg_p dcg_inp 15\nRdcg_n dcg_m dcg_inn 15\n"
+    d += receiver("dcg", "dcg_inp", "dcg_inn", TRIM_MID, HYS_NOMINAL, "vdd_rx", "vdd_rx")
     d += f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(pa_op)-v(pa_on) v(step_op)-v(step_on)
+print v(pa_op)-v(pa_on) v(step_op)-v(step_on) v(dcg_op)-v(dcg_on) v(dcg_inp)-v(dcg_inn)
 ac dec 40 1e8 4e11
 let vin_d = v(pa_inp) - v(pa_inn)
 let vout_d = v(pa_op) - v(pa_on)
@@ -318,3 +344,92 @@ echo "preamp analysis complete"
 .end
 """
     return d
+
+
+# Dynamic trips: the corner's own received pulse, scaled and replayed into receivers at every code
+
+DYNAMIC_GAP = 1.5 * UI
+DYNAMIC_START = 0.6e-9
+DYNAMIC_HOLD = 0.2e-9
+DYNAMIC_HOLD_V = -60e-3
+# The strobe input of rx_gate, which q drives, holds 18 fins of gate
+GATE_STB_PIN_F = 18 * GATE_F_PER_FIN
+DYNAMIC_TAPER = 0.4 * UI
+DYNAMIC_OFFSETS_MV = (8.0, 0.0, -8.0)
+PWL_TOLERANCE_V = 20e-6
+
+
+def dynamic_schedule(tests):
+    """Edge times of each test, (setting pulse, flipping pulse, test pulse, test sign), from its sign and scale.
+
+    A full-size pulse of the test's own sign sets q, one of the opposite sign flips it, and the
+    test pulse follows one gap later. Each test then meets a comparator that has just flipped,
+    which holds harder than one that has rested, and q is read just before each edge.
+    """
+    return [(DYNAMIC_START + 3 * index * DYNAMIC_GAP, DYNAMIC_START + (3 * index + 1) * DYNAMIC_GAP,
+             DYNAMIC_START + (3 * index + 2) * DYNAMIC_GAP, sign) for index, (sign, _) in enumerate(tests)]
+
+
+def replay_wave(grid_s, pulses_v, tests, offset_v):
+    """Input of one receiver on a 1 ps grid: full-size and scaled pulses on a dc offset.
+
+    tests lists (sign, scale) in the order they run. Each replayed response is cut off with a
+    raised-cosine taper before the next edge, so the pulses do not overlap.
+    """
+    schedule = dynamic_schedule(tests)
+    t_end = schedule[-1][2] + 2 * DYNAMIC_GAP
+    time = np.arange(0.0, t_end, 1e-12)
+    wave = np.full(time.size, offset_v)
+
+    # Hold the input low at the operating point, so the comparator starts in a known state with its
+    # bias settled, and not balanced where the solver can fail
+    wave += np.interp(time, [0.0, DYNAMIC_HOLD, 2 * DYNAMIC_HOLD], [DYNAMIC_HOLD_V, DYNAMIC_HOLD_V, 0.0])
+    keep = DYNAMIC_GAP - DYNAMIC_TAPER
+    window = np.where(grid_s < keep, 1.0,
+                      0.5 * (1 + np.cos(np.pi * np.clip((grid_s - keep) / DYNAMIC_TAPER, 0, 1))))
+    window[grid_s >= DYNAMIC_GAP] = 0.0
+    for (setting, flipping, test, sign), (_, scale) in zip(schedule, tests):
+        for edge, size, polarity in ((setting, 1.0, sign), (flipping, 1.0, -sign), (test, scale, sign)):
+            wave += size * np.interp(time - edge, grid_s, pulses_v[polarity] * window, left=0.0, right=0.0)
+    return time, wave
+
+
+def sparse_points(time, wave, tolerance=PWL_TOLERANCE_V):
+    """Points of a PWL that follows the wave within tolerance, found greedily."""
+    keep = [0]
+    start = 0
+    for index in range(2, time.size):
+        segment = slice(start, index + 1)
+        line = np.interp(time[segment], [time[start], time[index]], [wave[start], wave[index]])
+        if np.max(np.abs(line - wave[segment])) > tolerance:
+            keep.append(index - 1)
+            start = index - 1
+    keep.append(time.size - 1)
+    return time[keep], wave[keep]
+
+
+def dynamic_trip_deck(paths, vdd, grid_s, pulses_v, plan, out_file):
+    """Receivers at each hysteresis code and offset, each fed its own scaled replay of the received pulse.
+
+    plan maps a label to (code, offset in mV, tests as (sign, scale)). The input is a current into the coil's dc
+    resistance across the preamp inputs, as in the trips deck, because a voltage source at the
+    input stalls the solver where the comparator flips. q carries the gate's strobe pin as a
+    capacitor in place of the gate, which would add half again to the devices of each receiver.
+    """
+    d = header(paths, "Gurd model dynamic trips")
+    d += SHUNT
+    d += constant_supply("rx", "vdd_rx")
+    probes = []
+    t_end = None
+    t_end = 0.0
+    for label, (code, offset_mv, tests) in plan.items():
+        time, wave = replay_wave(grid_s, pulses_v, tests, 1e-3 * offset_mv)
+        t_end = max(t_end, time[-1])
+        points = zip(*sparse_points(time, wave / COIL_OHM))
+        d += f"Iin_{label} {label}_inn {label}_inp pwl(" + " ".join(f"{t:.4e} {i:.4e}" for t, i in points) + ")\n"
+        d += f"Rcoil_{label} {label}_inp {label}_inn {COIL_OHM:g}\n"
+        d += receiver(label, f"{label}_inp", f"{label}_inn", TRIM_MID, code, "vdd_rx", "vdd_rx")
+        d += f"Cpin_{label} {label}_q 0 {GATE_STB_PIN_F:.4e}\n"
+        probes += [f"v({label}_q)"]
+    d += benchlib.transient(t_end, TMAX, probes, out_file, "dynamic trips")
+    return d, probes, t_end

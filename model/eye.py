@@ -11,6 +11,7 @@ NOISE_MV = 2.0
 OFFSET_MV = 8.0
 MEMORY_UI = 5
 WRONG_BITS_PER_EVENT = 2.0
+ONSET_SHARE = 0.1
 
 
 def q_function(x):
@@ -44,6 +45,20 @@ class Pulses:
         response = self.own(sign)
         return float(self.time[np.argmax(sign * response)])
 
+    def onset_time(self, sign, share=ONSET_SHARE):
+        """First time the own response of sign reaches share of its peak."""
+        response = sign * self.own(sign)
+        return float(self.time[np.flatnonzero(response >= share * np.max(response))[0]])
+
+    def held_window(self, sign):
+        """Times, relative to an edge slot, from the last edge's peak to the next edge's onset.
+
+        The last edge may sit one UI before the slot, and the next may come one UI after it.
+        The opposing ring of a pulse starts within tens of ps of its peak, so the false-flip
+        search starts at the peak itself.
+        """
+        return np.arange(self.peak_time(sign) - self.ui, self.ui + self.onset_time(-sign) + 1.0, 1.0)
+
     def signal(self, bits, t_ps, neighbour=False):
         """Waveform of a bit stream at the times t_ps, bit k launched at k UI."""
         total = np.zeros_like(np.asarray(t_ps, float))
@@ -66,7 +81,7 @@ def own_extremes(pulses, sign, window_ps=15.0):
     """Smallest wanted peak and largest opposing excursion in a held state, over every history."""
     t_peak = pulses.peak_time(sign)
     wanted = np.arange(t_peak - window_ps, t_peak + window_ps + 1, 1.0)
-    held = t_peak + np.arange(-round(pulses.ui / 2), round(pulses.ui / 2) + 1, 1.0)
+    held = pulses.held_window(sign)
     new, old = (1, 0) if sign > 0 else (0, 1)
     smallest, largest_peak, opposing = np.inf, -np.inf, -np.inf
     for history in patterns(MEMORY_UI):
@@ -76,7 +91,8 @@ def own_extremes(pulses, sign, window_ps=15.0):
         smallest = min(smallest, value)
         largest_peak = max(largest_peak, value)
 
-        # No edge at bit MEMORY_UI + 1, with the level of this sign held
+        # No edge at bit MEMORY_UI + 1, with the level of this sign held from the peak of an edge at
+        # bit MEMORY_UI, or earlier, until the next edge's pulse arrives
         bits = list(history) + [new, new]
         excursion = np.max(-sign * pulses.signal(bits, held + (MEMORY_UI + 1) * pulses.ui))
         opposing = max(opposing, excursion)
@@ -92,19 +108,31 @@ def neighbour_extreme(pulses, times_ps):
     return largest
 
 
-def margins(pulses, trip_mv, neighbours=2, offset_mv=OFFSET_MV):
-    """Missed-pulse and false-flip margins in mV, worst over both edge signs and both offset signs."""
+def margins(pulses, trip_mv, neighbours=2, offset_mv=OFFSET_MV, dynamic=None):
+    """Missed-pulse and false-flip margins in mV, worst over both edge signs and both offset signs.
+
+    trip_mv is one dc trip for both signs, or the rising trip and the falling trip's size. dynamic maps (edge sign, threshold offset) to the dynamic trip in mV, the smallest peak of the
+    received pulse that flips the comparator with that offset, or None where no pulse does. With
+    it the missed-pulse term takes the dynamic trip in place of the dc trip and the offset.
+    """
+    rising, falling = (trip_mv, trip_mv) if np.isscalar(trip_mv) else trip_mv
     result = {"miss": np.inf, "flip": np.inf, "by_sign": {}}
     for sign in (1, -1):
+        # An edge meets the trip of its own sign, a held level the trip of the other
+        trip_in, trip_held = (rising, falling) if sign > 0 else (falling, rising)
         smallest, largest, opposing = own_extremes(pulses, sign)
         t_peak = pulses.peak_time(sign)
         crosstalk_peak = neighbours * neighbour_extreme(pulses, np.array([t_peak]))
-        held = t_peak + np.arange(-round(pulses.ui / 2), round(pulses.ui / 2) + 1, 1.0)
-        crosstalk_held = neighbours * neighbour_extreme(pulses, held)
+        crosstalk_held = neighbours * neighbour_extreme(pulses, pulses.held_window(sign))
         for offset in (offset_mv, -offset_mv):
-            # The rising trip sits at offset + trip, the falling trip at offset - trip
-            miss = smallest - crosstalk_peak - trip_mv - sign * offset
-            flip = trip_mv - sign * offset - opposing - crosstalk_held
+            # The rising trip sits at offset + rising, the falling trip at offset - falling
+            if dynamic is None:
+                miss = smallest - crosstalk_peak - trip_in - sign * offset
+            elif dynamic[(sign, offset)] is None:
+                miss = -np.inf
+            else:
+                miss = smallest - crosstalk_peak - dynamic[(sign, offset)]
+            flip = trip_held - sign * offset - opposing - crosstalk_held
             result["by_sign"][(sign, offset)] = (miss, flip, smallest, largest)
             result["miss"] = min(result["miss"], miss)
             result["flip"] = min(result["flip"], flip)

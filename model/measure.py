@@ -32,6 +32,16 @@ def read_table(path, names=None):
     return table
 
 
+def column(table, name, where):
+    """One column of a run, which must be there and finite."""
+    if name not in table:
+        raise MeasureError(f"{where}: the run has no column {name}")
+    values = np.asarray(table[name], float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{where}: column {name} is short or not finite")
+    return values
+
+
 def crossings(t, v, level, sign=0):
     """Times at which v crosses level, rising (+1), falling (-1) or either (0)."""
     above = v > level
@@ -66,37 +76,52 @@ def edges_of(t, serial, vdd):
 
 # Trips
 
-def trip(table, vdd, code, t_start, hold):
-    """Rising trip of one receiver in mV at its input, from its staircase run.
+def trip(table, vdd, code, t_start, hold, t_fall=None):
+    """Rising trip of one receiver in mV at its input, from its staircase run, and with t_fall the
+    falling trip from the staircase that starts there, as (rising, falling).
 
-    The trip is taken halfway between the level of the step in which q rises and the level before.
+    A trip is taken halfway between the level of the step in which q moves and the level before.
     """
     t = table["time"]
     vin = table[f"v(h{code}_inp)"] - table[f"v(h{code}_inn)"]
     q = table[f"v(h{code}_q)"]
     if np.interp(t_start - hold / 2, t, q) > vdd / 2:
         raise MeasureError(f"hysteresis code {code}: q is high before the staircase")
-    found = crossings(t, q, vdd / 2)
-    found = found[found > t_start]
-    if found.size != 1:
-        raise MeasureError(f"hysteresis code {code}: q crosses {found.size} times on the staircase, expected once")
-    step = int((found[0] - t_start) // hold)
-    if step < 1:
-        raise MeasureError(f"hysteresis code {code}: q rises on the first step, at zero input")
-    levels = [np.interp(t_start + (k + 0.5) * hold, t, vin) for k in (step - 1, step)]
-    return 1e3 * float(np.mean(levels))
+    if t_fall is not None and np.interp(t_fall - hold / 2, t, q) < vdd / 2:
+        raise MeasureError(f"hysteresis code {code}: q is low before the falling staircase")
+    found = []
+    for start, end, sign, name in ((t_start, t_fall, 1, "rising"), (t_fall, None, -1, "falling")):
+        if start is None:
+            break
+        moves = crossings(t, q, vdd / 2)
+        moves = moves[(moves > start) & (moves < (end if end is not None else np.inf))]
+        if moves.size != 1:
+            raise MeasureError(f"hysteresis code {code}: q crosses {moves.size} times on the {name} staircase, "
+                               "expected once")
+        step = int((moves[0] - start) // hold)
+        if step < 1:
+            raise MeasureError(f"hysteresis code {code}: q moves on the first {name} step, at zero input")
+        levels = [np.interp(start + (k + 0.5) * hold, t, vin) for k in (step - 1, step)]
+        found.append(1e3 * float(np.mean(levels)))
+    return found[0] if t_fall is None else tuple(found)
 
 
 # Preamp
 
-def preamp(table, v_out_64, v_out_step, step_codes):
-    """Gain, bandwidth, input load and trim step of the preamp from its ac run."""
-    f = table["frequency"]
-    h = table["real(h)"] + 1j * table["imag(h)"]
-    y = table["real(y)"] + 1j * table["imag(y)"]
+def preamp(table, v_out_64, v_out_step, step_codes, dc_gain=None, tolerance=0.05):
+    """Gain, bandwidth, input load and trim step of the preamp from its ac run.
+
+    With dc_gain, the gain at the sweep's first point must agree with it within tolerance.
+    """
+    f, h_re, h_im, y_re, y_im = (column(table, name, "preamp")
+                                 for name in ("frequency", "real(h)", "imag(h)", "real(y)", "imag(y)"))
+    h = h_re + 1j * h_im
+    y = y_re + 1j * y_im
     gain = float(abs(h[0]))
     if not 1.0 < gain < 20.0:
         raise MeasureError(f"preamp gain {gain:.3g} is out of any plausible range")
+    if dc_gain is not None and not abs(gain - dc_gain) <= tolerance * abs(dc_gain):
+        raise MeasureError(f"preamp gain {gain:.3g} from the ac run differs from {dc_gain:.3g} at dc")
     low = np.flatnonzero(np.abs(h) < gain / np.sqrt(2))
     if low.size == 0:
         raise MeasureError("the preamp response never falls 3 dB within the sweep")
@@ -132,12 +157,13 @@ def op_values(log_text, names):
 
 def front_chain(table, chain, vdd, ui, gain):
     """Bridge current, pulses and comparator delays of one chain of the front-end run."""
-    t = table["time"]
-    serial = table[f"v({chain}_ser)"]
-    current = table[f"i(v{chain}sense)"]
-    vin = table[f"v({chain}_rxp)"] - table[f"v({chain}_rxn)"]
-    vout = table[f"v({chain}_op)"] - table[f"v({chain}_on)"]
-    q = table[f"v({chain}_q)"]
+    where = f"chain {chain}"
+    t = column(table, "time", where)
+    serial = column(table, f"v({chain}_ser)", where)
+    current = column(table, f"i(v{chain}sense)", where)
+    vin = column(table, f"v({chain}_rxp)", where) - column(table, f"v({chain}_rxn)", where)
+    vout = column(table, f"v({chain}_op)", where) - column(table, f"v({chain}_on)", where)
+    q = column(table, f"v({chain}_q)", where)
     times, signs = edges_of(t, serial, vdd)
     if times.size < 6:
         raise MeasureError(f"chain {chain}: only {times.size} serial edges")
@@ -195,14 +221,17 @@ def front_chain(table, chain, vdd, ui, gain):
 
 def isolated_responses(table, chain, rows, ui, before=1.0, after=5.0, step=1e-12):
     """Preamp output and bridge current around the first isolated edge of each sign, on a grid from its edge."""
-    t = table["time"]
-    vout = table[f"v({chain}_op)"] - table[f"v({chain}_on)"]
-    current = table[f"i(v{chain}sense)"]
-    current_n = table[f"i(v{chain}nsense)"]
+    where = f"chain {chain}"
+    t = column(table, "time", where)
+    vout = column(table, f"v({chain}_op)", where) - column(table, f"v({chain}_on)", where)
+    current = column(table, f"i(v{chain}sense)", where)
+    current_n = column(table, f"i(v{chain}nsense)", where)
     grid = np.arange(-before * ui, after * ui, step)
     responses = {}
     for row in rows:
-        if row["gap_before"] >= 4 * ui and row["gap_after"] >= after * ui and row["sign"] not in responses:
+        # Skip an edge whose window runs past either end of the run, where interp would hold the end value
+        inside = t[0] <= row["edge"] + grid[0] and row["edge"] + grid[-1] <= t[-1]
+        if inside and row["gap_before"] >= 4 * ui and row["gap_after"] >= after * ui and row["sign"] not in responses:
             base = np.interp(row["edge"] - 0.5 * ui, t, vout)
             responses[row["sign"]] = {
                 "out": np.interp(row["edge"] + grid, t, vout) - base,
@@ -218,14 +247,17 @@ def isolated_responses(table, chain, rows, ui, before=1.0, after=5.0, step=1e-12
 
 def crosstalk_response(table, vdd, ui, gain, before=1.0, after=5.0, step=1e-12):
     """Quiet receiver's comparator input, referred to the preamp input, around each neighbour edge."""
-    t = table["time"]
-    vout = table["v(x_op)"] - table["v(x_on)"]
-    times, signs = edges_of(t, table["v(g_ser)"], vdd)
+    t = column(table, "time", "crosstalk")
+    vout = column(table, "v(x_op)", "crosstalk") - column(table, "v(x_on)", "crosstalk")
+    times, signs = edges_of(t, column(table, "v(g_ser)", "crosstalk"), vdd)
     if sorted(signs.tolist()) != [-1, 1]:
         raise MeasureError(f"crosstalk: expected one neighbour edge of each sign, found {signs.tolist()}")
     grid = np.arange(-before * ui, after * ui, step)
     found = {}
     for edge, sign in zip(times, signs):
+        if edge + grid[0] < t[0] or edge + grid[-1] > t[-1]:
+            raise MeasureError(f"crosstalk: the run does not hold {before:g} UI before and {after:g} UI after "
+                               f"the neighbour edge at {edge * 1e12:.0f} ps")
         base = np.interp(edge - 0.5 * ui, t, vout)
         found[int(sign)] = (np.interp(edge + grid, t, vout) - base) / gain
     return grid, found
@@ -235,12 +267,13 @@ def crosstalk_response(table, vdd, ui, gain, before=1.0, after=5.0, step=1e-12):
 
 def settle_time(table, t_en, tolerance=0.02, quiet=1e-9):
     """Time from en rising until the bridge current and preamp common mode stay within tolerance of their end."""
-    t = table["time"]
+    t = column(table, "time", "settle")
     if t[-1] - t_en < 3 * quiet:
         raise MeasureError("the settle run is too short")
+    current = np.abs(column(table, "i(vssense)", "settle"))
+    common = column(table, "v(s_op)", "settle") + column(table, "v(s_on)", "settle")
     times = []
-    for name, signal in (("bridge current", np.abs(table["i(vssense)"])),
-                         ("preamp common mode", table["v(s_op)"] + table["v(s_on)"])):
+    for name, signal in (("bridge current", current), ("preamp common mode", common)):
         final = signal[t > t[-1] - quiet]
         if np.ptp(final) > tolerance * abs(np.mean(final)):
             raise MeasureError(f"settle: the {name} is still moving at the end of the run")
@@ -253,6 +286,8 @@ def settle_time(table, t_en, tolerance=0.02, quiet=1e-9):
 
 def lag(t, source, target, vdd, longest, t_from=0.0, step=1e-12):
     """Delay that best lines up the target's logic levels with the source's, up to longest."""
+    if not all(np.all(np.isfinite(wave)) for wave in (t, source, target)):
+        raise MeasureError("a receive path waveform is not finite")
     grid = np.arange(max(t[0], t_from), t[-1], step)
     a = np.interp(grid, t, source) > vdd / 2
     b = np.interp(grid, t, target) > vdd / 2
@@ -266,6 +301,8 @@ def lag(t, source, target, vdd, longest, t_from=0.0, step=1e-12):
 
 def path_delays(t, source, target, vdd, t_from, guess):
     """Delay of each source edge to the target edge of the same sign nearest to guess after it."""
+    if not all(np.all(np.isfinite(wave)) for wave in (t, source, target)):
+        raise MeasureError("a receive path waveform is not finite")
     found = {1: [], -1: []}
     for sign in (1, -1):
         later = crossings(t, target, vdd / 2, sign)
@@ -311,23 +348,25 @@ def aperture(table, offsets_ps, vdd, ui, t_from):
     The first two samplers have their data edges well before and well after the clock, so they
     capture the new and the old bit. Every other sampler is judged against them where they differ.
     """
-    t = table["time"]
-    ck = table["v(ck)"]
-    clock = crossings(t, ck, vdd / 2)
+    t = column(table, "time", "aperture")
+    clock = crossings(t, column(table, "v(ck)", "aperture"), vdd / 2)
+    if clock.size < 2:
+        raise MeasureError(f"aperture: the clock crosses {clock.size} times")
     found = {}
     for output in ("r", "f"):
-        early = table[f"v(q0{output})"] > vdd / 2
-        late = table[f"v(q1{output})"] > vdd / 2
+        early = column(table, f"v(q0{output})", "aperture") > vdd / 2
+        late = column(table, f"v(q1{output})", "aperture") > vdd / 2
         differ = (early != late) & (t > t_from)
         if not np.any(differ):
             raise MeasureError(f"aperture: the reference samplers never differ on q{output}")
         for index in range(2, len(offsets_ps)):
-            data = table[f"v(d{index})"]
-            d_edges = crossings(t, data, vdd / 2)
+            d_edges = crossings(t, column(table, f"v(d{index})", "aperture"), vdd / 2)
             d_edges = d_edges[d_edges > t_from]
+            if d_edges.size == 0:
+                raise MeasureError(f"aperture: the data of sampler {index} has no edge after the start")
             nearest = clock[np.argmin(np.abs(clock[:, None] - d_edges[None, :]), axis=0)]
             offset = float(np.mean(d_edges - nearest))
-            mine = table[f"v(q{index}{output})"] > vdd / 2
+            mine = column(table, f"v(q{index}{output})", "aperture") > vdd / 2
             new = float(np.mean(mine[differ] == early[differ]))
             found.setdefault(output, []).append((offset, new))
     instants = []
@@ -344,3 +383,76 @@ def aperture(table, offsets_ps, vdd, ui, t_from):
         widths.append(float(np.ptp(mixed)) + step if mixed.size else step)
     return {"instant_ps": 1e12 * float(np.mean(instants)),
             "aperture_ps": 1e12 * (float(np.ptp(instants)) + max(widths))}
+
+
+# Dynamic trips
+
+READ_BEFORE = 2e-12
+
+
+def dynamic_states(table, label, vdd, schedule):
+    """For each test of a replay schedule: q at the test's level before the flipping pulse and at the
+    other level before the test, and q at the test's level before the next edge, as (held, flipped)."""
+    if f"v({label}_q)" not in table or "time" not in table:
+        raise MeasureError(f"dynamic trips: no column v({label}_q) or time")
+    if not schedule:
+        raise MeasureError("dynamic trips: an empty schedule")
+    t = table["time"]
+    high = table[f"v({label}_q)"] > vdd / 2
+    gap = schedule[0][2] - schedule[0][1]
+    found = []
+    for _, flipping, test, sign in schedule:
+        if test + gap - READ_BEFORE > t[-1]:
+            raise MeasureError(f"dynamic trips: {label} ends before the test at {test * 1e12:.0f} ps is read")
+        level = [bool(np.interp(when - READ_BEFORE, t, high) > 0.5) for when in (flipping, test, test + gap)]
+        found.append((level[0] == (sign > 0) and level[1] == (sign < 0), level[2] == (sign > 0)))
+    return found
+
+
+def flip_scale(scales, held, flipped, below=None):
+    """Smallest scale whose test pulse flips q, or None where no scale does.
+
+    Every test must find q held at the opposite level, which the full-size pulse before it sets,
+    and the smallest scale must not flip, or the sweep does not bracket the flip. below is a
+    smaller scale already known to hold, which brackets the sweep in its place.
+    """
+    scales = np.asarray(scales, float)
+    if scales.size < 2 or np.any(np.diff(scales) <= 0) or (below is not None and below >= scales[0]):
+        raise MeasureError("dynamic trips: the scales must rise, two or more, above any scale known to hold")
+    if len(held) != scales.size or len(flipped) != scales.size:
+        raise MeasureError(f"dynamic trips: {len(held)} and {len(flipped)} readings for {scales.size} scales")
+    if not all(held):
+        first = scales[list(held).index(False)]
+        raise MeasureError(f"dynamic trips: the full-size pulse before the test at scale {first:.3f} "
+                           "left q at the wrong level")
+    if flipped[0] and below is None:
+        raise MeasureError(f"dynamic trips: the smallest scale {scales[0]:.3f} flips q already, so the sweep "
+                           "does not bracket the flip")
+    index = np.flatnonzero(flipped)
+    return float(scales[index[0]]) if index.size else None
+
+
+def isolated_inputs(table, chain, rows, ui, before=1.0, after=5.0, step=1e-12):
+    """Preamp input around the first isolated edge of each sign, on a grid from its edge, in V."""
+    t = table["time"]
+    vin = table[f"v({chain}_rxp)"] - table[f"v({chain}_rxn)"]
+    grid = np.arange(-before * ui, after * ui, step)
+    found = {}
+    for row in rows:
+        if row["gap_before"] >= 4 * ui and row["gap_after"] >= after * ui and row["sign"] not in found:
+            base = np.interp(row["edge"] - 0.5 * ui, t, vin)
+            found[row["sign"]] = np.interp(row["edge"] + grid, t, vin) - base
+    if set(found) != {1, -1}:
+        raise MeasureError(f"chain {chain}: no isolated edge of each sign with {after:g} UI after it")
+    return grid, found
+
+
+def serial_rows(table, chain, vdd):
+    """Serial edges of one chain with their signs and the gaps around them, read without q."""
+    times, signs = edges_of(table["time"], table[f"v({chain}_ser)"], vdd)
+    if times.size < 2:
+        raise MeasureError(f"chain {chain}: only {times.size} serial edges")
+    gaps = np.diff(times)
+    return [{"edge": edge, "sign": int(sign), "gap_before": gaps[k - 1] if k else np.inf,
+             "gap_after": gaps[k] if k < gaps.size else np.inf}
+            for k, (edge, sign) in enumerate(zip(times, signs))]

@@ -85,6 +85,15 @@ def test_step_collapse_is_its_own_error(fake, marker):
         fake(log=CLEAN_LOG + marker + "\n")
 
 
+def test_step_collapse_with_an_error_exit_is_its_own_error(fake):
+    print("collapsed run that exits 1")
+    with pytest.raises(StepCollapse, match="exit code 1"):
+        fake(log=CLEAN_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.8e-08\n", exit=1)
+    with pytest.raises(BenchError) as caught:
+        fake(log=CLEAN_LOG, exit=1)
+    assert not isinstance(caught.value, StepCollapse)
+
+
 @pytest.mark.parametrize("line", [
     "Error: unknown subckt: xdut in out vdd 0 rx_foo",
     "error on line 12 : c1 a 0 {bad}",

@@ -470,6 +470,7 @@ def test_figures_as_before_the_split(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     before = dict(line.split(" = ") for line in (CASES / "figures_tt.txt").read_text().splitlines())
     assert float(printed.pop("drc_items")) == 0
+    assert float(printed.pop("cpu_s")) > 0
     assert set(printed) == set(before)
     for key, value in before.items():
         print(f"{key}: {printed[key]} now, {value} before")

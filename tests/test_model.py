@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bench, eye, measure, params  # noqa: E402
+from model import bench, decks, eye, measure, params  # noqa: E402
 from model.predict import phase_ps, predict  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -58,6 +58,32 @@ def test_ring_and_crosstalk_reduce_the_flip_margin():
                         offset_mv=8)
     assert found["flip"] == pytest.approx(20 - 8 - 6 - 2 * 2, abs=0.1)
     assert found["miss"] == pytest.approx(60 - 2 * 2 - 20 - 8, abs=0.1)
+
+
+def lobed_pulses(lobe_mv, after_ps):
+    """Narrow pulses of 60 mV with an opposite lobe after_ps after their peak."""
+    time = np.arange(-125.0, 625.0, 1.0)
+    wave = 60 * np.clip(1 - np.abs(time - 40) / 10, 0, None)
+    wave -= lobe_mv * np.clip(1 - np.abs(time - 40 - after_ps) / 8, 0, None)
+    pulse = {"step_ps": 1.0, "start_ps": -125.0, "rise_mv": list(wave), "fall_mv": list(-wave),
+             "neighbour_mv": list(0 * wave)}
+    return eye.Pulses(pulse, UI)
+
+
+@pytest.mark.parametrize("after_ps", [20, 30, 40])
+def test_an_early_opposite_lobe_lowers_the_flip_margin_by_its_size(after_ps):
+    clean = eye.margins(lobed_pulses(0, after_ps), trip_mv=25, neighbours=0, offset_mv=8)
+    lobed = eye.margins(lobed_pulses(15, after_ps), trip_mv=25, neighbours=0, offset_mv=8)
+    assert clean["flip"] == pytest.approx(25 - 8, abs=0.05)
+    assert lobed["flip"] == pytest.approx(25 - 8 - 15, abs=0.05)
+    assert lobed["miss"] == pytest.approx(clean["miss"], abs=0.05)
+
+
+def test_the_held_window_runs_from_the_peak_to_the_next_onset():
+    pulses = lobed_pulses(0, 30)
+    window = pulses.held_window(1)
+    assert window[0] == pytest.approx(40 - UI)
+    assert window[-1] == pytest.approx(UI + 31, abs=1.0)
 
 
 def test_amplitude_rate_against_analytic_q_values():
@@ -152,6 +178,32 @@ def test_trip_of_a_known_staircase():
 def test_trip_fails_on_a_bad_staircase(trip_mv, start_high):
     with pytest.raises(measure.MeasureError):
         measure.trip(staircase(0, trip_mv, start_high=start_high), 0.7, 0, 2e-9, 150e-12)
+
+
+def two_way_staircase(code, rise_mv, fall_mv, vdd=0.7, lag=40e-12):
+    """Rising 1 mV steps from 2 ns to 40 mV, then falling steps from 12 ns, each 150 ps long."""
+    t = np.arange(0, 20e-9, 1e-12)
+    up = np.floor((t - 2e-9) / 150e-12)
+    down = np.floor((t - 12e-9) / 150e-12)
+    vin = np.where(t < 2e-9, -50e-3, np.where(t < 8.15e-9, 1e-3 * np.minimum(up, 40),
+                                               np.where(t < 12e-9, 0.0, -1e-3 * np.minimum(down, 40))))
+    q = np.zeros(t.size)
+    rising_at = t[np.argmax((t > 2e-9) & (vin > rise_mv * 1e-3))] + lag
+    falling_at = t[np.argmax((t > 12e-9) & (vin < fall_mv * 1e-3))] + lag
+    q[(t > rising_at) & (t <= falling_at)] = vdd
+    return {"time": t, f"v(h{code}_inp)": 0.4 + vin / 2, f"v(h{code}_inn)": 0.4 - vin / 2, f"v(h{code}_q)": q}
+
+
+@pytest.mark.parametrize("rise_mv, fall_mv", [(20.2, -15.3), (15.3, -20.2)])
+def test_both_trips_of_a_known_staircase_in_both_orders(rise_mv, fall_mv):
+    rising, falling = measure.trip(two_way_staircase(3, rise_mv, fall_mv), 0.7, 3, 2e-9, 150e-12, 12e-9)
+    assert rising == pytest.approx(round(rise_mv) + 0.5, abs=0.01)
+    assert falling == pytest.approx(-(round(-fall_mv) + 0.5), abs=0.01)
+
+
+def test_falling_trip_fails_when_q_never_falls():
+    with pytest.raises(measure.MeasureError):
+        measure.trip(two_way_staircase(3, 20.2, -60.0), 0.7, 3, 2e-9, 150e-12, 12e-9)
 
 
 def test_delay_table_of_known_weights():
@@ -296,3 +348,229 @@ def test_front_chain_reads_known_pulses_and_delays():
 def test_front_chain_skips_an_edge_that_finds_q_moved_already():
     rows, _ = measure.front_chain(front_table(q_starts_high=True), "a", 0.7, 125e-12, 3.0)
     assert [row["sign"] for row in rows] == [-1] + [1, -1] * 3
+
+
+# Dynamic trips
+
+def replay_q(tests, trip_scale, vdd=0.7, delay=30e-12, weak=()):
+    """q of a comparator that follows every full-size pulse and test pulses of at least trip_scale.
+
+    A flipping pulse before a test of a sign in weak does not move q.
+    """
+    schedule = decks.dynamic_schedule(tests)
+    time = np.arange(0.0, schedule[-1][2] + 2 * (schedule[0][2] - schedule[0][1]), 1e-12)
+    level = np.zeros(time.size)
+    for (setting, flipping, test, sign), (_, scale) in zip(schedule, tests):
+        level[time >= setting + delay] = 1.0 if sign > 0 else 0.0
+        if sign not in weak:
+            level[time >= flipping + delay] = 1.0 if sign < 0 else 0.0
+        if scale >= trip_scale[sign]:
+            level[time >= test + delay] = 1.0 if sign > 0 else 0.0
+    return schedule, {"time": time, "v(d1p_q)": vdd * level}
+
+
+def by_sign(tests, readings):
+    found = {1: ([], []), -1: ([], [])}
+    for (sign, _), (held, flipped) in zip(tests, readings):
+        found[sign][0].append(held)
+        found[sign][1].append(flipped)
+    return found
+
+
+def interleaved(scales):
+    return [(sign, scale) for scale in scales for sign in (1, -1)]
+
+
+def test_dynamic_trip_of_a_known_replay_in_both_orders():
+    scales = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
+    tests = interleaved(scales)
+    for trip_scale in ({1: 0.3, -1: 0.5}, {1: 0.5, -1: 0.3}):
+        schedule, table = replay_q(tests, trip_scale)
+        states = by_sign(tests, measure.dynamic_states(table, "d1p", 0.7, schedule))
+        assert measure.flip_scale(scales, *states[1]) == pytest.approx(trip_scale[1])
+        assert measure.flip_scale(scales, *states[-1]) == pytest.approx(trip_scale[-1])
+
+
+def test_dynamic_trip_that_never_flips_is_none():
+    scales = [0.0, 0.1, 0.2]
+    tests = interleaved(scales)
+    schedule, table = replay_q(tests, {1: 0.15, -1: 5.0})
+    states = by_sign(tests, measure.dynamic_states(table, "d1p", 0.7, schedule))
+    assert measure.flip_scale(scales, *states[1]) == pytest.approx(0.2)
+    assert measure.flip_scale(scales, *states[-1]) is None
+
+
+def test_dynamic_test_after_a_flipping_pulse_that_failed_is_not_held():
+    tests = interleaved([0.0, 0.1, 0.2])
+    schedule, table = replay_q(tests, {1: 0.15, -1: 0.15}, weak=(1,))
+    states = by_sign(tests, measure.dynamic_states(table, "d1p", 0.7, schedule))
+    assert states[-1][0] == [True, True, True]
+    assert states[1][0] == [False, False, False]
+    with pytest.raises(measure.MeasureError, match="wrong level"):
+        measure.flip_scale([0.0, 0.1, 0.2], *states[1])
+
+
+def test_dynamic_sweep_that_does_not_bracket_fails():
+    scales = [0.2, 0.3, 0.4]
+    tests = interleaved(scales)
+    schedule, table = replay_q(tests, {1: 0.1, -1: 0.3})
+    states = by_sign(tests, measure.dynamic_states(table, "d1p", 0.7, schedule))
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.flip_scale(scales, *states[1])
+    assert measure.flip_scale(scales, *states[-1]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("held, flipped, scales", [
+    ([True, False, True], [False, False, True], [0.0, 0.1, 0.2]),
+    ([True, True, True], [False, True, True], [0.0, 0.2, 0.1]),
+    ([True, True], [False, True], [0.0, 0.1, 0.2]),
+])
+def test_dynamic_trip_fails_on_bad_readings(held, flipped, scales):
+    with pytest.raises(measure.MeasureError):
+        measure.flip_scale(scales, held, flipped)
+
+
+def test_dynamic_states_fail_on_a_missing_or_short_table():
+    tests = interleaved([0, 1, 2])
+    schedule, table = replay_q(tests, {1: 1, -1: 1})
+    with pytest.raises(measure.MeasureError):
+        measure.dynamic_states(table, "d2n", 0.7, schedule)
+    cut = {name: column[: column.size // 2] for name, column in table.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.dynamic_states(cut, "d1p", 0.7, schedule)
+
+
+def test_replayed_test_pulse_scales_with_its_scale():
+    grid = np.arange(-125e-12, 625e-12, 1e-12)
+    shape = 0.1 * np.exp(-((grid - 40e-12) / 10e-12) ** 2)
+    pulses = {1: shape, -1: -0.8 * shape}
+    tests = [(1, 0.5), (-1, 0.25)]
+    time, wave = decks.replay_wave(grid, pulses, tests, 0.008)
+    (set_up, flip_up, test_up, _), (set_down, flip_down, test_down, _) = decks.dynamic_schedule(tests)
+    near = lambda edge: (time > edge) & (time < edge + 100e-12)  # noqa: E731
+    assert np.max(wave[near(set_up)]) == pytest.approx(0.008 + 0.1, rel=1e-2)
+    assert np.min(wave[near(flip_up)]) == pytest.approx(0.008 - 0.08, rel=1e-2)
+    assert np.max(wave[near(test_up)]) == pytest.approx(0.008 + 0.05, rel=1e-2)
+    assert np.min(wave[near(set_down)]) == pytest.approx(0.008 - 0.08, rel=1e-2)
+    assert np.max(wave[near(flip_down)]) == pytest.approx(0.008 + 0.1, rel=1e-2)
+    assert np.min(wave[near(test_down)]) == pytest.approx(0.008 - 0.02, rel=1e-2)
+    sparse_t, sparse_v = decks.sparse_points(time, wave)
+    assert np.max(np.abs(np.interp(time, sparse_t, sparse_v) - wave)) <= decks.PWL_TOLERANCE_V * 1.01
+    assert sparse_t.size < time.size / 3
+
+
+def test_dynamic_trip_replaces_the_dc_trip_in_the_miss_term():
+    pulses = known_pulses(rise=60, fall=50)
+    dynamic = {(1, 8): 40.0, (1, -8): 30.0, (-1, 8): 20.0, (-1, -8): None}
+    found = eye.margins(pulses, trip_mv=20, neighbours=0, offset_mv=8, dynamic=dynamic)
+    assert found["by_sign"][(1, 8)][0] == pytest.approx(60 - 40, abs=0.05)
+    assert found["by_sign"][(1, -8)][0] == pytest.approx(60 - 30, abs=0.05)
+    assert found["by_sign"][(-1, 8)][0] == pytest.approx(50 - 20, abs=0.05)
+    assert found["by_sign"][(-1, -8)][0] == -np.inf
+    assert found["miss"] == -np.inf
+    dynamic[(-1, -8)] = 45.0
+    assert eye.margins(pulses, trip_mv=20, neighbours=0, offset_mv=8, dynamic=dynamic)["miss"] == \
+        pytest.approx(5.0, abs=0.05)
+
+
+def fake_dynamic_runs(trip_scales):
+    """Stand-in for the replay runs: a comparator that flips at a known scale per code, offset and sign."""
+    def run(runner, paths, found, stage, plan):
+        states = {}
+        for (code, offset), scales in plan.items():
+            states[(code, offset)] = {}
+            for sign, sweep in scales.items():
+                flipped = [scale >= trip_scales(code, offset, sign) for scale in sweep]
+                states[(code, offset)][sign] = ([True] * len(flipped), flipped)
+        return states
+    return run
+
+
+@pytest.mark.parametrize("peak_v", [0.1, 0.2])
+def test_dynamic_trips_find_a_known_scale_and_follow_the_pulse(monkeypatch, peak_v):
+    def trip_scale(code, offset, sign):
+        return 0.5 + 0.1 * code + (0.05 if sign * offset < 0 else 0.0) if code < 3 else 9.0
+    monkeypatch.setattr(bench, "run_dynamic", fake_dynamic_runs(trip_scale))
+    grid = np.arange(-125e-12, 625e-12, 1e-12)
+    shape = np.exp(-((grid - 40e-12) / 10e-12) ** 2)
+    found = {"label": "corner", "inputs": {1: 2 * peak_v * shape, -1: -peak_v * shape}, "preamp": {"gain": 3.0},
+             "responses": {1: {"out": 3 * peak_v * shape}, -1: {"out": -1.5 * peak_v * shape}}}
+    trips = bench.dynamic_trips(None, {}, found)
+    fine = (bench.DYNAMIC_COARSE[1] - bench.DYNAMIC_COARSE[0]) / bench.DYNAMIC_SPLIT ** bench.DYNAMIC_ROUNDS
+    for code in range(3):
+        for sign, size in ((1, 1.0), (-1, 0.5)):
+            for threshold_offset in (8.0, 0.0, -8.0):
+                # An input offset of -8 mV stands for a threshold offset of +8 mV, and a test that the
+                # offset helps takes the trip without offset
+                helped = sign * threshold_offset < 0
+                expected = trip_scale(code, 0.0 if helped else -threshold_offset, sign) * size * peak_v * 1e3
+                resolution = fine
+                got = trips[code][(sign, threshold_offset)]
+                assert expected - 1e-9 <= got <= expected + resolution * size * peak_v * 1e3 + 1e-9
+    assert all(value is None for value in trips[3].values())
+
+
+def test_code_in_use_at_the_bound_and_without_offset():
+    pulses = known_pulses(rise=60, fall=60)
+    dynamic = lambda trip: {(sign, offset): trip for sign in (1, -1) for offset in (8.0, -8.0, 0.0)}  # noqa: E731
+
+    # Code 1 clears the bound best
+    found = {"trips": [(10.0, 10.0), (20.0, 20.0)], "dynamic": [dynamic(30.0), dynamic(35.0)]}
+    _, _, code = bench.code_margins(pulses, found)
+    assert code == 1
+
+    # No code clears the bound, so the die without offset decides: code 0 keeps 5 mV against a miss,
+    # code 1 only 4 mV against a flip
+    found = {"trips": [(6.0, 6.0), (4.0, 4.0)], "dynamic": [dynamic(55.0), dynamic(30.0)]}
+    by_code, die, code = bench.code_margins(pulses, found)
+    assert max(min(c["miss"], c["flip"]) for c in by_code) <= 0
+    assert code == 0
+    found["trips"].reverse()
+    found["dynamic"].reverse()
+    assert bench.code_margins(pulses, found)[2] == 1
+
+
+def test_dynamic_sweep_above_a_known_hold_may_flip_at_once():
+    assert measure.flip_scale([0.3, 0.4], [True, True], [True, True], below=0.2) == pytest.approx(0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_scale([0.3, 0.4], [True, True], [True, True], below=0.35)
+
+
+def test_narrowed_bracket_in_both_orders():
+    assert bench.narrowed([0.1, 0.2, 0.3], 0.2, (0.0, 0.4)) == (0.1, 0.2)
+    assert bench.narrowed([0.1, 0.2, 0.3], 0.1, (0.0, 0.4)) == (0.0, 0.1)
+    assert bench.narrowed([0.1, 0.2, 0.3], None, (0.0, 0.4)) == (0.3, 0.4)
+
+
+def test_dynamic_trips_refine_only_the_codes_asked(monkeypatch):
+    monkeypatch.setattr(bench, "run_dynamic", fake_dynamic_runs(lambda code, offset, sign: 0.5))
+    grid = np.arange(-125e-12, 625e-12, 1e-12)
+    shape = np.exp(-((grid - 40e-12) / 10e-12) ** 2)
+    found = {"label": "corner", "inputs": {1: shape, -1: -shape}, "preamp": {"gain": 1.0},
+             "responses": {1: {"out": 0.1 * shape}, -1: {"out": -0.1 * shape}}}
+    trips = bench.dynamic_trips(None, {}, found, refine=[2])
+    coarse_upper = min(scale for scale in bench.DYNAMIC_COARSE if scale >= 0.5)
+    assert trips[0][(1, 8.0)] == pytest.approx(coarse_upper * 100)
+    assert 50 <= trips[2][(1, 8.0)] <= 50 + 100 * 0.4 / bench.DYNAMIC_SPLIT ** 2 + 1e-9
+
+
+def hot_model(data_path_ps):
+    table = [float(k) for k in range(128)]
+    return {"ui_ps": UI, "sampler": {"instant_ps": 0.0, "aperture_ps": 0.0}, "spread_ps": [-5.0, 5.0],
+            "sigma_ps": 1.5, "amplitude_ber_by_code": [1e-3, 1e-20, 1e-20, 1e-20], "strobe_path_ps": 100.0,
+            "data_path_ps": data_path_ps, "strobe_delay_ps": table, "deskew_ps": table}
+
+
+def test_hot_rate_at_the_cold_register_and_codes():
+    # Strobe 100 + 0 less data 37.5 + 0 puts the sample mid-UI, where only the amplitude term is left
+    model = hot_model(37.5)
+    codes = {"hys": 0, "deskew": [0] * 8, "strobe_delay": 0}
+    assert bench.hot_rate(model, codes) == pytest.approx(1e-3, rel=0.05)
+    codes["hys"] = 1
+    assert bench.hot_rate(model, codes) < 1e-15
+
+    # A bit whose deskew puts its sample 6.5 ps after the mean transition, 1.5 ps past the spread,
+    # sets the worst, in either place
+    for deskew in ([0] * 7 + [56], [56] + [0] * 7):
+        rate = bench.hot_rate(model, dict(codes, deskew=deskew))
+        assert rate == pytest.approx(0.5 * eye.q_function(1.0), rel=0.1)

@@ -32,8 +32,9 @@ async def trained_bench(dut, seed=1, offsets=None, strobe=True):
 
 def expected_trim(bench, receiver):
     params = bench.params
-    return bitlevel.trip_codes(bench.offsets[receiver], params["trim_step_mv"], params["trim_sign"],
-                               params["trip_mv"][params["hys_code"]])
+    rise, fall = bitlevel.trips(params, params["hys_code"])
+    return bitlevel.trip_codes(bench.offsets[receiver], params["trim_step_mv"], params["trim_sign"], rise,
+                               fall_mv=fall)
 
 
 async def check_training(bench, checks, status, elapsed, skip_trim=()):

@@ -194,12 +194,12 @@ class Bench:
 
     def apply_comparators(self):
         taps = 0
-        trip = self.params["trip_mv"][self.codes["hys"]]
+        trip, fall = bitlevel.trips(self.params, self.codes["hys"])
         for receiver, comparator in enumerate(self.comparators):
             if self.live:
                 value = self.offsets[receiver] + self.params["trim_sign"] * (
                     self.codes["trim"][receiver] - 64) * self.params["trim_step_mv"]
-                taps |= comparator.update(value, trip) << receiver
+                taps |= comparator.update(value, trip, fall) << receiver
             else:
                 comparator.state = 0
         self.dut.cmp.value = taps

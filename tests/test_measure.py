@@ -1,0 +1,447 @@
+"""Characterisation measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import decks, measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+PS = 1e-12
+UI = 125 * PS
+T0 = 100 * PS
+VDD = 0.7
+
+
+def stream(t, bits, t_first, edge=10 * PS, ui=UI, vdd=VDD):
+    """Bit k from t_first + k UI, with linear edges centred on the bit boundaries."""
+    wave = np.full_like(t, float(bits[0]))
+    for k in range(1, len(bits)):
+        wave += (bits[k] - bits[k - 1]) * np.clip((t - t_first - k * ui) / edge + 0.5, 0, 1)
+    return vdd * wave
+
+
+def triangle(t, centre, half_width):
+    return np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+
+
+def with_column(table, name, values):
+    changed = dict(table)
+    changed[name] = values
+    return changed
+
+
+def without(table, name):
+    return {key: value for key, value in table.items() if key != name}
+
+
+def with_nan(table, name):
+    values = np.array(table[name], float)
+    values[values.size // 2] = np.nan
+    return with_column(table, name, values)
+
+
+def truncated(table, t_end):
+    keep = table["time"] <= t_end
+    return {key: value[keep] for key, value in table.items()}
+
+
+# Preamp
+
+FREQUENCIES = 10 ** (8 + np.arange(int(40 * np.log10(4e3)) + 1) / 40)
+
+
+def ac_table(response, r_in=2e3, c_in=5e-15, f=FREQUENCIES):
+    h = response(f)
+    y = 1 / r_in + 2j * np.pi * f * c_in
+    return {"frequency": f, "real(h)": h.real, "imag(h)": h.imag, "real(y)": y.real, "imag(y)": y.imag}
+
+
+def one_pole(gain=3.0, pole=25e9):
+    return lambda f: gain / (1 + 1j * f / pole)
+
+
+def test_preamp_of_a_one_pole_response():
+    found = measure.preamp(ac_table(one_pole()), 0.010, 0.010 - 0.036, 8)
+    assert found["gain"] == pytest.approx(3.0, rel=1e-4)
+    assert found["bandwidth_hz"] == pytest.approx(25e9, rel=2e-3)
+    assert found["r_in_ohm"] == pytest.approx(2e3, rel=1e-6)
+    assert found["c_in_f"] == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert found["trim_step_mv"] == pytest.approx(1.5, rel=1e-4)
+    assert found["trim_sign"] == -1
+
+
+@pytest.mark.parametrize("dc_gain", [2.9, 3.1])
+def test_preamp_gain_agrees_with_the_dc_run(dc_gain):
+    assert measure.preamp(ac_table(one_pole()), 0.0, 0.01, 8, dc_gain)["gain"] == pytest.approx(3.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("dc_gain", [1.5, 6.0, 3.3])
+def test_preamp_gain_that_differs_from_the_dc_run_fails(dc_gain):
+    with pytest.raises(measure.MeasureError, match="at dc"):
+        measure.preamp(ac_table(one_pole()), 0.0, 0.01, 8, dc_gain)
+
+
+def test_preamp_trim_sign_follows_the_output_step():
+    found = measure.preamp(ac_table(one_pole(gain=4.0)), -0.020, -0.020 + 0.048, 8)
+    assert found["trim_step_mv"] == pytest.approx(1.5, rel=1e-4)
+    assert found["trim_sign"] == 1
+
+
+def test_preamp_bandwidth_past_its_peaking():
+    # Two poles at Q = 1 peak above the dc gain and fall 3 dB at f0 times the root of the golden ratio
+    f0 = 20e9
+    found = measure.preamp(ac_table(lambda f: 4.0 / (1 - (f / f0) ** 2 + 1j * f / f0)), 0.0, 0.01, 8)
+    assert found["gain"] == pytest.approx(4.0, rel=1e-4)
+    assert found["bandwidth_hz"] == pytest.approx(f0 * np.sqrt((1 + np.sqrt(5)) / 2), rel=3e-3)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "imag(h)"),
+    lambda table: without(table, "real(y)"),
+    lambda table: with_nan(table, "real(h)"),
+    lambda table: {key: value[FREQUENCIES < 20e9] for key, value in table.items()},
+    lambda table: {key: value[:1] for key, value in table.items()},
+])
+def test_preamp_refuses_a_broken_sweep(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.preamp(broken(ac_table(one_pole())), 0.0, 0.01, 8)
+
+
+@pytest.mark.parametrize("gain", [0.5, 25.0])
+def test_preamp_refuses_an_implausible_gain(gain):
+    with pytest.raises(measure.MeasureError):
+        measure.preamp(ac_table(one_pole(gain=gain)), 0.0, 0.01, 8)
+
+
+def test_preamp_from_a_written_sweep():
+    found = measure.preamp(measure.read_table(CASES / "preamp_ac.txt"), 0.0, -0.036, 8)
+    assert found["gain"] == pytest.approx(3.0, rel=1e-5)
+    assert found["bandwidth_hz"] == pytest.approx(25e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["preamp_ac_truncated.txt", "preamp_ac_garbled.txt", "preamp_ac_nan.txt"])
+def test_preamp_refuses_a_bad_written_sweep(name):
+    with pytest.raises(measure.MeasureError):
+        measure.preamp(measure.read_table(CASES / name), 0.0, -0.036, 8)
+
+
+# Front end
+
+def front_table(bits=decks.FRONT_BITS, gain=3.0, heights=None, rise_ramp=25 * PS, fall_ramp=37.5 * PS):
+    """A front-end run of chain a with known pulses, comparator delay and bridge reversal.
+
+    Pulses peak 40 ps after their edge with 20 ps half width, q switches 60 ps after the edge,
+    and the bridge current reverses linearly over the given ramps (10 to 90 % in 0.8 of each).
+    """
+    t = np.arange(0, T0 + (len(bits) + 1) * UI, 1 * PS)
+    edges = [(T0 + k * UI, bits[k] - bits[k - 1]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    heights = heights or {1: [0.150], -1: [0.120]}
+    vin = np.zeros_like(t)
+    current = np.full_like(t, 5e-3 if bits[0] else -5e-3)
+    q = np.full_like(t, float(bits[0]))
+    count = {1: 0, -1: 0}
+    for edge, sign in edges:
+        height = heights[sign][min(count[sign], len(heights[sign]) - 1)]
+        count[sign] += 1
+        vin += sign * height * triangle(t, edge + 40 * PS, 20 * PS)
+        ramp = rise_ramp if sign > 0 else fall_ramp
+        current = np.where(t >= edge, sign * 5e-3 * (2 * np.clip((t - edge) / ramp, 0, 1) - 1), current)
+        q += sign * np.clip((t - edge - 60 * PS) / (4 * PS) + 0.5, 0, 1)
+    return {"time": t, "v(a_ser)": stream(t, bits, T0, edge=4 * PS), "i(vasense)": current,
+            "i(vansense)": -current, "v(a_rxp)": 0.4 + vin / 2, "v(a_rxn)": 0.4 - vin / 2,
+            "v(a_op)": 0.45 + gain * vin / 2, "v(a_on)": 0.45 - gain * vin / 2, "v(a_q)": VDD * q}
+
+
+def test_front_chain_reads_delays_slopes_and_reversals():
+    rows, bridge = measure.front_chain(front_table(), "a", VDD, UI, 3.0)
+    for row in rows:
+        assert row["delay"] == pytest.approx(20 * PS, abs=0.2 * PS)
+        assert row["q_t"] - row["edge"] == pytest.approx(60 * PS, abs=0.2 * PS)
+        assert row["out_peak_mv"] == pytest.approx(row["sign"] * (450 if row["sign"] > 0 else 360), abs=0.5)
+        assert row["slope_mv_per_ps"] == pytest.approx(7.5 if row["sign"] > 0 else 6.0, rel=1e-3)
+    assert bridge["current_a"] == pytest.approx(5e-3)
+    assert bridge["reversal_rise_s"] == pytest.approx(20 * PS, abs=0.1 * PS)
+    assert bridge["reversal_fall_s"] == pytest.approx(30 * PS, abs=0.1 * PS)
+
+
+def test_front_chain_keeps_the_reversal_signs_apart():
+    _, bridge = measure.front_chain(front_table(rise_ramp=37.5 * PS, fall_ramp=25 * PS), "a", VDD, UI, 3.0)
+    assert bridge["reversal_rise_s"] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert bridge["reversal_fall_s"] == pytest.approx(20 * PS, abs=0.1 * PS)
+
+
+def test_front_chain_refers_the_slope_to_the_input():
+    rows, _ = measure.front_chain(front_table(gain=6.0), "a", VDD, UI, 6.0)
+    assert rows[0]["slope_mv_per_ps"] == pytest.approx(7.5, rel=1e-3)
+    assert rows[0]["out_peak_mv"] == pytest.approx(900, abs=1)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "i(vasense)"),
+    lambda table: with_nan(table, "v(a_op)"),
+    lambda table: with_column(table, "v(a_q)", np.zeros_like(table["time"])),
+    lambda table: truncated(table, T0 + 5.5 * UI),
+])
+def test_front_chain_refuses_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.front_chain(broken(front_table()), "a", VDD, UI, 3.0)
+
+
+def test_front_chain_needs_an_isolated_edge_of_each_sign():
+    with pytest.raises(measure.MeasureError):
+        measure.front_chain(front_table(bits=[0, 0] + [1, 0] * 8), "a", VDD, UI, 3.0)
+
+
+# Isolated responses
+
+ISOLATED_BITS = [0, 0, 1, 0, 1, 0, 0, 0, 0, 0] + [1] * 6 + [0] * 6 + [1] * 6 + [0] * 6
+
+
+@pytest.mark.parametrize("first, second", [(0.150, 0.100), (0.100, 0.150)])
+def test_isolated_responses_take_the_first_isolated_edge(first, second):
+    # The rising edges at bits 10 and 22 and the falling edges at 16 and 28 are isolated
+    table = front_table(bits=ISOLATED_BITS, heights={1: [0.2, 0.2, first, second], -1: [0.2, 0.2, 0.120, 0.080]})
+    rows, _ = measure.front_chain(table, "a", VDD, UI, 3.0)
+
+    # Give the preamp output an offset of 20 mV, which the response must not carry
+    offset = with_column(table, "v(a_op)", table["v(a_op)"] + 0.02)
+    grid, responses = measure.isolated_responses(offset, "a", rows, UI)
+    assert grid[0] == pytest.approx(-UI, abs=0.01 * PS) and grid[-1] == pytest.approx(5 * UI - PS, abs=0.01 * PS)
+    at_peak = int(np.argmin(np.abs(grid - 40 * PS)))
+    assert responses[1]["out"][at_peak] == pytest.approx(3 * first, rel=1e-6)
+    assert responses[-1]["out"][at_peak] == pytest.approx(-3 * 0.120, rel=1e-6)
+    assert responses[1]["out"][0] == pytest.approx(0.0, abs=1e-9)
+    assert responses[1]["current"][0] == pytest.approx(-5e-3) and responses[1]["current"][-1] == pytest.approx(5e-3)
+    assert responses[1]["current_n"][-1] == pytest.approx(-5e-3)
+    assert responses[-1]["current"][-1] == pytest.approx(-5e-3)
+
+
+def test_isolated_responses_refuse_a_run_that_ends_inside_the_window():
+    table = front_table()
+    rows, _ = measure.front_chain(table, "a", VDD, UI, 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.isolated_responses(truncated(table, T0 + 23 * UI), "a", rows, UI)
+
+
+@pytest.mark.parametrize("broken", [lambda table: without(table, "i(vansense)"),
+                                    lambda table: with_nan(table, "v(a_on)")])
+def test_isolated_responses_refuse_a_broken_run(broken):
+    table = front_table()
+    rows, _ = measure.front_chain(table, "a", VDD, UI, 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.isolated_responses(broken(table), "a", rows, UI)
+
+
+# Crosstalk
+
+def crosstalk_table(bits=decks.CROSSTALK_BITS, gain=3.0, rise_mv=4.0, fall_mv=3.0):
+    """Neighbour edges and the quiet receiver's output: a pulse of known size 40 ps after each edge."""
+    t = np.arange(0, T0 + (len(bits) + 1) * UI, 1 * PS)
+    out = np.zeros_like(t)
+    for k in range(1, len(bits)):
+        sign = bits[k] - bits[k - 1]
+        if sign:
+            size = rise_mv if sign > 0 else fall_mv
+            out += sign * 1e-3 * size * triangle(t, T0 + k * UI + 40 * PS, 25 * PS)
+    return {"time": t, "v(g_ser)": stream(t, bits, T0, edge=4 * PS), "v(x_rxp)": np.zeros_like(t),
+            "v(x_rxn)": np.zeros_like(t), "v(x_op)": 0.46 + gain * out / 2, "v(x_on)": 0.44 - gain * out / 2}
+
+
+@pytest.mark.parametrize("bits", [decks.CROSSTALK_BITS, [1 - b for b in decks.CROSSTALK_BITS]])
+def test_crosstalk_of_known_neighbour_pulses(bits):
+    grid, found = measure.crosstalk_response(crosstalk_table(bits), VDD, UI, 3.0)
+    at_peak = int(np.argmin(np.abs(grid - 40 * PS)))
+    assert found[1][at_peak] == pytest.approx(4e-3, rel=1e-6)
+    assert found[-1][at_peak] == pytest.approx(-3e-3, rel=1e-6)
+    assert np.max(np.abs(found[1][grid < 10 * PS])) < 1e-9
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "v(x_on)"),
+    lambda table: with_nan(table, "v(x_op)"),
+    lambda table: truncated(table, T0 + 11 * UI),
+])
+def test_crosstalk_refuses_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.crosstalk_response(broken(crosstalk_table()), VDD, UI, 3.0)
+
+
+def test_crosstalk_wants_one_edge_of_each_sign():
+    with pytest.raises(measure.MeasureError):
+        measure.crosstalk_response(crosstalk_table([0, 0, 1, 1, 0, 0, 1, 1] + [0] * 7), VDD, UI, 3.0)
+
+
+# Settle
+
+def settle_table(tau_current=0.5e-9, tau_common=0.3e-9, t_en=200 * PS, t_end=8e-9):
+    """Bridge current rising to 1 mA and preamp common mode falling from 1.4 to 0.9 V after en."""
+    t = np.arange(0, t_end, 1 * PS)
+    after = np.clip(t - t_en, 0, None)
+    current = -1e-3 * (1 - np.exp(-after / tau_current))
+    common = 0.9 + 0.5 * np.exp(-after / tau_common)
+    return {"time": t, "v(en)": np.where(t > t_en, VDD, 0.0), "i(vssense)": current, "v(s_op)": common / 2 + 0.01,
+            "v(s_on)": common / 2 - 0.01, "v(s_q)": np.zeros_like(t)}
+
+
+@pytest.mark.parametrize("taus", [(0.5e-9, 0.3e-9), (0.3e-9, 0.5e-9)])
+def test_settle_time_of_known_exponentials(taus):
+    longest, times = measure.settle_time(settle_table(*taus), 200 * PS)
+    expected = [taus[0] * np.log(50), taus[1] * np.log(0.5 / (0.02 * 0.9))]
+    assert times == pytest.approx(expected, abs=1.5 * PS)
+    assert longest == pytest.approx(max(expected), abs=1.5 * PS)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda: settle_table(tau_current=4e-9),
+    lambda: settle_table(t_end=2.5e-9),
+    lambda: without(settle_table(), "v(s_on)"),
+    lambda: with_nan(settle_table(), "i(vssense)"),
+])
+def test_settle_time_refuses_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(broken(), 200 * PS)
+
+
+# Sampler aperture
+
+APERTURE_BITS = [0, 0, 0] + [1, 0] * 4
+SWEPT_PS = list(range(-12, 25, 4))
+CLOCK_DELAY = 20 * PS
+
+
+def aperture_table(limits_r, limits_f, rest_ps=2.0, references=(-65.0, 65.0), offsets_ps=SWEPT_PS):
+    """Ideal samplers behind a clock that crosses 20 ps after each UI boundary from T0.
+
+    A sampler whose data edge comes o ps after the clock crossing of capture m takes the new bit
+    when o is below that capture's limit, which is rest_ps unless limits_r or limits_f name it.
+    Its output settles 20 ps after the clock crossing.
+    """
+    t = np.arange(0, T0 + 14 * UI, 1 * PS)
+    crossing = T0 + CLOCK_DELAY
+    table = {"time": t, "v(ck)": stream(t, [0] + [1, 0] * 7, crossing - UI, edge=4 * PS)}
+    for index, offset in enumerate(list(references) + list(offsets_ps)):
+        table[f"v(d{index})"] = stream(t, APERTURE_BITS, crossing + offset * PS)
+        for output, first, limits in (("r", 0, limits_r), ("f", 1, limits_f)):
+            held = []
+            for m in range(first, 14, 2):
+                bits = APERTURE_BITS + APERTURE_BITS[-1:] * (m + 1 - len(APERTURE_BITS))
+                new = offset < limits.get(m, rest_ps)
+                held.append((crossing + m * UI + 20 * PS, bits[m] if new else bits[m - 1]))
+            q = np.zeros_like(t)
+            for when, value in held:
+                q = np.where(t >= when, VDD * value, q)
+            table[f"v(q{index}{output})"] = q
+    return table, len(references) + len(offsets_ps)
+
+
+@pytest.mark.parametrize("limits_r, limits_f", [({4: 10, 6: 10, 8: 6, 10: 2}, {}),
+                                                ({}, {3: 10, 5: 10, 7: 6, 9: 2})])
+def test_aperture_of_known_samplers(limits_r, limits_f):
+    # The wide output shares 1, 0.75, 0.5 and 0 at 0, 4, 8 and 12 ps, so its instant is 8 ps and its
+    # mixed offsets span 4 ps plus one step. The other output switches between 0 and 4 ps.
+    table, count = aperture_table(limits_r, limits_f)
+    found = measure.aperture(table, [0.0] * count, VDD, UI, T0 + 2 * UI)
+    assert found["instant_ps"] == pytest.approx((8 + 2) / 2, abs=0.05)
+    assert found["aperture_ps"] == pytest.approx((8 - 2) + 8, abs=0.05)
+
+
+def test_aperture_of_a_sharp_sampler():
+    table, count = aperture_table({}, {}, rest_ps=14.0)
+    found = measure.aperture(table, [0.0] * count, VDD, UI, T0 + 2 * UI)
+    assert found["instant_ps"] == pytest.approx(14.0, abs=0.05)
+    assert found["aperture_ps"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "v(q5f)"),
+    lambda table: with_nan(table, "v(d3)"),
+    lambda table: with_column(table, "v(q1r)", table["v(q0r)"]),
+    lambda table: with_column(table, "v(d4)", np.zeros_like(table["time"])),
+    lambda table: with_column(table, "v(ck)", np.zeros_like(table["time"])),
+])
+def test_aperture_refuses_a_broken_run(broken):
+    table, count = aperture_table({}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.aperture(broken(table), [0.0] * count, VDD, UI, T0 + 2 * UI)
+
+
+def test_aperture_refuses_samplers_that_never_take_the_new_bit():
+    table, count = aperture_table({}, {}, rest_ps=-30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.aperture(table, [0.0] * count, VDD, UI, T0 + 2 * UI)
+
+
+# Receive paths and delay lines
+
+def delayed_edges(t, source, rise, fall):
+    """The source with its rising edges delayed by rise and its falling edges by fall."""
+    pick = np.minimum if rise > fall else np.maximum
+    return pick(np.interp(t - rise, t, source, left=0.0), np.interp(t - fall, t, source, left=0.0))
+
+
+@pytest.mark.parametrize("rise, fall", [(290 * PS, 310 * PS), (310 * PS, 290 * PS)])
+def test_path_delays_keep_rise_and_fall_apart(rise, fall):
+    t = np.arange(0, 4e-9, 1 * PS)
+    source = stream(t, [0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0], 200 * PS)
+    target = delayed_edges(t, source, rise, fall)
+    guess = measure.lag(t, source, target, VDD, 600 * PS, 0.5e-9)
+    found = measure.path_delays(t, source, target, VDD, 0.5e-9, guess)
+    assert np.allclose(found[1], rise, atol=0.1 * PS)
+    assert np.allclose(found[-1], fall, atol=0.1 * PS)
+
+
+def test_line_delay_is_the_mean_of_both_edges():
+    t = np.arange(0, 3e-9, 1 * PS)
+    source = stream(t, decks.DELAY_BITS, T0)
+    target = delayed_edges(t, source, 80 * PS, 100 * PS)
+    # DELAY_BITS give two rising and three falling edges after 2.5 UI
+    assert measure.line_delay(t, source, target, VDD, T0 + 2.5 * UI) == pytest.approx((2 * 80 + 3 * 100) / 5 * PS,
+                                                                                      abs=0.1 * PS)
+
+
+def test_lag_takes_the_shortest_of_equal_delays():
+    t = np.arange(0, 4e-9, 1 * PS)
+    source = stream(t, [0, 1] * 14, 100 * PS, ui=250 * PS)
+    target = np.interp(t - 100 * PS, t, source, left=0.0)
+    assert measure.lag(t, source, target, VDD, 700 * PS, 0.5e-9) == pytest.approx(100 * PS, abs=1 * PS)
+
+
+def test_lag_refuses_an_unrelated_output():
+    t = np.arange(0, 3e-9, 1 * PS)
+    source = stream(t, [0, 1] * 10, 100 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.lag(t, source, np.full_like(t, VDD), VDD, 600 * PS, 0.5e-9)
+
+
+@pytest.mark.parametrize("broken", ["flat", "nan"])
+def test_path_delays_refuse_a_broken_output(broken):
+    t = np.arange(0, 3e-9, 1 * PS)
+    source = stream(t, [0, 1] * 10, 100 * PS)
+    target = np.interp(t - 150 * PS, t, source, left=0.0)
+    if broken == "flat":
+        target = np.zeros_like(t)
+    else:
+        target[1500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.path_delays(t, source, target, VDD, 0.5e-9, 150 * PS)
+
+
+def test_lag_refuses_a_nan_output():
+    t = np.arange(0, 3e-9, 1 * PS)
+    source = stream(t, [0, 1] * 10, 100 * PS)
+    target = np.interp(t - 150 * PS, t, source, left=0.0)
+    target[1500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lag(t, source, target, VDD, 600 * PS, 0.5e-9)
+
+
+@pytest.mark.parametrize("measured", [{0: 100 * PS, 15: 130 * PS}, {0: 100 * PS, 15: 130 * PS, 127: 130 * PS}])
+def test_delay_table_refuses_a_missing_or_flat_code(measured):
+    with pytest.raises(measure.MeasureError):
+        measure.build_table(measured)
