@@ -193,7 +193,7 @@ def characterise(runner, paths, vdd, label):
         for code in range(4):
             # Rising trip and the falling trip's size
             rising, falling = measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
-                                           decks.TRIP_HOLD, decks.falling_start())
+                                           decks.TRIP_HOLD, decks.falling_start(code))
             found["trips"].append((rising, -falling))
 
         read_front(found, jobs["front"].result(), FRONT_CODE_GUESS)
@@ -278,11 +278,12 @@ def dynamic_trips(runner, paths, found, refine=range(4)):
 
     A test pulse is the condition's own received pulse scaled, one gap after a full-size pulse of
     the opposite sign that has just flipped the comparator, and the trip is the smallest scale
-    that flips q back, times the pulse's peak at the comparator input referred to the preamp input. A dc input of -x stands for a threshold offset of
-    +x. None marks a code that never flips, or that cannot hold its level, at that sign and
-    offset. The last bracket's upper end is kept, so a trip is never read low. Each sign is
-    measured with no offset and with the offset that opposes it, and the trip with no offset
-    bounds the one with a helping offset. Only the codes in refine get the finer rounds.
+    that flips q back, times the pulse's peak at the comparator input referred to the preamp
+    input. A dc input of -x stands for a threshold offset of +x. None marks a code that never
+    flips, or that cannot hold its level, at that sign and offset. The last bracket's upper end is
+    kept, so a trip is never read low. Each sign is measured with no offset and with the offset
+    that opposes it, and the trip with no offset bounds the one with a helping offset. Only the
+    codes in refine get the finer rounds.
     """
     # The eye holds its pulses at the comparator input referred to the preamp input, so a trip is
     # the scale times that pulse's peak, not the peak at the preamp input, which the preamp's
@@ -668,8 +669,8 @@ def model_stage(workdir, paths, corner, hot_cases=True):
         condition_paths = dict(paths, channel=str(channel_sp))
         if label != conditions[0][0]:
             condition_paths["header"] = corner_header(paths, workdir, label, temp_c, vdd)
-        gathers[label] = (characterise(runner, condition_paths, vdd or settings["vdd"], label), condition_paths, extraction,
-                          temp_c, channel_figures)
+        gathers[label] = (characterise(runner, condition_paths, vdd or settings["vdd"], label), condition_paths,
+                          extraction, temp_c, channel_figures)
 
     # Build each condition's model, dropping the queued runs if one fails
     models, figures = {}, {}

@@ -38,6 +38,10 @@ COIL_OHM = 30.0
 RAMP = 300e-12
 TRIP_START = 2e-9
 TRIP_HOLD = 150e-12
+
+# Staircase of each hysteresis code, wide of its trips at every corner (about 10, 15, 39 and 45 mV).
+# A trip outside its window fails the measurement, because q then moves on the first step or never.
+TRIP_WINDOWS_MV = {0: (0.0, 30.0), 1: (0.0, 35.0), 2: (20.0, 60.0), 3: (25.0, 60.0)}
 DC_GAIN_INPUT_V = 2e-3
 
 
@@ -267,10 +271,11 @@ def aperture_deck(paths, vdd, out_file):
 
 # Comparator trips: a staircase at the input, one deck for each hysteresis code
 
-def trip_levels():
-    """Input levels of the staircase in mV, one a step."""
-    count = int(round(SWEEP_MV / SWEEP_STEP_MV))
-    return [SWEEP_STEP_MV * k for k in range(count + 1)]
+def trip_levels(code):
+    """Input levels of one code's staircase in mV, one a step."""
+    low, high = TRIP_WINDOWS_MV[code]
+    count = int(round((high - low) / SWEEP_STEP_MV))
+    return [low + SWEEP_STEP_MV * k for k in range(count + 1)]
 
 
 def trips_deck(paths, code, out_file):
@@ -284,13 +289,15 @@ def trips_deck(paths, code, out_file):
     # across the inputs, because a voltage source at the input stalls the solver where the
     # comparator flips.
     amps = 1e-3 / COIL_OHM
-    points = [(0.0, -SWEEP_MV * amps), (TRIP_START / 2, -SWEEP_MV * amps), (TRIP_START - 10e-12, 0.0)]
-    for index, level in enumerate(trip_levels()):
+    levels = trip_levels(code)
+    points = [(0.0, -SWEEP_MV * amps), (TRIP_START / 2, -SWEEP_MV * amps),
+              (TRIP_START - 10e-12, levels[0] * amps)]
+    for index, level in enumerate(levels):
         t = TRIP_START + index * TRIP_HOLD
         points += [(t, level * amps), (t + TRIP_HOLD - 10e-12, level * amps)]
-    t_fall = falling_start()
-    points += [(t_fall - TRIP_START / 2, SWEEP_MV * amps), (t_fall - 10e-12, 0.0)]
-    for index, level in enumerate(trip_levels()):
+    t_fall = falling_start(code)
+    points += [(t_fall - TRIP_START / 2, levels[-1] * amps), (t_fall - 10e-12, -levels[0] * amps)]
+    for index, level in enumerate(levels):
         t = t_fall + index * TRIP_HOLD
         points += [(t, -level * amps), (t + TRIP_HOLD - 10e-12, -level * amps)]
     d += f"Iin {label}_inn {label}_inp pwl(" + " ".join(f"{t:.4e} {i:.4e}" for t, i in points) + ")\n"
@@ -298,14 +305,14 @@ def trips_deck(paths, code, out_file):
     d += receiver(label, f"{label}_inp", f"{label}_inn", TRIM_MID, code, "vdd_rx", "vdd_rx", ramp=RAMP)
     d += f"X{label}g {label}_q vdd_rx vdd_rx {label}_qg vdd_rx 0 rx_gate\n"
     probes = [f"v({label}_inp)", f"v({label}_inn)", f"v({label}_q)"]
-    t_end = t_fall + len(trip_levels()) * TRIP_HOLD
+    t_end = t_fall + len(levels) * TRIP_HOLD
     d += benchlib.transient(t_end, TMAX, probes, out_file, "trips")
     return d, probes, t_end
 
 
-def falling_start():
-    """Start of the falling staircase, after the rising one and a slow return to zero."""
-    return TRIP_START + len(trip_levels()) * TRIP_HOLD + TRIP_START / 2
+def falling_start(code):
+    """Start of one code's falling staircase, after the rising one and a slow return."""
+    return TRIP_START + len(trip_levels(code)) * TRIP_HOLD + TRIP_START / 2
 
 
 # Preamp gain and bandwidth with the trim DAC and comparator as its loads
@@ -348,7 +355,7 @@ echo "preamp analysis complete"
 
 # Dynamic trips: the corner's own received pulse, scaled and replayed into receivers at every code
 
-DYNAMIC_GAP = 1.5 * UI
+DYNAMIC_GAP = 1.25 * UI
 DYNAMIC_START = 0.6e-9
 DYNAMIC_HOLD = 0.2e-9
 DYNAMIC_HOLD_V = -60e-3

@@ -111,9 +111,10 @@ def neighbour_extreme(pulses, times_ps):
 def margins(pulses, trip_mv, neighbours=2, offset_mv=OFFSET_MV, dynamic=None):
     """Missed-pulse and false-flip margins in mV, worst over both edge signs and both offset signs.
 
-    trip_mv is one dc trip for both signs, or the rising trip and the falling trip's size. dynamic maps (edge sign, threshold offset) to the dynamic trip in mV, the smallest peak of the
-    received pulse that flips the comparator with that offset, or None where no pulse does. With
-    it the missed-pulse term takes the dynamic trip in place of the dc trip and the offset.
+    trip_mv is one dc trip for both signs, or the rising trip and the falling trip's size. dynamic
+    maps (edge sign, threshold offset) to the dynamic trip in mV, the smallest peak of the received
+    pulse that flips the comparator with that offset, or None where no pulse does. With it the
+    missed-pulse term takes the dynamic trip in place of the dc trip and the offset.
     """
     rising, falling = (trip_mv, trip_mv) if np.isscalar(trip_mv) else trip_mv
     result = {"miss": np.inf, "flip": np.inf, "by_sign": {}}

@@ -84,15 +84,23 @@ unknown output.
 ## Model
 
 The model in `model/` takes its parameters from short transistor decks at the corner: the bridge
-current and both reversal edges, the channel network, the preamp's gain and bandwidth, the
-comparator's trips at all four hysteresis codes and its delay against overdrive, the delay-line
+current and both reversal edges, the channel network, the preamp's gain and bandwidth (the ac gain
+checked against a dc run of the same deck), the comparator's rising and falling trips at all four
+hysteresis codes, its dynamic trips and its delay against overdrive, the deskew and strobe line
 steps, the sampler's aperture, the settle time after `en`, and the data and strobe path delays
 through both receive chains. It builds pulse responses of both signs for the victim and its two
 neighbours, and a statistical eye with 1.5 ps rms random jitter, 2 mV rms noise at the preamp input
 and a residual offset of 8 mV in both signs. The error rate at each sampling phase adds the timing
-term and the two amplitude terms of a hysteresis receiver (a false flip between pulses and a missed
-pulse), and the eye width at 1e-12 is zero if the amplitude terms alone exceed 1e-12. The hysteresis
-code in use is the one with the best worse-of-two amplitude margin.
+term and the two amplitude terms of a hysteresis receiver, and the eye width at 1e-12 is zero if the
+amplitude terms alone exceed 1e-12. A false flip is sought over every instant from a pulse's peak to
+the next edge's pulse, so the ring's first opposite lobes count. A missed pulse is judged against the
+dynamic trip: the corner's own received pulse, scaled in steps, is replayed into a receiver at each
+hysteresis code right after a full-size pulse of the opposite sign has flipped it, with no offset and
+with 8 mV against the pulse, and the trip is the smallest scale that flips it back. A code that does
+not flip on 1.2 times the pulse is not usable. The code in use has the best worse-of-two margin at
+the 8 mV bound, or, where no code has a positive one, the best for a die without offset, which is the
+die that the logic trains and the lane simulates. The front-end deck and the delay fit run at the
+code in use.
 
 `benches/readpath.py` serves two benches. As `model` it characterises the blocks, builds the model,
 trains the RTL on it (`python3 -m model.train`) and wakes it, and at ss_cold and ff_cold it also wakes
