@@ -443,6 +443,11 @@ Falling staircase collapsed under gear
    collapses is now run once more with trap, and a run that exits with an error after a collapse is
    reported as a collapse.
 
+Retry message read as a failed bench
+   The first retry after a collapsed run logged ngspice's own error lines, and signoff took the
+   bench's output for a failed run and voided every row of the ff_cold model bench, though the retry
+   had run through. The retry now logs only that the step collapsed and the run is repeated.
+
 Front end at a code that misses the smaller pulses
    At ss_hot the comparator at code 3 did not follow the chain driven at 65% of the bridge current.
    The pulses are now read from the serial edges, so they stand whatever the comparator does, and

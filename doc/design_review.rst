@@ -367,8 +367,10 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - The offset rows stood outside CI, at about 30 CPU minutes a corner, and the ramp windows
        ended short of two seeds' folds.
-     - The bench ``offset`` finds each seed's folds by dc sweeps and runs in CI at every corner.
-     - Rows ``offset`` and ``offset_seeds``.
+     - Not built yet: a bench named ``offset`` cheap enough for CI. A trial with each seed's folds
+       found by dc sweeps cost more than the ramps (``doc/design_notes.rst``, offset folds by dc
+       sweeps), so ``offset_trim`` stays outside CI.
+     - Rows ``offset`` and ``offset_seeds``, pending.
    * - L1 to L6
      - serious (L6 minor)
      - A retrain from the active state trims with data streaming; a 16-bit drain count wraps; the

@@ -24,6 +24,9 @@ from channel.network import PORT_LEAK_OHM, build_circuit, network  # noqa: E402
 
 TAG = "model"
 PARALLEL_RUNS = 2
+
+# The cold corners characterise three or two conditions, so they run one more ngspice at a time
+PARALLEL_RUNS_HOT = 3
 CHANNEL_SECTIONS = 5
 HOT_C = 105.0
 HOT_LOW_VDD = 0.70
@@ -53,11 +56,11 @@ def log(message):
 # Runs
 
 class Runner:
-    """ngspice runs of one corner, at most two at a time, with their CPU added up."""
+    """ngspice runs of one corner, a few at a time, with their CPU added up."""
 
-    def __init__(self, workdir):
+    def __init__(self, workdir, workers=PARALLEL_RUNS):
         self.workdir = Path(workdir)
-        self.pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+        self.pool = ThreadPoolExecutor(max_workers=workers)
         self.cpu = {}
 
     def transient(self, name, deck, t_end, wave):
@@ -273,7 +276,7 @@ def narrowed(sweep, flipped_at, bracket):
     return (sweep[index - 1] if index else bracket[0]), flipped_at
 
 
-def dynamic_trips(runner, paths, found, refine=range(4)):
+def dynamic_trips(runner, paths, found, refine=range(4), codes=range(4)):
     """Dynamic trip in mV at the preamp input of every hysteresis code, test sign and threshold offset.
 
     A test pulse is the condition's own received pulse scaled, one gap after a full-size pulse of
@@ -283,14 +286,14 @@ def dynamic_trips(runner, paths, found, refine=range(4)):
     flips, or that cannot hold its level, at that sign and offset. The last bracket's upper end is
     kept, so a trip is never read low. Each sign is measured with no offset and with the offset
     that opposes it, and the trip with no offset bounds the one with a helping offset. Only the
-    codes in refine get the finer rounds.
+    codes in refine get the finer rounds, and codes outside codes are not measured (None).
     """
     # The eye holds its pulses at the comparator input referred to the preamp input, so a trip is
     # the scale times that pulse's peak, not the peak at the preamp input, which the preamp's
     # bandwidth does not pass whole
     gain = found["preamp"]["gain"]
     peaks = {sign: 1e3 * float(np.max(sign * found["responses"][sign]["out"])) / gain for sign in (1, -1)}
-    keys = [(code, offset, sign) for code in range(4) for offset in decks.DYNAMIC_OFFSETS_MV for sign in (1, -1)
+    keys = [(code, offset, sign) for code in codes for offset in decks.DYNAMIC_OFFSETS_MV for sign in (1, -1)
             if sign * offset <= 0]
     sweeps = {key: list(DYNAMIC_COARSE) for key in keys}
     brackets, reasons = {}, {}
@@ -324,7 +327,8 @@ def dynamic_trips(runner, paths, found, refine=range(4)):
         if not sweeps:
             break
 
-    trips = [{} for _ in range(4)]
+    trips = [{(sign, offset): None for sign in (1, -1) for offset in (eye.OFFSET_MV, 0.0, -eye.OFFSET_MV)}
+             for _ in range(4)]
     for code, offset, sign in keys:
         bracket = brackets.get((code, offset, sign))
         trips[code][(sign, -offset)] = None if bracket is None else bracket[1] * peaks[sign]
@@ -333,7 +337,7 @@ def dynamic_trips(runner, paths, found, refine=range(4)):
                 f"{reasons[(code, offset, sign)]}")
 
     # An offset that helps a pulse cannot raise its trip, so the trip without offset bounds it
-    for code in range(4):
+    for code in codes:
         for offset in decks.DYNAMIC_OFFSETS_MV:
             for sign in (1, -1):
                 if sign * offset > 0:
@@ -589,11 +593,14 @@ def code_margins(pulses, found):
 
     The code in use has the best worse-of-two margin at the bound. Where no code has a positive
     one, the eye at the bound is closed at every code, and the code in use is the best one of a
-    die without offset, the die that the logic trains and the lane simulates.
+    die without offset, the die that the logic trains and the lane simulates. A condition that
+    keeps the hysteresis register of another uses its code.
     """
     by_code = [eye.margins(pulses, h, dynamic=dynamic) for h, dynamic in zip(found["trips"], found["dynamic"])]
     die = [eye.margins(pulses, h, offset_mv=0.0, dynamic=dynamic)
            for h, dynamic in zip(found["trips"], found["dynamic"])]
+    if found.get("register") is not None:
+        return by_code, die, found["register"]
     bound = [min(found_code["miss"], found_code["flip"]) for found_code in by_code]
     if max(bound) > 0:
         return by_code, die, best_code(bound)
@@ -653,10 +660,10 @@ def model_stage(workdir, paths, corner, hot_cases=True):
     With hot_cases false the cold corners skip their 105 C conditions, which only the wake rows use.
     """
     workdir = Path(workdir)
-    runner = Runner(workdir)
     settings = corner_settings(corner)
     if not hot_cases:
         settings["hot_cases"] = []
+    runner = Runner(workdir, PARALLEL_RUNS_HOT if settings["hot_cases"] else PARALLEL_RUNS)
     conditions = [("cold" if settings["hot_cases"] else "corner", settings["temp"], None)]
     conditions += [(name, HOT_C, vdd) for name, vdd in settings["hot_cases"]]
 
@@ -678,12 +685,18 @@ def model_stage(workdir, paths, corner, hot_cases=True):
         for label, (gather, condition_paths, extraction, temp_c, channel_figures) in gathers.items():
             found = gather()
             # A code whose hysteresis falls short of the ring and crosstalk with no offset cannot
-            # hold a level, so its dynamic trips keep their first bracket
+            # hold a level, so its dynamic trips keep their first bracket. A hot condition keeps the
+            # register trained cold, so only that code is replayed there.
             pulses = eye.Pulses(pulse_shapes(found), UI_PS)
-            refine = [code for code, trips in enumerate(found["trips"])
-                      if eye.margins(pulses, trips, offset_mv=0.0)["flip"] > 0]
-            log(f"{label}: dynamic trips at every hysteresis code, refined at codes {refine}")
-            found["dynamic"] = dynamic_trips(runner, condition_paths, found, refine)
+            if label == conditions[0][0]:
+                codes = list(range(4))
+                refine = [code for code, trips in enumerate(found["trips"])
+                          if eye.margins(pulses, trips, offset_mv=0.0)["flip"] > 0]
+            else:
+                found["register"] = figures[conditions[0][0]]["hys_code"]
+                codes = refine = [found["register"]]
+            log(f"{label}: dynamic trips at codes {codes}, refined at codes {refine}")
+            found["dynamic"] = dynamic_trips(runner, condition_paths, found, refine, codes)
             _, _, code = code_margins(pulses, found)
             if code != found["front_code"] or "a" not in found["rows"]:
                 log(f"{label}: front end again at hysteresis code {code}, the code in use")

@@ -39,9 +39,10 @@ RAMP = 300e-12
 TRIP_START = 2e-9
 TRIP_HOLD = 150e-12
 
-# Staircase of each hysteresis code, wide of its trips at every corner (about 10, 15, 39 and 45 mV).
-# A trip outside its window fails the measurement, because q then moves on the first step or never.
-TRIP_WINDOWS_MV = {0: (0.0, 30.0), 1: (0.0, 35.0), 2: (20.0, 60.0), 3: (25.0, 60.0)}
+# Staircase of each hysteresis code, from zero to well past its trips at every corner (about 10,
+# 15, 39 and 45 mV), so that a comparator whose hysteresis has shrunk is still measured. A trip past
+# its window fails the measurement, because q then never moves.
+TRIP_WINDOWS_MV = {0: (0.0, 30.0), 1: (0.0, 35.0), 2: (0.0, 55.0), 3: (0.0, 60.0)}
 DC_GAIN_INPUT_V = 2e-3
 
 

@@ -574,3 +574,22 @@ def test_hot_rate_at_the_cold_register_and_codes():
     for deskew in ([0] * 7 + [56], [56] + [0] * 7):
         rate = bench.hot_rate(model, dict(codes, deskew=deskew))
         assert rate == pytest.approx(0.5 * eye.q_function(1.0), rel=0.1)
+
+
+def test_condition_that_keeps_a_register_uses_its_code():
+    pulses = known_pulses(rise=60, fall=60)
+    dynamic = {(sign, offset): 30.0 for sign in (1, -1) for offset in (8.0, -8.0, 0.0)}
+    found = {"trips": [(10.0, 10.0), (20.0, 20.0)], "dynamic": [dict(dynamic), dict(dynamic)], "register": 0}
+    assert bench.code_margins(pulses, found)[2] == 0
+    found["register"] = None
+    assert bench.code_margins(pulses, found)[2] == 1
+
+
+def test_dynamic_trips_of_codes_not_asked_are_none(monkeypatch):
+    monkeypatch.setattr(bench, "run_dynamic", fake_dynamic_runs(lambda code, offset, sign: 0.5))
+    shape = np.exp(-((np.arange(-125e-12, 625e-12, 1e-12) - 40e-12) / 10e-12) ** 2)
+    found = {"label": "hot", "inputs": {1: shape, -1: -shape}, "preamp": {"gain": 1.0},
+             "responses": {1: {"out": 0.1 * shape}, -1: {"out": -0.1 * shape}}}
+    trips = bench.dynamic_trips(None, {}, found, refine=[3], codes=[3])
+    assert all(value is None for code in range(3) for value in trips[code].values())
+    assert all(50 <= value <= 53 for value in trips[3].values())
