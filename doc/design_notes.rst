@@ -366,6 +366,16 @@ CI over its budget again
    side in place of two, and a cheaper model bench at the cold corners, whose 105 C conditions triple
    its characterisation at ff_cold, are the cuts that would widen that margin.
 
+CI over its budget with the dynamic trips
+   The clean-clone ``.ci/run`` of commit 2fb88ff took 61.8 minutes (spec 2773 s, faults 804 s). The
+   model stage of each lane and model bench costs 410 to 640 CPU s a condition, against about 180
+   before, because of the dynamic trips, the falling staircases and the strobe line's table. In the
+   first clean-clone run with these changes the ff_cold model bench, whose three conditions then
+   each replayed every code, passed its 20-minute time-out. The hot conditions now replay only the
+   register trained cold, the cold corners run three ngspice at a time, and the time-outs are 40
+   minutes for the model bench and 60 for the lane. The planted model fault also reruns the model
+   bench at all five corners in the faults stage.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and
@@ -454,6 +464,12 @@ Front end at a code that misses the smaller pulses
    the delay fit takes the chains whose pulses it follows. Where it misses the full-size pulses and
    the amplitude terms already close the eye, the bench reports the closed eye without a timing
    model.
+
+Staircase windows that hid a fault
+   To save CPU, the staircases of codes 2 and 3 first started at 20 and 25 mV. With the planted fault
+   that shrinks the code-3 current source, the trips of those codes fell below their windows and the
+   measurement failed, so the fault ended the model bench instead of moving a row. Every staircase
+   now starts at zero, and only its top follows the code.
 
 Dynamic trips over their budget
    The first replay plan, with a receiver at no offset beside the two offsets and both test signs on

@@ -113,47 +113,61 @@ hold margins of both at the logic's codes.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit 96c8727 on a clean clone, at the five corners of
-`signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated wire loads in
-ngspice (no extracted layout). Model figures come from the model built from block simulations at
-the same corner. The lane runs two decks side by side, each with a 64 UI preamble and 128 PRBS7 bits
-after it, and compares all 256 bits at the demux outputs with those sent. Every lane code comes from
-the logic trained on the model at that corner. A run this short proves no low error rate. The model's
-eye width at 1e-12 is an estimate that assumes 1.5 ps rms random jitter, 2 mV rms noise at the
-preamp input and a residual offset of 8 mV in both signs.
+Every figure in the table below comes from the `.ci/run` of commit 2fb88ff on a clean clone, at the
+five corners of `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated
+wire loads in ngspice (no extracted layout). Model figures come from the model built from block
+simulations at the same corner. The lane runs two decks side by side, each with a 64 UI preamble and
+128 PRBS7 bits after it, and compares all 256 bits at the demux outputs with those sent. Every lane
+code comes from the logic trained on the model at that corner. A run this short proves no low error
+rate. The model's eye width at 1e-12 is an estimate that assumes 1.5 ps rms random jitter, 2 mV rms
+noise at the preamp input and a residual offset of 8 mV in both signs. A figure marked unmet misses
+its row and stands in `signoff/pending`.
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | schematic, 256 bits | 0 | 0 | 0 | 0 | 0 |
-| bits compared | schematic, 256 bits | 256 | 256 | 256 | 256 | 256 |
-| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | 148 | 134 | 162 | 164 |
-| eye width at the sampler input (UI) | schematic, 256 bits | 0.960 | 0.945 | 0.983 | 0.957 | 0.923 |
-| eye height at the preamp output (mV) | schematic, 256 bits | 242 | 182 | 195 | 238 | 254 |
-| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | 0.044 | 0.043 | 0.045 | 0.045 |
-| setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | 65 / 54 | 67 / 56 | 65 / 54 | 63 / 52 |
-| model setup / hold at the same codes (ps) | model and schematic | 66 / 55 | 68 / 50 | 68 / 53 | 69 / 53 | 67 / 53 |
-| model against transistors, height (%) | model and schematic | 0.8 | 8.6 | 3.2 | 4.6 | 0.9 |
-| model against transistors, width (%) | model and schematic | 1.0 | 0.4 | 1.6 | 2.0 | 3.6 |
-| energy (pJ/bit) | schematic, 256 bits | 0.629 | 0.564 | 0.559 | 0.702 | 0.711 |
-| data bridge current (mA) | schematic, 256 bits | 5.08 | 4.80 | 4.94 | 5.26 | 5.20 |
-| CPU s per simulated UI | lane decks | 3.74 | 3.12 | 3.42 | 4.81 | 3.87 |
-| model eye width at 1e-12 (UI) | model | 0.704 | 0.608 | 0.608 | 0.616 | 0.664 |
-| false-flip / missed-pulse margin (sigma) | model | 12.1 / 18.5 | 10.8 / 17.5 | 11.6 / 9.9 | 10.0 / 16.9 | 12.1 / 22.1 |
-| ring at the comparator input (share of the pulse) | model | 0.090 | 0.083 | 0.121 | 0.209 | 0.072 |
-| hysteresis at code 3 (mV, input-referred) | model | 46.4 | 43.4 | 44.4 | 44.4 | 46.4 |
-| wake (word clocks) | model | 16 | 17 | 17 | 16 | 16 |
-| training (us) | model | 6.09 | 5.97 | 6.09 | 6.14 | 6.04 |
-| wake hot with cold codes (word clocks) | model | not applicable | not applicable | 17 | 16 | not applicable |
-| sampling-point shift, cold to hot (UI) | model | not applicable | not applicable | -0.048 | -0.068 | not applicable |
-| data deskew code / strobe code | model | 63 / 31 | 57 / 31 | 60 / 31 | 67 / 31 | 64 / 31 |
+| PRBS7 errors | schematic, 256 bits | 0 | not run, unmet | 0 | 0 | 0 |
+| bits compared | schematic, 256 bits | 256 | not run, unmet | 256 | 256 | 256 |
+| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | not run, unmet | 134 | 162 | 164 |
+| eye width at the sampler input (UI) | schematic, 256 bits | 0.960 | not run, unmet | 0.966 | 0.958 | 0.924 |
+| eye height at the preamp output (mV) | schematic, 256 bits | 242 | not run | 195 | 238 | 254 |
+| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | not run, unmet | 0.059 | 0.033 | 0.029 |
+| setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | not run | 68 / 53 | 64 / 56 | 61 / 54 |
+| model setup / hold at the same codes (ps) | model and schematic | 67 / 55 | not run | 71 / 52 | 67 / 55 | 65 / 55 |
+| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.7 | not run | 4.2 / 2.3 | 5.3 / 2.4 | 9.5 / 4.5 |
+| model against transistors, height (%) | model and schematic | 4.5 | not run, unmet | 7.4 | 3.8 | 4.7 |
+| model against transistors, width (%) | model and schematic | 2.0 | not run, unmet | 1.6 | 2.4 | 4.3 |
+| energy (pJ/bit) | schematic, 256 bits | 0.629 | not run | 0.559 | 0.702 | 0.711 |
+| CPU s per simulated UI | lane decks | 5.26 | not run | 5.04 | 6.68 | 5.34 |
+| model eye width at 1e-12 (UI) | model | 0.72 | 0, unmet | 0, unmet | 0, unmet | 0.68 |
+| hysteresis code in use | model | 3 | 2 | 2 | 3 | 3 |
+| false-flip / missed-pulse margin (mV) | model | 16.5 / 16.9 | 8.4 / -10.4 | 7.2 / 5.1 | 2.8 / 33.3 | 18.3 / 25.1 |
+| the same without the offset (mV) | model | 24.5 / 26.4 | 16.4 / 5.5 | 15.2 / 16.0 | 10.8 / 42.7 | 26.3 / 35.4 |
+| model eye width at 1e-12 without the offset (UI) | model | 0.72 | 0 | 0.68 | 0 | 0.68 |
+| dc trip at code 3, rising / falling (mV) | model | 46.4 / 46.4 | 43.4 / 43.4 | 44.4 / 44.4 | 44.4 / 44.4 | 46.4 / 46.4 |
+| dynamic trip at code 3 against 8 mV, rising / falling (mV) | model | 81.0 / 75.9 | does not flip | 81.2 / 78.7 | 56.3 / 53.8 | 83.1 / 77.2 |
+| dynamic trip at code 2 against 8 mV, rising / falling (mV) | model | 70.8 / 68.8 | 103.7 / 98.0 | 71.9 / 70.0 | 49.0 / 46.8 | 72.0 / 66.9 |
+| ring at the comparator input (share of the pulse) | model | 0.088 | 0.087 | 0.120 | 0.195 | 0.071 |
+| preamp gain, ac / dc | model | 3.00 / 3.00 | 2.34 / 2.34 | 2.89 / 2.89 | 3.56 / 3.56 | 2.86 / 2.86 |
+| wake (word clocks) | model | 16 | not trained, unmet | 17 | 16 | 16 |
+| training (us) | model | 6.09 | not trained, unmet | 6.02 | 6.14 | 6.04 |
+| wake hot with cold codes (word clocks) | model | not applicable | not applicable | fails | 16 | not applicable |
+| hot error rate at the cold codes (log10) | model | not applicable | not applicable | -0.30, unmet | -18.9 | not applicable |
+| data deskew code / strobe code | model | 63 / 31 | not trained | 59 / 31 | 68 / 31 | 65 / 31 |
 | deskew step (ps) | schematic, 22 codes | not held | 2.93 | 2.74 | 2.23 | 2.46 |
 | deskew range (ps) | schematic, 22 codes | not held | 324 | 294 | 226 | 251 |
 
-The trim codes from the logic are 64 for both receivers at every corner (no mismatch in these runs),
-and the hysteresis code is 3. At ss_cold and ff_cold the model bench also wakes the logic at 105 C
-with the codes trained cold (at ff_cold also at 0.70 V) and prints the worse case. The delay rows are
-held at ss (step) and ff (range), so the delay bench does not run at tt. It simulates 22 codes of each
-line and builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
+The trim codes from the logic are 64 for both receivers at every corner (no mismatch in these runs).
+With the dynamic trips the comparator at code 3 does not flip on the ss_hot received pulse against
+an 8 mV offset, and at code 2 it needs about 100 mV, so the model closes the eye at ss_hot at every
+code. Without the offset the eye stays closed at ss_hot too, the logic does not train there, and the
+lane, which takes its codes from the logic, does not run at ss_hot. At ss_cold the eye at the 8 mV
+bound is closed but a die without offset trains at code 2, and the lane at that code gave no error.
+At ff_cold the ring's first opposite lobes, now inside the false-flip term, leave 2.8 mV. The front
+end's repairs for these three corners are listed in `signoff/pending`. At ss_cold and ff_cold the
+model bench also wakes the logic at 105 C with the codes trained cold (at ff_cold also at 0.70 V);
+at ss_cold the 105 C model is closed like ss_hot, so that wake fails. The delay rows are held at ss
+(step) and ff (range), so the delay bench does not run at tt. It simulates 22 codes of each line and
+builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
 hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
 
 The offset rows stand in `signoff/pending`, because CI does not run the offset bench (`make offset`,
@@ -177,7 +191,10 @@ The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rs
 With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
 corner) every lane and model row stays met except at ss_hot, where the comparator at hysteresis code
 3 misses pulses (60 errors in 192 bits compared). The offset figures barely move with the load. That
-case is listed in `signoff/pending`, and the whole table is in `doc/margins.rst`.
+case is listed in `signoff/pending`, and the whole table is in `doc/margins.rst`. The table's model
+figures come from the model of that commit, whose missed-pulse term used dc trips. The present model
+closes the eye at ss_hot with the load doubled as at the nominal load, and the table has not been
+rebuilt with it.
 
 The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
 one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
@@ -187,11 +204,13 @@ pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet r
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 3.1 to 4.8 CPU s a simulated UI in this run, with the five lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 38.0 minutes of wall time (spec 1743 s,
-faults 462 s), within the 50-minute budget. The next clean-clone run, of commit ea09bb7 with the same
-cells, gave the same results and took 47.4 minutes (spec 2208 s, faults 543 s), because the same lane
-decks took 18 to 25% more CPU.
+The lane decks cost 5.0 to 6.7 CPU s a simulated UI in this run, with the lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 61.8 minutes of wall time (spec 2773 s,
+faults 804 s), over the 50-minute budget. The model stage of every lane and model bench grew with the
+dynamic trips, and the overrun stands in `signoff/pending` with the cuts to try. That run's verdict
+was SIGNOFF FAIL, because the planted model fault aims at the wake row, which now fails at ss_hot
+without the fault. The fault is listed in `signoff/pending` for that reason, after which every failure
+of the run is listed there.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
