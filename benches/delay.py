@@ -2,6 +2,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -33,6 +34,9 @@ MAX_PULSE = 1.5 * HALF_PERIOD
 ARRAY_CLOCK_F = 48e-15
 DEMUX_PIN_F = 0.5e-15
 END_TAG = "delayend"
+
+# Deskew codes run in three decks side by side, which cuts the bench's wall time to about a third
+DESKEW_DECKS = 3
 
 
 def next_stage(line, vdd):
@@ -103,13 +107,14 @@ def pulse_measures(half):
     return lines
 
 
-def deck(settings, line, codes, lone_pulses, stops=None):
+def deck(settings, line, codes, lone_pulses, stops=None, wave=None):
     """ngspice deck of one line over codes, in ascending order.
 
     Each run stops at stops[code] when given, else a margin after the slower
-    edge of the code before. The last run of a line with lone pulses stops at
-    LAST_STOP and writes the waveform that the run check reads.
+    edge of the code before. The last run stops at LAST_STOP with lone pulses,
+    else at FIRST_STOP, and writes the waveform that the run check reads.
     """
+    wave = wave or f"{line}.txt"
     vdd = settings["vdd"]
     half = vdd / 2
     pins = code_ports(settings["netlist"])
@@ -153,8 +158,8 @@ def deck(settings, line, codes, lone_pulses, stops=None):
             lines.append(f"alter vs{pin} dc = {level:.4f}")
         if stops:
             lines.append(f"set stop = {stops[code]:.4e}")
-        elif last and lone_pulses:
-            lines.append(f"set stop = {LAST_STOP:.4e}")
+        elif last:
+            lines.append(f"set stop = {last_stop(lone_pulses):.4e}")
         lines.append("tran 0.5p $stop")
         lines.append("let tlast = time[length(time) - 1]")
         lines.append(f"echo \"{END_TAG} {code} $&tlast $stop\"")
@@ -166,7 +171,7 @@ def deck(settings, line, codes, lone_pulses, stops=None):
         if last:
             if lone_pulses:
                 lines += pulse_measures(half)
-            lines.append(f"wrdata {line}.txt v(in) v(out)")
+            lines.append(f"wrdata {wave} v(in) v(out)")
             break
         lines += ["let worst = rise", "if fall > worst", "  let worst = fall", "end"]
         lines.append(f"let next = {MEASURED_FALL + STOP_MARGIN:.4e} + 1.1 * worst")
@@ -196,18 +201,43 @@ def check_ends(text, codes, source):
             raise BenchError(f"{source}: code {code} stopped at {reached / PS:.1f} ps, before {stop / PS:.1f} ps")
 
 
-def run(settings, line, codes, lone_pulses, stops=None):
+def last_stop(lone_pulses):
+    """End of a deck's last code, fixed so that the run check knows it."""
+    return LAST_STOP if lone_pulses else FIRST_STOP
+
+
+def split_codes(codes, groups):
+    """Codes in ascending runs of about equal length, one run a deck."""
+    codes = sorted(codes)
+    groups = min(groups, len(codes))
+    bounds = [len(codes) * k // groups for k in range(groups + 1)]
+    return [codes[start:end] for start, end in zip(bounds, bounds[1:])]
+
+
+def run_part(settings, name, line, codes, lone_pulses, stops):
     folder = settings["workdir"]
-    log(TAG, f"corner {settings['corner']}: {line} line over {len(codes)} codes")
-    t_end = stops[codes[-1]] if stops else LAST_STOP
-    text = deck(settings, line, codes, lone_pulses, stops)
-    cpu = benchlib.run_ngspice(text, line, folder, t_end, f"{line}.txt", progress="delaycode ")
-    log_path = folder / f"{line}.log"
+    t_end = stops[codes[-1]] if stops else last_stop(lone_pulses)
+    text = deck(settings, line, codes, lone_pulses, stops, wave=f"{name}.txt")
+    cpu = benchlib.run_ngspice(text, name, folder, t_end, f"{name}.txt", progress="delaycode ")
+    log_path = folder / f"{name}.log"
     text = log_path.read_text()
     check_ends(text, codes, str(log_path))
     if "delay sweep complete" not in text:
         raise BenchError(f"ngspice stopped before the end of the sweep, see {log_path}")
-    return text, log_path, cpu
+    return text, cpu
+
+
+def run(settings, line, codes, lone_pulses, stops=None, groups=1):
+    """Simulate a line over codes in groups of decks side by side; the lone pulses go with the last code."""
+    log(TAG, f"corner {settings['corner']}: {line} line over {len(codes)} codes in {groups} decks")
+    parts = split_codes(codes, groups)
+    names = [line] if len(parts) == 1 else [f"{line}{k}" for k in range(len(parts))]
+    jobs = [(name, part, lone_pulses and part is parts[-1]) for name, part in zip(names, parts)]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: run_part(settings, job[0], line, job[1], job[2], stops), jobs))
+    text = "\n".join(result[0] for result in results)
+    log_path = settings["workdir"] / f"{names[-1]}.log"
+    return text, log_path, sum(result[1] for result in results)
 
 
 def pulses(text, log_path):
@@ -233,7 +263,7 @@ def main():
     settings = benchlib.setup(TAG)
 
     # Simulate the deskew line and build every code
-    text, log_path, cpu_deskew = run(settings, "deskew", deskew_codes, lone_pulses=True)
+    text, log_path, cpu_deskew = run(settings, "deskew", deskew_codes, lone_pulses=True, groups=DESKEW_DECKS)
     deskew, mismatch = delaymeas.build_line(delaymeas.parse_log(text, deskew_codes, str(log_path)))
     log(TAG, f"deskew: {len(deskew_codes)} codes simulated in {cpu_deskew:.1f} CPU s, "
         f"the fit through the low codes is within {mismatch:.2f} ps")

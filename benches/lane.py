@@ -43,9 +43,6 @@ ARRAY_WIRE_F = 40e-15
 RTL_PIN_F = 1e-15
 RTL_CLOCK_F = 2e-15
 
-# Word streams to the 2:1 serializer output at tt, from the lane waveforms
-SERIALIZER_LATENCY = 414e-12
-
 WIRE = "wire_scale"
 FRONT = "wire_scale*front_wire_scale"
 
@@ -93,17 +90,21 @@ def receiver(prefix, inp, inn, trim_code, hys_code, supply, out_q, out_qb):
                          out_q, out_qb], FRONT)
 
 
-def bridge(prefix, serial, supply, coilp, coiln):
-    """Predriver and H-bridge from a serial stream."""
+def bridge(prefix, serial, supply, coilp, coiln, ramp=RAMP):
+    """Predriver and H-bridge from a serial stream, the reference steady from the start if ramp is None."""
+    if ramp is None:
+        reference = f"Iref_{prefix}hb {supply} {prefix}_iref dc 20u\nRref_{prefix}hb {supply} {prefix}_iref 100k\n"
+    else:
+        reference = bl.iref(f"{prefix}hb", f"{prefix}_iref", supply, ramp)
     return (
         f"X{prefix}pd {serial} {supply} {prefix}_p {prefix}_n {supply} 0 tx_predrv\n"
-        + bl.iref(f"{prefix}hb", f"{prefix}_iref", supply, RAMP)
+        + reference
         + f"X{prefix}hb {prefix}_p {prefix}_n {supply} {prefix}_iref {coilp} {coiln} {supply} 0 tx_hbridge\n"
         + joins([serial, f"{prefix}_p", f"{prefix}_n", coilp, coiln])
     )
 
 
-def data_transmitter(prefix, words, t_word0, vdd, supply, coilp, coiln):
+def data_transmitter(prefix, words, t_word0, vdd, supply, coilp, coiln, ramp=RAMP):
     """Serializer 4:2:1, predriver and H-bridge of one lane fed by four 2 Gb/s streams."""
     text = ""
     for k in range(4):
@@ -114,7 +115,7 @@ def data_transmitter(prefix, words, t_word0, vdd, supply, coilp, coiln):
         f"X{prefix}m2 ck_tx ckb_tx {prefix}_ev {prefix}_od {prefix}_ser {supply} 0 tx_mux2\n"
     )
     text += joins([f"{prefix}_d{k}" for k in range(4)] + [f"{prefix}_ev", f"{prefix}_od"])
-    return text + bridge(prefix, f"{prefix}_ser", supply, coilp, coiln)
+    return text + bridge(prefix, f"{prefix}_ser", supply, coilp, coiln, ramp)
 
 
 def strobe_transmitter(prefix, supply, coilp, coiln):
@@ -138,16 +139,41 @@ def split_words(serial):
     return [[serial[4 * g + k] for g in range(groups)] for k in range(4)]
 
 
+def transmit_times(t_ck0=2 * RAMP, ck2_periods=2):
+    """Bench clock start, divider release and the first word launch ck2_periods after the clock starts.
+
+    The model's transmit deck starts earlier, but keeps the launch at the same ck2 phase.
+    """
+    return t_ck0, t_ck0 - UI / 2, t_ck0 + ck2_periods * 2 * TCK
+
+
+def transmit_clock(t_ck0, t_rstb_tx, t_end, vdd):
+    """Bench 4 GHz clock, the transmit divider and the ck2 load of the other lanes."""
+    n_ck = int(t_end / TCK) + 2
+    ck_bits = [1, 0] * n_ck
+    d = bl.driven("ck", "ck_tx", ck_bits, t_ck0 - UI, UI, vdd)
+    d += bl.driven("ckb", "ckb_tx", [1 - b for b in ck_bits], t_ck0 - UI, UI, vdd)
+    d += bl.step_input("rstbtx", "rstb_tx", t_rstb_tx, vdd)
+    d += "Xdiv ck_tx ckb_tx rstb_tx vdd_div ck2 ck2b vdd_div 0 tx_div2\n"
+    d += joins(["ck_tx", "ckb_tx", "rstb_tx", "ck2", "ck2b"])
+    # Seven more lanes' 4:2 clock pins, the memory RTL and the trunk to nine lanes
+    tx_clock_load = 14 * TX_MUX_CK_PIN_F + 5e-15 + TX_CLOCK_TRUNK_F
+    d += f"Cdiv_ck2 ck2 0 {tx_clock_load:.4e}\nCdiv_ck2b ck2b 0 {tx_clock_load:.4e}\n"
+    return d
+
+
 # Stimulus
 
 class Plan:
-    """Times and bit streams of one lane deck: preamble, then PRBS7 from phase on."""
+    """Times and bit streams of one lane deck: preamble, then PRBS7 from phase on.
 
-    def __init__(self, prbs_bits, vdd, phase=0, seeds=(0x35, 0x0B)):
+    serializer_latency is the model's, from a word launch to the 2:1 serializer output, in s.
+    """
+
+    def __init__(self, prbs_bits, vdd, serializer_latency, phase=0, seeds=(0x35, 0x0B)):
         self.vdd = vdd
-        self.t_ck0 = 2 * RAMP
-        self.t_rstb_tx = 2 * RAMP - UI / 2
-        self.t_tx_start = self.t_ck0 + 4 * TCK
+        self.serializer_latency = serializer_latency
+        self.t_ck0, self.t_rstb_tx, self.t_tx_start = transmit_times()
         preamble = [1 - (k % 2) for k in range(PREAMBLE_UI)]
         self.prbs_bits = prbs_bits
         self.prbs = list(lanemeas.prbs7(phase + prbs_bits, seed=0x7F))[phase:]
@@ -162,14 +188,14 @@ class Plan:
                            for seed in seeds]
         self.t_end = self.t_tx_start + (len(serial) + TAIL_UI) * UI
         # The strobe edge that goes out with the first preamble bit
-        self.t_preamble_edge = self.t_tx_start + 4 * UI + SERIALIZER_LATENCY
+        self.t_preamble_edge = self.t_tx_start + 4 * UI + serializer_latency
 
     def ui_simulated(self):
         return self.t_end / UI
 
     def sequence(self):
         """The data bits and the neighbours' bits with their launch times after the data's, in ps."""
-        t_data = self.t_tx_start + SERIALIZER_LATENCY
+        t_data = self.t_tx_start + self.serializer_latency
         t_aggressor = self.t_tx_start + 6 * TCK
         shifts = [t_aggressor - t_data, t_aggressor + UI / 2 - t_data]
         return {"bits": list(self.serial), "start": self.prbs_start,
@@ -189,16 +215,7 @@ def lane_deck(plan, paths, codes, strobe_latency, probes, out_file):
         d += bl.supply(name, f"vdd_{name}", RAMP)
 
     # Bench clock and the transmit divider
-    n_ck = int(plan.t_end / TCK) + 2
-    ck_bits = [1, 0] * n_ck
-    d += bl.driven("ck", "ck_tx", ck_bits, plan.t_ck0 - UI, UI, vdd)
-    d += bl.driven("ckb", "ckb_tx", [1 - b for b in ck_bits], plan.t_ck0 - UI, UI, vdd)
-    d += bl.step_input("rstbtx", "rstb_tx", plan.t_rstb_tx, vdd)
-    d += "Xdiv ck_tx ckb_tx rstb_tx vdd_div ck2 ck2b vdd_div 0 tx_div2\n"
-    d += joins(["ck_tx", "ckb_tx", "rstb_tx", "ck2", "ck2b"])
-    # Seven more lanes' 4:2 clock pins, the memory RTL and the trunk to nine lanes
-    tx_clock_load = 14 * TX_MUX_CK_PIN_F + 5e-15 + TX_CLOCK_TRUNK_F
-    d += f"Cdiv_ck2 ck2 0 {tx_clock_load:.4e}\nCdiv_ck2b ck2b 0 {tx_clock_load:.4e}\n"
+    d += transmit_clock(plan.t_ck0, plan.t_rstb_tx, plan.t_end, vdd)
 
     # Data and strobe transmitters
     # Word streams change on ck falling edges, a quarter of a ck2 period from any capture
@@ -410,11 +427,11 @@ def make_channel(workdir):
     return str(channel)
 
 
-def lane_plans(vdd):
+def lane_plans(vdd, serializer_latency):
     """Two decks of one PRBS7 period each, side by side, half a period apart in the sequence."""
     bits = PRBS_PERIOD + 1
-    return [Plan(bits, vdd, phase=0, seeds=(0x35, 0x0B)),
-            Plan(bits, vdd, phase=64, seeds=(0x4D, 0x19))]
+    return [Plan(bits, vdd, serializer_latency, phase=0, seeds=(0x35, 0x0B)),
+            Plan(bits, vdd, serializer_latency, phase=64, seeds=(0x4D, 0x19))]
 
 
 def run_decks(jobs, workdir):
@@ -428,23 +445,24 @@ def run_decks(jobs, workdir):
 def run(workdir, paths, corner, codes, model=None):
     """Run the transistor lane at the logic's codes and return its figures.
 
-    corner is the settings of benchlib.setup. The strobe latency to rx_gate's input
-    comes from the model, or from codes when there is no model.
+    corner is the settings of benchlib.setup. The serializer latency and the strobe latency to
+    rx_gate's input come from the model, or from codes when there is no model.
     """
     workdir = Path(workdir)
     vdd = corner["vdd"]
     if "channel" not in paths:
         paths = dict(paths, channel=make_channel(workdir))
     source = model if model is not None else codes
-    if "strobe_latency_ps" not in source:
-        raise LaneError("no strobe latency: run the lane with the model's parameters or the bench's codes")
+    for key in ("serializer_latency_ps", "strobe_latency_ps"):
+        if key not in source:
+            raise LaneError(f"no {key}: run the lane with the model's parameters or the bench's codes")
     latency = source["strobe_latency_ps"] * 1e-12
     log(f"codes: trim {codes['trim'][0]} and {codes['trim'][8]}, hysteresis {codes['hys']}, "
         f"deskew {codes['deskew'][0]}, strobe delay {codes['strobe_delay']}, gate opening "
         f"{codes['gate_open_ui']} UI, divider release {codes['divider_release_ui']} UI")
 
     # Run both decks side by side
-    plans = lane_plans(vdd)
+    plans = lane_plans(vdd, source["serializer_latency_ps"] * 1e-12)
     jobs = []
     for number, plan in enumerate(plans, 1):
         name = f"lane{number}"

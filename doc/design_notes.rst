@@ -313,6 +313,13 @@ Delay bench too slow for every code
    about 45 minutes a corner, and a 16-code version hit the 10-minute limit at ss_hot. The bench
    simulates 22 codes of the deskew line and 4 of the strobe line and builds the rest from them.
 
+Delay bench alone in the fault stage
+   The planted deskew fault reruns the delay bench at both slow corners, and its single deck of 22
+   codes, about 300 CPU s in one ngspice run, set the wall time of CI's fault stage at about nine
+   minutes. The 22 codes now run in three decks of seven or eight codes side by side, each deck's
+   first code stopping at the fixed first stop. At ss_hot the bench took 2 min 9 s of wall time and
+   276 CPU s, with the same four figures as the single deck (signoff sim at ss_hot, schematic).
+
 Lane bench
 ----------
 
@@ -327,6 +334,11 @@ Time step collapses at larger caps
    of the transmit flip-flops, whose stacked internal nodes dip to -0.14 V on clock feedthrough. The
    first lane reran such a deck with a 1 ps cap. The lane decks now keep a 2 ps cap under trap and
    have no rerun path.
+
+   To cut CI's time, the first 12 ns of the tt lane deck (preamble and gate opening) were run again
+   under trap with a relative tolerance of 2e-3 and a 3 ps cap. ngspice stopped with its time step
+   too small at 7.37 ns on the transmit clock, so the lane keeps 1e-3 and 2 ps, and its cost falls
+   only with fewer simulated UI or fewer devices.
 
 Operating point of the whole lane
    The lane's DC operating point failed with floating switched-capacitor nodes in a first delay
@@ -479,6 +491,29 @@ Dynamic trips over their budget
    cost fell to 107 CPU s, but the trained die then took the opposing offset's trip as its own, and
    at ss_cold the logic no longer trained on it, so that receiver was kept.
 
+Transmit deck with the lane's ramped start
+   The first transmit deck copied the lane's start, with the supplies and the bridge reference
+   ramped from zero. The bridge current was still under 1.2 mA of its 5 mA at the end of the 4.2 ns
+   deck, because the bridge reference takes about 4 ns to settle, and the deck cost 30 CPU s at tt.
+   The lane hides this behind its 64 UI preamble. The deck now starts from an operating point with
+   steady supplies and reference, and launches its first word group one ck2 period after the clock
+   starts, at the lane's ck2 phase. With a 3 ps cap in place of the lane's 2 ps, which moved the latencies by
+   under 0.5 ps, it cost 14.4 CPU s in the model bench at tt and 21.0 and 15.7 CPU s in the cold
+   and 105 C conditions at ss_cold.
+
+Coil current read at one pin
+   The bridge's current into one coil pin also carries the charge of the coil's plate capacitance,
+   so at tt it crossed zero three times within 10 ps of one reversal. The deck senses both pins and
+   takes half their difference, which crosses once at every edge.
+
+Strobe delay held at the testbench floor
+   The logic testbench added a fixed 500 ps for the transmit stages and never let the strobe delay
+   fall below it. With the measured serializer latency in its place, the tt strobe delay of 484 ps
+   (417 ps serializer and 67 ps strobe latency, model bench at tt) fell under that floor, which
+   would have hidden every corner's latency below 500 ps. The floor is now two UI, which is what the
+   testbench's record of sent bits needs for a lane that samples one UI ahead, and the testbench
+   stops a case in which a lane samples further ahead than its strobe delay allows.
+
 Logic
 -----
 
@@ -495,6 +530,26 @@ Endless wake retries
 Lost counter clear
    An APB write that clears an error counter lost to the count in the same clock. The count comes
    first now, so the clear wins.
+
+Deskew run cut off at code 0
+   Keeping the passing run nearest the strobe delay code, with no other condition, kept the run
+   that starts at code 0 on every bit. The strobe code of 31 delays the strobe by about half a UI,
+   so the eye centres fall near codes 0 and 62, and the sweep cuts the lower run off at code 0. That
+   run's centre lies above its eye's centre, nearer the strobe code. On the tt model of the model
+   bench run of this change (``signoff sim signoff/gurd.toml model --corner tt``, model figures) the
+   logic trained to code 13, which samples 44.4 ps after the data transition, 23 ps before the
+   centre of the model's eye at 1e-12 (23 to 112 ps). The deskew run now prefers a run that fails on
+   both sides and keeps a cut-off run only if no whole run passes. On the same model it trains to
+   codes 63 and 64, within 1 ps of the eye's centre.
+
+Logic bench near its time limit
+   The nine cases ran in one Icarus simulation of about 110 s alone and 250 s beside the lanes in a
+   clean-clone CI run of 5b57f04, against a 5-minute limit. In another CI run of the same commit the
+   logic row failed, so the planted logic fault was judged unable to catch anything. That run's
+   bench log was not seen, and a time-out is the likely cause. The cases now run in three
+   simulations side by side, balanced by their measured times, and the limit is 10 minutes. Alone
+   the bench takes 46 s of wall time (131 CPU s, three builds included), and the planted logic fault
+   still fails six of the nine cases.
 
 Crossed corners
 ---------------

@@ -335,10 +335,11 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
        falling trip, the strobe delay table and the serializer latency were typed in or copied.
      - Both trips come from a rising and a falling staircase, the strobe line has its own table
        from the delay deck, and the model bench prints ``hot_ber_log10``, the hot model's rate at
-       the cold codes and the cold hysteresis register. The transmit serializer latency of the
-       logic testbench is still a fixed 500 ps.
-     - Project row ``hot_wake_ber`` at ss_cold and ff_cold. The latency stays open in
-       ``signoff/pending``.
+       the cold codes and the cold hysteresis register. A transmit deck measures the latency from
+       the word launch to the serializer output and to the coil current's zero at every condition,
+       and the logic testbench and the lane take the serializer latency from the model.
+     - Project row ``hot_wake_ber`` at ss_cold and ff_cold; ``serializer_latency_ps`` and
+       ``tx_latency_ps`` in the model bench; ``tests/test_transmit.py``.
    * - C1
      - serious
      - The hysteresis tails are single instances, so the code-3 window runs 73 to 180 mV at the
@@ -400,8 +401,18 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - With the passing run nearest mid-range, the data line can carry 1.5 UI more delay than the
        strobe line, and a 27.5 ps drift puts the cold codes at 1e-7 to 4e-6 when hot.
-     - The hot rate at the cold codes is held by its own row.
-     - Project row ``hot_wake_ber``.
+     - Deskew centring keeps the passing run whose centre is nearest the strobe delay code
+       (``deskew_run`` compares the run's first and last codes added with twice the STROBE
+       register), so the data line stays within about half a UI of the strobe line. Of two runs at
+       the same distance the lower one is kept. A run cut off by code 0 or 127 is kept only if no
+       run fails on both sides. The word aligner takes up the whole-UI slips between bits. The hot
+       rate at the cold codes is held by its own row.
+     - Logic case ``deskew_two_runs`` (both delay lines 30% slower, so two whole runs pass, with six
+       bits on which the run nearest mid-range is the other one) and the ``deskew run`` checks of
+       ``training`` and ``offset_out_of_range``. In the logic bench run of this change, the
+       mid-range rule put back failed 7 checks of ``deskew_two_runs``, and the rule without the
+       preference for whole runs failed the run checks of all three cases. Project row
+       ``hot_wake_ber``.
    * - P5
      - serious
      - A drain that compares totals still wraps at 131,072 words.

@@ -27,6 +27,10 @@ PARALLEL_RUNS = 2
 
 # The cold corners characterise three or two conditions, so they run one more ngspice at a time
 PARALLEL_RUNS_HOT = 3
+
+# The lane's transistor decks wait for this stage, and the lane sets CI's wall time, so its
+# characterisation takes four runs at a time and a larger share of a loaded machine
+PARALLEL_RUNS_LANE = 4
 CHANNEL_SECTIONS = 5
 HOT_C = 105.0
 HOT_LOW_VDD = 0.70
@@ -146,6 +150,7 @@ def read_front(found, table, code):
     """
     vdd, gain = found["vdd"], found["preamp"]["gain"]
     found["front_code"] = code
+    found["front_bridge_ps"] = front_bridge_delay(table, vdd)
     edges = measure.serial_rows(table, "a", vdd)
     found["grid"], found["responses"] = measure.isolated_responses(table, "a", edges, UI, PULSE_BEFORE_UI,
                                                                    PULSE_AFTER_UI, FFT_STEP)
@@ -182,6 +187,8 @@ def characterise(runner, paths, vdd, label):
     jobs["crosstalk"] = runner.transient(name("crosstalk"), deck, t_end, f"{name('crosstalk')}.txt")
     deck, _, t_end, t_en = decks.settle_deck(paths, vdd, f"{name('settle')}.txt")
     jobs["settle"] = runner.transient(name("settle"), deck, t_end, f"{name('settle')}.txt")
+    deck, _, t_end, t_words = decks.transmit_deck(paths, vdd, f"{name('transmit')}.txt")
+    jobs["transmit"] = runner.transient(name("transmit"), deck, t_end, f"{name('transmit')}.txt")
 
     def gather():
         found = {"vdd": vdd, "label": label}
@@ -226,9 +233,40 @@ def characterise(runner, paths, vdd, label):
 
         table = jobs["settle"].result()
         found["settle_s"], _ = measure.settle_time(table, t_en)
+
+        found["transmit"] = transmit_latencies(jobs["transmit"].result(), vdd, t_words)
         return found
 
     return gather
+
+
+# Transmit latency
+
+def transmit_latencies(table, vdd, t_words):
+    """Latencies in ps from each word launch to the serializer output and to the coil current's zero.
+
+    Returns the mean of each edge sign, and the bridge's delay from the serializer's own edges.
+    """
+    times, signs = measure.launches(decks.TX_SERIAL, t_words, UI)
+    serial = measure.transmit_latency(table, "v(td_ser)", vdd / 2, times, signs, times[0], UI / 2)
+    coil = measure.edge_latencies(measure.column(table, "time", "transmit"),
+                                  measure.coil_current(table, "i(vsense_d)", "i(vnsense_d)", "transmit"),
+                                  0.0, times, signs, times[0], UI / 2)
+    found = {}
+    for sign, edge in ((1, "rise"), (-1, "fall")):
+        found[f"serializer_{edge}"] = float(np.mean(serial[sign])) * 1e12
+        found[f"coil_{edge}"] = float(np.mean(coil[sign])) * 1e12
+        found[f"bridge_{edge}"] = float(np.mean(coil[sign] - serial[sign])) * 1e12
+    return found
+
+
+def front_bridge_delay(table, vdd):
+    """Delay in ps from the front deck's bench-driven serial edges to chain a's coil current zero."""
+    t = measure.column(table, "time", "front")
+    edges, signs = measure.edges_of(t, measure.column(table, "v(a_ser)", "front"), vdd)
+    coil = measure.edge_latencies(t, measure.coil_current(table, "i(vasense)", "i(vansense)", "front"), 0.0,
+                                  edges, signs, edges[0], UI / 2)
+    return float(np.mean([np.mean(coil[1]), np.mean(coil[-1])])) * 1e12
 
 
 # Dynamic trips
@@ -438,6 +476,19 @@ def build(found, extraction, corner, temp_c):
     ring = max(peak_and_ring(pulses.rise)[1] / own_peak,
                peak_and_ring(pulses.fall)[1] / float(np.max(-pulses.fall)))
 
+    # Word launch to the serializer output and to the coil current's zero, the mean of both edges
+    transmit = found["transmit"]
+    serializer_latency = (transmit["serializer_rise"] + transmit["serializer_fall"]) / 2
+    tx_latency = (transmit["coil_rise"] + transmit["coil_fall"]) / 2
+    transmit_figures = {
+        "serializer_latency_ps": serializer_latency, "tx_latency_ps": tx_latency,
+        "serializer_latency_rise_ps": transmit["serializer_rise"],
+        "serializer_latency_fall_ps": transmit["serializer_fall"],
+        "tx_latency_rise_ps": transmit["coil_rise"], "tx_latency_fall_ps": transmit["coil_fall"],
+        "bridge_delay_ps": (transmit["bridge_rise"] + transmit["bridge_fall"]) / 2,
+        "front_bridge_delay_ps": found["front_bridge_ps"],
+    }
+
     # Margins at every hysteresis code, the code with the best worse-of-two margin in use
     by_code, die, code = code_margins(pulses, found)
     chosen = by_code[code]
@@ -453,6 +504,7 @@ def build(found, extraction, corner, temp_c):
         figures = {"eye_width_ui": 0.0, "amplitude_ber_log10": float(np.log10(max(amplitude, 1e-300))),
                    "ring_share": ring, "hys_code": int(code), "margin_miss_mv": chosen["miss"],
                    "margin_flip_mv": chosen["flip"], "preamp_gain": gain, "crosstalk_share": crosstalk_share}
+        figures.update(transmit_figures)
         figures.update(code_figures(found, by_code))
         return None, {key: value for key, value in figures.items() if np.isfinite(value)}
     if found["front_code"] != code or "a" not in found["rows"]:
@@ -514,6 +566,8 @@ def build(found, extraction, corner, temp_c):
         "phase_ps": [float(p) for p in phases], "ber": [float(r) for r in die_rates],
         "strobe_latency_ps": float(np.mean([delay_of(receiver, s, strobe_peaks[s] - trip[s])
                                             for s in (1, -1)])),
+        "serializer_latency_ps": serializer_latency, "tx_latency_ps": tx_latency,
+        "transmit_ps": transmit,
         "pulse": pulse, "preamp_gain": gain, "receiver_delay": receiver,
         "digital_ps": {f"{path}_{'rise' if s > 0 else 'fall'}": digital[path][s]
                        for path in digital for s in (1, -1)},
@@ -547,7 +601,9 @@ def build(found, extraction, corner, temp_c):
         "sampler_instant_ps": sampler["instant_ps"], "sampler_aperture_ps": sampler["aperture_ps"],
         "deskew_range_ps": table[-1], "deskew_step_ps": float(np.max(np.diff(table))),
         "strobe_range_ps": strobe_table[-1], "strobe_step_ps": float(np.max(np.diff(strobe_table))),
+        "strobe_latency_ps": model["strobe_latency_ps"],
     }
+    figures.update(transmit_figures)
     figures.update(code_figures(found, by_code))
 
     # A code that never flips has no missed-pulse margin to print
@@ -657,13 +713,17 @@ def train(workdir, params_path, hot_path=None):
 def model_stage(workdir, paths, corner, hot_cases=True):
     """Characterise the blocks and write the parameter files; returns what the training stage needs.
 
-    With hot_cases false the cold corners skip their 105 C conditions, which only the wake rows use.
+    With hot_cases false (the lane) the cold corners skip their 105 C conditions, which only the
+    wake rows use.
     """
     workdir = Path(workdir)
     settings = corner_settings(corner)
     if not hot_cases:
         settings["hot_cases"] = []
-    runner = Runner(workdir, PARALLEL_RUNS_HOT if settings["hot_cases"] else PARALLEL_RUNS)
+        workers = PARALLEL_RUNS_LANE
+    else:
+        workers = PARALLEL_RUNS_HOT if settings["hot_cases"] else PARALLEL_RUNS
+    runner = Runner(workdir, workers)
     conditions = [("cold" if settings["hot_cases"] else "corner", settings["temp"], None)]
     conditions += [(name, HOT_C, vdd) for name, vdd in settings["hot_cases"]]
 

@@ -9,7 +9,8 @@ DATA_LANES = 8
 CODES = 128
 RATE_FLOOR = 1e-30
 
-SCALARS = ("ui_ps", "settle_ns", "trim_step_mv", "data_path_ps", "strobe_path_ps", "strobe_latency_ps")
+SCALARS = ("ui_ps", "settle_ns", "trim_step_mv", "data_path_ps", "strobe_path_ps", "strobe_latency_ps",
+           "serializer_latency_ps")
 
 
 class ParamsError(ValueError):
@@ -44,6 +45,8 @@ def check_params(params):
         out[key] = _number(params, key)
     if out["ui_ps"] <= 0 or out["trim_step_mv"] <= 0 or out["settle_ns"] < 0:
         raise ParamsError("ui_ps and trim_step_mv must be positive and settle_ns not negative")
+    if out["serializer_latency_ps"] <= 0:
+        raise ParamsError("serializer_latency_ps must be positive")
     if params.get("trim_sign") not in (1, -1):
         raise ParamsError(f"trim_sign is {params.get('trim_sign')!r}, not +1 or -1")
     if params.get("hys_code") not in (0, 1, 2, 3):

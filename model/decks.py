@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
 import codes  # noqa: E402
+import lane  # noqa: E402
 from lane import ARRAY_WIRE_F, DEMUX_CK_PIN_F, GATE_F_PER_FIN, RTL_CLOCK_F, SAMPLER_CK_PIN_F  # noqa: E402
 
 UI = 125e-12
@@ -213,6 +214,49 @@ def paths_deck(paths, vdd, out_file):
     t_end = T0 + (len(PATH_STROBE_BITS) + 1) * UI
     d += benchlib.transient(t_end, TMAX, probes, out_file, "paths")
     return d, probes, t_end
+
+
+# Transmit latency: the lane's divider, serializer, predriver and bridge from four word streams
+
+# Rising and falling edges at each of the four serial positions of a word group, after the
+# group of zeros that the streams hold from the start
+TX_SERIAL = [0, 0, 0, 0] + [1, 0, 1, 0] + [0, 1, 0, 1] + [0, 1, 0, 1]
+TX_TAIL_UI = 4
+TX_CK0 = UI
+# A 3 ps cap moved every latency by under 0.5 ps against the lane's 2 ps at tt, for a quarter less CPU
+TX_TMAX = "3p"
+# The input pair of rx_preamp, eight 2-fin instances a side
+PREAMP_INPUT_F = 16 * GATE_F_PER_FIN
+
+
+def transmit_deck(paths, vdd, out_file):
+    """Word streams launched at the lane's ck2 phase, into the data coil with its neighbours static.
+
+    The supplies and the bridge reference are steady from the operating point, so the bridge
+    carries its full current at the first edge, where the lane's ramped start takes nanoseconds.
+    """
+    t_ck0, t_rstb, t_start = lane.transmit_times(TX_CK0, 0)
+    t_end = t_start + (len(TX_SERIAL) + TX_TAIL_UI) * UI
+    d = header(paths, "Gurd model transmit latency", channel=True)
+    d += SHUNT
+    d += constant_supply("txb", "vdd_txb") + constant_supply("div", "vdd_div") + constant_supply("bench", "vdd_bench")
+    d += lane.transmit_clock(t_ck0, t_rstb, t_end, vdd)
+
+    # The strobe lane's clock pins, its 4:2 pair on ck2 and its 2:1 on ck
+    for node, pins in (("ck2", 2), ("ck2b", 2), ("ck_tx", 1), ("ckb_tx", 1)):
+        d += f"Cstrobe_{node} {node} 0 {pins * lane.TX_MUX_CK_PIN_F:.4e}\n"
+
+    # Data transmitter into its coil, the receive coil loaded by the preamp's input pair
+    d += lane.data_transmitter("td", lane.split_words(TX_SERIAL), t_start, vdd, "vdd_txb", "dcp_hb", "dcn_hb",
+                               ramp=None)
+    d += "Vsense_d dcp_hb dcp 0\nVnsense_d dcn_hb dcn 0\n"
+    d += channel("d", "dcp", "dcn", "rxdp", "rxdn")
+    for node in ("rxdp", "rxdn"):
+        d += f"Cpreamp_{node} {node} 0 {PREAMP_INPUT_F:.4e}\n" + benchlib.wire(node, FRONT)
+
+    probes = ["v(td_ser)", "i(vsense_d)", "i(vnsense_d)"]
+    d += benchlib.transient(t_end, TX_TMAX, probes, out_file, "transmit", method=lane.METHOD, reltol=lane.RELTOL)
+    return d, probes, t_end, t_start
 
 
 # Deskew and strobe lines at three codes, each with its own load

@@ -317,6 +317,65 @@ def path_delays(t, source, target, vdd, t_from, guess):
     return {sign: np.array(values) for sign, values in found.items()}
 
 
+# Transmit latency
+
+def launches(bits, t_start, ui):
+    """Launch time and sign of every change of a serial sequence whose bit n leaves at t_start + n ui."""
+    if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"transmit: {list(bits)!r} is not a sequence of two or more bits")
+    index = [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
+    return (np.array([t_start + n * ui for n in index]),
+            np.array([1 if bits[n] else -1 for n in index]))
+
+
+def edge_latencies(t, wave, level, times, signs, t_from, spread):
+    """Delay from each launch to its crossing of level, as {1: rising, -1: falling} arrays in s.
+
+    The crossings after t_from are matched to the launches in order, so a latency of several UI
+    needs no guess. Each crossing must have its launch's sign, and all latencies must lie within
+    spread of each other, so a lost or added edge fails instead of shifting the match.
+    """
+    t = np.asarray(t, float)
+    wave = np.asarray(wave, float)
+    times = np.asarray(times, float)
+    signs = np.asarray(signs, int)
+    if t.ndim != 1 or t.size < 2 or wave.shape != t.shape or not np.all(np.isfinite(wave)):
+        raise MeasureError("transmit: the waveform is short, not finite or not on the time axis")
+    if times.size == 0 or times.shape != signs.shape or set(signs.tolist()) != {1, -1}:
+        raise MeasureError("transmit: the launches must hold rising and falling edges with a sign each")
+    if np.any(np.diff(times) <= 0) or times[0] < t_from:
+        raise MeasureError("transmit: the launches must rise in time from t_from on")
+
+    # Match the crossings in order
+    found = crossings(t, wave, level)
+    found = found[found > t_from]
+    if found.size < times.size:
+        raise MeasureError(f"transmit: {found.size} crossings of {level:g} after {t_from * 1e12:.0f} ps "
+                           f"for {times.size} launched edges")
+    found = found[:times.size]
+    after = np.interp(found + 1e-12, t, wave) > level
+    if np.any(after != (signs > 0)):
+        first = int(np.flatnonzero(after != (signs > 0))[0])
+        raise MeasureError(f"transmit: crossing {first} at {found[first] * 1e12:.1f} ps has the wrong sign")
+    delays = found - times
+    if np.any(delays <= 0) or np.ptp(delays) > spread:
+        raise MeasureError(f"transmit: latencies of {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps, "
+                           f"not one latency within {spread * 1e12:.0f} ps")
+    return {1: delays[signs > 0], -1: delays[signs < 0]}
+
+
+def coil_current(table, plus, minus, where):
+    """Coil current from the senses at both pins, without the common-mode charge of the coil's plates."""
+    return (column(table, plus, where) - column(table, minus, where)) / 2
+
+
+def transmit_latency(table, name, level, times, signs, t_from, spread):
+    """edge_latencies of one column of a run."""
+    where = f"transmit {name}"
+    return edge_latencies(column(table, "time", where), column(table, name, where), level, times, signs,
+                          t_from, spread)
+
+
 # Delay lines
 
 def line_delay(t, source, target, vdd, t_from, longest=600e-12):

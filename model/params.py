@@ -8,7 +8,7 @@ RECEIVERS = 9
 CODES = 128
 
 SCALARS = ("temp_c", "vdd_v", "ui_ps", "settle_ns", "trim_step_mv", "data_path_ps", "strobe_path_ps",
-           "strobe_latency_ps")
+           "strobe_latency_ps", "serializer_latency_ps", "tx_latency_ps")
 LISTS = {"offset_mv": RECEIVERS, "trip_mv": 4, "deskew_ps": CODES, "strobe_delay_ps": CODES}
 
 

@@ -176,6 +176,7 @@ module host_seq (
   logic        check_valid;
   logic [7:0]  run_found;
   logic [6:0]  run_centre [8];
+  logic [6:0]  strobe_code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) check_valid <= 1'b0;
@@ -191,6 +192,7 @@ module host_seq (
       .code       (sweep_code),
       .pass       (!window_fail[lane] && window_words == 4'd8),
       .min_length (min_run),
+      .target     (strobe_code),
       .found      (run_found[lane]),
       .centre     (run_centre[lane])
     );
@@ -206,7 +208,6 @@ module host_seq (
 
   // Register port
   logic [6:0]  deskew_code [8];
-  logic [6:0]  strobe_code;
   logic [1:0]  hys_code;
   logic        write_access;
   logic [5:0]  index;

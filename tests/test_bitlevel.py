@@ -135,7 +135,8 @@ def test_bad_file_fails(name):
 
 @pytest.mark.parametrize("key, value", [
     ("ber", None), ("trim_sign", 0), ("hys_code", 4), ("ui_ps", "125"), ("settle_ns", math.nan),
-    ("phase_ps", "reversed"), ("ber", "above one"), ("deskew_ps", "short"),
+    ("phase_ps", "reversed"), ("ber", "above one"), ("deskew_ps", "short"), ("serializer_latency_ps", None),
+    ("serializer_latency_ps", 0.0), ("serializer_latency_ps", "417"),
 ])
 def test_bad_field_fails(params, key, value):
     raw = json.loads(NOMINAL.read_text())

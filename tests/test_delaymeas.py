@@ -345,3 +345,14 @@ def test_bench_code_ports(tmp_path):
     netlist.write_text(".subckt rx_sampler d ck ckb qr qf vdd vss\n.ends\n")
     with pytest.raises(BenchError, match="no rx_deskew"):
         delay.code_ports(netlist)
+
+
+def test_bench_code_groups():
+    import delay
+    codes = list(delaymeas.SWEEP_CODES)
+    parts = delay.split_codes(list(reversed(codes)), 3)
+    assert [code for part in parts for code in part] == sorted(codes)
+    assert len(parts) == 3 and max(map(len, parts)) - min(map(len, parts)) <= 1
+    assert parts[-1][-1] == CODES - 1
+    assert delay.split_codes([0, 1], 3) == [[0], [1]]
+    assert delay.last_stop(True) > delay.last_stop(False) == delay.FIRST_STOP

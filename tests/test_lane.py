@@ -9,6 +9,7 @@ import lane
 
 PS = 1e-12
 VDD = 0.7
+SERIALIZER_LATENCY = 417 * PS
 
 
 
@@ -105,7 +106,7 @@ def check_wires(deck, front=()):
 
 
 def test_lane_deck_wires():
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     deck = lane.lane_deck(plan, PATHS, CODES, 80 * PS, lane.PROBES, "lane.txt")
     shared = check_wires(deck, FRONT_NETS)
     # Nets the builder must see between blocks, a check on the parser itself
@@ -113,7 +114,7 @@ def test_lane_deck_wires():
 
 
 def test_lane_deck_wires_caught():
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     deck = lane.lane_deck(plan, PATHS, CODES, 80 * PS, lane.PROBES, "lane.txt")
     deck = re.sub(r"^Cwire_dsin .*\n", "", deck, flags=re.M)
     with pytest.raises(AssertionError, match="dsin"):
@@ -121,7 +122,7 @@ def test_lane_deck_wires_caught():
 
 
 def test_lane_deck_codes():
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     deck = lane.lane_deck(plan, PATHS, CODES, 80 * PS, lane.PROBES, "lane.txt")
     trim = re.search(r"^Xrddac (.*) vdd_rxb rd_iref_dac", deck, flags=re.M).group(1).split()
     assert trim == lane.bl.tied(lane.pins.trim_pins(60), "vdd_rxb").split()
@@ -145,7 +146,7 @@ def serial_wave(plan, t, edge=8 * PS, delay=30 * PS):
 
 
 def test_prbs_window_skips_preamble():
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     t = np.arange(0, plan.t_end, 0.5 * PS)
     start = lane.prbs_window(plan, t, serial_wave(plan, t), VDD)
     first_prbs = plan.t_tx_start + 30 * PS + plan.prbs_start * lane.UI
@@ -154,7 +155,7 @@ def test_prbs_window_skips_preamble():
 
 def test_pulse_after_preamble():
     # Preamble pulses of 20 mV, PRBS pulses of 80 mV: the pulse figure is the PRBS one
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     t = np.arange(0, plan.t_end, 0.5 * PS)
     ser = serial_wave(plan, t)
     first_prbs = plan.t_tx_start + 30 * PS + plan.prbs_start * lane.UI
@@ -169,7 +170,7 @@ def test_pulse_after_preamble():
 
 
 def test_prbs_errors_count_prbs_only():
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     received = list(plan.sent[40:plan.prbs_start + plan.prbs_bits + 8])
     received[10] ^= 1                                        # a preamble bit, not counted
     received[plan.prbs_start - 40 + 5] ^= 1                  # a PRBS bit
@@ -177,8 +178,24 @@ def test_prbs_errors_count_prbs_only():
     assert (errors, bits) == (1, plan.prbs_bits)
 
 
+def test_lane_plans_take_the_serializer_latency():
+    early, late = (lane.lane_plans(VDD, latency)[0] for latency in (400 * PS, 430 * PS))
+    assert late.t_preamble_edge - early.t_preamble_edge == pytest.approx(30 * PS)
+    assert late.t_preamble_edge == pytest.approx(late.t_tx_start + 4 * lane.UI + 430 * PS)
+    shifts = [[shift for _, shift in plan.sequence()["neighbours"]] for plan in (early, late)]
+    np.testing.assert_allclose(np.array(shifts[0]) - np.array(shifts[1]), 30.0)
+
+
+@pytest.mark.parametrize("missing", ["serializer_latency_ps", "strobe_latency_ps"])
+def test_lane_needs_both_latencies_from_the_model(tmp_path, missing):
+    model = {"serializer_latency_ps": 417.0, "strobe_latency_ps": 67.0}
+    del model[missing]
+    with pytest.raises(lane.LaneError, match=missing):
+        lane.run(tmp_path, PATHS, {"vdd": VDD}, CODES, model=model)
+
+
 def test_lane_plans_cover_two_periods():
-    plans = lane.lane_plans(VDD)
+    plans = lane.lane_plans(VDD, SERIALIZER_LATENCY)
     assert len(plans) == 2
     assert all(plan.prbs_bits >= 127 for plan in plans)
     assert plans[0].prbs[:20] != plans[1].prbs[:20]
@@ -263,7 +280,7 @@ def lane_waveforms(plan, path, flip=None):
 
 
 def test_measure_known_lane(tmp_path):
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     lane_waveforms(plan, tmp_path / "lane.txt")
     figures = lane.measure(plan, tmp_path / "lane.txt", VDD)
     assert (figures["errors"], figures["bits"]) == (0, plan.prbs_bits)
@@ -276,14 +293,14 @@ def test_measure_known_lane(tmp_path):
 
 
 def test_measure_counts_a_flipped_bit(tmp_path):
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     lane_waveforms(plan, tmp_path / "lane.txt", flip=plan.prbs_start + 40)
     figures = lane.measure(plan, tmp_path / "lane.txt", VDD)
     assert (figures["errors"], figures["bits"]) == (1, plan.prbs_bits)
 
 
 def test_measure_refuses_garbled_waveform(tmp_path):
-    plan = lane.lane_plans(VDD)[0]
+    plan = lane.lane_plans(VDD, SERIALIZER_LATENCY)[0]
     (tmp_path / "lane.txt").write_text("time v(td_ser)\n0 0\n1e-12 nan\n")
     with pytest.raises(lane.lanemeas.MeasurementError):
         lane.measure(plan, tmp_path / "lane.txt", VDD)

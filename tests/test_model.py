@@ -246,7 +246,7 @@ def valid_params():
         "offset_mv": [0.0] * 9, "trim_step_mv": 2.0, "trim_sign": 1, "trip_mv": [14.5, 22.5, 31.5, 40.4],
         "hys_code": 1, "deskew_ps": [2.0 * k for k in range(128)], "strobe_delay_ps": [2.0 * k for k in range(128)],
         "data_path_ps": 244.0, "strobe_path_ps": 252.0, "phase_ps": [float(p) for p in range(125)],
-        "ber": [0.5] * 125, "strobe_latency_ps": 60.0,
+        "ber": [0.5] * 125, "strobe_latency_ps": 60.0, "serializer_latency_ps": 417.0, "tx_latency_ps": 460.0,
     }
 
 
@@ -262,7 +262,8 @@ def test_bad_parameter_files_fail(name):
 
 
 @pytest.mark.parametrize("key, value", [("deskew_ps", [0.0] * 127), ("trim_sign", 0), ("hys_code", 4),
-                                        ("settle_ns", float("nan")), ("ber", [1.5] * 125), ("trip_mv", "22")])
+                                        ("settle_ns", float("nan")), ("ber", [1.5] * 125), ("trip_mv", "22"),
+                                        ("serializer_latency_ps", "417"), ("tx_latency_ps", None)])
 def test_garbled_fields_fail(tmp_path, key, value):
     broken = valid_params()
     broken[key] = value
@@ -270,6 +271,14 @@ def test_garbled_fields_fail(tmp_path, key, value):
     path.write_text(json.dumps(broken))
     with pytest.raises(params.ParamsError):
         params.read(path)
+
+
+@pytest.mark.parametrize("key", ["serializer_latency_ps", "tx_latency_ps"])
+def test_missing_transmit_latency_fails(tmp_path, key):
+    broken = valid_params()
+    del broken[key]
+    with pytest.raises(params.ParamsError, match=key):
+        params.write(broken, tmp_path / "params.json")
 
 
 # Phase and prediction

@@ -118,9 +118,9 @@ def test_lane_spread_is_that_of_the_narrower_eye(widths):
 def test_lane_measures_the_transition_spread(tmp_path):
     # Rising data edges at the sampler input come 6 ps late. The known lane has 1 ps of its own spread,
     # where its 8-sample edges put the rising crossing one sample after the falling one.
-    from test_lane import lane_waveforms
+    from test_lane import SERIALIZER_LATENCY, lane_waveforms
 
-    plan = lane.lane_plans(0.7)[0]
+    plan = lane.lane_plans(0.7, SERIALIZER_LATENCY)[0]
     path = tmp_path / "lane.txt"
     lane_waveforms(plan, path)
     base = lane.measure(plan, path, 0.7)

@@ -5,7 +5,7 @@ import random
 import re
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import First, RisingEdge, Timer
 
 import harness
 from harness import ACTIVE, HALT, IDLE, Bench, Checks, log
@@ -15,6 +15,15 @@ from codes import deskew_pins, trim_pins
 PARAMS = os.environ.get("GURD_PARAMS", str(harness.ROOT / "tests/cases/model/params_nominal.json"))
 TRAINING_LIMIT_US = 20.0
 WAKE_LIMIT_CLOCKS = 64
+
+# An eight-word window of 128 bits passes more often than not below this error rate
+WINDOW_RATE = 1 - 0.5 ** (1 / 128)
+CENTRE_TOLERANCE = 3
+
+# Slow both delay lines by 30%, so that 128 codes span 2.6 UI and hold two whole passing runs, and
+# skew the bits so that on six of them the run nearest the strobe code is not the one nearest mid-range
+SLOW_LINE = 1.3
+SLOW_LINE_SKEW_PS = (0.0, -40.0, -56.0, 0.0, -48.0, -64.0, -32.0, -56.0)
 
 
 async def trained_bench(dut, seed=1, offsets=None, strobe=True):
@@ -28,6 +37,39 @@ async def trained_bench(dut, seed=1, offsets=None, strobe=True):
     dut.strobe_present.value = int(strobe)
     status, elapsed = await bench.train()
     return bench, status, elapsed
+
+
+def passing_runs(params, strobe, skew_ps=0.0, min_length=8):
+    """Runs of deskew codes whose window passes on the model, as (start, last, whole)."""
+    passes = [bitlevel.error_rate(params, bitlevel.sampling_phase(params, code, strobe, skew_ps)[0]) < WINDOW_RATE
+              for code in range(bitlevel.CODES)]
+    runs = []
+    start = None
+    for code, passed in enumerate(passes + [False]):
+        if passed and start is None:
+            start = code
+        elif not passed and start is not None:
+            if code - start >= min_length:
+                runs.append((start, code - 1, start > 0 and code < bitlevel.CODES))
+            start = None
+    return runs
+
+
+def centring_code(runs, strobe):
+    """Centre of the whole run nearest the strobe code, the earlier on a tie, or of a cut-off run if none is whole."""
+    candidates = [run for run in runs if run[2]] or runs
+    if not candidates:
+        return None
+    start, last, _ = min(candidates, key=lambda run: abs(run[0] + run[1] - 2 * strobe))
+    return (start + last) // 2
+
+
+def mid_range_code(runs):
+    """Centre of the run nearest mid-range, the rule that the strobe code replaced."""
+    if not runs:
+        return None
+    start, last, _ = min(runs, key=lambda run: abs(run[0] + run[1] - 127))
+    return (start + last) // 2
 
 
 def expected_trim(bench, receiver):
@@ -48,11 +90,19 @@ async def check_training(bench, checks, status, elapsed, skip_trim=()):
         checks.check(f"trim {receiver}", registers["trim"][receiver] == code and not flagged
                      and not registers["trim_flags"] >> receiver & 1,
                      f"code {registers['trim'][receiver]}, model trips {rising} and {falling}, midpoint {code}")
+    min_run = await bench.read(harness.MIN_RUN)
     for lane in range(8):
-        phase, _ = bitlevel.sampling_phase(bench.params, registers["deskew"][lane], registers["strobe"])
+        code = registers["deskew"][lane]
+        phase, _ = bitlevel.sampling_phase(bench.params, code, registers["strobe"], bench.skew_ps[lane])
         rate = bitlevel.error_rate(bench.params, phase)
         checks.check(f"deskew {lane}", rate <= 1e-12 and not registers["deskew_flags"] >> lane & 1,
-                     f"code {registers['deskew'][lane]}, phase {phase:.1f} ps, model rate {rate:.1e}")
+                     f"code {code}, phase {phase:.1f} ps, model rate {rate:.1e}")
+
+        # Check the run kept against the model's runs
+        runs = passing_runs(bench.params, registers["strobe"], bench.skew_ps[lane], min_run)
+        expected = centring_code(runs, registers["strobe"])
+        checks.check(f"deskew run {lane}", expected is not None and abs(code - expected) <= CENTRE_TOLERANCE,
+                     f"code {code}, model centre {expected} for strobe code {registers['strobe']}, runs {runs}")
     return registers
 
 
@@ -239,6 +289,42 @@ async def offset_out_of_range(dut):
 
 
 @cocotb.test()
+async def deskew_two_runs(dut):
+    """Two whole passing runs a bit, the one nearest the strobe code kept, the slips taken up by the aligner."""
+    checks = Checks("deskew_two_runs")
+    params = bitlevel.load_params(PARAMS)
+    for key in ("deskew_ps", "strobe_delay_ps"):
+        params[key] = [SLOW_LINE * delay for delay in params[key]]
+    bench = Bench(dut, params, seed=9)
+    bench.skew_ps = list(SLOW_LINE_SKEW_PS)
+    await bench.start()
+    status, elapsed = await bench.train()
+    registers = await check_training(bench, checks, status, elapsed)
+    log(f"deskew_two_runs: deskew {registers['deskew']}, strobe {registers['strobe']}")
+
+    # Confirm that the case tells the two rules apart
+    apart = []
+    for lane in range(8):
+        runs = passing_runs(params, registers["strobe"], bench.skew_ps[lane])
+        if sum(whole for _, _, whole in runs) >= 2 and mid_range_code(runs) != centring_code(runs, registers["strobe"]):
+            apart.append(lane)
+    checks.check("bits with two whole runs", len(apart) >= 4, f"mid-range keeps another run on bits {apart}")
+
+    # Compare words across bits that sample one UI apart
+    shifts = [bitlevel.sampling_phase(params, registers["deskew"][lane], registers["strobe"],
+                                      bench.skew_ps[lane])[1] for lane in range(8)]
+    checks.check("bits a UI apart", len(set(shifts)) > 1, f"sampling shifts {shifts} UI")
+    await check_traffic(bench, checks, "first burst")
+    status = await bench.idle()
+    checks.check("idle", status["state"] == IDLE and not bench.take_errors(), f"status {status}")
+    status, clocks = await bench.wake()
+    checks.check("wake", status["state"] == ACTIVE and clocks is not None and clocks <= WAKE_LIMIT_CLOCKS,
+                 f"{clocks} word clocks, status {status}")
+    await check_traffic(bench, checks, "after wake")
+    checks.finish()
+
+
+@cocotb.test()
 async def strobe_missing(dut):
     """A strobe that never arrives ends the gate search by its time-out."""
     checks = Checks("strobe_missing")
@@ -282,10 +368,14 @@ async def wake_timeout(dut):
     checks.check("trained", status["state"] == ACTIVE, f"status {status}")
     await bench.idle()
 
-    # Restore the strobe after the first attempt has timed out
+    # Restore the strobe as the retry starts
+    # A fixed restore time passed or failed by half a nanosecond with the bits' whole-UI shifts, so
+    # the case waits for the sequencer's retry flag, which rises when the first attempt times out.
     dut.strobe_present.value = 0
     waking = cocotb.start_soon(bench.wake())
-    await Timer(130, unit="ns")
+    retry = dut.u_host.u_seq.wake_retry
+    await First(RisingEdge(retry), Timer(600, unit="ns"))
+    checks.check("first attempt timed out", retry.value == 1, "no retry within 600 ns of the wake request")
     dut.strobe_present.value = 1
     status, clocks = await waking
     await bench.traffic(24)

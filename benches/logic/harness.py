@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import bitlevel  # noqa: E402
 
-# Transmit mux stages ahead of the coil, added to the strobe's latency. The testbench needs at
-# least this much, so that a strobe edge never arrives before the data bits it samples are recorded.
-TX_STAGES_PS = 500
+# Keep the strobe at least two UI behind its word launch. The testbench records each bit at its
+# launch, so a lane that samples the bit one UI after the strobe's own needs the strobe more than
+# one UI late, and apply_lanes stops the case if a lane samples further ahead.
+STROBE_DELAY_FLOOR_PS = 250
 
 # Register addresses
 CTRL, STATUS, TRIM_FLAGS, DESKEW_FLAGS = 0x00, 0x04, 0x08, 0x0C
@@ -173,9 +174,13 @@ class Bench:
 
     # Model of the receivers
 
+    def strobe_delay(self):
+        """Word launch to the strobe comparator's output in whole ps: the serializer, then coil to comparator."""
+        delay = self.params["serializer_latency_ps"] + self.params["strobe_latency_ps"] + self.strobe_extra_ps
+        return max(int(round(delay)), STROBE_DELAY_FLOOR_PS)
+
     def apply_strobe(self):
-        delay = TX_STAGES_PS + self.params["strobe_latency_ps"] + self.strobe_extra_ps
-        self.dut.strobe_delay.value = max(int(round(delay)), TX_STAGES_PS)
+        self.dut.strobe_delay.value = self.strobe_delay()
 
     def lane_phase(self, lane):
         return bitlevel.sampling_phase(self.params, self.codes["deskew"][lane], self.codes["strobe"],
@@ -186,6 +191,9 @@ class Bench:
         rates = 0
         for lane in range(bitlevel.DATA_LANES):
             phase, shift = self.lane_phase(lane)
+            if shift * self.params["ui_ps"] >= self.strobe_delay():
+                raise RuntimeError(f"lane {lane} samples {shift} UI ahead of a strobe {self.strobe_delay()} ps "
+                                   "after its launch, before that bit is recorded")
             rate = bitlevel.error_rate(self.params, phase)
             shifts |= (shift & 0xFF) << (8 * lane)
             rates |= bitlevel.rate_threshold(rate) << (32 * lane)

@@ -67,19 +67,21 @@ ports, sideband commands and registers. `mem_phy` on the memory die serialises 1
 `host_phy` on the host die trains the receivers and rebuilds the words. After reset it waits the bias
 settle time, trims the offset of all nine receivers at once through the quiet coils, finds the strobe
 gate opening by counting gated strobe edges through rx_div2, centres each bit's deskew with the
-self-synchronising PRBS7 checker (the passing run whose centre is nearest mid-range), and aligns the
-eight bits' words on the sync word. A receiver whose trip is not found keeps its end code and sets its
-flag, and a strobe that never arrives ends the gate search by time-out. Idle is entered only after
-the last word has been written and read. The gate then closes at a word boundary and both FIFO
-pointers are reset together. A wake sends 64 UI of preamble and the sync word, and the aligner locks
-again, with a time-out and one retry.
+self-synchronising PRBS7 checker (the whole passing run whose centre is nearest the strobe delay
+code, so that the data and strobe lines drift together), and aligns the eight bits' words on the sync
+word, which takes up the whole-UI slips between bits. A receiver whose trip is not found keeps its
+end code and sets its flag, and a strobe that never arrives ends the gate search by time-out. Idle is
+entered only after the last word has been written and read. The gate then closes at a word boundary
+and both FIFO pointers are reset together. A wake sends 64 UI of preamble and the sync word, and the
+aligner locks again, with a time-out and one retry.
 
 The logic bench (`make logic`) runs the RTL under cocotb on Icarus against the bit-level model
-(`model/bitlevel.py`) with hand-written nominal parameters (`tests/cases/model/params_nominal.json`).
-Its nine cases are training from reset, 100 wakes at random strobe phase, PRBS7 words compared across
-idle entry, bits one UI apart at all 16 word boundaries, a receiver offset beyond the DAC's range, a
-missing strobe, a late sideband, a wake time-out with retry, and the reset test, which fails on any
-unknown output.
+(`model/bitlevel.py`) with hand-written nominal parameters (`tests/cases/model/params_nominal.json`),
+whose serializer latency alone is the model bench's tt figure.
+Its ten cases are training from reset, 100 wakes at random strobe phase, PRBS7 words compared across
+idle entry, bits one UI apart at all 16 word boundaries, a receiver offset beyond the DAC's range,
+two whole deskew runs on slow delay lines, a missing strobe, a late sideband, a wake time-out with
+retry, and the reset test, which fails on any unknown output.
 
 ## Model
 
@@ -87,8 +89,9 @@ The model in `model/` takes its parameters from short transistor decks at the co
 current and both reversal edges, the channel network, the preamp's gain and bandwidth (the ac gain
 checked against a dc run of the same deck), the comparator's rising and falling trips at all four
 hysteresis codes, its dynamic trips and its delay against overdrive, the deskew and strobe line
-steps, the sampler's aperture, the settle time after `en`, and the data and strobe path delays
-through both receive chains. It builds pulse responses of both signs for the victim and its two
+steps, the sampler's aperture, the settle time after `en`, the data and strobe path delays
+through both receive chains, and the transmit latency from a word launch to the serializer output
+and to the coil current's zero. It builds pulse responses of both signs for the victim and its two
 neighbours, and a statistical eye with 1.5 ps rms random jitter, 2 mV rms noise at the preamp input
 and a residual offset of 8 mV in both signs. The error rate at each sampling phase adds the timing
 term and the two amplitude terms of a hysteresis receiver, and the eye width at 1e-12 is zero if the
@@ -101,6 +104,18 @@ not flip on 1.2 times the pulse is not usable. The code in use has the best wors
 the 8 mV bound, or, where no code has a positive one, the best for a die without offset, which is the
 die that the logic trains and the lane simulates. The front-end deck and the delay fit run at the
 code in use.
+
+The logic testbench delays each strobe edge from its word launch by the model's serializer latency
+and strobe latency (from the serial edge to the strobe comparator's output), and the transistor lane
+places its gate opening and the model's bit sequence with the same two figures. The tx_mux2 stages
+retime the words on the transmit clocks, so the serializer latency is set by the clock edges and the
+stages' clock-to-output delays, and it moves little with the corner. From the schematic (model
+bench, `signoff sim signoff/gurd.toml model --corner tt` and `--corner ss_cold` during this change)
+it is 417.3 ps at tt and 426.0 ps at ss_cold (430.5 ps in the 105 C condition), and the latency to
+the coil current's zero is 460.5 and 474.0 ps. Rising and falling edges agree within 0.6 ps at both
+corners. The bridge's delay from the serializer's own edges is within 0.5 ps of its delay from the
+front-end deck's bench-driven edges (43.2 and 43.5 ps at tt), so the serializer latency and the
+strobe latency, which starts at a bench-driven edge, add up.
 
 `benches/readpath.py` serves two benches. As `model` it characterises the blocks, builds the model,
 trains the RTL on it (`python3 -m model.train`) and wakes it, and at ss_cold and ff_cold it also wakes

@@ -74,7 +74,7 @@ once the gate has closed. The divider therefore never sees a runt.
 | 0x10 | HYS | RW | 3 | hysteresis code, 3 at every corner of the model |
 | 0x14 | SETTLE | RW | 10 | bias settle time in word clocks |
 | 0x18 | GATE | RW | 4 | gate opening in word clocks after the command |
-| 0x1C | STROBE | RW | 31 | strobe delay code |
+| 0x1C | STROBE | RW | 31 | strobe delay code, also the target of deskew centring |
 | 0x20 | TRAIN_CLOCKS | R | 0 | word clocks of the last training |
 | 0x24 | WAKE_CLOCKS | R | 0 | word clocks from the last wake request to lock |
 | 0x28 | MIN_RUN | RW | 8 | shortest passing deskew run kept |
@@ -95,8 +95,17 @@ its own time-out, and the whole is bounded at 10,000 word clocks (20 us).
 | Bias settle | `rx_en` on, ON command, wait SETTLE | |
 | Offset trim | all nine codes from 0, one step every four clocks, up to the rising trip, then down to the falling trip; the midpoint rounded up is kept | 1,000 clocks |
 | Gate search | one BURST per setting 0 to 15; a setting passes with 13 to 21 gated ck2 edges; the centre of the passing run is kept, rounded up | 1,000 clocks |
-| Deskew centring | PRBS stream; all eight codes 0 to 127 together, eight words checked per code by the self-synchronising checker; the run of at least MIN_RUN codes whose centre is nearest 63.5 is kept | 2,500 clocks |
+| Deskew centring | PRBS stream; all eight codes 0 to 127 together, eight words checked per code by the self-synchronising checker; of the runs of at least MIN_RUN codes that fail on both sides, the one whose centre is nearest the STROBE code is kept, the lower one on a tie, with its centre rounded down | 2,500 clocks |
 | Word alignment | DATA command, gate at its trained time, each bit locks on the sync word, then early bits wait whole words until all eight sync words leave together | 40 clocks, one retry |
+
+Deskew centring aims at the strobe delay code because the strobe line is the same rx_deskew cell
+with a small fixed offset, so a data line near that code drifts with the strobe line over
+temperature. The passing runs repeat every UI, and the run nearest mid-range could leave the data
+line up to 1.5 UI slower than the strobe line. The word aligner takes up the whole-UI slips between
+bits that the nearest run can bring. A run that reaches code 0 or code 127 is cut off by the sweep,
+so its centre is not its eye's centre. Such a run is kept only if no run fails on both sides, and a
+deskew range of at least 1.7 UI always holds one that does. With the strobe code near half a UI, the
+run cut off at code 0 is often the nearest one.
 
 A receiver whose trip is not found keeps its end code and sets its TRIM_FLAGS bit. A strobe that
 never passes ends the gate search at its time-out with STATUS bit 6 set, and the sequencer halts.
@@ -121,11 +130,12 @@ synthesise it with `yosys -p "read_slang rtl/*.sv --top mem_phy; synth -top mem_
 | Case | What it checks |
 |---|---|
 | reset | every output of both sides is 0 or 1 in reset, at release and after it |
-| training | codes against the model's trip codes and error rate, pin decode against the cells' pin tables, traffic, error counters with errors on one bit |
+| training | codes against the model's trip codes and error rate, each deskew code within 3 codes of the centre of the model's run that the rule keeps, pin decode against the cells' pin tables, traffic, error counters with errors on one bit |
 | wakes | 100 idle and wake cycles at random strobe phase, each within 64 word clocks with every word once |
 | idle_entry | PRBS7 words compared across six idle entries, both FIFO pointers at zero, nothing read while idle |
 | word_boundaries | bits one UI apart moved over all 16 bit positions of a word, words compared across bits |
 | offset_out_of_range | offsets of +150 and -150 mV flagged with their end codes, the other bits trained |
+| deskew_two_runs | both delay lines 30% slower, so that two whole runs pass, and bits skewed so that on six of them the run nearest mid-range is the other one; deskew codes against the rule, bits one UI apart, words compared across bits before and after a wake |
 | strobe_missing | gate search ends at its time-out with its status set, no word delivered |
 | sideband_late | training with the sideband one clock late, then wakes two clocks late and on time |
 | wake_timeout | a wake retried once after a missed strobe, and a wake that fails |
