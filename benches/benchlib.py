@@ -148,8 +148,9 @@ def supply(name, node, ramp=300e-12):
 
 
 def iref(name, node, supply, ramp=300e-12):
-    """20 uA reference into node, ramped with the supplies."""
-    return (f"Iref_{name} {supply} {node} pwl(0 0 {ramp:.3e} 20u)\n"
+    """20 uA reference into node, ramped with the supplies, or steady from the start if ramp is None."""
+    source = "dc 20u" if ramp is None else f"pwl(0 0 {ramp:.3e} 20u)"
+    return (f"Iref_{name} {supply} {node} {source}\n"
             f"Rref_{name} {supply} {node} 100k\n")
 
 

@@ -92,13 +92,9 @@ def receiver(prefix, inp, inn, trim_code, hys_code, supply, out_q, out_qb):
 
 def bridge(prefix, serial, supply, coilp, coiln, ramp=RAMP):
     """Predriver and H-bridge from a serial stream, the reference steady from the start if ramp is None."""
-    if ramp is None:
-        reference = f"Iref_{prefix}hb {supply} {prefix}_iref dc 20u\nRref_{prefix}hb {supply} {prefix}_iref 100k\n"
-    else:
-        reference = bl.iref(f"{prefix}hb", f"{prefix}_iref", supply, ramp)
     return (
         f"X{prefix}pd {serial} {supply} {prefix}_p {prefix}_n {supply} 0 tx_predrv\n"
-        + reference
+        + bl.iref(f"{prefix}hb", f"{prefix}_iref", supply, ramp)
         + f"X{prefix}hb {prefix}_p {prefix}_n {supply} {prefix}_iref {coilp} {coiln} {supply} 0 tx_hbridge\n"
         + joins([serial, f"{prefix}_p", f"{prefix}_n", coilp, coiln])
     )
