@@ -388,6 +388,17 @@ CI over its budget with the dynamic trips
    minutes for the model bench and 60 for the lane. The planted model fault also reruns the model
    bench at all five corners in the faults stage.
 
+   The clean-clone run of commit 38ce243 took 57.3 minutes (spec 2636 s, faults 677 s). The delay
+   bench's three decks and the logic bench's three simulations shortened those benches alone, and
+   the lane's characterisation now runs four ngspice at a time, which took 8.2 minutes of wall time
+   for the ff_cold lane against 13.5 before. At the start of CI, though, the four delay benches still
+   took 7 minutes among about 25 ngspice processes on eight cores, so the fast-corner lanes still
+   started 9 minutes in. The benches of the spec stage printed 17,460 CPU s between them, 36
+   minutes of eight cores, before the channel extractions and the RTL training runs, and a lane at
+   ss_hot that trains would add about 2,500 CPU s, so the budget is not reached by scheduling. The faults stage is set by the planted model fault, which
+   reruns the model bench at all five corners (ff_cold with three conditions) although signoff then
+   finds that it can catch nothing while wake fails at ss_hot.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and
@@ -541,6 +552,14 @@ Deskew run cut off at code 0
    centre of the model's eye at 1e-12 (23 to 112 ps). The deskew run now prefers a run that fails on
    both sides and keeps a cut-off run only if no whole run passes. On the same model it trains to
    codes 63 and 64, within 1 ps of the eye's centre.
+
+Wake time-out case on a half-nanosecond edge
+   The wake_timeout case restored the strobe 130 ns after the wake request, which has to fall after
+   the first attempt's time-out and early enough for the retry to lock. A sweep of that time on a
+   copy passed up to 130.0 ns and failed at 130.5 ns with every bit at a shift of -1 UI, and failed
+   at 130.0 ns with every bit at shift 0, so a change of the trained shifts alone could fail the
+   case. The case now restores the strobe on the rising edge of the sequencer's retry flag and
+   checks that the flag rose.
 
 Logic bench near its time limit
    The nine cases ran in one Icarus simulation of about 110 s alone and 250 s beside the lanes in a

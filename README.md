@@ -128,7 +128,7 @@ hold margins of both at the logic's codes.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit 2fb88ff on a clean clone, at the
+Every figure in the table below comes from the `.ci/run` of commit 38ce243 on a clean clone, at the
 five corners of `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated
 wire loads in ngspice (no extracted layout). Model figures come from the model built from block
 simulations at the same corner. The lane runs two decks side by side, each with a 64 UI preamble and
@@ -148,11 +148,11 @@ its row and stands in `signoff/pending`.
 | strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | not run, unmet | 0.059 | 0.033 | 0.029 |
 | setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | not run | 68 / 53 | 64 / 56 | 61 / 54 |
 | model setup / hold at the same codes (ps) | model and schematic | 67 / 55 | not run | 71 / 52 | 67 / 55 | 65 / 55 |
-| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.7 | not run | 4.2 / 2.3 | 5.3 / 2.4 | 9.5 / 4.5 |
-| model against transistors, height (%) | model and schematic | 4.5 | not run, unmet | 7.4 | 3.8 | 4.7 |
-| model against transistors, width (%) | model and schematic | 2.0 | not run, unmet | 1.6 | 2.4 | 4.3 |
+| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.8 | not run | 4.2 / 2.2 | 5.3 / 2.2 | 9.5 / 4.5 |
+| model against transistors, height (%) | model and schematic | 1.7 | not run, unmet | 7.1 | 3.3 | 3.1 |
+| model against transistors, width (%) | model and schematic | 1.8 | not run, unmet | 1.6 | 2.6 | 4.3 |
 | energy (pJ/bit) | schematic, 256 bits | 0.629 | not run | 0.559 | 0.702 | 0.711 |
-| CPU s per simulated UI | lane decks | 5.26 | not run | 5.04 | 6.68 | 5.34 |
+| CPU s per simulated UI | lane decks | 4.90 | not run | 4.63 | 6.34 | 5.08 |
 | model eye width at 1e-12 (UI) | model | 0.72 | 0, unmet | 0, unmet | 0, unmet | 0.68 |
 | hysteresis code in use | model | 3 | 2 | 2 | 3 | 3 |
 | false-flip / missed-pulse margin (mV) | model | 16.5 / 16.9 | 8.4 / -10.4 | 7.2 / 5.1 | 2.8 / 33.3 | 18.3 / 25.1 |
@@ -168,6 +168,7 @@ its row and stands in `signoff/pending`.
 | wake hot with cold codes (word clocks) | model | not applicable | not applicable | fails | 16 | not applicable |
 | hot error rate at the cold codes (log10) | model | not applicable | not applicable | -0.30, unmet | -18.9 | not applicable |
 | data deskew code / strobe code | model | 63 / 31 | not trained | 59 / 31 | 68 / 31 | 65 / 31 |
+| serializer latency / to the coil current's zero (ps) | schematic | 417 / 460 | 430 / 482 | 426 / 474 | 409 / 447 | 412 / 453 |
 | deskew step (ps) | schematic, 22 codes | not held | 2.93 | 2.74 | 2.23 | 2.46 |
 | deskew range (ps) | schematic, 22 codes | not held | 324 | 294 | 226 | 251 |
 
@@ -182,8 +183,8 @@ end's repairs for these three corners are listed in `signoff/pending`. At ss_col
 model bench also wakes the logic at 105 C with the codes trained cold (at ff_cold also at 0.70 V);
 at ss_cold the 105 C model is closed like ss_hot, so that wake fails. The delay rows are held at ss
 (step) and ff (range), so the delay bench does not run at tt. It simulates 22 codes of each line and
-builds the rest. The logic bench (`make logic`) runs nine cases on the bit-level model with
-hand-written nominal parameters and gave 0 failures in 9 cases in the same run.
+builds the rest. The logic bench (`make logic`) runs ten cases on the bit-level model with
+hand-written nominal parameters and gave 0 failures in 10 cases in the same run.
 
 The offset rows stand in `signoff/pending`, because CI does not run the offset bench (`make offset`,
 50 seeds with 10 mV sigma on every transistor of the preamp, trim DAC and comparator, about 30 CPU
@@ -219,13 +220,14 @@ pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet r
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 5.0 to 6.7 CPU s a simulated UI in this run, with the lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 61.8 minutes of wall time (spec 2773 s,
-faults 804 s), over the 50-minute budget. The model stage of every lane and model bench grew with the
-dynamic trips, and the overrun stands in `signoff/pending` with the cuts to try. That run's verdict
-was SIGNOFF FAIL, because the planted model fault aims at the wake row, which now fails at ss_hot
-without the fault. The fault is listed in `signoff/pending` for that reason, after which every failure
-of the run is listed there.
+The lane decks cost 4.6 to 6.3 CPU s a simulated UI in this run, with the lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 57.3 minutes of wall time (spec 2636 s,
+faults 677 s), over the 50-minute budget. The model stage of every lane and model bench grew with the
+dynamic trips, and the planted model fault reruns the model bench at all five corners although it
+can catch nothing while wake fails at ss_hot. The overrun stands in `signoff/pending` with the cuts
+still open. The run's last line was `SIGNOFF OPEN gurd (not signed off): 1 passed; open: spec,
+faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every failure in it is
+listed in `signoff/pending`.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
