@@ -227,6 +227,20 @@ Offset folds by dc sweeps cost more than the ramps
    (133.1 to 133.3 mV against about 133.1 mV with the ramp lag taken off). The bench stays outside
    CI until a crossing costs far less or a seed needs far fewer of them.
 
+Many seeds in one deck cost as much
+   A second trial towards CI (at tt, not kept in the project) put ten seeds' receivers side by side
+   in one transient deck, each with its own copies of the three cells and their own threshold draws,
+   all following one decoded trim code. Every seed's rising and falling trip codes came out, and
+   seed 0 gave 87 and 50 alone and among the ten, so the copies do not interact. The cost stays set
+   by the 5 ps step cap, about 220 time points a simulated ns whatever the number of flips, and the
+   cost of a point grows a little faster than the instance count: one seed took 43 CPU s for the
+   67.75 ns staircase up and down at 0.25 ns a code, ten seeds 623 CPU s. At 0.25 ns a code the trim
+   DAC has not settled (its switch gates charge slowly through 30 kOhm), and 8 of the 10 seeds moved
+   by 1 or 2 codes at 2 ns a code, so a fast staircase reads the window too wide. Windows of five
+   codes around each seed's trips at 2 ns a code cost 148 CPU s for ten seeds. Fifty seeds would
+   need about 740 to 1,000 CPU s for the settled windows alone, before the placing pass and the
+   residual ramp, against the 300 CPU s that CI can carry, so the offset bench stays outside CI.
+
 Hysteresis shrank when hot
    The model bench found no hysteresis code whose false-flip margin cleared 7 sigma at ss_hot: code
    3 gave 32.5 mV at ss_hot against 49.4 mV at ff_cold (input-referred), and the eye at 1e-12 was
