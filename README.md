@@ -223,7 +223,7 @@ through the coil's plate capacitance. The model carries that transistor figure.
 The lane decks cost 4.6 to 6.3 CPU s a simulated UI in this run, with the lanes and the other
 benches sharing eight cores, and the whole `.ci/run` took 57.3 minutes of wall time (spec 2636 s,
 faults 677 s), over the 50-minute budget. A later run of the same code (commit 28ada28) on the same
-machine took 68.7 minutes (spec 3222 s, faults 731 s) with every figure of the table unchanged,
+machine took 68.7 minutes (spec 3222 s, faults 731 s) with every figure of the table but the CPU unchanged,
 because its lane decks cost 5.7 to 7.8 CPU s a UI. The model stage of every lane and model bench grew with the
 dynamic trips, and the planted model fault reruns the model bench at all five corners although it
 can catch nothing while wake fails at ss_hot. The overrun stands in `signoff/pending` with the cuts
