@@ -561,7 +561,7 @@ Deskew run cut off at code 0
    that starts at code 0 on every bit. The strobe code of 31 delays the strobe by about half a UI,
    so the eye centres fall near codes 0 and 62, and the sweep cuts the lower run off at code 0. That
    run's centre lies above its eye's centre, nearer the strobe code. On the tt model of the model
-   bench run of this change (``signoff sim signoff/gurd.toml model --corner tt``, model figures) the
+   bench run on the code of commit 38ce243 (``signoff sim signoff/gurd.toml model --corner tt``, model figures) the
    logic trained to code 13, which samples 44.4 ps after the data transition, 23 ps before the
    centre of the model's eye at 1e-12 (23 to 112 ps). The deskew run now prefers a run that fails on
    both sides and keeps a cut-off run only if no whole run passes. On the same model it trains to

@@ -409,7 +409,7 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
        rate at the cold codes is held by its own row.
      - Logic case ``deskew_two_runs`` (both delay lines 30% slower, so two whole runs pass, with six
        bits on which the run nearest mid-range is the other one) and the ``deskew run`` checks of
-       ``training`` and ``offset_out_of_range``. In the logic bench run of this change, the
+       ``training`` and ``offset_out_of_range``. In the logic bench run on the code of commit 38ce243, the
        mid-range rule put back failed 7 checks of ``deskew_two_runs``, and the rule without the
        preference for whole runs failed the run checks of all three cases. Project row
        ``hot_wake_ber``.

@@ -110,7 +110,7 @@ and strobe latency (from the serial edge to the strobe comparator's output), and
 places its gate opening and the model's bit sequence with the same two figures. The tx_mux2 stages
 retime the words on the transmit clocks, so the serializer latency is set by the clock edges and the
 stages' clock-to-output delays, and it moves little with the corner. From the schematic (model
-bench, `signoff sim signoff/gurd.toml model --corner tt` and `--corner ss_cold` during this change)
+bench, `signoff sim signoff/gurd.toml model --corner tt` and `--corner ss_cold` on the code of commit 38ce243)
 it is 417.3 ps at tt and 426.0 ps at ss_cold (430.5 ps in the 105 C condition), and the latency to
 the coil current's zero is 460.5 and 474.0 ps. Rising and falling edges agree within 0.6 ps at both
 corners. The bridge's delay from the serializer's own edges is within 0.5 ps of its delay from the
