@@ -92,8 +92,9 @@ def main(argv):
             return 0
 
         # Run the transistor lane at the logic's codes and compare
+        # The lane runs on the channel that the model stage extracted at this corner
         params = models["corner"]
-        figures = lane.run(settings["workdir"], paths, settings, codes, model=params)
+        figures = lane.run(settings["workdir"], dict(paths, channel=result["channel"]), settings, codes, model=params)
         sequences = figures.pop("sequences")
         figures.update(compare(params, codes, sequences, figures))
         bl.print_figures(figures)

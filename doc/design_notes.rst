@@ -413,6 +413,25 @@ CI over its budget with the dynamic trips
    reruns the model bench at all five corners (ff_cold with three conditions) although signoff then
    finds that it can catch nothing while wake fails at ss_hot.
 
+The same decks run by two benches
+   The lane and the model bench at one corner characterise the blocks with the same decks, and a
+   cold corner's 105 C condition is the hot corner's own condition: in the clean-clone run of
+   commit 28ada28 the decks of the tt lane's model stage equalled the tt model bench's line for
+   line once the folder paths were set aside, and ss_cold's 105 C header differed from ss_hot's
+   only in its comment line. About 4,300 of the spec stage's CPU seconds went to runs made twice.
+   The fast-corner lanes also started 11 and 15 minutes in, behind the model benches of their
+   corners, and then spent about 10 minutes on the characterisation those benches had just run.
+   The model bench's runs now go through a store in ``build/deck_cache`` (``benches/deckcache.py``)
+   keyed by the deck with every included file replaced by its own key, whole-line comments
+   dropped and the output files named by their order, with the ngspice version and the device model
+   library that ``.spiceinit`` loads. A run is stored only after the bench's checks of a clean run
+   have passed, and a second bench that asks for the same key waits on a file lock and reads the
+   stored log and tables. Each bench prints ``cpu_s_read_back`` and ``runs_read_back`` beside its
+   own CPU. Run in turn, the ss_hot lane and then the ss_hot and ss_cold model benches gave every
+   figure of the clean-clone run, with the ss_hot model bench reading all 21 of its runs and the
+   ss_cold one reading the 16 runs of its 105 C condition. The lane also runs its decks on the
+   channel that its model stage extracted, in place of a second extraction of the same corner.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and

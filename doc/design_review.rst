@@ -394,9 +394,12 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - More instances and the dynamic trips push the lane bench and CI past their budgets.
      - The coil fault aims at the short bench ``coil`` (own rows ``coil_mutual`` and
-       ``coil_neighbour``) in place of the model bench. Not built yet: devices written once with
-       ``m`` and expanded by the offset bench.
-     - The CI time of each landing.
+       ``coil_neighbour``) in place of the model bench. The model stage's runs go through a store
+       shared by the benches of one build (``benches/deckcache.py``), so the lane and the model
+       bench at a corner, and a cold corner's 105 C condition and the hot corner, run each deck
+       once. Not built yet: devices written once with ``m`` and expanded by the offset bench.
+     - The CI time of each landing; ``tests/test_deckcache.py`` for the store's keys, its
+       read-back, failed runs and benches asking at once.
    * - P4
      - serious
      - With the passing run nearest mid-range, the data line can carry 1.5 UI more delay than the

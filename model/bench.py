@@ -17,16 +17,24 @@ from model.predict import phase_ps
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
+import deckcache  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from channel.__main__ import generate, peak_and_ring  # noqa: E402
 from channel.network import PORT_LEAK_OHM, build_circuit, network  # noqa: E402
 
 TAG = "model"
-PARALLEL_RUNS = 2
+
+# Runs shared by the benches of one build: the lane and the model bench at one corner, and a
+# cold corner's 105 C condition with the hot corner, run the same decks
+STORE = ROOT / "build" / "deck_cache"
+
+# The model bench shares its corner's decks with the lane through the store, so more runs at a
+# time finish the lane's characterisation sooner at no more CPU; in the faults stage it runs alone
+PARALLEL_RUNS = 3
 
 # The cold corners characterise three or two conditions, so they run one more ngspice at a time
-PARALLEL_RUNS_HOT = 3
+PARALLEL_RUNS_HOT = 4
 
 # The lane's transistor decks wait for this stage, and the lane sets CI's wall time, so its
 # characterisation takes four runs at a time and a larger share of a loaded machine
@@ -62,15 +70,32 @@ def log(message):
 class Runner:
     """ngspice runs of one corner, a few at a time, with their CPU added up."""
 
-    def __init__(self, workdir, workers=PARALLEL_RUNS):
+    def __init__(self, workdir, workers=PARALLEL_RUNS, store=None):
         self.workdir = Path(workdir)
         self.pool = ThreadPoolExecutor(max_workers=workers)
         self.cpu = {}
+        self.stored_cpu = {}
+        self.store = store if store is not None else deckcache.DeckCache(STORE)
+
+    def once(self, name, deck, outputs, execute):
+        """Run a deck, or read the same run made by another bench of this build."""
+        try:
+            cpu, stored = self.store.run(deck, name, self.workdir, outputs, execute)
+        except deckcache.CacheError as error:
+            raise benchlib.BenchError(f"ngspice run {name}: {error}") from None
+        if stored is not None:
+            self.stored_cpu[name] = stored
+            log(f"{name}: read from the run of the same deck and files, which cost {stored:.1f} CPU s")
+        return cpu
 
     def transient(self, name, deck, t_end, wave):
+        def attempt(text):
+            return self.once(name, text, [wave],
+                             lambda: benchlib.run_ngspice(text, name, self.workdir, t_end, wave))
+
         def job():
             try:
-                self.cpu[name] = benchlib.run_ngspice(deck, name, self.workdir, t_end, wave)
+                self.cpu[name] = attempt(deck)
             except benchlib.StepCollapse:
                 # Gear's step collapses at some comparator flips where trap runs through, so a
                 # collapsed run is run once more with trap. The log names the run only, because
@@ -78,8 +103,7 @@ class Runner:
                 if "method=gear" not in deck:
                     raise
                 log(f"{name}: the time step collapsed under gear, running again with trap")
-                self.cpu[name] = benchlib.run_ngspice(deck.replace("method=gear", "method=trap"), name,
-                                                      self.workdir, t_end, wave)
+                self.cpu[name] = attempt(deck.replace("method=gear", "method=trap"))
             return measure.read_table(self.workdir / wave)
         return self.pool.submit(job)
 
@@ -88,6 +112,11 @@ class Runner:
         return self.pool.submit(self.control_run, name, deck, outputs)
 
     def control_run(self, name, deck, outputs):
+        self.cpu[name] = self.once(name, deck, outputs, lambda: self.control_execute(name, deck, outputs))
+        text = (self.workdir / f"{name}.log").read_text(errors="replace")
+        return text, [measure.read_table(self.workdir / output) for output in outputs]
+
+    def control_execute(self, name, deck, outputs):
         path = self.workdir / f"{name}.sp"
         path.write_text(deck)
         logfile = self.workdir / f"{name}.log"
@@ -98,7 +127,8 @@ class Runner:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.workdir, stdout=handle,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu[name] = cpu
         text = logfile.read_text(errors="replace")
         where = f"ngspice run {name} (see {logfile})"
         if os.waitstatus_to_exitcode(status) != 0:
@@ -106,8 +136,11 @@ class Runner:
         benchlib.check_log(text, where)
         if "analysis complete" not in text:
             raise benchlib.BenchError(f"{where}: the analysis did not complete")
-        log(f"{name}: done in {self.cpu[name]:.1f} CPU s")
-        return text, [measure.read_table(self.workdir / output) for output in outputs]
+        for output in outputs:
+            if not (self.workdir / output).is_file():
+                raise benchlib.BenchError(f"{where}: no {output} written")
+        log(f"{name}: done in {cpu:.1f} CPU s")
+        return cpu
 
 
 def corner_header(paths, workdir, label, temp_c=None, vdd=None):
@@ -771,10 +804,14 @@ def model_stage(workdir, paths, corner, hot_cases=True):
     main = conditions[0][0]
     result = dict(figures[main])
     result["models"] = models
+    result["channel"] = gathers[main][1]["channel"]
 
-    # Every run so far, collapsed ones included
+    # Every run made here so far, collapsed ones included, and the runs read from the store, which
+    # another bench of this build paid for
     result["cpu_s_characterisation"] = float(benchlib.cpu_total() + sum(cpu for name, cpu in runner.cpu.items()
                                                                         if name.endswith("_ac")))
+    result["cpu_s_read_back"] = float(sum(runner.stored_cpu.values()))
+    result["runs_read_back"] = len(runner.stored_cpu)
     if models[main] is None:
         return workdir, result, None, None, settings
     params_path = params_file.write(models[main], workdir / "params.json")

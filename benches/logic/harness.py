@@ -189,10 +189,11 @@ class Bench:
     def apply_lanes(self):
         shifts = 0
         rates = 0
+        strobe = self.strobe_delay()
         for lane in range(bitlevel.DATA_LANES):
             phase, shift = self.lane_phase(lane)
-            if shift * self.params["ui_ps"] >= self.strobe_delay():
-                raise RuntimeError(f"lane {lane} samples {shift} UI ahead of a strobe {self.strobe_delay()} ps "
+            if shift * self.params["ui_ps"] >= strobe:
+                raise RuntimeError(f"lane {lane} samples {shift} UI ahead of a strobe {strobe} ps "
                                    "after its launch, before that bit is recorded")
             rate = bitlevel.error_rate(self.params, phase)
             shifts |= (shift & 0xFF) << (8 * lane)

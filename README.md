@@ -124,7 +124,15 @@ with the cold-trained codes on blocks characterised at 105 C (and at ff_cold als
 transistor lane with every code from the logic: trim of both receivers,
 hysteresis, data deskew, strobe delay, gate opening and divider release. The lane then compares the
 model's eye height and width on its own bit sequence with the transistors, and prints the setup and
-hold margins of both at the logic's codes.
+hold margins of both at the logic's codes. The lane's decks run on the channel that its model stage
+extracted.
+
+The characterisation decks go through a store in `build/deck_cache` (`benches/deckcache.py`), keyed
+by the deck and the content of every file it includes, the ngspice version and the device model
+library. The lane and the model bench at one corner run the same decks, and a cold corner's 105 C
+condition is the hot corner's own, so each such deck runs once in a sign-off and the other bench
+reads its checked log and tables. Each bench prints `cpu_s_read_back` and `runs_read_back` beside its
+own CPU seconds; `make clean` empties the store.
 
 ## Results
 
