@@ -432,6 +432,14 @@ The same decks run by two benches
    ss_cold one reading the 16 runs of its 105 C condition. The lane also runs its decks on the
    channel that its model stage extracted, in place of a second extraction of the same corner.
 
+   In the clean-clone CI run of commit c5d7ebb the model benches read 105 runs from the store and
+   the lanes 28, and every figure equalled the run of 28ada28. The spec stage took 2693 s against
+   3222 s for 28ada28, whose lane decks ran at about the same speed (5.7 to 7.6 CPU s a UI against
+   5.7 to 7.8), and the whole run 59.4 minutes, still over the budget. The fast-corner lanes began
+   their decks 15.5 minutes in, and the ff_cold decks, 3,432 CPU s in two ngspice, ran 28.6 minutes
+   and ended the stage with only four ngspice running in its last eight minutes. The store cut the
+   total; the lane decks' own cost now sets the end.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and

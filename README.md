@@ -136,7 +136,7 @@ own CPU seconds; `make clean` empties the store.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit 38ce243 on a clean clone, at the
+Every figure in the table below comes from the `.ci/run` of commit c5d7ebb on a clean clone, at the
 five corners of `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated
 wire loads in ngspice (no extracted layout). Model figures come from the model built from block
 simulations at the same corner. The lane runs two decks side by side, each with a 64 UI preamble and
@@ -160,7 +160,7 @@ its row and stands in `signoff/pending`.
 | model against transistors, height (%) | model and schematic | 1.7 | not run, unmet | 7.1 | 3.3 | 3.1 |
 | model against transistors, width (%) | model and schematic | 1.8 | not run, unmet | 1.6 | 2.6 | 4.3 |
 | energy (pJ/bit) | schematic, 256 bits | 0.629 | not run | 0.559 | 0.702 | 0.711 |
-| CPU s per simulated UI | lane decks | 4.90 | not run | 4.63 | 6.34 | 5.08 |
+| CPU s per simulated UI | lane decks | 6.03 | not run | 5.72 | 7.63 | 6.36 |
 | model eye width at 1e-12 (UI) | model | 0.72 | 0, unmet | 0, unmet | 0, unmet | 0.68 |
 | hysteresis code in use | model | 3 | 2 | 2 | 3 | 3 |
 | false-flip / missed-pulse margin (mV) | model | 16.5 / 16.9 | 8.4 / -10.4 | 7.2 / 5.1 | 2.8 / 33.3 | 18.3 / 25.1 |
@@ -228,14 +228,16 @@ pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet r
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 4.6 to 6.3 CPU s a simulated UI in this run, with the lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 57.3 minutes of wall time (spec 2636 s,
-faults 677 s), over the 50-minute budget. A later run of the same code (commit 28ada28) on the same
-machine took 68.7 minutes (spec 3222 s, faults 731 s) with every figure of the table but the CPU unchanged,
-because its lane decks cost 5.7 to 7.8 CPU s a UI. The model stage of every lane and model bench grew with the
-dynamic trips, and the planted model fault reruns the model bench at all five corners although it
-can catch nothing while wake fails at ss_hot. The overrun stands in `signoff/pending` with the cuts
-still open. The run's last line was `SIGNOFF OPEN gurd (not signed off): 1 passed; open: spec,
+The lane decks cost 5.7 to 7.6 CPU s a simulated UI in this run, with the lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 59.4 minutes of wall time (tests 171 s,
+spec 2693 s, faults 692 s), over the 50-minute budget. Every figure of the table but the CPU equals
+the clean-clone runs of commits 38ce243 (57.3 minutes, lane decks at 4.6 to 6.3 CPU s a UI) and
+28ada28 (68.7 minutes, 5.7 to 7.8 CPU s a UI, spec 3222 s) on the same machine. In this run the model
+benches read 105 of their runs from the store and the lanes 28, and the fast-corner lanes began their
+decks 15.5 minutes in; those decks, about 29 minutes at 7.6 CPU s a UI, then set the end of the spec
+stage, with only four ngspice running in its last eight minutes. The planted model fault reruns the
+model bench at all five corners although it can catch nothing while wake fails at ss_hot. The overrun
+stands in `signoff/pending` with the cuts still open. The run's last line was `SIGNOFF OPEN gurd (not signed off): 1 passed; open: spec,
 faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every failure in it is
 listed in `signoff/pending`.
 
