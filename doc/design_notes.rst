@@ -440,10 +440,50 @@ The same decks run by two benches
    and ended the stage with only four ngspice running in its last eight minutes. The store cut the
    total; the lane decks' own cost now sets the end.
 
+Lane deck cost: source breakpoints and tolerances
+   A trial, not kept: the first 6 ns (48 UI) of the tt lane's first deck from the clean-clone CI
+   run of commit c5d7ebb, run with ``rusage all`` beside the margins sweep, so that its seconds are
+   loaded and its Newton iterations are the figure to compare. As committed it took 3,686 accepted
+   time points (77 a UI against the 2 ps cap's floor of 62.5), 378 rejected and 14,146 iterations,
+   with 84% of the time in device evaluation. Each bench stimulus written as a voltage source with a
+   long PWL sets a breakpoint at every corner of every edge, and ngspice cuts its step after each.
+   The eight such sources (both transmit clocks, the four word lines and the two neighbours' bit
+   lines) written as behavioural sources with the same ``pwl(time, ...)`` table, which set no
+   breakpoints, took 3,272 points and 12,790 iterations (-9.6%). With that change, a 2.5 ps cap
+   took 12,084 iterations and a 3 ps cap 11,572 (-18%, but 595 rejected points, and a 3 ps cap
+   collapsed the tt lane at 7.37 ns before); at 2 ps, ``vntol=1e-5 abstol=1e-10`` took 12,392 and
+   ``vntol=1e-4 abstol=1e-9`` 11,933 (-16% against the committed deck). None of these has been run
+   over a whole lane or compared with the committed lane's figures, which is the test each must pass
+   before it goes in.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and
    two offset runs at their 45-minute limits. ``make margins`` now runs four benches at a time.
+
+Doubled wire load with the corrected model
+   ``make margins`` was run with the code of commit c5d7ebb (lane, model and offset trim at every
+   corner with ``front_wire_scale`` at 1 and 2, 2 h 16 min on this eight-core machine). The
+   generator then stopped with 121 figures missing, because ``signoff sim`` writes no value to its
+   ``values.csv`` for a row that any of its runs left without one, and the untrained ss_hot lanes
+   leave every lane row and the wake and training rows so. ``doc/margins.rst`` therefore still holds
+   the sweep of commit 96c8727. The figures below come from the sweep's bench logs (schematic for
+   the lane, 256 PRBS7 bits; model for the rest), first at the nominal load, then doubled.
+
+   The model's eye at 1e-12 at tt closes: 0.72 to 0 UI, because the missed-pulse margin at code 3
+   falls from 16.9 to 12.0 mV (8.5 to 6.0 sigma) as the preamp bandwidth falls from 58 to 47 GHz.
+   The lane at tt still gave 0 errors, an eye of 0.960 and 0.948 UI and a width error of 1.8 and
+   2.6%. At ss_hot the model stays closed at every code and the logic does not train at either
+   load; without offset the code-2 missed-pulse margin falls from 5.5 to -2.3 mV. At ss_cold the
+   code-2 missed-pulse margin falls from 5.1 to 1.6 mV (eye 0 at both). At ff_cold the false-flip
+   margin rises from 2.8 to 4.9 mV (eye 0 at both), and at ff_hot the eye falls from 0.68 to 0.632
+   UI. The lanes at tt, ss_cold, ff_cold and ff_hot gave 0 errors in 256 bits at both loads, eye
+   widths from 0.911 to 0.966 UI, centring within 0.046 UI and width errors under 5.3%. The offset
+   residuals moved by less than 0.01 mV (tt 3.19, ss_hot 3.70, ss_cold 2.92, ff_cold 7.72, ff_hot
+   5.64 mV); unmeasured seeds were 24 and 48 at ss_cold, 18 and 48 at ff_cold (and 32, 33 and 35
+   doubled) and 48 at ff_hot, the seeds of the offset rows in ``signoff/pending``. The repair of
+   the generator is to read a row's figure from its bench's log where ``values.csv`` has none, as it
+   already does for the offset rows.
 
 Strobe latency read at the first edge
    The strobe latency measured on the first preamble edge read 1.8 ns, because the receivers settle

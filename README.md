@@ -171,7 +171,7 @@ its row and stands in `signoff/pending`.
 | dynamic trip at code 2 against 8 mV, rising / falling (mV) | model | 70.8 / 68.8 | 103.7 / 98.0 | 71.9 / 70.0 | 49.0 / 46.8 | 72.0 / 66.9 |
 | ring at the comparator input (share of the pulse) | model | 0.088 | 0.087 | 0.120 | 0.195 | 0.071 |
 | preamp gain, ac / dc | model | 3.00 / 3.00 | 2.34 / 2.34 | 2.89 / 2.89 | 3.56 / 3.56 | 2.86 / 2.86 |
-| wake (word clocks) | model | 16 | not trained, unmet | 17 | 16 | 16 |
+| wake (word clocks) | model | 16 | not trained, unmet | 17 | 17 | 16 |
 | training (us) | model | 6.09 | not trained, unmet | 6.02 | 6.14 | 6.04 |
 | wake hot with cold codes (word clocks) | model | not applicable | not applicable | fails | 16 | not applicable |
 | hot error rate at the cold codes (log10) | model | not applicable | not applicable | -0.30, unmet | -18.9 | not applicable |
@@ -216,9 +216,13 @@ With the front end's wire load doubled (`make margins`, the lane, model and offs
 corner) every lane and model row stays met except at ss_hot, where the comparator at hysteresis code
 3 misses pulses (60 errors in 192 bits compared). The offset figures barely move with the load. That
 case is listed in `signoff/pending`, and the whole table is in `doc/margins.rst`. The table's model
-figures come from the model of that commit, whose missed-pulse term used dc trips. The present model
-closes the eye at ss_hot with the load doubled as at the nominal load, and the table has not been
-rebuilt with it.
+figures come from the model of that commit, whose missed-pulse term used dc trips. A sweep with the
+code of commit c5d7ebb ran in full, but its table could not be built, because `signoff sim` leaves a
+row out of its values file where one run gave no value (the untrained ss_hot lanes). Its bench logs
+show the present model closed at ss_hot at both loads, the model's eye at 1e-12 at tt falling from
+0.72 to 0 UI with the load doubled (missed-pulse margin 12.0 mV, 6.0 sigma) while the tt lane gave
+0 errors, and every lane that ran at 0 errors at both loads (`doc/design_notes.rst`, doubled wire
+load with the corrected model).
 
 The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
 one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
