@@ -38,13 +38,13 @@ eye: deps
 delay: deps
 	signoff sim $(CONFIG) delay --corner $(CORNER)
 
-# Offset trim of 50 mismatch seeds at one corner (about 30 CPU minutes, two ngspice runs at a time)
+# Offset trim of 50 mismatch seeds at one corner (about 4 CPU minutes, two ngspice runs at a time)
 offset: deps
-	signoff sim $(CONFIG) offset_trim --corner $(CORNER)
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
-# Offset trim at every corner, one corner at a time with eight ngspice runs (about 25 minutes)
+# Offset trim at every corner, two corners at a time with three ngspice runs each
 offset-corners: deps
-	OFFSET_WORKERS=8 signoff sim $(CONFIG) offset_trim -j 1 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/offset_corners
+	OFFSET_WORKERS=3 signoff sim $(CONFIG) offset -j 2 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/offset_corners
 
 # Coil channel of one corner into build/channel
 channel: deps
@@ -59,7 +59,7 @@ plots: deps
 # (about three hours)
 MARGINS_SOURCE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches model channel rtl || echo ' with uncommitted changes')
 margins: deps
-	-signoff sim $(CONFIG) lane model offset_trim --at front_wire_scale=1,2 -j 4 --out build/margins
+	-signoff sim $(CONFIG) lane model offset hysteresis --at front_wire_scale=1,2 -j 4 --out build/margins
 	$(PYTHON) benches/margins.py doc/margins.rst build/margins --source "$(MARGINS_SOURCE)"
 
 # Whole sign-off

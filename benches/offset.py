@@ -19,7 +19,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import benchlib as bl  # noqa: E402
 import codes as pins  # noqa: E402
 import offsetmeas as om  # noqa: E402
-from channel.__main__ import generate  # noqa: E402
+from channel.__main__ import LADDER_SECTIONS  # noqa: E402
+from channel.extract import extract  # noqa: E402
+from channel.layout import load_geometry, write_gds  # noqa: E402
 
 TAG = "offset"
 
@@ -34,77 +36,105 @@ SEED_BASE = 20240
 SIGMA_V = 0.010
 
 HYS_CODE = 3
+HYS_CODES = (0, 1, 2, 3)
 FRONT = "wire_scale*front_wire_scale"
 WIRE = "wire_scale"
 Q_LOAD_F = 1e-15
 
-# The trim of each seed is split in three measurements, because ngspice's dc sweep cannot cross
-# the comparator's flip reliably and a timed search of every seed in trap transient with a 5 ps
-# step costs about an hour a corner. The comparator's inputs are gates, so its state does not
-# load the preamp, and for a static comparator the split gives the codes of the timed search.
-# First, a source in series between the preamp outputs and the comparator inputs (half on each
-# side, so the common mode is kept) is ramped slowly through each fold of q in a transient, which
-# gives the rising and falling thresholds against the input common mode. The reading is q, which
-# the logic samples, not the latch inside the comparator. Second, with the source large enough to
-# hold the comparator, a dc sweep over all 128 codes gives the preamp output at each code. Third,
-# a dc sweep of the coil emf at the kept code gives the input trips, whose mean is the residual.
-# In a dc sweep a control voltage steps through a program of points, and tables turn it into the
-# code, the series source and the emf, so each point follows on from the one before.
+# Every seed is trimmed from dc analyses. The comparator's inputs are gates, so its state does not
+# load the preamp, and the logic holds each code for 2 ns, so a static comparator on dc tables
+# gives the codes of the timed search. The preamp and trim DAC without the comparator give the
+# preamp output at every code and, at the kept code, against the coil emf. The comparator alone,
+# driven by ideal sources at the preamp's output common mode, gives its thresholds. A dc sweep of
+# its input across a fold falls back to gmin stepping at every crossing, so its input is never
+# swept: a source forces the latch's differential state, a loop sets the input that holds the
+# latch there, and each stable branch is traced from its held end past the point where it turns
+# back, which is the fold.
 
-# Series source that holds the comparator over the code sweep, and over the input sweep
-PIN = 0.6
-PIN_INPUT = 0.45
-
-# Each pin ramps over most of a code and the code is swept in half codes. A whole-code step of
-# the pins stops Newton at some codes.
-PIN_RAMP = 0.45
+# The code sweep steps in half codes. Each pin ramps within 0.3 of a code of the midpoint between
+# two codes, so every whole code lies on a flat part of the table past ngspice's smoothing of its
+# corners (a tenth of a code). In whole-code steps Newton fell back to gmin stepping at 16 codes
+# at ff_cold, and with a pin ramp of 0.45 the smoothing moved the output by 0.16 mV.
+PIN_RAMP = 0.3
 CODE_STEP = 0.5
 
-# Ramps of the series source in V/s. A reading lags the static fold by about 0.5 mV at the
-# fine rate and by several mV at the coarse one. The nominal receiver's lags are measured at
-# code 64 against a second, slower ramp and taken off every reading.
+# Held and inner ends of the forced latch state for each hysteresis code, in V. The held end lies
+# near the latched swing of the code, the inner end past every fold. On some dies the output
+# stages switch as little as 20 mV inside the fold, where Newton fails at 10 mV steps and the gmin
+# fallback can land on a solution with the inputs volts outside the rails or stop the run. The
+# folds are therefore swept with the output stages clamped, and q is read along a second branch
+# that stops 15 mV outside the fold that an earlier pass found.
+BRANCH_ENDS = {3: (0.30, 0.05), 2: (0.27, 0.02), 1: (0.17, 0.02), 0: (0.15, 0.02)}
+FREE_SHORT = 15e-3
+
+# Steps of the state along a branch, first and again finer: clamped branches in 10 mV steps
+# around the fold, free ones in 40 mV steps, whose last 30 mV are retraced on the way back. The
+# parabola through three points 10 mV apart puts a fold within 1 uV of one through points 1 mV
+# apart (nominal comparator at tt).
+STEPS = {False: ((0.19, 60e-3), (0.0, 10e-3)), True: ((0.19, 10e-3), (0.0, 2e-3))}
+FREE_STEPS = {False: ((0.0, 40e-3),), True: ((0.0, 2e-3),)}
+RETRACE = 30e-3
+
+# Once a fold of a code is known, on the same die or else on the nominal one, its branches run at
+# 10 mV steps only from 40 mV outside it, about twice as far as a fold moves over the common modes,
+# or 50 mV outside the nominal fold; past a fold of the same die they end 40 mV inside it
+FOLD_SPAN = {True: 40e-3, False: 50e-3}
+
+# Steps back to the held end, of the common mode, and across the middle
+RETURN_STEP = 60e-3
+CM_STEP = 30e-3
+CROSS_STEP = 50e-3
+
+# Common mode of the first operating point, where it converges on every die tried
+START_CM = 0.45
+
+# Clamps of the level shifters' and the comparator's outputs to their rails, in S, applied and
+# released in steps. With the level shifters alone clamped, the output inverters stopped a run as
+# their rails moved across.
+CLAMPS = (0.0, 1e-6, 1e-4, 1e-2)
+
+# Gain of the loop from the forcing current to the comparator input, in V/A, closed in steps from
+# zero, where the forced latch has one solution at zero input. Its sign keeps the loop clear of a
+# pole on the way; the steps are a decade apart where the loop gain passes one (about 1e4 V/A).
+# At 1e9 the current left in the latch moves a fold by under 1 uV.
+LOOP_GAINS = (0.0, 1e3, 1e4, 1e5, 1e6, 1e9)
+
+# An input this far from zero marks a point where the run has strayed from the circuit's solution
+INPUT_LIMIT = 1.0
+
+# A threshold is measured at the common mode of each trip code, of the kept code and of every code
+# that the search decides within 5 mV of it, unless a fold lies within 4 mV of common mode already.
+# Linear between folds at the trip code and the kept code, a threshold 4 mV from the first is off
+# by about 0.02 mV at the comparator input, from the curvature of the nominal comparator's folds
+# against common mode at tt.
+CLOSE = 5e-3
+CM_MATCH = 4e-3
+ROUNDS = 6
+
+# Coil emf at the kept code: 2 mV steps within 8 mV of each expected input trip, 4 mV steps within
+# 20 mV of zero for the gain, and for the nominal receiver 2 mV steps over 120 mV either side. A trip
+# read between points 2 mV apart lies within 2 uV of one read at 1 mV (nominal receiver at tt).
+EMF_FINE = 2e-3
+EMF_WINDOW = 8e-3
+GAIN_SPAN = 20e-3
+GAIN_STEP = 4e-3
+CURVE_SPAN = 0.12
+EMF_TRIES = 3
+
+# Slow ramps of the nominal comparator alone through its folds at code 64, for the lag of a ramp
+# reading behind the static fold: fast from the held side to 20 mV short of a 3 mV window, at a
+# medium rate to it, and through it at the fine rate. A reading more than 0.1 mV ahead of the
+# dc fold would mean that the fold is not where the held branch ends.
 FINE_RATE = 2.5e6
-SLOW_RATE = 1.25e6
-COARSE_RATE = 100e6
 FAST_RATE = 2e9
 MEDIUM_RATE = 100e6
 APPROACH = 20e-3
-
-# Windows of the ramps: the nominal's first search, its lag measurement, each seed's coarse
-# folds around the nominal's (preamp and comparator offsets together), and the fine folds
-NOMINAL_COARSE_SPAN = 0.25
-LAG_WINDOW = 6e-3
-LAG_GUESS = 3e-3
-COARSE_SPAN = 0.12
 FOLD_WINDOW = 3e-3
-NOMINAL_FOLD_WINDOW = 8e-3
-
-# Times of the transient program: supplies up and settled (the trim DAC's bias settles with a
-# time constant of about 0.6 ns after the supply ramp), each code move, the settle after a move
-# and after each fast part of a fold
-START = 4e-9
-SUPPLY_RAMP = 300e-12
-MOVE = 0.2e-9
-MOVE_SETTLE = 2.5e-9
 FOLD_SETTLE = 0.3e-9
+HOLD = 0.3
+RAMP_START = 0.2e-9
 END_GRID = 10e-12
-
-# The preamp output at the start of a slow ramp must match the dc sweep at that code, within 0.5 mV
-# or 0.5% of the output, whichever is larger (0.8 mV at 160 mV, about 0.2 mV at the input at ff_cold)
-SETTLE_TOLERANCE = 0.5e-3
-SETTLE_SHARE = 0.005
-
-# Coil emf steps: the nominal curve over its whole span, and each seed's windows around its trips
-INPUT_FINE = 0.2e-3
-INPUT_COARSE = 5e-3
-INPUT_WINDOW = 3e-3
-INPUT_TAIL = 20e-3
-CURVE_SPAN = 0.15
-CURVE_FINE_SPAN = 0.06
-CURVE_COARSE = 1e-3
-
-# A search whose trips, kept code or folds move from the estimates is run again, at most this often
-ROUNDS = 20
+LAG_TOLERANCE = 0.1e-3
 
 # Timed code steps of the nominal receiver. The logic changes the code every four clocks, but
 # the decode register moves the pins one clock later and the synchronizer samples the
@@ -114,21 +144,36 @@ DWELL = 2e-9
 T_FIRST = 1e-9
 READ_GUARD = 100e-12
 
+# Each timed run starts from the dc operating point at its first code, with the coil emf held
+# 100 mV to the side of the run's starting state, and releases it to the check's emf before the
+# first step. The up run starts three codes under 64 and ends at the rising trip, the down run
+# starts three codes over 63 and ends at the falling trip, so each crosses 63 and 64 and its own
+# trip in the direction in which the logic steps. The logic's steps below the up run, and from the
+# code under the rising trip down to the start of the down run, are not timed; the log gives the
+# least distance of the preamp output from the threshold it could cross there.
+HOLD_EMF = 0.1
+RELEASE = (0.1e-9, 0.3e-9)
+LEAD = 3
+
 # Trap with the step capped at 5 ps crosses a comparator flip under slow drive. With a cap of
 # 10 ps or 7 ps the time step collapses at about half of the flips, and gear at 20 ps collapses
-# there too. The step can still collapse at one flip and not at the next, so a run that
-# collapses is run again with a shorter cap, which moves every time point.
+# there too. A timed run flips only in its last dwell, so it runs with a 20 ps cap and a
+# breakpoint every 10 ps through that dwell; its preamp output then lies within 0.64 mV of a run
+# capped at 2 ps, as does that of a run capped at 5 ps, and reads the same at every dwell's end
+# (nominal up run at tt). A run whose step collapses is run again with a shorter cap everywhere,
+# which moves every time point.
 METHOD = "trap"
-TMAX_TRIES = ("5p", "4p", "3p")
+STEP_TRIES = (("20p", 10e-12), ("5p", None), ("4p", None), ("3p", None))
+RAMP_TRIES = (("5p", None), ("4p", None), ("3p", None))
 
 # Register skew of the top pins against the others: clock skew across one decode bank plus the
 # spread of its flops' clock-to-q
 SKEW = 50e-12
 
 END_MARK = "offset sweep complete"
-COLUMNS = ("v(outp)", "v(outn)", "v(q)")
-TRAN_COLUMNS = ("v(q)", "v(outp)", "v(outn)")
 
+# Nodes that the preamp's dc decks drive from sources, which a .nodeset leaves alone
+FRONT_SOURCES = ("x", "vdd_rx", "vinx", *om.PINS)
 
 
 def log(message):
@@ -138,143 +183,68 @@ def log(message):
 # Deck pieces
 
 def reference(name, node, supply):
-    """20 uA bias reference through 100 kOhm as the lane's, ramped with the supply in a transient."""
-    return (f"Iref_{name} {supply} {node} dc 20u pwl(0 0 {SUPPLY_RAMP:.3e} 20u)\n"
-            f"Rref_{name} {supply} {node} 100k\n")
+    """20 uA bias reference through 100 kOhm as the lane's."""
+    return f"Iref_{name} {supply} {node} dc 20u\nRref_{name} {supply} {node} 100k\n"
 
 
 def table(name, node, control, values):
     """Voltage source on node that follows a table of control, one corner a line."""
-    rows = "".join(f"+ ({x:g}, {y:.7g})\n" for x, y in values)
+    rows = "".join(f"+ ({x:g}, {y:.9g})\n" for x, y in values)
     return f"{name} {node} 0 TABLE {{{control}}} =\n{rows}"
-
-
-def decoded_pins(vdd):
-    """Trim pins decoded from the code on node vcode, as the register does it."""
-    text = ""
-    for pin, corners in om.code_tables(pins.trim_pins, PIN_RAMP).items():
-        text += table(f"E{pin}", pin, "v(vcode)", [(code, level * vdd) for code, level in corners])
-    return text
-
-
-def receiver(r_coil, pin_nodes, series, supply="vdd_rx", emf=0.0):
-    """Preamp, trim DAC and comparator behind the coil.
-
-    With series set, the coil emf follows node vinx and a source between the preamp and the
-    comparator follows node vdx. Otherwise the emf is a source at 0 V and the comparator sits
-    on the preamp outputs. The supply and references hold their dc values in a dc analysis and
-    ramp up from zero in a transient.
-    """
-    hys = bl.tied([(HYS_CODE >> 1) & 1, HYS_CODE & 1], supply)
-    text = (
-        f"Vrx {supply} 0 dc {{vdd}} pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})\n"
-        + reference("pa", "iref_pa", supply)
-        + reference("dac", "iref_dac", supply)
-        + reference("hy", "iref_hy", supply)
-        + f"Rcoil inp coil {r_coil:.4f}\n"
-        + f"Xpa inp inn {supply} iref_pa itrimp itrimn outp outn {supply} 0 rx_preamp\n"
-        + f"Xdac {pin_nodes} {supply} iref_dac itrimp itrimn {supply} 0 rx_trimdac\n"
-    )
-    if series:
-        text += ("Eemf coil inn vinx 0 1\n"
-                 "Esp cinp outp vdx 0 0.5\nEsn cinn outn vdx 0 -0.5\n"
-                 f"Xhy cinp cinn {supply} iref_hy {hys} q qb {supply} 0 rx_hyst\n")
-    else:
-        text += (f"Vemf coil inn dc {emf:.6e}\n"
-                 f"Xhy outp outn {supply} iref_hy {hys} q qb {supply} 0 rx_hyst\n")
-    for node in ("inp", "inn", "itrimp", "itrimn", "outp", "outn", "q", "qb"):
-        text += bl.wire(node, FRONT)
-    for node in ("iref_pa", "iref_dac", "iref_hy"):
-        text += bl.wire(node, WIRE)
-
-    # Load q and qb with the data path input
-    text += f"Cload_q q 0 {Q_LOAD_F:.3e}\nCload_qb qb 0 {Q_LOAD_F:.3e}\n"
-    return text
 
 
 def header(title, netlist, paths):
     return f"* {title}\n.include {paths['header']}\n.include {netlist}\n"
 
 
-def dc_deck(title, netlist, paths, r_coil, vdd, program, out_file):
-    """One dc sweep through a program of codes, series source and coil emf."""
-    d = header(title, netlist, paths)
-    d += "Vx x 0 dc 0\n"
-    d += table("Ecode", "vcode", "v(x)", enumerate(program.points["code"]))
-    d += table("Evd", "vdx", "v(x)", enumerate(program.points["vd"]))
-    d += table("Evin", "vinx", "v(x)", enumerate(program.points["emf"]))
-    d += decoded_pins(vdd)
-    d += "".join(bl.wire(pin, WIRE) for pin in om.PINS)
-    d += receiver(r_coil, " ".join(om.PINS), series=True)
-    d += ".options itl2=1000\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    d += f"dc Vx 0 {len(program) - 1} 1\nwrdata {out_file} {' '.join(COLUMNS)}\n"
-    return d + f'echo "{END_MARK}"\n.endc\n.end\n'
+def front(r_coil, pin_nodes, emf_source, supply="vdd_rx"):
+    """Preamp and trim DAC behind the coil; emf_source drives the coil emf from node coil to inn."""
+    text = (
+        f"Vrx {supply} 0 dc {{vdd}}\n"
+        + reference("pa", "iref_pa", supply)
+        + reference("dac", "iref_dac", supply)
+        + f"Rcoil inp coil {r_coil:.4f}\n"
+        + emf_source
+        + f"Xpa inp inn {supply} iref_pa itrimp itrimn outp outn {supply} 0 rx_preamp\n"
+        + f"Xdac {pin_nodes} {supply} iref_dac itrimp itrimn {supply} 0 rx_trimdac\n"
+    )
+    for node in ("inp", "inn", "itrimp", "itrimn", "outp", "outn"):
+        text += bl.wire(node, FRONT)
+    for node in ("iref_pa", "iref_dac"):
+        text += bl.wire(node, WIRE)
+    return text
 
 
-def tran_deck(title, netlist, paths, r_coil, vdd, ramps, out_file, tmax):
-    """Transient through a program of codes and series source, every pin moving at once at a code move."""
-    times = ramps.points["time"]
-    d = header(title, netlist, paths)
-    d += f"Vvd vdx 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in zip(times, ramps.points['vd']))})\n"
-    d += "Vvin vinx 0 dc 0\n"
-    levels = [pins.trim_pins(round(code)) for code in ramps.points["code"]]
-    for index, pin in enumerate(om.PINS):
-        corners = [(t, level[index]) for t, level in zip(times, levels)]
-        d += f"V{pin} {pin} 0 pwl({' '.join(f'{t:.6e} {level * vdd:.4f}' for t, level in corners)})\n"
-    d += "".join(bl.wire(pin, WIRE) for pin in om.PINS)
-    d += receiver(r_coil, " ".join(om.PINS), series=True)
-    d += bl.transient(ramps.last("time"), tmax, list(TRAN_COLUMNS), out_file, "offset ramps", method=METHOD)
-    return d
+def comparator(inp, inn, hys, supply="vdd_rx"):
+    """Comparator at the hysteresis pins hys, its outputs loaded with the data path input."""
+    return (reference("hy", "iref_hy", supply)
+            + f"Xhy {inp} {inn} {supply} iref_hy {hys} q qb {supply} 0 rx_hyst\n"
+            + bl.wire("iref_hy", WIRE) + bl.wire("q", FRONT) + bl.wire("qb", FRONT)
+            + f"Cload_q q 0 {Q_LOAD_F:.3e}\nCload_qb qb 0 {Q_LOAD_F:.3e}\n")
 
 
-def step_deck(paths, r_coil, sequence, skew, emf, vdd, out_file, tmax):
-    """Nominal receiver stepped through sequence with register edges, the top pins skewed."""
-    d = header(f"Gurd offset timed code steps, skew {skew * 1e12:+.0f} ps", paths["netlist"], paths)
-    d += bl.drivers()
-    d += bl.supply("bench", "vdd_bench", None)
-    waves = om.pin_waves(sequence, pins.trim_pins, T_FIRST, DWELL, skew, bl.EDGE)
-    for pin in om.PINS:
-        d += f"V{pin} {pin}_src 0 pwl({om.pwl_points(waves[pin], vdd, bl.EDGE)})\n"
-        d += f"Xdrv_{pin} {pin}_src {pin} vdd_bench 0 drv\n"
-        d += bl.wire(pin, WIRE)
-    d += receiver(r_coil, " ".join(om.PINS), series=False, emf=emf)
-    t_end = T_FIRST + (len(sequence) - 1) * DWELL
-    d += bl.transient(t_end, tmax, ["v(q)", "v(outp)", "v(outn)"], out_file, "offset steps", method=METHOD)
-    return d, t_end
+def dc_control(analyses):
+    """Control block of dc sweeps of Vx, each over (first, last, output file, probes)."""
+    text = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    for first, last, out_file, probes in analyses:
+        text += f"dc Vx {first} {last} 1\nwrdata {out_file} {' '.join(probes)}\n"
+    return text + f'echo "{END_MARK}"\n.endc\n.end\n'
 
 
 # Runs
 
-class Result:
-    """Columns of one run: the transient by fold, the dc sweep by segment."""
+class Bench:
+    """Run folder, corner and coil of this run."""
 
-    def __init__(self, vdd, program, ramps, dc, tran):
-        self.vdd, self.program, self.ramps = vdd, program, ramps
-        if dc is not None:
-            self.vp = dc["v(outp)"] - dc["v(outn)"]
-            self.cm = 0.5 * (dc["v(outp)"] + dc["v(outn)"])
-            self.emf = program.array("emf")
-        if tran is not None:
-            self.time, wave = tran
-            self.q = wave["v(q)"]
-            self.tran_vp = wave["v(outp)"] - wave["v(outn)"]
-            self.tran_cm = 0.5 * (wave["v(outp)"] + wave["v(outn)"])
+    def __init__(self, settings, r_coil):
+        self.workdir = settings["workdir"]
+        self.vdd = settings["vdd"]
+        self.paths = {"header": settings["header"], "netlist": settings["netlist"]}
+        self.r_coil = r_coil
 
-    def fold(self, name):
-        return om.ramp_fold(self.time, self.q, self.vdd / 2, self.tran_vp, self.tran_cm, self.ramps, name)
-
-    def codes(self, name):
-        """Preamp output and common mode at every whole code of a code sweep."""
-        part = self.program.segments[name]
-        codes = self.program.array("code")[part]
-        step = round(1 / CODE_STEP)
-        if len(codes) != (om.CODES - 1) * step + 1 or codes[0] != 0 or codes[-1] != om.CODES - 1:
-            raise om.MeasureError(f"segment {name} does not sweep the codes 0 to {om.CODES - 1}")
-        return self.vp[part][::step], self.cm[part][::step]
-
-    def curve(self, name):
-        part = self.program.segments[name]
-        return self.emf[part], self.vp[part], self.cm[part]
+        # The nominal receiver, and its node voltages, from which every later operating point starts
+        self.nominal = None
+        self.code_nodes = None
 
 
 def run_deck(text, name, workdir):
@@ -298,396 +268,377 @@ def run_deck(text, name, workdir):
         raise error
     if code != 0:
         raise bl.BenchError(f"{where}: exit code {code}\n" + "\n".join(log_text.splitlines()[-15:]))
-    bl.check_log(log_text, where)
-    log(f"{name}: {cpu:.1f} CPU s")
+    try:
+        bl.check_log(log_text, where)
+    except bl.StepCollapse as error:
+        error.cpu = cpu
+        raise
     return cpu, where, log_text
 
 
-def run_transient(deck_of, name, workdir):
-    """Run a transient deck, again with a shorter step cap each time the time step collapses at a flip."""
-    cpu = 0.0
-    for index, tmax in enumerate(TMAX_TRIES):
+def run_dc(bench, text, name, outputs):
+    """Run a deck of dc sweeps and read each output, (file, probes, sweep points), checked point by point.
+
+    Returns the columns of each output and the CPU seconds.
+    """
+    for out_file, _, _ in outputs:
+        (bench.workdir / out_file).unlink(missing_ok=True)
+    cpu, where, log_text = run_deck(text, name, bench.workdir)
+    if END_MARK not in log_text:
+        raise bl.BenchError(f"{where}: the run stopped before the end of its control block")
+    columns = []
+    for out_file, probes, points in outputs:
         try:
-            more, where, _ = run_deck(deck_of(tmax), name, workdir)
+            columns.append(om.read_sweep(bench.workdir / out_file, probes, points))
+        except om.MeasureError as error:
+            raise bl.BenchError(f"{where}: {error}") from None
+    return columns, cpu
+
+
+def run_transient(deck_of, name, workdir, t_end, tries):
+    """Run a transient deck at each (step cap, breakpoint grid) of tries in turn until its time step
+    holds, and return its CPU seconds and where it ran."""
+    cpu = 0.0
+    for index, (tmax, grid) in enumerate(tries):
+        try:
+            more, where, _ = run_deck(deck_of(tmax, grid), name, workdir)
+            bl.check_wave(workdir / f"{name}.txt", t_end, where)
             return cpu + more, where
         except bl.StepCollapse as error:
             cpu += error.cpu
-            log(f"{name}: {error.cpu:.1f} CPU s lost with the step capped at {tmax}")
-            if index == len(TMAX_TRIES) - 1:
+            if index == len(tries) - 1:
                 raise
-            log(f"{error}, so again with the step capped at {TMAX_TRIES[index + 1]}")
+            log(f"{name}: the time step collapsed with the step capped at {tmax}, {error.cpu:.1f} CPU s lost, "
+                f"so again with the step capped at {tries[index + 1][0]}")
 
 
-def run(label, title, netlist, paths, r_coil, vdd, workdir, program=None, ramps=None):
-    """Run the transient through ramps and the dc sweep through program, and return their columns.
+# Receivers
 
-    A run counts only if ngspice exits cleanly, its log shows no abort or error, the transient
-    reaches its end and the dc sweep reaches the deck's end with every point.
+class Receiver:
+    """One die: its netlist, its tables and results, and the CPU seconds of its runs by kind."""
+
+    def __init__(self, label, netlist):
+        self.label, self.netlist = label, str(netlist)
+        self.cpu = {"codes": 0.0, "comparator": 0.0, "emf": 0.0}
+        self.folds = {(code, key): [] for code in HYS_CODES for key in ("rise", "fall")}
+        self.slopes = None
+
+        # Common modes of the code in use at which q was read, and the latch state at each fold by side
+        self.read = []
+        self.fold_states = {(code, side): [] for code in HYS_CODES for side in (-1, 1)}
+        self.passes = 0
+        text = Path(netlist).read_text()
+        nets = {node for _, nodes in om.cell_devices(text, "rx_hyst") for node in nodes}
+        if not {"op", "on", "q1", "qb1", "q", "qb"} <= nets:
+            raise om.MeasureError("rx_hyst lacks the latch nets op and on, the level shifter outputs q1 and qb1 "
+                                  "or the outputs q and qb")
+        self.tails = [name for name, nodes in om.cell_devices(text, "rx_preamp")
+                      if nodes[0] == "tail" and nodes[2] == "vss"]
+        if not self.tails:
+            raise om.MeasureError("rx_preamp has no tail device from tail to vss")
+
+    def threshold(self, key):
+        """Threshold of q against common mode through the folds of the code in use measured so far,
+        past them along the nominal receiver's slope."""
+        return om.Threshold(self.folds[(HYS_CODE, key)], self.slopes[key] if self.slopes else None)
+
+    def fold_at(self, code, key, cm):
+        """Fold measured nearest to common mode cm, within CM_MATCH."""
+        distance, value = min((abs(level - cm), value) for level, value in self.folds[(code, key)])
+        if distance > CM_MATCH:
+            raise om.MeasureError(f"no {key} fold of code {code} within {CM_MATCH * 1e3:g} mV of {cm:.4f} V")
+        return value
+
+
+def code_sweep(bench, rx):
+    """Preamp output and common mode at every code, at zero emf."""
+    name = f"{rx.label}_codes"
+    d = header(f"Gurd offset codes, {rx.label}", rx.netlist, bench.paths)
+    d += "Vx x 0 dc 0\n"
+    for pin, corners in om.code_tables(pins.trim_pins, PIN_RAMP).items():
+        d += table(f"E{pin}", pin, "v(x)", [(code / CODE_STEP, level * bench.vdd) for code, level in corners])
+        d += bl.wire(pin, WIRE)
+    d += front(bench.r_coil, " ".join(om.PINS), "Vemf coil inn dc 0\n")
+    probes = ("v(outp)", "v(outn)")
+    last = round((om.CODES - 1) / CODE_STEP)
+    if bench.code_nodes is None:
+        d += dc_control([(0, last, f"{name}.txt", probes)]).replace("\necho", f"\nwrdata {name}_nodes.txt all\necho")
+    else:
+        d += om.nodeset(om.read_nodes(bench.code_nodes, 0, FRONT_SOURCES))
+        d += dc_control([(0, last, f"{name}.txt", probes)])
+    (columns,), cpu = run_dc(bench, d, name, [(f"{name}.txt", probes, np.arange(last + 1))])
+    rx.cpu["codes"] += cpu
+    if bench.code_nodes is None:
+        bench.code_nodes = bench.workdir / f"{name}_nodes.txt"
+    whole = slice(None, None, round(1 / CODE_STEP))
+    rx.vp = (columns["v(outp)"] - columns["v(outn)"])[whole]
+    rx.cm = 0.5 * (columns["v(outp)"] + columns["v(outn)"])[whole]
+
+
+def branch_sweep(bench, rx, name, requests, free, careful):
+    """Branches of the comparator alone at each (hysteresis code, common mode), both sides, in one dc sweep.
+
+    Every request has a branch with the output stages clamped. With free set, each request of the code
+    in use has a second branch that reads q, from its held end to FREE_SHORT outside the fold that the
+    nearest earlier branch of its side found. Returns {(code, cm, side, free): (state, input, q)} over
+    the inward points of each branch.
     """
-    dc = tran = None
-    cpu = 0.0
-    if ramps is not None:
-        # End the program on a 10 ps grid, which the deck's end time prints exactly
-        ramps.hold(END_GRID * math.ceil(ramps.last("time") / END_GRID - 1e-6) - ramps.last("time") + END_GRID)
-        name = f"{label}_tran"
-        wave = workdir / f"{name}.txt"
-        wave.unlink(missing_ok=True)
-        more, where = run_transient(lambda tmax: tran_deck(title, netlist, paths, r_coil, vdd, ramps, wave.name,
-                                                            tmax), name, workdir)
-        cpu += more
-        bl.check_wave(wave, ramps.last("time"), where)
+    program = om.BranchProgram(HYS_CODE, START_CM, BRANCH_ENDS, LOOP_GAINS, CLAMPS)
+    for side in (-1, 1):
+        if side > 0:
+            program.cross(CROSS_STEP)
+
+        # Sweep the latch's folds, from just outside where an earlier pass found each
+        for code, cm in requests:
+            estimate, own = fold_estimate(bench, rx, code, side, cm)
+            if estimate is None or careful:
+                program.branch(code, cm, STEPS[careful], RETURN_STEP, CM_STEP)
+            else:
+                steps = ((estimate + FOLD_SPAN[own], RETURN_STEP), (0.0, STEPS[careful][-1][1]))
+                program.branch(code, cm, steps, RETURN_STEP, CM_STEP, inner=estimate - FOLD_SPAN[own] if own else None)
+
+        # Read q along the stable branch
+        for code, cm in requests if free else []:
+            if code == HYS_CODE:
+                estimate = fold_estimate(bench, rx, code, side, cm)[0]
+                program.branch(code, cm, FREE_STEPS[careful], RETURN_STEP, CM_STEP, True, estimate + FREE_SHORT,
+                               RETRACE)
+    d = header(f"Gurd offset comparator folds, {rx.label}", rx.netlist, bench.paths)
+    d += "Vrx vdd_rx 0 dc {vdd}\nVx x 0 dc 0\n"
+    for field, node in (("state", "vstate"), ("gain", "vgain"), ("cm", "vcm"), ("clamp", "vclamp")):
+        d += table(f"E{node}", node, "v(x)", enumerate(program.column(field)))
+    for field, node in (("hys1", "hys1"), ("hys0", "hys0"), ("rail", "vrail")):
+        d += table(f"E{node}", node, "v(x)", [(index, level * bench.vdd) for index, level in enumerate(program.column(field))])
+
+    # Force the latch state, hold it with the input, and clamp the output stages
+    d += ("Ep cinp vcm vd 0 0.5\nEn cinn vcm vd 0 -0.5\n"
+          "Bvd vd 0 V = -v(vgain)*i(Vforce)\n"
+          "Estate_force xhy.op force vstate 0 1\nVforce force xhy.on dc 0\n")
+    for node, rail in (("xhy.q1", "v(vrail)"), ("xhy.qb1", "({vdd}-v(vrail))"), ("q", "({vdd}-v(vrail))"),
+                       ("qb", "v(vrail)")):
+        d += f"Bclamp_{node.replace('.', '_')} {node} 0 I = v(vclamp)*(v({node})-{rail})\n"
+    d += comparator("cinp", "cinn", "hys1 hys0")
+
+    # Start on the second of the first two equal points
+    probes = ("v(vstate)", "v(vd)", "v(q)")
+    d += dc_control([(1, len(program) - 1, f"{name}.txt", probes)])
+    (data,), cpu = run_dc(bench, d, name, [(f"{name}.txt", probes, np.arange(1, len(program)))])
+    rx.cpu["comparator"] += cpu
+    return {branch[:4]: tuple(data[probe][branch[4] - 1:branch[5]] for probe in probes)
+            for branch in program.branches}
+
+
+def fold_estimate(bench, rx, code, side, cm):
+    """Latch state at a fold of code on one side, from this die's earlier fold nearest in common mode,
+    or else the nominal die's, and whether it is this die's; (None, False) before the first."""
+    for die, own in ((rx, True), (bench.nominal, False)):
+        if die is not None and die.fold_states[(code, side)]:
+            return min(die.fold_states[(code, side)], key=lambda item: abs(item[0] - cm))[1], own
+    return None, False
+
+
+def request_trips(bench, rx, branches, code, cm, free):
+    """Trips of one request from its branches: the latch's folds, and q where it was read."""
+    pair = [branches.get((code, cm, side, False)) for side in (-1, 1)]
+    if None in pair:
+        raise om.MeasureError("its branches did not come out")
+    rise_fold, fall_fold, *states = om.branch_folds(*pair, INPUT_LIMIT)
+    if not (free and code == HYS_CODE):
+        return rise_fold, fall_fold, states
+    pair = [branches.get((code, cm, side, True)) for side in (-1, 1)]
+    if None in pair:
+        raise om.MeasureError("its free branches did not come out")
+    return (*om.comparator_trips(rise_fold, fall_fold, *pair, bench.vdd / 2, INPUT_LIMIT), states)
+
+
+def comparator_pass(bench, rx, requests, free=True):
+    """Rising and falling thresholds of the comparator alone at each (hysteresis code, common mode).
+
+    With free set, q is read along the stable branches of the code in use; otherwise its thresholds are
+    the latch's folds. A request whose branches do not come out, or every request if the run fails, is
+    swept again alone in finer steps.
+    """
+    rx.passes += 1
+    requests = sorted(set(requests), key=lambda request: (-request[0], request[1]))
+    name = f"{rx.label}_folds{rx.passes}"
+    try:
+        branches = branch_sweep(bench, rx, name, requests, free, False)
+    except bl.BenchError as error:
+        log(f"{rx.label}: {error}, so each request alone in finer steps")
+        branches = {}
+    for index, (code, cm) in enumerate(requests):
         try:
-            tran = bl.read_waveforms(wave, list(TRAN_COLUMNS))
-        except bl.WaveformError as error:
-            raise bl.BenchError(f"{where}: {error}") from None
-    if program is not None:
-        name = f"{label}_dc"
-        out_file = workdir / f"{name}.txt"
-        out_file.unlink(missing_ok=True)
-        more, where, log_text = run_deck(dc_deck(title, netlist, paths, r_coil, vdd, program, out_file.name),
-                                         name, workdir)
-        cpu += more
-        if END_MARK not in log_text:
-            raise bl.BenchError(f"{where}: the run stopped before the end of its control block")
-        try:
-            dc = om.read_sweep(out_file, COLUMNS, np.arange(len(program), dtype=float))
+            rising, falling, states = request_trips(bench, rx, branches, code, cm, free)
         except om.MeasureError as error:
-            raise bl.BenchError(f"{where}: {error}") from None
-    return Result(vdd, program, ramps, dc, tran), cpu
-
-
-def code_sweep():
-    """Every code from 0 to 127 with the comparator held high."""
-    program = om.Program(0, PIN)
-    program.go("code", om.CODES - 1, CODE_STEP, name="codes")
-    return program
-
-
-def check_settled(result, name, vp, code):
-    """Raise unless the preamp had settled to its dc output when a slow ramp began."""
-    slow = result.ramps.folds[name][1]
-    value = float(np.interp(slow, result.time, result.tran_vp))
-    if abs(value - vp[code]) > max(SETTLE_TOLERANCE, SETTLE_SHARE * abs(vp[code])):
-        raise bl.BenchError(f"fold {name}: the preamp output is {value * 1e3:.3f} mV at code {code}, "
-                            f"{vp[code] * 1e3:.3f} mV in the dc sweep")
-
-
-def calibrate(paths, r_coil, workdir, vdd):
-    """Nominal receiver: code sweep, coarse folds and the lags of the ramps at code 64."""
-    netlist = paths["netlist"]
-    ramps = om.Ramps(om.MID_CODE, -PIN, START)
-    for key in ("rise", "fall"):
-        ramps.fold(f"{key}_coarse", 0.0, NOMINAL_COARSE_SPAN, key == "rise", COARSE_RATE, FAST_RATE, PIN,
-                   FOLD_SETTLE, APPROACH, MEDIUM_RATE)
-    result, cpu = run("nominal_coarse", "Gurd offset nominal coarse folds and codes", netlist, paths, r_coil,
-                      vdd, workdir, code_sweep(), ramps)
-    vp, cm = result.codes("codes")
-    coarse = {key: result.fold(f"{key}_coarse") for key in ("rise", "fall")}
-
-    # Ramp through each fold at the fine and the slow rate, the window moved until both hold it
-    estimates = {key: coarse[key][0] - sign * LAG_GUESS for key, sign in (("rise", 1), ("fall", -1))}
-    windows = {key: LAG_WINDOW for key in estimates}
-    bounds = {key: [-math.inf, math.inf] for key in estimates}
-    for attempt in range(1, ROUNDS + 1):
-        ramps = om.Ramps(om.MID_CODE, -PIN, START)
-        for rate, label in ((FINE_RATE, "fine"), (SLOW_RATE, "slow")):
-            for key in ("rise", "fall"):
-                ramps.fold(f"{key}_{label}", estimates[key] - vp[om.MID_CODE], windows[key], key == "rise", rate,
-                           FAST_RATE, PIN, FOLD_SETTLE, APPROACH, MEDIUM_RATE)
-        result, more = run(f"nominal_lag{attempt}", "Gurd offset nominal ramp lags", netlist, paths, r_coil, vdd,
-                           workdir, None, ramps)
-        cpu += more
-        readings = {(key, label): result.fold(f"{key}_{label}") for key in estimates for label in ("fine", "slow")}
-        missed = [(key, label) for (key, label), reading in readings.items() if reading[2]]
-        if not missed:
-            break
-        for key, label in missed:
-            reading, _, position = readings[(key, label)]
-            estimates[key], windows[key] = next_window(estimates[key], windows[key], reading, position,
-                                                       key == "rise", 0.0, bounds[key])
-        log(f"nominal lag round {attempt}: {', '.join(f'{key} fold at the {label} rate' for key, label in missed)} "
-            f"outside the window, so again")
-    else:
-        raise bl.BenchError(f"the nominal folds at code {om.MID_CODE} stayed outside the lag windows")
-    lags, static = {}, {}
-    for key in ("rise", "fall"):
-        fine, common, _ = readings[(key, "fine")]
-        slow = readings[(key, "slow")][0]
-        check_settled(result, f"{key}_fine", vp, om.MID_CODE)
-        lags[key] = om.lag_at(FINE_RATE, SLOW_RATE, fine, slow)
-        static[key] = (common, fine - lags[key])
-    coarse_lags = {key: coarse[key][0] - static[key][1] for key in coarse}
-    log(f"nominal folds at code {om.MID_CODE}: {1e3 * static['rise'][1]:+.2f} and "
-        f"{1e3 * static['fall'][1]:+.2f} mV, "
-        f"lags {1e3 * lags['rise']:+.3f} and {1e3 * lags['fall']:+.3f} mV at {FINE_RATE * 1e-6:g} mV/ns, "
-        f"{1e3 * coarse_lags['rise']:+.2f} and {1e3 * coarse_lags['fall']:+.2f} mV at "
-        f"{COARSE_RATE * 1e-6:g} mV/ns, "
-        f"{cpu:.1f} CPU s")
-    return {"lags": lags, "coarse_lags": coarse_lags, "static": static, "vp": vp, "cm": cm,
-            "coarse_source": {key: coarse[key][0] - vp[om.MID_CODE] for key in coarse}, "cpu": cpu}
-
-
-def first_run(label, netlist, paths, r_coil, workdir, vdd, calibration):
-    """Coarse folds at code 64 around the nominal's, then the code sweep."""
-    ramps = om.Ramps(om.MID_CODE, -PIN, START)
-    for key, rising in (("rise", True), ("fall", False)):
-        ramps.fold(f"{key}_coarse", calibration["coarse_source"][key], COARSE_SPAN, rising, COARSE_RATE,
-                   FAST_RATE, PIN, FOLD_SETTLE, APPROACH, MEDIUM_RATE)
-    result, cpu = run(f"{label}_coarse", f"Gurd offset coarse folds and codes, {label}", netlist, paths, r_coil,
-                      vdd, workdir, code_sweep(), ramps)
-    vp, cm = result.codes("codes")
-    coarse = {}
-    for key in ("rise", "fall"):
-        reading, common, _ = result.fold(f"{key}_coarse")
-        coarse[key] = (common, reading - calibration["coarse_lags"][key])
-    return vp, cm, coarse, cpu
-
-
-def fold_codes(found):
-    """Folds that a search result needs: each trip's own fold, and both folds at the kept code."""
-    rising, falling, kept = found[:3]
-    folds = [("rise", kept), ("fall", kept)]
-    if rising is not None:
-        folds.append(("rise", rising))
-    if falling is not None:
-        folds.append(("fall", falling))
-    return sorted(set(folds), key=lambda fold: (fold[1], fold[0]))
-
-
-def fold_name(fold):
-    return f"{fold[0]}_{fold[1]}"
-
-
-def fold_ramps(folds, vp, windows):
-    """Transient program through the folds, each (key, code, threshold estimate)."""
-    first_key, first_code, _ = folds[0]
-    ramps = om.Ramps(first_code, -PIN if first_key == "rise" else PIN, START)
-    for key, code, estimate in folds:
-        rising = key == "rise"
-        if code != ramps.last("code"):
-            ramps.move(code, MOVE, MOVE_SETTLE)
-        held = -PIN if rising else PIN
-        if ramps.last("vd") != held:
-            ramps.ramp(held, FAST_RATE)
-            ramps.hold(FOLD_SETTLE)
-        window = windows[(key, code)]
-        ramps.fold(fold_name((key, code)), estimate - vp[code], window, rising, ramp_rate(window), FAST_RATE, PIN,
-                   FOLD_SETTLE, APPROACH, MEDIUM_RATE)
-    return ramps
-
-
-def input_window(program, name, centre, window):
-    """Sweep the emf from zero past one input trip, finely around its estimate.
-
-    The segment starts where the fine steps do, so it runs one way even when the window holds
-    zero.
-    """
-    program.go("emf", 0.0, INPUT_COARSE)
-    sign = 1 if centre >= 0 else -1
-    program.go("emf", centre - sign * window, INPUT_COARSE)
-    first = len(program) - 1
-    program.go("emf", centre + sign * window, INPUT_FINE)
-    program.go("emf", centre + sign * (window + INPUT_TAIL), INPUT_COARSE)
-    program.add_segment(name, first)
-
-
-def input_program(kept, centres):
-    """Coil emf at the kept code with the comparator held low: the whole curve, or a window at each trip."""
-    program = om.Program(kept, -PIN_INPUT)
-    if centres is None:
-        program.go("emf", -CURVE_SPAN, INPUT_COARSE)
-        first = len(program) - 1
-        program.go("emf", -CURVE_FINE_SPAN, CURVE_COARSE)
-        program.go("emf", CURVE_FINE_SPAN, INPUT_FINE)
-        program.go("emf", CURVE_SPAN, CURVE_COARSE)
-        program.add_segment("curve", first)
-    else:
-        for key in ("fall", "rise"):
-            input_window(program, f"input_{key}", centres[key], INPUT_WINDOW)
-    return program
-
-
-def ramp_rate(window):
-    """Rate of the slow ramp through a window: the fine rate, or faster for a wider window so that the
-    ramp takes no longer."""
-    return FINE_RATE * max(1.0, window / FOLD_WINDOW)
-
-
-def next_window(estimate, window, reading, position, rising, lag, bounds):
-    """Estimate and window for the next ramp through a fold, from a reading that is not final.
-
-    reading is the raw reading, lag the nominal's lag at the rate of its ramp, and bounds the
-    range the fold is known to lie in, narrowed here. A flip inside a ramp faster than the fine
-    rate gives a new estimate, within about its own lag. A flip before the ramp happened on the
-    approach, so the fold lies before the ramp's start and the reading. A flip after the ramp
-    lies beyond the ramp's end. A fold that moves with the ramps, so that the bounds cross, is
-    not a static threshold and cannot be measured this way.
-    """
-    sign = 1 if rising else -1
-    low, high = bounds
-    if position == 0:
-        estimate, window = reading - lag, max(FOLD_WINDOW, abs(lag))
-    elif position < 0:
-        start = estimate - sign * window
-        edge = min(start, reading) if rising else max(start, reading)
-        low, high = (low, min(high, edge)) if rising else (max(low, edge), high)
-    else:
-        end = estimate + sign * window - lag
-        low, high = (max(low, end), high) if rising else (low, min(high, end))
-    if low > high + FOLD_WINDOW:
-        raise om.MeasureError(f"the {'rising' if rising else 'falling'} fold moves with the ramps: it lies "
-                              f"above {1e3 * low:+.2f} and below {1e3 * high:+.2f} mV")
-    bounds[:] = [low, high]
-    if position == 0:
-        return estimate, window
-    if math.isfinite(low) and math.isfinite(high):
-        return 0.5 * (low + high), max(0.5 * (high - low) + FOLD_WINDOW, FOLD_WINDOW)
-
-    # Reach a fold window past the known edge, because a fold on the edge flips in the settle
-    # before a slow ramp or in the fast exit after it, and would miss again
-    if position < 0:
-        span = max(3 * window, APPROACH)
-        return reading - sign * (span - FOLD_WINDOW), span
-    span = max(abs(reading - (estimate + sign * window)) / 2, FOLD_WINDOW)
-    return estimate + sign * (window + span - FOLD_WINDOW), span
-
-
-def trim_one(label, netlist, paths, r_coil, workdir, vdd, calibration, nominal=None):
-    """Trim search and residual of one receiver. Without nominal it is the nominal receiver itself."""
-    lags = calibration["lags"]
-    if nominal is None:
-        vp, cm, cpu = calibration["vp"], calibration["cm"], 0.0
-        coarse = calibration["static"]
-        slopes = {"rise": 0.0, "fall": 0.0}
-        invert = code_slope(vp) < 0
-        window = NOMINAL_FOLD_WINDOW
-    else:
-        vp, cm, coarse, cpu = first_run(label, netlist, paths, r_coil, workdir, vdd, calibration)
-        slopes = nominal["slopes"]
-        invert = nominal["invert"]
-        window = FOLD_WINDOW
-
-    # Estimate the thresholds from the coarse folds and the nominal's slope against common mode
-    lines = {key: om.Threshold([coarse[key]], slopes[key]) for key in ("rise", "fall")}
-    planned = om.trim_search(vp, lines["rise"](cm), lines["fall"](cm), invert)
-    measured, estimates, windows, bounds, inputs, centres = {}, {}, {}, {}, {}, {}
-
-    for round_index in range(1, ROUNDS + 1):
-        needed = fold_codes(planned)
-        for fold in needed:
-            estimates.setdefault(fold, float(lines[fold[0]](cm[fold[1]])))
-            windows.setdefault(fold, window)
-        pending = [fold for fold in needed if fold not in measured]
-        kept = planned[2]
-        if nominal is not None and kept not in centres:
-            centres[kept] = input_centres(nominal, vp[kept], lines, cm[kept])
-        ramps = fold_ramps([(key, code, estimates[(key, code)]) for key, code in pending], vp, windows) \
-            if pending else None
-        program = input_program(kept, centres.get(kept)) if kept not in inputs else None
-        result, more = run(f"{label}_fine{round_index}", f"Gurd offset fine folds and input, {label}", netlist,
-                           paths, r_coil, vdd, workdir, program, ramps)
-        cpu += more
-        if program is not None:
-            inputs[kept] = {key: result.curve("curve" if nominal is None else f"input_{key}")
-                            for key in ("rise", "fall")}
-
-        # Keep each fold read inside a slow ramp at the fine rate, and move the window of any other
-        again = []
-        for key, code in pending:
-            fold = (key, code)
-            reading, common, position = result.fold(fold_name(fold))
-            rate = ramp_rate(windows[fold])
-            lag = lags[key] * (rate / FINE_RATE) ** (2 / 3)
-            if position == 0 and rate <= FINE_RATE:
-                check_settled(result, fold_name(fold), vp, code)
-                measured[fold] = (common, reading - lag)
-                continue
-            estimates[fold], windows[fold] = next_window(estimates[fold], windows[fold], reading, position,
-                                                         key == "rise", lag, bounds.setdefault(fold, [-math.inf, math.inf]))
-            where = {-1: "before its window", 0: "inside a fast window", 1: "after its window"}[position]
-            again.append(f"{key} fold at code {code} {where} (read {1e3 * reading:+.2f} mV)")
-        if again:
-            log(f"{label} round {round_index}: {'; '.join(again)}, so again")
-            continue
-
-        # Search on the thresholds through the folds, which must need no other fold
-        lines = {key: om.Threshold([measured[fold] for fold in needed if fold[0] == key], slopes[key])
-                 for key in ("rise", "fall")}
-        found = om.trim_search(vp, lines["rise"](cm), lines["fall"](cm), invert)
-        if found[2] != kept or not near(found[0], planned[0]) or not near(found[1], planned[1]):
-            log(f"{label} round {round_index}: trips {found[0]} and {found[1]} and kept {found[2]} against "
-                f"{planned[0]}, {planned[1]} and {kept} planned, so again")
-            planned = found
-            continue
-
-        # Find the input trips at the kept code
-        trips = {}
-        for key in ("rise", "fall"):
-            emf, curve, common = inputs[kept][key]
+            log(f"{rx.label}: hysteresis code {code} at {cm:.4f} V: {error}, so alone in finer steps")
+            alone = branch_sweep(bench, rx, f"{name}_{index}", [(code, cm)], free, True)
             try:
-                trips[key], resolved = om.input_trip(emf, curve, lines[key](common), INPUT_FINE)
+                rising, falling, states = request_trips(bench, rx, alone, code, cm, free)
             except om.MeasureError as error:
-                if nominal is None:
-                    raise
-                trips[key], resolved = om.extrapolated_trip(emf, curve, lines[key](common)), False
-                log(f"{label}: {error}")
-            if not resolved:
-                again.append(f"{key} input trip outside its window")
-        if again:
-            log(f"{label} round {round_index}: {'; '.join(again)}, so again")
-            centres[kept] = dict(trips)
-            del inputs[kept]
+                raise om.MeasureError(f"comparator at hysteresis code {code}, common mode {cm:.4f} V (see "
+                                      f"{bench.workdir / name}_{index}.log): {error}") from None
+        rx.folds[(code, "rise")].append((cm, rising))
+        rx.folds[(code, "fall")].append((cm, falling))
+        for side, state in zip((-1, 1), states):
+            rx.fold_states[(code, side)].append((cm, abs(state)))
+        if code == HYS_CODE and free:
+            rx.read.append(cm)
+
+
+def first_requests(rx, guess, middle):
+    """Common modes of the first folds: at the codes whose output lies nearest the expected
+    thresholds, and with middle set at code 64."""
+    codes = {int(np.argmin(np.abs(rx.vp - guess[0]))), int(np.argmin(np.abs(rx.vp - guess[1])))}
+    if middle:
+        codes.add(om.MID_CODE)
+    return [(HYS_CODE, cm) for cm in om.missing_common_modes([rx.cm[code] for code in codes], [], CM_MATCH)]
+
+
+def pending_requests(rx, needed, kept):
+    """Folds still to measure: threshold common modes the search needs, read with q, and every
+    hysteresis code at the kept code's common mode."""
+    wanted = om.missing_common_modes(needed["rise"] + needed["fall"], rx.read, CM_MATCH)
+    requests = [(HYS_CODE, cm) for cm in wanted]
+    for code in HYS_CODES:
+        if code == HYS_CODE:
             continue
-        planned = found
-        break
-    else:
-        raise bl.BenchError(f"{label}: the search did not settle in {ROUNDS} rounds")
+        if om.missing_common_modes([rx.cm[kept]], [cm for cm, _ in rx.folds[(code, "rise")]], CM_MATCH):
+            requests.append((code, float(rx.cm[kept])))
+    return requests
 
-    rising, falling, kept, flagged = planned
-    hysteresis = float(lines["rise"](cm[kept]) - lines["fall"](cm[kept]))
-    result_dict = {"rising": rising, "falling": falling, "kept": kept, "out_of_range": flagged,
-                   "hysteresis_mv": 1e3 * hysteresis,
-                   "trip_up_mv": 1e3 * trips["rise"], "trip_down_mv": 1e3 * trips["fall"],
-                   "residual_mv": 1e3 * om.residual(trips["rise"], trips["fall"]), "invert": invert,
-                   "vp": vp, "rise": lines["rise"](cm), "fall": lines["fall"](cm),
-                   "slopes": {key: lines[key].slope for key in lines}, "cpu": cpu}
+
+def trim(bench, rx, invert, guess, middle):
+    """The logic's trim search on the dc tables, with folds measured until every decision has its own."""
+    requests = first_requests(rx, guess, middle)
+    for round_index in range(1, ROUNDS + 1):
+        comparator_pass(bench, rx, requests, round_index > 1)
+        rise, fall = rx.threshold("rise")(rx.cm), rx.threshold("fall")(rx.cm)
+        found = om.trim_search(rx.vp, rise, fall, invert)
+        needed = om.needed_common_modes(rx.vp, rx.cm, rise, fall, found, CLOSE)
+        requests = pending_requests(rx, needed, found[2])
+        if not requests:
+            rx.rising, rx.falling, rx.kept, rx.out_of_range = found
+            return
+        log(f"{rx.label} round {round_index}: trips {found[0]} and {found[1]}, kept {found[2]}, so folds at "
+            f"{len(requests)} more common modes")
+    raise bl.BenchError(f"{rx.label}: the folds did not settle in {ROUNDS} passes")
+
+
+def emf_points(centres):
+    """Coil emf points: 4 mV steps within 20 mV of zero, fine steps within a window of each centre."""
+    points = set(np.round(np.arange(-GAIN_SPAN, GAIN_SPAN + GAIN_STEP / 2, GAIN_STEP), 9))
+    for centre in centres:
+        first = EMF_FINE * math.floor((centre - EMF_WINDOW) / EMF_FINE)
+        points |= set(np.round(np.arange(first, centre + EMF_WINDOW + EMF_FINE / 2, EMF_FINE), 9))
+    return sorted(points)
+
+
+def emf_sweep(bench, rx, points, attempt):
+    """Preamp output and common mode against the coil emf at the kept code, and the tail's dc state at zero emf."""
+    name = f"{rx.label}_emf{attempt}"
+    d = header(f"Gurd offset emf, {rx.label}", rx.netlist, bench.paths)
+
+    # Start at zero emf, on a flat part of the table, from the nominal receiver's state at the kept code
+    points = [0.0, 0.0] + list(points)
+    d += "Vx x 0 dc 0\n" + table("Evin", "vinx", "v(x)", enumerate(points))
+    if bench.code_nodes is not None:
+        d += om.nodeset(om.read_nodes(bench.code_nodes, round(rx.kept / CODE_STEP), FRONT_SOURCES))
+    for pin, level in zip(om.PINS, pins.trim_pins(rx.kept)):
+        d += f"V{pin} {pin} 0 dc {level * bench.vdd:.4f}\n" + bl.wire(pin, WIRE)
+    d += front(bench.r_coil, " ".join(om.PINS), "Eemf coil inn vinx 0 1\n")
+    saturation = [f"@n.xpa.{tail}[vdssat]" for tail in rx.tails]
+    probes = ("v(vinx)", "v(outp)", "v(outn)", "v(xpa.tail)", *saturation)
+    d += dc_control([(0, len(points) - 1, f"{name}.txt", probes)])
+    (columns,), cpu = run_dc(bench, d, name, [(f"{name}.txt", probes, np.arange(len(points)))])
+    rx.cpu["emf"] += cpu
+    if abs(columns["v(vinx)"][0]) > 1e-9:
+        raise om.MeasureError(f"{name}: the sweep does not start at zero emf")
+    headroom = [columns["v(xpa.tail)"][0] - columns[probe][0] for probe in saturation]
+    emf, order = np.unique(columns["v(vinx)"], return_index=True)
+    outp, outn = columns["v(outp)"][order], columns["v(outn)"][order]
+    return emf, outp - outn, 0.5 * (outp + outn), min(headroom)
+
+
+def wide_points():
+    return list(np.round(np.arange(-CURVE_SPAN, CURVE_SPAN + EMF_FINE / 2, EMF_FINE), 9))
+
+
+def settled_trips(bench, rx, emf, vp, cm):
+    """Input trips of one emf sweep, with folds measured at the common modes of the trips."""
+    for _ in range(ROUNDS):
+        up, down, resolved = om.input_trips(emf, vp, rx.threshold("rise")(cm), rx.threshold("fall")(cm), EMF_FINE)
+        at = [float(np.interp(trip, emf, cm)) for trip in (up, down)]
+        missing = om.missing_common_modes(at, rx.read, CM_MATCH)
+        if not missing:
+            return up, down, resolved
+        comparator_pass(bench, rx, [(HYS_CODE, value) for value in missing])
+    raise bl.BenchError(f"{rx.label}: the thresholds at the input trips did not settle in {ROUNDS} passes")
+
+
+def input_trips(bench, rx, nominal):
+    """Coil emf at which q trips up and down at the kept code, and the gain and tail headroom there."""
     if nominal is None:
-        result_dict["curve"] = inputs[kept]["rise"][:2]
-    log(f"{label}: trips {rising} and {falling}, kept {kept}{', out of range' if flagged else ''}, "
-        f"window {result_dict['trip_down_mv']:.2f} to {result_dict['trip_up_mv']:.2f} mV, "
-        f"residual {result_dict['residual_mv']:+.2f} mV, hysteresis {result_dict['hysteresis_mv']:.1f} mV at the "
-        f"comparator, {cpu:.1f} CPU s")
-    return result_dict
+        points = wide_points()
+    else:
+        try:
+            levels = [float(rx.threshold(key)(rx.cm[rx.kept])) for key in ("rise", "fall")]
+            points = emf_points([om.input_estimate(nominal.emf, nominal.emf_vp, rx.vp[rx.kept], level)
+                                 for level in levels])
+        except om.MeasureError as error:
+            log(f"{rx.label}: {error}, so across the nominal span")
+            points = wide_points()
+    for attempt in range(1, EMF_TRIES + 1):
+        emf, vp, cm, headroom = emf_sweep(bench, rx, points, attempt)
+        try:
+            up, down, resolved = settled_trips(bench, rx, emf, vp, cm)
+        except om.MeasureError as error:
+            if attempt == EMF_TRIES or len(points) == len(wide_points()):
+                levels = [1e3 * float(rx.threshold(key)(rx.cm[rx.kept])) for key in ("rise", "fall")]
+                search = (f"the search ends out of range at code {rx.kept}, " if rx.out_of_range else "")
+                raise om.MeasureError(f"{error}; {search}where the comparator's thresholds are "
+                                      f"{levels[0]:+.1f} and {levels[1]:+.1f} mV and the preamp output spans "
+                                      f"{1e3 * vp.min():+.1f} to {1e3 * vp.max():+.1f} mV") from None
+            log(f"{rx.label}: {error}, so across the nominal span")
+            points = wide_points()
+            continue
+        if resolved:
+            rx.emf, rx.emf_vp, rx.headroom = emf, vp, headroom
+            rx.gain = om.preamp_gain(emf, vp, GAIN_SPAN)
+            return up, down
+        points = emf_points([up, down])
+    raise bl.BenchError(f"{rx.label}: the input trips did not resolve to {EMF_FINE * 1e3:g} mV in {EMF_TRIES} sweeps")
 
 
-def trim_seed(index, netlist, paths, r_coil, workdir, vdd, calibration, nominal):
-    result = trim_one(f"seed{index:02d}", netlist, paths, r_coil, workdir, vdd, calibration, nominal)
-    result["index"] = index
-    return result
+def measure(bench, label, netlist, invert, guess, nominal=None):
+    """Trim search, residual and comparator windows of one receiver."""
+    rx = Receiver(label, netlist)
+    if nominal is not None:
+        rx.slopes = {key: nominal.threshold(key).slope for key in ("rise", "fall")}
+    code_sweep(bench, rx)
+    if invert is None:
+        invert = code_slope(rx.vp) < 0
+    rx.invert = invert
+    trim(bench, rx, invert, guess, nominal is None)
+    rx.trip_up, rx.trip_down = input_trips(bench, rx, nominal)
+    rx.residual_mv = 1e3 * om.residual(rx.trip_up, rx.trip_down)
+    cm_kept = rx.cm[rx.kept]
+    rx.hysteresis_mv = 1e3 * float(rx.threshold("rise")(cm_kept) - rx.threshold("fall")(cm_kept))
+    rx.windows = {code: (rx.fold_at(code, "rise", cm_kept) - rx.fold_at(code, "fall", cm_kept)) / 2 / rx.gain
+                  for code in HYS_CODES}
+    rx.total_cpu = sum(rx.cpu.values())
+    log(f"{label}: trips {rx.rising} and {rx.falling}, kept {rx.kept}"
+        f"{', out of range' if rx.out_of_range else ''}, window {1e3 * rx.trip_down:.2f} to "
+        f"{1e3 * rx.trip_up:.2f} mV, residual {rx.residual_mv:+.2f} mV, hysteresis {rx.hysteresis_mv:.1f} mV "
+        f"at the comparator, gain {rx.gain:.3f}, tail headroom {1e3 * rx.headroom:.1f} mV, "
+        f"{rx.passes} comparator passes, {rx.total_cpu:.1f} CPU s")
+    return rx
 
 
-def near(found, planned, codes=2):
-    """A trip close enough to the code its fold was measured at, or missing in both."""
-    if found is None or planned is None:
-        return found is None and planned is None
-    return abs(found - planned) <= codes
-
-
-def input_centres(nominal, vp_zero, estimate, common):
-    """Expected input trips of a receiver from the nominal's curve.
-
-    A level past the ends of the curve takes the curve's mean slope instead, which only places the
-    first window; a trip outside it moves the window.
-    """
-    emf, curve = (np.asarray(values, float) for values in nominal["curve"])
-    centres = {}
-    for key in ("rise", "fall"):
-        level = float(estimate[key](common))
-        if curve.min() <= min(level, vp_zero) and max(level, vp_zero) <= curve.max():
-            centres[key] = om.input_estimate(emf, curve, vp_zero, level)
-        else:
-            centres[key] = (level - vp_zero) * np.ptp(emf) / np.ptp(curve)
-    return centres
+def measure_seed(bench, index, netlist, nominal):
+    guess = [float(nominal.threshold(key)(nominal.cm[nominal.kept])) for key in ("rise", "fall")]
+    rx = measure(bench, f"seed{index:02d}", netlist, nominal.invert, guess, nominal)
+    rx.index = index
+    return rx
 
 
 def code_slope(vp):
@@ -697,50 +648,145 @@ def code_slope(vp):
     return float(np.polyfit(codes[middle], vp[middle], 1)[0])
 
 
-def emf_gain(emf, curve):
-    """Preamp gain from the coil emf to its output, fitted within 20 mV of zero."""
-    near_zero = np.abs(emf) <= 0.02
-    return float(np.polyfit(emf[near_zero], curve[near_zero], 1)[0])
+# Ramp lag of the nominal comparator
+
+def lag_deck(bench, rx, ramps, cm, out_file, tmax):
+    d = header("Gurd offset comparator ramps", rx.netlist, bench.paths)
+    times = ramps.array("time")
+    d += f"Vrx vdd_rx 0 dc {{vdd}}\nVcm vcm 0 dc {cm:.6f}\n"
+    d += f"Vvd vd 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in zip(times, ramps.array('vd')))})\n"
+    d += "Ep cinp vcm vd 0 0.5\nEn cinn vcm vd 0 -0.5\n"
+    d += comparator("cinp", "cinn", bl.tied([(HYS_CODE >> 1) & 1, HYS_CODE & 1], "vdd_rx"))
+    d += bl.transient(ramps.last("time"), tmax, ["v(q)", "v(vcm)"], out_file, "offset ramps", method=METHOD)
+    return d
 
 
-def step_run(paths, r_coil, sequence, skew, emf, workdir, vdd):
-    """Timed code steps of the nominal receiver, the top pins skewed by skew."""
-    name = f"steps_{'early' if skew < 0 else 'late'}"
+def ramp_lags(bench, rx):
+    """Lag of a slow ramp's reading behind each dc fold of the nominal comparator at code 64."""
+    cm = float(rx.cm[om.MID_CODE])
+    static = {key: rx.fold_at(HYS_CODE, key, cm) for key in ("rise", "fall")}
+    ramps = om.Ramps(om.MID_CODE, -HOLD, RAMP_START)
+    for key in ("rise", "fall"):
+        ramps.fold(key, static[key], FOLD_WINDOW, key == "rise", FINE_RATE, FAST_RATE, HOLD, FOLD_SETTLE,
+                   APPROACH, MEDIUM_RATE)
+
+    # End the program on a 10 ps grid, which the deck's end time prints exactly
+    ramps.hold(END_GRID * math.ceil(ramps.last("time") / END_GRID - 1e-6) - ramps.last("time") + END_GRID)
+    name = "nominal_ramps"
+    cpu, where = run_transient(lambda tmax, grid: lag_deck(bench, rx, ramps, cm, f"{name}.txt", tmax), name,
+                               bench.workdir, ramps.last("time"), RAMP_TRIES)
+    try:
+        time, wave = bl.read_waveforms(bench.workdir / f"{name}.txt", ["v(q)", "v(vcm)"])
+    except bl.WaveformError as error:
+        raise bl.BenchError(f"{where}: {error}") from None
+    lags = {}
+    for key in ("rise", "fall"):
+        reading, _, position = om.ramp_fold(time, wave["v(q)"], bench.vdd / 2, np.zeros(len(time)), wave["v(vcm)"],
+                                            ramps, key)
+        if position:
+            raise bl.BenchError(f"{where}: the {key} ramp flipped outside its {FOLD_WINDOW * 1e3:g} mV window "
+                                f"around the dc fold")
+        lags[key] = reading - static[key]
+        if (lags[key] if key == "rise" else -lags[key]) < -LAG_TOLERANCE:
+            raise bl.BenchError(f"{where}: the {key} ramp flipped {1e3 * abs(lags[key]):.2f} mV ahead of the dc "
+                                f"fold, so the held branch ends elsewhere")
+    log(f"{rx.label} folds at code {om.MID_CODE}: {1e3 * static['rise']:+.2f} and {1e3 * static['fall']:+.2f} mV dc, "
+        f"ramp lags {1e3 * lags['rise']:+.3f} and {1e3 * lags['fall']:+.3f} mV at {FINE_RATE * 1e-6:g} mV/ns, "
+        f"{cpu:.1f} CPU s")
+    return lags, cpu
+
+
+# Timed code steps
+
+def grid_source(start, end, spacing):
+    """Source whose corners place a breakpoint every spacing from start to end, loaded by a resistor only."""
+    count = round((end - start) / spacing)
+    corners = " ".join(f"{start + k * spacing:.6e} {k % 2}" for k in range(count + 1))
+    return f"Vflip_grid flip_grid 0 pwl(0 0 {corners})\nRflip_grid flip_grid 0 1k\n"
+
+
+def step_deck(bench, sequence, skew, emf, hold, out_file, tmax, grid):
+    """Nominal receiver stepped through sequence with register edges, the top pins skewed, from the dc
+    operating point with the emf held at hold."""
+    d = header(f"Gurd offset timed code steps, skew {skew * 1e12:+.0f} ps", bench.paths["netlist"], bench.paths)
+    d += bl.drivers()
+    d += bl.supply("bench", "vdd_bench", None)
+    waves = om.pin_waves(sequence, pins.trim_pins, T_FIRST, DWELL, skew, bl.EDGE)
+    for pin in om.PINS:
+        d += f"V{pin} {pin}_src 0 pwl({om.pwl_points(waves[pin], bench.vdd, bl.EDGE)})\n"
+        d += f"Xdrv_{pin} {pin}_src {pin} vdd_bench 0 drv\n"
+        d += bl.wire(pin, WIRE)
+    emf_source = f"Vemf coil inn pwl(0 {hold:.6e} {RELEASE[0]:.3e} {hold:.6e} {RELEASE[1]:.3e} {emf:.6e})\n"
+    d += front(bench.r_coil, " ".join(om.PINS), emf_source)
+    d += comparator("outp", "outn", bl.tied([(HYS_CODE >> 1) & 1, HYS_CODE & 1], "vdd_rx"))
     t_end = T_FIRST + (len(sequence) - 1) * DWELL
-    cpu, where = run_transient(lambda tmax: step_deck(paths, r_coil, sequence, skew, emf, vdd, f"{name}.txt", tmax)[0],
-                               name, workdir)
-    bl.check_wave(workdir / f"{name}.txt", t_end, where)
-    log(f"{name}: done in {cpu:.1f} CPU s")
+
+    # Place a breakpoint every grid through the last dwell, where the run's one flip is due
+    if grid:
+        d += grid_source(t_end - DWELL, t_end, grid)
+    d += bl.transient(t_end, tmax, ["v(q)", "v(outp)", "v(outn)"], out_file, "offset steps", method=METHOD)
+    return d
+
+
+def step_run(bench, name, sequence, skew, emf, hold):
+    t_end = T_FIRST + (len(sequence) - 1) * DWELL
+    cpu, _ = run_transient(lambda tmax, grid: step_deck(bench, sequence, skew, emf, hold, f"{name}.txt", tmax, grid),
+                           name, bench.workdir, t_end, STEP_TRIES)
+    log(f"{name}: codes {sequence[0]} to {sequence[-1]}, {cpu:.1f} CPU s")
     return cpu
 
 
-def step_jobs(paths, r_coil, sequence, emf, workdir, vdd, pool):
-    """Timed code steps of the nominal receiver, top pins early and late."""
-    return {f"steps_{'early' if skew < 0 else 'late'}": pool.submit(step_run, paths, r_coil, sequence, skew,
-                                                                    emf, workdir, vdd)
-            for skew in (-SKEW, SKEW)}
+def step_jobs(bench, runs, emf, invert, pool):
+    """Timed runs up and down with the top pins early and late."""
+    jobs = {}
+    for skew in (-SKEW, SKEW):
+        for direction, sequence in zip(("up", "down"), runs):
+            # Hold the emf to the side of the state that reads low to the logic going up, high going down
+            sign = -1 if (direction == "up") != invert else 1
+            name = f"steps_{direction}_{'early' if skew < 0 else 'late'}"
+            jobs[name] = (sequence, pool.submit(step_run, bench, name, sequence, skew, emf, sign * HOLD_EMF))
+    return jobs
 
 
-def step_error(jobs, sequence, dc_trips, invert, workdir, vdd):
+def step_error(bench, jobs, dc_trips, invert):
     """Largest distance of a timed trip from the dc trip, in codes."""
     errors = []
-    times = om.read_times(sequence, T_FIRST, DWELL, READ_GUARD)
-    for name, job in jobs.items():
+    for name, (sequence, job) in jobs.items():
         job.result()
-        time, wave = bl.read_waveforms(workdir / f"{name}.txt", ["v(q)"])
-        high = [(level > vdd / 2) != invert for level in np.interp(times, time, wave["v(q)"])]
-        stepped = om.stepped_trips(sequence, high)
-        errors.append(om.step_error(dc_trips, stepped, sequence))
-        flips = int(np.count_nonzero(np.diff((wave["v(q)"] > vdd / 2).astype(int))))
-        log(f"{name}: trips {stepped[0]} and {stepped[1]} against {dc_trips[0]} and {dc_trips[1]} from the "
-            f"dc sweeps, {flips} output edges")
+        time, wave = bl.read_waveforms(bench.workdir / f"{name}.txt", ["v(q)"])
+        times = om.read_times(sequence, T_FIRST, DWELL, READ_GUARD)
+        states = [(level > bench.vdd / 2) != invert for level in np.interp(times, time, wave["v(q)"])]
+        up = name.startswith("steps_up")
+        try:
+            stepped = om.run_trip(sequence, states, up)
+        except om.MeasureError as error:
+            raise bl.BenchError(f"{name}: {error}") from None
+        dc = dc_trips[0] if up else dc_trips[1]
+        end = sequence[-1] + (1 if up else -1)
+        errors.append(om.step_error([dc], [stepped], [end]))
+        flips = int(np.count_nonzero(np.diff((wave["v(q)"] > bench.vdd / 2).astype(int))))
+        log(f"{name}: {'rising' if up else 'falling'} trip {stepped} against {dc} from the dc search, "
+            f"{flips} output edges")
     return max(errors)
 
 
+def unstepped_margin(vp, rise, fall, runs, rising, invert):
+    """Least distance of the preamp output from the threshold it could cross, over the codes that the
+    logic steps through and the timed runs do not."""
+    up_state = [vp[code] - fall[code] if invert else rise[code] - vp[code] for code in range(runs[0][0])]
+    down_state = [rise[code] - vp[code] if invert else vp[code] - fall[code]
+                  for code in range(runs[1][0] + 1, rising)]
+    return min(up_state + down_state) if up_state + down_state else math.inf
+
+
 def coil_resistance(workdir, corner):
-    """Dc resistance of the receive coil, the sum of its extracted sections."""
-    values = {"rc_scale": corner["rc_scale"], "gap_um": corner["gap_um"], "temp": corner["temp"]}
-    extraction, _ = generate(workdir / "channel", values)
+    """Dc resistance of the receive coil, the sum of its extracted sections.
+
+    Only the drawing and the extraction are run; the coil bench checks the drawing and builds
+    the network.
+    """
+    layouts = write_gds(workdir / "channel", load_geometry())
+    extraction = extract(layouts, corner["rc_scale"], corner["gap_um"], corner["temp"], sections=LADDER_SECTIONS)
     return float(sum(extraction.section_r["rx0"]))
 
 
@@ -758,48 +804,52 @@ def main(argv):
     try:
         settings = bl.setup(TAG)
         workdir = settings["workdir"]
-        vdd = settings["vdd"]
-        paths = {"header": settings["header"], "netlist": settings["netlist"]}
         r_coil = coil_resistance(workdir, settings)
+        bench = Bench(settings, r_coil)
         log(f"receive coil {r_coil:.2f} Ohm, hysteresis code {HYS_CODE}, {args.seeds} seeds of "
             f"{SIGMA_V * 1e3:.0f} mV sigma")
 
-        # Nominal receiver: ramp lags, polarity, lsb and the dc trips
-        calibration = calibrate(paths, r_coil, workdir, vdd)
-        nominal = trim_one("nominal", paths["netlist"], paths, r_coil, workdir, vdd, calibration)
-        gain = emf_gain(*nominal["curve"])
-        lsb_mv = 1e3 * abs(code_slope(nominal["vp"]) / gain)
-        log(f"polarity bit {int(nominal['invert'])}, lsb {lsb_mv:.3f} mV, preamp gain {gain:.2f}, "
-            f"threshold slopes {nominal['slopes']['rise']:.4f} and {nominal['slopes']['fall']:.4f} "
-            f"against common mode")
+        # Nominal receiver: polarity, lsb, curve, ramp lags and the dc trips
+        nominal = measure(bench, "nominal", bench.paths["netlist"], None, (0.13, -0.13))
+        bench.nominal = nominal
+        lags, lag_cpu = ramp_lags(bench, nominal)
+        lsb_mv = 1e3 * abs(code_slope(nominal.vp) / nominal.gain)
+        slopes = [nominal.threshold(key).slope for key in ("rise", "fall")]
+        log(f"polarity bit {int(nominal.invert)}, lsb {lsb_mv:.3f} mV, preamp gain {nominal.gain:.2f}, "
+            f"threshold slopes {slopes[0]:.4f} and {slopes[1]:.4f} against common mode, "
+            f"{nominal.total_cpu:.1f} CPU s")
 
         # Mismatch netlists
-        base = Path(paths["netlist"]).read_text()
+        base = Path(bench.paths["netlist"]).read_text()
         netlists = []
         for index in range(args.seeds):
             text, values = om.mismatch_netlist(base, om.seed_generator(SEED_BASE, index), SIGMA_V)
             netlist = workdir / f"seed{index:02d}_netlist.sp"
             netlist.write_text(text)
             netlists.append(netlist)
-        log(f"{len(values)} transistors a seed carry delvtrand")
+        if netlists:
+            log(f"{len(values)} transistors a seed carry delvtrand")
 
-        # Timed steps and seeds, two ngspice at a time
         # Set the emf of the timed steps so that neither threshold sits within a fifth of a code of a step
-        slope = code_slope(nominal["vp"])
-        shift, step_rising, step_falling = om.centred_shift(nominal["vp"], nominal["rise"], nominal["fall"], slope,
-                                                            nominal["invert"])
-        step_emf = shift * slope / gain
+        rise, fall = nominal.threshold("rise")(nominal.cm), nominal.threshold("fall")(nominal.cm)
+        slope = code_slope(nominal.vp)
+        shift, step_rising, step_falling = om.centred_shift(nominal.vp, rise, fall, slope, nominal.invert)
+        step_emf = shift * slope / nominal.gain
         log(f"timed steps at an emf of {step_emf * 1e3:+.3f} mV ({shift:+.2f} codes), dc trips {step_rising} "
             f"and {step_falling}")
-        sequence = om.step_sequence(step_rising, step_falling)
-        log(f"timed steps: codes {sequence[0]} to {max(sequence)} and back, {DWELL * 1e9:g} ns a code, "
-            f"top pins {SKEW * 1e12:.0f} ps early and late")
+        runs = om.step_runs(step_rising, step_falling, LEAD)
+        margin = unstepped_margin(nominal.vp + shift * slope, rise, fall, runs, step_rising, nominal.invert)
+        log(f"timed runs: codes {runs[0][0]} to {runs[0][-1]} and {runs[1][0]} to {runs[1][-1]}, "
+            f"{DWELL * 1e9:g} ns a code, top pins {SKEW * 1e12:.0f} ps early and late; the codes not timed keep "
+            f"{margin * 1e3:.0f} mV from the threshold they could cross")
+
+        # Timed steps and seeds, a few ngspice at a time
         workers = int(os.environ.get("OFFSET_WORKERS", WORKERS))
         if not 1 <= workers <= MAX_WORKERS:
             raise bl.BenchError(f"OFFSET_WORKERS must be 1 to {MAX_WORKERS}, not {workers}")
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            steps = step_jobs(paths, r_coil, sequence, step_emf, workdir, vdd, pool)
-            seed_jobs = [pool.submit(trim_seed, index, str(netlist), paths, r_coil, workdir, vdd, calibration, nominal)
+            steps = step_jobs(bench, runs, step_emf, nominal.invert, pool)
+            seed_jobs = [pool.submit(measure_seed, bench, index, str(netlist), nominal)
                          for index, netlist in enumerate(netlists)]
             try:
                 seeds, failed = [], []
@@ -809,8 +859,7 @@ def main(argv):
                     except (bl.BenchError, om.MeasureError) as error:
                         log(f"seed{index:02d} not measured: {error}")
                         failed.append(index)
-                trip_error = step_error(steps, sequence, (step_rising, step_falling), nominal["invert"], workdir,
-                                        vdd)
+                trip_error = step_error(bench, steps, (step_rising, step_falling), nominal.invert)
             except Exception:
                 # Drop the runs not yet started, so a failure ends the bench at once
                 pool.shutdown(wait=True, cancel_futures=True)
@@ -823,47 +872,59 @@ def main(argv):
     if not seeds:
         log("error: no seed was measured")
         return 1
-    residuals = [seed["residual_mv"] for seed in seeds]
+    residuals = [seed.residual_mv for seed in seeds]
     index = om.worst(residuals)
-    middles = [(seed["rising"] + seed["falling"]) / 2 for seed in seeds if not seed["out_of_range"]]
+    middles = [(seed.rising + seed.falling) / 2 for seed in seeds if not seed.out_of_range]
     figures = {
         "residual_mv": abs(residuals[index]),
         "residual_signed_mv": residuals[index],
         "seeds": len(seeds),
         "unmeasured_seeds": len(failed),
-        "worst_seed": seeds[index]["index"],
-        "worst_rising_code": seeds[index]["rising"] if seeds[index]["rising"] is not None else -1,
-        "worst_falling_code": seeds[index]["falling"] if seeds[index]["falling"] is not None else -1,
-        "worst_kept_code": seeds[index]["kept"],
-        "out_of_range": sum(seed["out_of_range"] for seed in seeds),
-        "seeds_without_hysteresis": sum(seed["hysteresis_mv"] <= 0 for seed in seeds),
-        "least_hysteresis_mv": min(seed["hysteresis_mv"] for seed in seeds),
+        "worst_seed": seeds[index].index,
+        "worst_rising_code": seeds[index].rising if seeds[index].rising is not None else -1,
+        "worst_falling_code": seeds[index].falling if seeds[index].falling is not None else -1,
+        "worst_kept_code": seeds[index].kept,
+        "out_of_range": sum(seed.out_of_range for seed in seeds),
+        "seeds_without_hysteresis": sum(seed.hysteresis_mv <= 0 for seed in seeds),
+        "least_hysteresis_mv": om.extreme([seed.hysteresis_mv for seed in seeds])[0],
         "lsb_mv": lsb_mv,
-        "ramp_lag_rise_mv": 1e3 * calibration["lags"]["rise"],
-        "ramp_lag_fall_mv": 1e3 * calibration["lags"]["fall"],
-        "nominal_rising_code": nominal["rising"],
-        "nominal_falling_code": nominal["falling"],
-        "nominal_kept_code": nominal["kept"],
-        "nominal_residual_mv": nominal["residual_mv"],
-        "polarity_bit": int(nominal["invert"]),
+        "ramp_lag_rise_mv": 1e3 * lags["rise"],
+        "ramp_lag_fall_mv": 1e3 * lags["fall"],
+        "nominal_rising_code": nominal.rising,
+        "nominal_falling_code": nominal.falling,
+        "nominal_kept_code": nominal.kept,
+        "nominal_residual_mv": nominal.residual_mv,
+        "polarity_bit": int(nominal.invert),
         "step_emf_mv": 1e3 * step_emf,
         "step_rising_code": step_rising,
         "step_falling_code": step_falling,
         "step_trip_error_codes": trip_error,
-        "seed_cpu_s": sum(seed["cpu"] for seed in seeds),
-        "step_cpu_s": sum(job.result() for job in steps.values()),
-        "cpu_s": cpu_seconds(),
     }
+    for code in HYS_CODES:
+        windows = [1e3 * seed.windows[code] for seed in seeds]
+        figures[f"window_code{code}_least_mv"] = om.extreme(windows)[0]
+        figures[f"window_code{code}_most_mv"] = om.extreme(windows, largest=True)[0]
+    figures["least_tail_headroom_mv"] = 1e3 * om.extreme([seed.headroom for seed in seeds])[0]
+    figures["least_gain"] = om.extreme([seed.gain for seed in seeds])[0]
     if len(middles) > 1:
         figures["raw_sigma_mv"] = float(np.std(middles, ddof=1) * lsb_mv)
-    figures["cpu_s"] = figures.pop("cpu_s")
+    figures["seed_cpu_s"] = sum(seed.total_cpu for seed in seeds)
+    figures["step_cpu_s"] = sum(job.result() for _, job in steps.values())
+    figures["cpu_s"] = cpu_seconds()
+
+    # Break the CPU down by kind of run
+    kinds = {kind: sum(seed.cpu[kind] for seed in seeds) for kind in ("codes", "comparator", "emf")}
+    log(f"CPU: seeds {figures['seed_cpu_s']:.1f} s ({', '.join(f'{kind} {value:.1f}' for kind, value in kinds.items())}; "
+        f"{figures['seed_cpu_s'] / len(seeds):.2f} s a seed, {np.mean([seed.passes for seed in seeds]):.2f} "
+        f"comparator passes), nominal {nominal.total_cpu:.1f} s, ramps {lag_cpu:.1f} s, "
+        f"timed steps {figures['step_cpu_s']:.1f} s, total {figures['cpu_s']:.1f} s")
     bl.print_figures(figures)
     status = 0
     if failed:
         log(f"error: seeds {', '.join(str(index) for index in failed)} were not measured")
         status = 1
     if trip_error:
-        log(f"error: a timed trip lies {trip_error} code(s) from the dc sweep's")
+        log(f"error: a timed trip lies {trip_error} code(s) from the dc search's")
         status = 1
     return status
 

@@ -29,13 +29,14 @@ class MeasureError(ValueError):
 def mismatch_netlist(text, rng, sigma, cells=TRIM_CELLS):
     """Append delvtrand to every transistor instance of cells.
 
-    Returns the new text and the values in the order of the lines. Every other
-    line is kept as it is.
+    A device written with the multiplier m=N becomes N instances, named with
+    the suffixes _m1 to _mN, each with its own value, because one instance with
+    m carries one threshold for all its parts. Returns the new text and the
+    values in the order of the lines. Every other line is kept as it is.
     """
     lines = text.splitlines(keepends=True)
     wanted = {cell.lower() for cell in cells}
     found = {}
-    values = []
     cell = None
     last_device = None
 
@@ -66,7 +67,7 @@ def mismatch_netlist(text, rng, sigma, cells=TRIM_CELLS):
             continue
         last_device = None
         if cell in wanted and head[0] == "n":
-            devices.append([index, index])
+            devices.append([index, index, cell])
             last_device = index
             found[cell] += 1
 
@@ -74,23 +75,95 @@ def mismatch_netlist(text, rng, sigma, cells=TRIM_CELLS):
     if missing:
         raise MeasureError(f"no transistor found in {', '.join(missing)}")
 
-    # Add one value at the end of each device, ahead of any comment
-    for first, last in devices:
-        device = "".join(lines[first:last + 1])
-        if re.search(r"\bdelvtrand\s*=", device, re.IGNORECASE):
+    # Write each device once for each of its parts, with one value at the end of each, ahead of any comment
+    out, values, names = [], [], {}
+    position = 0
+    for first, last, cell in devices:
+        out.extend(lines[position:first])
+        position = last + 1
+        block = lines[first:last + 1]
+        if re.search(r"\bdelvtrand\s*=", "".join(block), re.IGNORECASE):
             raise MeasureError(f"line {first + 1} already sets delvtrand")
-        value = float(rng.normal(0.0, sigma))
-        values.append(value)
-        line = lines[last]
-        body = line.rstrip("\r\n")
-        ending = line[len(body):]
-        comment = re.search(r"\s[$;]", body)
-        if comment:
-            body, note = body[:comment.start()], body[comment.start():]
-        else:
-            note = ""
-        lines[last] = f"{body} delvtrand={value:.6e}{note}{ending}"
-    return "".join(lines), values
+        count, block = split_multiplier(block, first + 1)
+        name = block[0].split()[0]
+        for part in range(1, count + 1):
+            copy = list(block)
+            if count > 1:
+                copy[0] = re.sub(r"^(\s*)\S+", lambda match: f"{match.group(1)}{name}_m{part}", copy[0], count=1)
+            instance = copy[0].split()[0].lower()
+            if instance in names.setdefault(cell, set()):
+                raise MeasureError(f"line {first + 1}: instance {instance} is named twice in {cell}")
+            names[cell].add(instance)
+            value = float(rng.normal(0.0, sigma))
+            values.append(value)
+            copy[-1] = with_value(copy[-1], f"delvtrand={value:.6e}")
+            out.extend(copy)
+    out.extend(lines[position:])
+    return "".join(out), values
+
+
+def split_multiplier(block, line_number):
+    """Count of parts given by m=N on a device's lines, and the lines without it."""
+    count = 1
+    kept = []
+    for line in block:
+        body, note, ending = split_comment(line)
+        match = re.search(r"\s+m\s*=\s*(\S+)", body, re.IGNORECASE)
+        if match:
+            try:
+                number = float(match.group(1))
+            except ValueError:
+                number = math.nan
+            if not (math.isfinite(number) and number >= 1 and number == int(number)):
+                raise MeasureError(f"line {line_number}: m={match.group(1)} is not a whole count of parts")
+            count = int(number)
+            body = body[:match.start()] + body[match.end():]
+        kept.append(f"{body}{note}{ending}")
+    return count, kept
+
+
+def split_comment(line):
+    """Body, trailing comment and line ending of a netlist line."""
+    body = line.rstrip("\r\n")
+    ending = line[len(body):]
+    comment = re.search(r"\s[$;]", body)
+    if comment:
+        return body[:comment.start()], body[comment.start():], ending
+    return body, "", ending
+
+
+def with_value(line, value):
+    """A netlist line with value added at the end of its body."""
+    body, note, ending = split_comment(line)
+    return f"{body} {value}{note}{ending}"
+
+
+def cell_devices(text, cell):
+    """Transistors of one subcircuit as (name, nodes), continuation lines joined."""
+    devices, inside, seen = [], False, False
+    for line in text.splitlines():
+        body = split_comment(line)[0]
+        fields = body.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+            seen = seen or inside
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head.startswith("+") and devices:
+            name, words = devices[-1]
+            devices[-1] = (name, words + [word for word in [head[1:]] + fields[1:] if word])
+        elif head[0] == "n":
+            devices.append((head, [field.lower() for field in fields[1:]]))
+    if not seen:
+        raise MeasureError(f"no subcircuit {cell}")
+    return [(name, words[:4]) for name, words in devices]
 
 
 def seed_generator(base, index):
@@ -142,6 +215,53 @@ def read_sweep(path, names, expected, tolerance=1e-6):
     return {name: data[:, column] for name, column in index.items()}
 
 
+def read_nodes(path, row=0, exclude=()):
+    """Node voltages of one row of a sweep written by wrdata with every vector.
+
+    Returns {node: voltage}, leaving out the sweep variable, branch currents and
+    device-internal nodes (names with #), the internal nodes of ngspice's
+    tables (names ending in _int and a number) and the nodes in exclude.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2 + row:
+        raise MeasureError(f"{path}: no row {row}")
+    header, fields = lines[0], lines[1 + row]
+    if len(fields) != len(header):
+        raise MeasureError(f"{path}:{2 + row}: {len(fields)} fields, header has {len(header)}")
+    skip = {name.lower() for name in exclude}
+    nodes = {}
+    for name, field in zip(header[1:], fields[1:]):
+        if "#" in name or re.search(r"_int\d+$", name) or name.lower() in skip | {"v-sweep"}:
+            continue
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path}:{2 + row}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{2 + row}: {name} is not finite")
+        nodes[name] = value
+    if not nodes:
+        raise MeasureError(f"{path}: no node among its columns")
+    return nodes
+
+
+def nodeset(nodes, width=100):
+    """.nodeset card of {node: voltage}, continued over lines of about width characters."""
+    if not nodes:
+        raise MeasureError("no node to set")
+    lines, line = [], ".nodeset"
+    for name, value in nodes.items():
+        item = f" v({name})={value:.6g}"
+        if len(line) + len(item) > width:
+            lines.append(line)
+            line = "+"
+        line += item
+    return "\n".join(lines + [line]) + "\n"
+
+
 # Register decode
 
 def code_tables(pins_of, ramp=0.45):
@@ -168,56 +288,252 @@ def table_level(table, code):
     return float(np.interp(code, xs, ys))
 
 
-# Sweep programs
+# Comparator branches
 
-class Program:
-    """Points of one dc sweep: at each point a trim code, a series source and a coil emf.
+class BranchProgram:
+    """Points of one dc sweep through the forced branches of the comparator.
 
-    The sweep moves one of them at a time from the last point, so every point
-    follows on from the one before and the comparator keeps its state.
-    Named segments hold the points of one measurement, with the point before
-    them.
+    At each point the latch's differential state is forced, and a loop of the
+    given gain sets the comparator input that holds it there. The sweep starts
+    at the held end of the side that holds q low, with the loop open so that
+    the forced latch has one solution at zero input, and closes the loop in
+    steps. Each branch sets its hysteresis code and common mode at its held
+    end, runs in to its inner end, retraces its last steps and goes back.
+    Unless a branch is free, the outputs of the level shifters and of the
+    comparator are clamped to the rails they hold on that side, so that no
+    output stage can switch. The code and the clamps change with the loop
+    open, where the forced latch has one solution. To change sides the state
+    crosses the middle with the loop open and the output stages clamped, and
+    the clamps move to the other side's rails, rail 1 on the side that holds
+    q low and 0 on the other. The first two points are equal, so that the
+    operating point sits on a flat part of ngspice's smoothed tables. Branches
+    are (code, cm, side, free, first, last) with the indices of their inward
+    points.
     """
 
-    FIELDS = ("code", "vd", "emf")
+    FIELDS = ("state", "gain", "cm", "hys1", "hys0", "clamp", "rail")
 
-    def __init__(self, code, vd, emf=0.0):
-        self.points = {"code": [float(code)], "vd": [float(vd)], "emf": [float(emf)]}
-        self.segments = {}
+    def __init__(self, code, cm, ends, gains, clamps):
+        self.side, self.ends, self.gains, self.clamps = -1, ends, gains, clamps
+        self.points = []
+        self.branches = []
+        start = (-self.end(code)[0], gains[0], cm, (code >> 1) & 1, code & 1, clamps[-1], 1)
+        self.add(*start)
+        self.add(*start)
+        self.ladder("gain", gains)
+
+    def end(self, code):
+        if code not in self.ends:
+            raise MeasureError(f"no branch ends for hysteresis code {code}")
+        held, inner = self.ends[code]
+        if not 0 < inner < held:
+            raise MeasureError(f"branch ends {held} and {inner} of code {code} do not run inward")
+        return held, inner
 
     def __len__(self):
-        return len(self.points["code"])
+        return len(self.points)
 
     def last(self, field):
-        return self.points[field][-1]
+        return self.points[-1][self.FIELDS.index(field)]
 
-    def go(self, field, target, step, name=None):
+    def add(self, *point):
+        self.points.append(tuple(float(value) for value in point))
+
+    def set(self, **values):
+        """Add a point with fields changed to values."""
+        point = list(self.points[-1])
+        for field, value in values.items():
+            point[self.FIELDS.index(field)] = value
+        self.add(*point)
+
+    def move(self, field, target, step):
         """Move field to target in equal steps of at most step."""
-        if field not in self.FIELDS:
-            raise MeasureError(f"no field {field!r} in a sweep program")
-        if step <= 0:
-            raise MeasureError(f"a step of {step} does not move")
         start = self.last(field)
         count = math.ceil(abs(target - start) / step - 1e-9)
-        first = len(self) - 1
         for index in range(1, count + 1):
-            for key in self.FIELDS:
-                value = start + (target - start) * index / count if key == field else self.last(key)
-                self.points[key].append(value)
-        if name is not None:
-            self.add_segment(name, first)
+            self.set(**{field: start + (target - start) * index / count})
 
-    def add_segment(self, name, first):
-        if name in self.segments:
-            raise MeasureError(f"segment {name!r} is named twice")
-        self.segments[name] = slice(first, len(self))
+    def ladder(self, field, values):
+        """Move field through each of values after the present one, in their order."""
+        present = self.last(field)
+        if present not in values:
+            raise MeasureError(f"{field} {present:g} is not on its ladder")
+        for value in values[values.index(present) + 1:]:
+            self.set(**{field: value})
 
-    def array(self, field):
-        return np.array(self.points[field])
+    def branch(self, code, cm, steps, back, cm_step, free=False, inner=None, retrace=0.0, pin_step=0.5):
+        """Sweep one branch of code at common mode cm in from its held end and back.
 
+        steps holds (state, step) pairs: from the held end in to each state in
+        steps of its step, the last state no further in than the inner end,
+        which inner can move out. The way back retraces the last steps for
+        retrace, then steps back. With free set the output stages are
+        released, so that q can be read.
+        """
+        held, least = self.end(code)
+        inner = least if inner is None else max(inner, least)
+        if inner >= held:
+            raise MeasureError(f"an inner end of {inner:g} lies at or past the held end {held:g}")
+        self.move("state", self.side * min(held, abs(self.last("state"))), back)
+        levels = ((code >> 1) & 1, code & 1)
+        clamp = self.clamps[0] if free else self.clamps[-1]
+        if (self.last("hys1"), self.last("hys0"), self.last("clamp")) != (*levels, clamp):
+            self.ladder("gain", self.gains[::-1])
+            for field, level in zip(("hys1", "hys0"), levels):
+                self.move(field, level, pin_step)
+            self.move("state", self.side * held, back)
+            self.ladder("clamp", self.clamps[::-1] if free else self.clamps)
+            self.ladder("gain", self.gains)
+        self.move("state", self.side * held, back)
+        self.move("cm", cm, cm_step)
+        self.add(*self.points[-1])
+        first = len(self) - 1
+        for state, step in steps:
+            self.move("state", self.side * max(min(state, held), inner), step)
+        self.move("state", self.side * inner, steps[-1][1])
+        self.branches.append((code, float(cm), self.side, free, first, len(self) - 1))
+        self.move("state", self.side * min(inner + retrace, held), steps[-1][1])
+        self.move("state", self.side * held, back)
+
+    def cross(self, step, rail_step=0.1):
+        """Clamp the output stages, open the loop, cross to the same held end on the side that holds q
+        high, move the clamps to that side's rails and close the loop."""
+        if self.side > 0:
+            raise MeasureError("the sweep has crossed already")
+        self.ladder("clamp", self.clamps)
+        self.ladder("gain", self.gains[::-1])
+        self.side = 1
+        self.move("state", -self.last("state"), step)
+        self.move("rail", 0, rail_step)
+        self.ladder("gain", self.gains)
+
+    def column(self, field):
+        return [point[self.FIELDS.index(field)] for point in self.points]
+
+
+def parabola_vertex(x, y):
+    """Position and value of the vertex of the parabola through three points; it must lie between them."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) != 3 or len(y) != 3:
+        raise MeasureError("a parabola needs three points")
+    centre, scale = x.mean(), np.ptp(x)
+    if scale == 0:
+        raise MeasureError("the three points of a parabola share one abscissa")
+    a, b, c = np.polyfit((x - centre) / scale, y, 2)
+    if a == 0:
+        raise MeasureError("the three points lie on a line")
+    u = -b / (2 * a)
+    position = centre + u * scale
+    if not x.min() <= position <= x.max():
+        raise MeasureError("the vertex lies outside its three points")
+    return float(position), float(c - b * b / (4 * a))
+
+
+def branch_fold(state, vd, rising, tolerance=1e-6):
+    """Fold at the end of a stable branch, from its points swept in from the held end.
+
+    Along the branch that holds q low the input climbs to the rising fold and
+    falls back beyond it; along the other it sinks to the falling fold. The
+    fold is the vertex of the parabola through the extreme point and its
+    neighbours. Returns (fold, index of the extreme point, state at the fold).
+    """
+    state, vd = np.asarray(state, float), np.asarray(vd, float)
+    if len(state) != len(vd) or len(vd) < 3:
+        raise MeasureError("a branch needs three points of state and input at least")
+    sign = 1 if rising else -1
+    k = int(np.argmax(sign * vd))
+    if k == 0:
+        raise MeasureError("the branch turns at its held end")
+    if k == len(vd) - 1:
+        raise MeasureError(f"the branch has not turned by its inner end, at {vd[-1] * 1e3:+.2f} mV")
+    if np.any(sign * np.diff(vd[:k + 1]) < -tolerance):
+        raise MeasureError("the input does not move one way along the branch up to its fold")
+    position, fold = parabola_vertex(state[k - 1:k + 2], vd[k - 1:k + 2])
+    return fold, k, position
+
+
+def crossing(vd, q, level):
+    """Input at which q first crosses level along a branch, linear between the points around it, or None."""
+    vd, q = np.asarray(vd, float), np.asarray(q, float)
+    above = q > level
+    changes = np.nonzero(above[1:] != above[0])[0]
+    if len(changes) == 0:
+        return None
+    k = changes[0] + 1
+    share = (level - q[k - 1]) / (q[k] - q[k - 1])
+    return float(vd[k - 1] + share * (vd[k] - vd[k - 1]))
+
+
+def physical(vd, limit):
+    """Count of points from the start of a sweep whose input lies within limit.
+
+    A continuation that fails and falls back to gmin stepping can land on a
+    solution with the inputs far outside the rails, and every later point
+    follows it.
+    """
+    outside = np.nonzero(np.abs(np.asarray(vd, float)) >= limit)[0]
+    return int(outside[0]) if len(outside) else len(vd)
+
+
+def branch_folds(low, high, limit):
+    """Folds of the branch that holds q low and of the one that holds it high.
+
+    Each branch is (state, input, q) swept in from its held end past its fold,
+    its points kept up to the first that is not physical. Returns (rising
+    fold, falling fold, state at the rising fold, state at the falling fold).
+    """
+    folds = []
+    for name, branch, rising in (("low", low, True), ("high", high, False)):
+        state, vd, q = (np.asarray(values, float) for values in branch)
+        if not len(state) == len(vd) == len(q):
+            raise MeasureError(f"the {name} branch has columns of unequal length")
+        count = physical(vd, limit)
+        fold, _, position = branch_fold(state[:count], vd[:count], rising)
+        folds.append((fold, position))
+    return folds[0][0], folds[1][0], folds[0][1], folds[1][1]
+
+
+def comparator_trips(rise_fold, fall_fold, low, high, level, limit):
+    """Rising and falling trips of q from the latch's folds and q along the stable branches.
+
+    low and high are (state, input, q) of the branches that hold q low and
+    high with the output stages free, swept in from their held ends towards
+    their folds, their points kept up to the first that is not physical and up
+    to the fold if they reach it. q trips at a fold, when the latch jumps to
+    the other branch, unless q changes along the stable part of its own branch
+    first. After a jump q holds the other branch's state, which it has all the
+    way out past that branch's held end, unless it changes along the stable
+    part of that branch; then it trips where the input reaches that change.
+    """
+    changes = []
+    for name, branch, rising in (("low", low, True), ("high", high, False)):
+        state, vd, q = (np.asarray(values, float) for values in branch)
+        if not len(state) == len(vd) == len(q) or len(vd) < 2:
+            raise MeasureError(f"the free {name} branch needs two points of every column at least")
+        count = physical(vd, limit)
+        if count < 2:
+            raise MeasureError(f"the free {name} branch leaves the circuit's solution at once")
+        sign = 1 if rising else -1
+        stable = int(np.argmax(sign * vd[:count])) + 1
+        if (q[0] > level) == rising:
+            raise MeasureError(f"the branch forced {name} reads q {'high' if rising else 'low'} at its held end")
+        changes.append(crossing(vd[:stable], q[:stable], level))
+    low_change, high_change = changes
+    if low_change is not None:
+        rising = low_change
+    else:
+        rising = rise_fold if high_change is None else max(rise_fold, high_change)
+    if high_change is not None:
+        falling = high_change
+    else:
+        falling = fall_fold if low_change is None else min(fall_fold, low_change)
+    return rising, falling
+
+
+# Slow ramps
 
 class Ramps:
-    """Corners of a transient program: at each a time, a code, a series source and a coil emf, linear between.
+    """Corners of a transient program: at each a time, a code, an input source and a coil emf, linear between.
 
     folds holds, for each named fold, the times at which the fast approach, the
     slow ramp and the fast exit start, the end of the settle after it, and its
@@ -241,11 +557,6 @@ class Ramps:
 
     def hold(self, duration):
         self.append(duration)
-
-    def move(self, code, duration, settle):
-        """Move to another code, then let the preamp settle."""
-        self.append(duration, code=code)
-        self.hold(settle)
 
     def ramp(self, target, rate, shortest=10e-12):
         self.append(max(abs(target - self.last("vd")) / rate, shortest), vd=target)
@@ -308,18 +619,6 @@ def ramp_fold(time, q, level, vp, cm, ramps, name):
     common = float(np.interp(slow, time, cm))
     position = -1 if crossing < slow else 1 if crossing > exit else 0
     return static + source, common, position
-
-
-def lag_at(rate, slow_rate, reading, slow_reading, exponent=2.0 / 3.0):
-    """Lag of a ramp reading behind the static fold, from readings at two rates.
-
-    The lag grows as the rate to the power exponent, as for a slow passage
-    through a saddle-node fold, and carries the sign of the reading's direction.
-    """
-    if not rate > slow_rate > 0:
-        raise MeasureError("the slow rate must be below the rate and above zero")
-    scale = (reading - slow_reading) / (rate ** exponent - slow_rate ** exponent)
-    return scale * rate ** exponent
 
 
 # Thresholds
@@ -444,42 +743,77 @@ def centred_shift(vp, rise, fall, slope, invert=False, clearance=0.2, step=0.025
     raise MeasureError(f"no shift within half a code keeps both trips {clearance} of a code from a step")
 
 
+def needed_common_modes(vp, cm, rise, fall, found, close):
+    """Common modes at which the search's decisions need folds of their own.
+
+    These are the trip codes, the kept code and every code whose output lies
+    within close of a threshold. Returns {"rise": [...], "fall": [...]}.
+    """
+    vp, cm, rise, fall = (np.asarray(values, float) for values in (vp, cm, rise, fall))
+    if not len(vp) == len(cm) == len(rise) == len(fall) == CODES:
+        raise MeasureError(f"the search tables do not all hold {CODES} codes")
+    rising, falling, kept = found[:3]
+    codes = {"rise": {kept, *np.nonzero(np.abs(vp - rise) < close)[0]},
+             "fall": {kept, *np.nonzero(np.abs(vp - fall) < close)[0]}}
+    if rising is not None:
+        codes["rise"].add(rising)
+    if falling is not None:
+        codes["fall"].add(falling)
+    return {key: sorted(float(cm[code]) for code in values) for key, values in codes.items()}
+
+
+def missing_common_modes(needed, measured, match):
+    """Needed common modes with no measured one within match, merged where they lie within match of each other."""
+    missing = []
+    for value in sorted(needed):
+        if any(abs(value - other) <= match for other in list(measured) + missing):
+            continue
+        missing.append(float(value))
+    return missing
+
+
 # Input trips and residual
 
-def input_trip(vin, vp, threshold, fine):
-    """Input at which vp first meets threshold along an input sweep, linear between the two points around it.
+def input_trips(emf, vp, rise, fall, fine):
+    """Coil emf at which q trips up and at which it trips down, at one code.
 
-    threshold holds the threshold at each point's common mode. Returns
-    (input, resolved), resolved False when the points around the crossing are
-    more than fine apart, so the input is only an estimate.
+    The emf rises along the sweep, and the preamp output crosses each
+    threshold, taken at each point's common mode, exactly once. Each trip is
+    linear between the two points around its crossing. Returns (up, down,
+    resolved), resolved False when a crossing lies between points more than
+    fine apart, so that the trip is only an estimate.
     """
-    vin, vp, threshold = (np.asarray(values, float) for values in (vin, vp, threshold))
-    if not len(vin) == len(vp) == len(threshold) or len(vin) < 2:
-        raise MeasureError("an input sweep needs at least two points of every column")
-    if not (np.all(np.diff(vin) > 0) or np.all(np.diff(vin) < 0)):
-        raise MeasureError("the input sweep does not run one way")
-    difference = vp - threshold
-    if difference[0] == 0:
-        raise MeasureError(f"the input sweep starts on the threshold at {vin[0] * 1e3:.3f} mV")
-    changes = np.nonzero(np.sign(difference[1:]) != np.sign(difference[0]))[0]
-    if len(changes) == 0:
-        raise MeasureError(f"the preamp output does not reach the threshold between {vin[0] * 1e3:.2f} "
-                           f"and {vin[-1] * 1e3:.2f} mV")
-    k = changes[0] + 1
-    share = difference[k - 1] / (difference[k - 1] - difference[k])
-    value = vin[k - 1] + (vin[k] - vin[k - 1]) * share
-    return float(value), abs(vin[k] - vin[k - 1]) <= fine * (1 + 1e-6)
+    emf, vp, rise, fall = (np.asarray(values, float) for values in (emf, vp, rise, fall))
+    if not len(emf) == len(vp) == len(rise) == len(fall) or len(emf) < 2:
+        raise MeasureError("an emf sweep needs two points of every column at least")
+    if not np.all(np.diff(emf) > 0):
+        raise MeasureError("the emf does not rise along the sweep")
+    trips, resolved = [], True
+    for name, threshold in (("rising", rise), ("falling", fall)):
+        above = vp >= threshold
+        changes = np.nonzero(above[1:] != above[:-1])[0]
+        if len(changes) == 0:
+            raise MeasureError(f"the preamp output does not reach the {name} threshold between "
+                               f"{emf[0] * 1e3:+.2f} and {emf[-1] * 1e3:+.2f} mV")
+        if len(changes) > 1:
+            raise MeasureError(f"the preamp output crosses the {name} threshold {len(changes)} times")
+        k = changes[0] + 1
+        difference = vp - threshold
+        share = difference[k - 1] / (difference[k - 1] - difference[k])
+        trips.append(float(emf[k - 1] + share * (emf[k] - emf[k - 1])))
+        resolved = resolved and emf[k] - emf[k - 1] <= fine * (1 + 1e-6)
+    return trips[0], trips[1], resolved
 
 
-def extrapolated_trip(vin, vp, threshold):
-    """Input at which vp would meet threshold, on the line through the last two points of a sweep."""
-    vin, vp, threshold = (np.asarray(values, float) for values in (vin, vp, threshold))
-    if len(vin) < 2:
-        raise MeasureError("an input sweep needs at least two points to extrapolate")
-    slope = (vp[-1] - vp[-2]) / (vin[-1] - vin[-2])
-    if slope == 0 or not math.isfinite(slope):
-        raise MeasureError("the preamp output does not move with the input")
-    return float(vin[-1] + (threshold[-1] - vp[-1]) / slope)
+def preamp_gain(emf, vp, span):
+    """Slope of the preamp output against the coil emf, fitted within span of zero emf."""
+    emf, vp = np.asarray(emf, float), np.asarray(vp, float)
+    if len(emf) != len(vp):
+        raise MeasureError("the emf and the preamp output differ in length")
+    near = np.abs(emf) <= span * (1 + 1e-6)
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than three points within {span * 1e3:g} mV of zero emf")
+    return float(np.polyfit(emf[near], vp[near], 1)[0])
 
 
 def residual(rising, falling):
@@ -512,15 +846,35 @@ def worst(values):
     return magnitudes.index(max(magnitudes))
 
 
+def extreme(values, largest=False):
+    """Smallest value, or largest, and its index, the first of equals."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to compare")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    value = max(values) if largest else min(values)
+    return value, values.index(value)
+
+
 # Timed code steps
 
-def step_sequence(rising, falling, margin=2):
-    """Codes of the timed check: up from below the falling trip to past the rising trip, then back."""
-    low = max(0, min(falling - margin, MID_CODE - 2))
-    high = min(CODES - 1, max(rising + margin, MID_CODE + 1))
-    if not low < falling < rising < high:
-        raise MeasureError(f"trips {rising} and {falling} leave no room to step across them")
-    return list(range(low, high + 1)) + list(range(high - 1, low - 1, -1))
+def step_runs(rising, falling, lead=3):
+    """Codes of the two timed runs: up from lead codes under 64 to the rising trip, and down from
+    lead codes over 63 to the falling trip.
+
+    Each run crosses 63 and 64 and reaches its own trip. The down run starts
+    no higher than the code below the rising trip, where the logic's own
+    descent starts.
+    """
+    if rising is None or falling is None:
+        raise MeasureError("a timed check needs both trips")
+    up_start, down_start = MID_CODE - lead, MID_CODE - 1 + lead
+    if not (up_start < rising and falling < down_start <= rising - 1):
+        raise MeasureError(f"trips {rising} and {falling} leave no room for runs from {up_start} and {down_start}")
+    up = list(range(up_start, max(rising, MID_CODE) + 1))
+    down = list(range(down_start, min(falling, MID_CODE - 1) - 1, -1))
+    return up, down
 
 
 def skewed_pins(before, after, pins_of):
@@ -569,28 +923,26 @@ def read_times(sequence, t_first, dwell, guard):
     return [t_first + step * dwell - guard for step in range(len(sequence))]
 
 
-def stepped_trips(sequence, high):
-    """Rising trip on the way up and falling trip on the way down, from the state at each dwell's end.
+def run_trip(sequence, states, toward):
+    """First code of a timed run at which q reads toward, or None if it never does.
 
-    A trip not seen is None.
+    The run starts held in the other state, which its first reading must show.
     """
-    if len(sequence) != len(high):
-        raise MeasureError(f"{len(high)} states for {len(sequence)} codes")
-    top = sequence.index(max(sequence))
-    rising = next((code for code, state in zip(sequence[:top + 1], high[:top + 1]) if state), None)
-    falling = next((code for code, state in zip(sequence[top:], high[top:]) if not state), None)
-    return rising, falling
+    if len(sequence) != len(states):
+        raise MeasureError(f"{len(states)} states for {len(sequence)} codes")
+    if not states or bool(states[0]) == toward:
+        raise MeasureError(f"the run does not start {'low' if toward else 'high'}")
+    return next((code for code, state in zip(sequence, states) if bool(state) == toward), None)
 
 
-def step_error(dc, stepped, sequence):
+def step_error(dc, stepped, ends):
     """Largest distance in codes between the stepped and the dc trips.
 
-    A trip the stepping never saw counts as one code beyond the end of its sweep.
+    A trip that a run never saw counts as one code beyond the end of its run.
     """
     worst_error = 0
-    ends = (max(sequence) + 1, min(sequence) - 1)
     for dc_code, code, end in zip(dc, stepped, ends):
         if dc_code is None:
-            raise MeasureError("the dc sweep found no trip to compare with")
+            raise MeasureError("the dc search found no trip to compare with")
         worst_error = max(worst_error, abs((end if code is None else code) - dc_code))
     return worst_error

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read path bench: model, training, transistor lane"""
+"""Read path bench: model, training, transistor lane, hysteresis ladder"""
 
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ from model.measure import MeasureError  # noqa: E402
 from model.params import ParamsError  # noqa: E402
 from model.predict import predict  # noqa: E402
 
-STAGES = ("model", "lane")
+STAGES = ("model", "lane", "hysteresis")
 TRAINING_FIGURES = ("wake_clocks", "training_us", "wake_clocks_hot", "sampling_shift_ui", "model_shift_ui",
                     "hot_ber_log10", "hot_wake_failed")
 
@@ -65,6 +65,11 @@ def main(argv):
         settings = bl.setup(stage)
         paths = {"header": settings["header"], "netlist": settings["netlist"]}
 
+        # The hysteresis ladder needs only the comparator's staircases and the preamp's trim step
+        if stage == "hysteresis":
+            bl.print_figures(model_bench.hysteresis_stage(settings["workdir"], paths, settings["corner"]))
+            return 0
+
         # Characterise and build the model. The lane needs only the corner's own condition, so it
         # leaves the hot wake to the model bench, which is off its critical path.
         state = model_bench.model_stage(settings["workdir"], paths, settings["corner"], hot_cases=stage == "model")
@@ -81,7 +86,9 @@ def main(argv):
         try:
             trained = model_bench.train_stage(*state)
         except model_bench.TrainingFailed as error:
-            print(f"[{stage}] the logic did not train on the model: {error}", file=sys.stderr, flush=True)
+            # The lane has nothing to run without codes, so there it is an error
+            kind = "" if stage == "model" else "error: "
+            print(f"[{stage}] {kind}the logic did not train on the model: {error}", file=sys.stderr, flush=True)
             bl.print_figures({"trained": 0})
             return 0 if stage == "model" else 1
         codes = trained["codes"]

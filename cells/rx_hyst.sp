@@ -2,10 +2,7 @@
 .subckt rx_hyst inp inn en iref hys1 hys0 q qb vdd vss
 
 * bias reference
-Nbias1 iref iref vss vss nmos_lvt l=20n nfin=2 $ 24 uA reference at 3 uA a fin in four parts
-Nbias2 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
-Nbias3 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
-Nbias4 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
+Nbias iref iref vss vss nmos_lvt l=20n nfin=2 m=4 $ 24 uA reference at 3 uA a fin in four parts
 
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
@@ -16,37 +13,18 @@ Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds every tail gate at vss
 * input pair, degenerated so that it stays linear up to the trip
 * The pairs and the split tail are built of parallel instances, which averages their threshold
 * offsets, because a threshold offset of the cross pair reaches the input scaled up by its gm.
-Nin_p1 on inp sa vss nmos_lvt l=20n nfin=4 $ 39 uA in three parts, 1/gm about as large as half of Rdegen
-Nin_p2 on inp sa vss nmos_lvt l=20n nfin=4 $ third of the p side
-Nin_p3 on inp sa vss nmos_lvt l=20n nfin=4 $ third of the p side
-Nin_n1 op inn sb vss nmos_lvt l=20n nfin=4 $ matches Nin_p
-Nin_n2 op inn sb vss nmos_lvt l=20n nfin=4 $ third of the n side
-Nin_n3 op inn sb vss nmos_lvt l=20n nfin=4 $ third of the n side
+* Each group is one device with m, which the offset bench expands into its instances.
+Nin_p on inp sa vss nmos_lvt l=20n nfin=4 m=3 $ 39 uA in three parts, 1/gm about as large as half of Rdegen
+Nin_n op inn sb vss nmos_lvt l=20n nfin=4 m=3 $ matches Nin_p
 Rdegen sa sb 3k $ halves the pair's gm, so the transconductance moves little with corner
-Ntail_a1 sa tailg vss vss nmos_lvt l=20n nfin=7 $ 39 uA for each half in two parts, the pair can steer 78 uA
-Ntail_a2 sa tailg vss vss nmos_lvt l=20n nfin=7 $ half of the p side's tail
-Ntail_b1 sb tailg vss vss nmos_lvt l=20n nfin=7 $ matches Ntail_a1
-Ntail_b2 sb tailg vss vss nmos_lvt l=20n nfin=7 $ half of the n side's tail
+Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=7 m=2 $ 39 uA for each half in two parts, the pair can steer 78 uA
+Ntail_b sb tailg vss vss nmos_lvt l=20n nfin=7 m=2 $ matches Ntail_a
 
 * cross-coupled pair, its tail current sets the hysteresis
 * The pair runs at low density, so its loop gain stays well above one at every corner. The
 * hysteresis then follows the tail current instead of shrinking with the loop gain when hot.
-Nx_p1 op on sx vss nmos_slvt l=20n nfin=2 $ 3 uA a fin at code 3, high gm/Id, low vt for tail headroom
-Nx_p2 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p3 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p4 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p5 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p6 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p7 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_p8 op on sx vss nmos_slvt l=20n nfin=2 $ eighth of the p side
-Nx_n1 on op sx vss nmos_slvt l=20n nfin=2 $ matches Nx_p
-Nx_n2 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n3 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n4 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n5 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n6 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n7 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
-Nx_n8 on op sx vss nmos_slvt l=20n nfin=2 $ eighth of the n side
+Nx_p op on sx vss nmos_slvt l=20n nfin=2 m=8 $ 3 uA a fin at code 3, high gm/Id, low vt for tail headroom
+Nx_n on op sx vss nmos_slvt l=20n nfin=2 m=8 $ matches Nx_p
 Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=16 $ 45 uA always on, about 13 mV at the preamp input
 Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=3 $ adds about 5 mV, so code 1 stays under 20 mV
 Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 $ switch, small drop at 8 uA
@@ -63,8 +41,7 @@ Rload_n vdd on 3.5k $ matches Rload_p
 * the current and held q still.
 Nc2_p c2n op c2s vss nmos_lvt l=20n nfin=6 $ steered by the 0.16 V or more of first-stage swing
 Nc2_n c2p on c2s vss nmos_lvt l=20n nfin=6 $ matches Nc2_p
-Nc2_tail1 c2s tailg vss vss nmos_lvt l=20n nfin=7 $ 40 uA in two parts
-Nc2_tail2 c2s tailg vss vss nmos_lvt l=20n nfin=7 $ half of the tail
+Nc2_tail c2s tailg vss vss nmos_lvt l=20n nfin=7 m=2 $ 40 uA in two parts
 Rc2_p vdd c2p 11k
 Rc2_n vdd c2n 11k
 

@@ -2,10 +2,7 @@
 .subckt rx_preamp inp inn en iref itrimp itrimn outp outn vdd vss
 
 * bias reference
-Nbias1 iref iref vss vss nmos_lvt l=20n nfin=2 $ 24 uA reference at 3 uA a fin, low density for tail headroom
-Nbias2 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
-Nbias3 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
-Nbias4 iref iref vss vss nmos_lvt l=20n nfin=2 $ quarter of the reference
+Nbias iref iref vss vss nmos_lvt l=20n nfin=2 m=4 $ 24 uA reference at 3 uA a fin, low density for tail headroom
 
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum inverter, static
@@ -16,29 +13,10 @@ Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds the tail gate at vss w
 * input pair and tail
 * Each side and the tail mirror are split into parallel instances, which averages their threshold
 * offsets. The tail sets gm, and so the trim step and the hysteresis seen at the input.
-Ntail1 tail tailg vss vss nmos_lvt l=20n nfin=4 $ 3.5x mirror in seven parts, about 75 uA with 0.13 V across it
-Ntail2 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Ntail3 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Ntail4 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Ntail5 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Ntail6 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Ntail7 tail tailg vss vss nmos_lvt l=20n nfin=4 $ seventh of the tail
-Npair_p1 outn inp tail vss nmos_lvt l=20n nfin=2 $ 2.5 uA a fin, gm about 0.75 mS at high gm/Id with all eight
-Npair_p2 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p3 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p4 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p5 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p6 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p7 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_p8 outn inp tail vss nmos_lvt l=20n nfin=2 $ eighth of the p side
-Npair_n1 outp inn tail vss nmos_lvt l=20n nfin=2 $ matches Npair_p
-Npair_n2 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n3 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n4 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n5 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n6 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n7 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
-Npair_n8 outp inn tail vss nmos_lvt l=20n nfin=2 $ eighth of the n side
+* Each group is one device with m, which the offset bench expands into its instances.
+Ntail tail tailg vss vss nmos_lvt l=20n nfin=4 m=7 $ 3.5x mirror in seven parts, about 75 uA with 0.13 V across it
+Npair_p outn inp tail vss nmos_lvt l=20n nfin=2 m=8 $ 2.5 uA a fin, gm about 0.75 mS at high gm/Id with all eight
+Npair_n outp inn tail vss nmos_lvt l=20n nfin=2 m=8 $ matches Npair_p
 
 * loads, the trim current enters at the taps (itrimp, itrimn) a quarter of the way down
 Rtop_p vdd itrimp 1.2k

@@ -147,7 +147,8 @@ Comparator flip in dc and in gear
    time step at the flip. The offset bench therefore reads the comparator's thresholds from slow
    ramps in trap with a 5 ps cap (rerun at 4 and 3 ps), takes off the nominal receiver's measured
    ramp lag, and keeps dc sweeps for the code and input sweeps, where the comparator is held far
-   from its thresholds by a series source.
+   from its thresholds by a series source. That ramp bench has since been replaced by dc decks
+   that trace each fold with the latch forced (comparator folds by forcing the latch).
 
 Offset search lost a fold on a window edge
    At ff_hot the offset bench stopped in its nominal calibration, reporting that the falling fold
@@ -225,7 +226,8 @@ Offset folds by dc sweeps cost more than the ramps
    half-code points of the code sweep are not monotone at the carries. The nominal receiver's timed
    trip also read 85 against 84 from the dc folds. The dc fold itself agreed with a slow ramp
    (133.1 to 133.3 mV against about 133.1 mV with the ramp lag taken off). The bench stays outside
-   CI until a crossing costs far less or a seed needs far fewer of them.
+   CI until a crossing costs far less or a seed needs far fewer of them. The bench that replaced the ramps
+   makes no crossing at all (comparator folds by forcing the latch, below).
 
 Many seeds in one deck cost as much
    A second trial towards CI (at tt, not kept in the project) put ten seeds' receivers side by side
@@ -240,6 +242,78 @@ Many seeds in one deck cost as much
    codes around each seed's trips at 2 ns a code cost 148 CPU s for ten seeds. Fifty seeds would
    need about 740 to 1,000 CPU s for the settled windows alone, before the placing pass and the
    residual ramp, against the 300 CPU s that CI can carry, so the offset bench stays outside CI.
+
+Offset bench within five CPU minutes
+   The offset bench cost about 2,200 CPU s a corner, mostly in transients of the whole receiver
+   and their 4 ns supply settles. Each seed is now trimmed from dc decks alone: the preamp and trim
+   DAC without the comparator over the codes and, at the kept code, against the coil emf, and the
+   comparator alone at the preamp's output common mode. The timed code steps start from a dc
+   operating point. With 50 seeds and the timed steps the bench took 209 CPU s at tt, 222 s at
+   ff_cold and 198 s at ss_cold (``signoff sim``, three ngspice at a time), and 220 CPU s at tt with
+   the cells written with ``m`` and two at a time, with the same figures to the last digit.
+
+Comparator folds by forcing the latch
+   A dc sweep of the comparator's input falls back to gmin stepping at every fold. The bench instead
+   forces the latch's differential state (op less on) and lets a loop set the input that holds it
+   there, so each stable branch is traced through its fold without a jump. The fold is the vertex of
+   the parabola through the extreme input and its neighbours; points 10 mV apart put it within 1 uV
+   of points 1 mV apart. The nominal folds at code 64, tt, came out at 133.15 mV against 133.12 mV
+   from the ramps, and a slow ramp of the comparator alone flips 0.50 mV after the dc fold.
+
+Forced comparator strays to inputs of 5.6 V
+   With the loop closed, an operating point taken at the held end, or a gmin fallback after a failed
+   Newton step, found a second solution of the forced circuit with the inputs near +-2.8 V around the
+   common mode, and the sweep stayed on it. A loop gain raised with the other sign passed through a
+   pole near 1e4 V/A. The loop now closes from zero gain in steps with the sign that has no pole, the
+   first operating point sits at the low side's held end at 0.45 V common mode, every change of code
+   or clamps is made with the loop open, where the forced latch has one solution, and points whose
+   input lies past 1 V are dropped. Operating points taken afresh at each branch failed on some dies
+   and cost about 12 CPU s each in ngspice's fallbacks.
+
+Newton fails where the comparator's output stages switch
+   In dc the level shifters and output inverters of rx_hyst stop Newton where they switch, even in
+   2.5 mV steps of the latch state, and on some dies they switch 10 to 20 mV inside the fold. The
+   folds are therefore swept with the outputs of the level shifters and of the comparator clamped to
+   their rails, and q is read along a second branch with the outputs free that stops 15 mV outside
+   the fold. With only the level shifters clamped, the output inverters stopped a run (tt, seed 21)
+   when the clamps moved to the other side's rails.
+
+Table corners in the offset bench's dc decks
+   ngspice smooths the corners of an E-source TABLE over a tenth of its control either side. The
+   earlier bench swept whole codes with pin ramps of 0.45 of a code, which left the pins about 5 mV
+   off their rails at every code and moved the preamp output by up to 0.16 mV (ff_cold). Whole-code
+   steps with steeper ramps fell back to gmin stepping at 16 codes at ff_cold. The code sweep now
+   steps in half codes with ramps of 0.3 of a code, which leave every whole code flat, and every dc
+   deck reads back the source values it actually applied.
+
+Timed code steps from a held operating point
+   The timed check stepped the nominal receiver across 91 codes a skew with a 5 ps step cap, about
+   195 CPU s at tt. Each direction now starts from the dc operating point three codes short of 64,
+   with the coil emf held 100 mV to the side of its starting state, and ends at its trip, so every
+   run crosses 63 and 64 and its own trip. The runs flip only in their last dwell, so they run with a
+   20 ps cap and a breakpoint every 10 ps through that dwell; against a 2 ps cap the preamp output
+   differs by 0.64 mV at most, as with a 5 ps cap, and every dwell reads the same. The four runs cost
+   43 to 52 CPU s.
+
+Coil resistance in the offset bench
+   The offset bench drew, checked and extracted the coils and built the channel network for the one
+   resistance it needs, 19 CPU s. It now draws and extracts only (1.1 CPU s, 26.09 Ohm at tt as
+   before).
+
+Many seeds in one dc deck
+   Five seeds' preamps and DACs in one dc deck took 3.44 CPU s against 3.56 s as five decks. A dc
+   run starts in about 0.03 CPU s, and the operating point's cost grows with the devices, so the
+   offset bench runs one seed a deck.
+
+Trip codes that moved at near ties
+   Against the ramp bench, seven trips moved by a code or two where the dc threshold lies within a
+   fraction of a code of the preamp output: tt seeds 21 and 47, ff_cold seeds 20, 26, 33 and 37,
+   ss_cold seed 8. The ramp bench took the nominal's lag off every seed; seed 26's comparator lags its
+   dc fold by 0.36 mV at code 76 against 0.48 mV for the nominal (ff_cold). Seed 20's rising trip at
+   ff_cold moved from 97 to 95 (its DAC steps down from 95 to 96), which took its residual from -7.72
+   to -3.88 mV. Seed 18 at ff_cold, which the ramp bench did not measure, is now the worst there at
+   -6.39 mV, and seed 24 at ss_cold is measured too. Seed 48 at ff_cold stays unmeasured: its
+   comparator needs +418 and -437 mV, more than the preamp gives at any code.
 
 Hysteresis shrank when hot
    The model bench found no hysteresis code whose false-flip margin cleared 7 sigma at ss_hot: code
@@ -456,6 +530,44 @@ Lane deck cost: source breakpoints and tolerances
    over a whole lane or compared with the committed lane's figures, which is the test each must pass
    before it goes in.
 
+   The behavioural sources were then tried in the bench itself. The model's transmit deck, which
+   shares the lane's clock and word sources and caps its step at 3 ps, stopped at 2.54 ns with the
+   time step too small at the bench clock's node: without a breakpoint, trap has to find each
+   corner of a 10 ps edge by its truncation error, and there it did not. The lane keeps its voltage
+   sources with their breakpoints.
+
+Parallel instances evaluated one by one
+   Splitting the preamp's and the comparator's pairs, tails and references into parallel instances
+   for matching gave the two receivers of a lane 94 more device instances, and each front-end deck
+   of the model stage about 40% more, every one of them evaluated at every Newton iteration although
+   its copies carry the same voltages. Each group is now one device with ``m`` (rx_preamp from 35
+   instances to 12, rx_hyst from 51 to 27), which the offset bench expands into separate instances,
+   each with its own threshold draw. A test deck of eight 2-fin devices against one with ``m=8``,
+   gate driven through 5 kOhm and drain loaded by 2 kOhm, gave the same drain and gate waveforms
+   within 3 nV. A tt lane with the ``m`` cells (``signoff sim ... lane --corner tt`` on a copy of
+   commit fdb3065) gave every lane figure of the clean-clone CI run of commit c5d7ebb to the last
+   printed digit and every model figure within 0.1%, except the comparator's delay spread (10.19 to
+   10.07 ps). Its characterisation cost 349 CPU s against 684 in CI (the receiver's staircases and
+   dynamic replays 45 to 68% less, the transmit deck, which holds no receiver, 30% less from the
+   lighter load alone), and its decks 5.08 CPU s a UI against 6.03, on a machine about a third as
+   loaded as CI.
+
+Planted hysteresis fault reran the model bench
+   The planted fault that drops a digit from the hysteresis tail of bit 1 was aimed at the wake row,
+   so the faults stage reran the whole model bench at five corners, 690 s of the 692 s that the
+   stage took in the clean-clone run of commit c5d7ebb, and signoff still found that it could catch
+   nothing while wake fails at ss_hot. The fault breaks the code ladder itself: bit 1 adds about
+   2 mV to the trip in place of 26 mV, so code 2's window (29.0 mV at tt) falls below code 1's
+   (34.9 mV). It now aims at the row ``hysteresis_ladder`` of a short
+   bench that runs only the model's staircases of the four codes and the preamp's ac run (145 CPU s
+   and 65 s of wall time at tt without the store), where the clean cells give 4.40 trim steps at tt
+   and the planted fault -2.64.
+
+Tests before the sign-off
+   ``.ci/run`` ran the unit tests (171 s on one core) before the sign-off, whose first benches
+   share eight cores between about 25 ngspice runs anyway. The tests now run beside the sign-off,
+   their log is printed after it, and a failed test still fails the run.
+
 Margins sweep past its time-outs
    With the offset bench added, the margins sweep at twice the wire load and the offset runs at the
    nominal load shared eight cores about three times over, and signoff stopped all five lanes and
@@ -466,9 +578,10 @@ Doubled wire load with the corrected model
    corner with ``front_wire_scale`` at 1 and 2, 2 h 16 min on this eight-core machine). The
    generator then stopped with 121 figures missing, because ``signoff sim`` writes no value to its
    ``values.csv`` for a row that any of its runs left without one, and the untrained ss_hot lanes
-   leave every lane row and the wake and training rows so. ``doc/margins.rst`` therefore still holds
-   the sweep of commit 96c8727. The figures below come from the sweep's bench logs (schematic for
-   the lane, 256 PRBS7 bits; model for the rest), first at the nominal load, then doubled.
+   leave every lane row and the wake and training rows so. The generator now takes such a figure
+   from its run's log, and a cell without one gives the reason, so ``doc/margins.rst`` holds this
+   sweep. The figures below come from the sweep's bench logs (schematic for the lane, 256 PRBS7
+   bits; model for the rest), first at the nominal load, then doubled.
 
    The model's eye at 1e-12 at tt closes: 0.72 to 0 UI, because the missed-pulse margin at code 3
    falls from 16.9 to 12.0 mV (8.5 to 6.0 sigma) as the preamp bandwidth falls from 58 to 47 GHz.
@@ -481,9 +594,7 @@ Doubled wire load with the corrected model
    widths from 0.911 to 0.966 UI, centring within 0.046 UI and width errors under 5.3%. The offset
    residuals moved by less than 0.01 mV (tt 3.19, ss_hot 3.70, ss_cold 2.92, ff_cold 7.72, ff_hot
    5.64 mV); unmeasured seeds were 24 and 48 at ss_cold, 18 and 48 at ff_cold (and 32, 33 and 35
-   doubled) and 48 at ff_hot, the seeds of the offset rows in ``signoff/pending``. The repair of
-   the generator is to read a row's figure from its bench's log where ``values.csv`` has none, as it
-   already does for the offset rows.
+   doubled) and 48 at ff_hot, the seeds of the offset rows in ``signoff/pending``.
 
 Strobe latency read at the first edge
    The strobe latency measured on the first preamble edge read 1.8 ns, because the receivers settle

@@ -112,8 +112,10 @@ Findings
      - minor
      - A coil-layout fault judged through the lane reruns the lane at five corners.
      - The coil fault is aimed at the model bench, and the doubled-wire study is a make target.
-     - The circuit fault ``model_hys_bit1_fins`` and the coil fault ``coil_pitch_typed_72`` are
-       aimed at the model bench, and ``make margins`` runs the doubled-wire study outside CI.
+     - The coil fault ``coil_pitch_typed_72`` is aimed at the coil bench's row ``coil_neighbour``
+       and the circuit fault ``model_hys_bit1_fins`` at the hysteresis bench's row
+       ``hysteresis_ladder``, both short benches, and ``make margins`` runs the doubled-wire study
+       outside CI.
    * - W1
      - serious
      - At ss the strobe code of half a UI at tt leaves passing deskew runs one UI apart. A few ps of
@@ -368,10 +370,14 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - The offset rows stood outside CI, at about 30 CPU minutes a corner, and the ramp windows
        ended short of two seeds' folds.
-     - Not built yet: a bench named ``offset`` cheap enough for CI. A trial with each seed's folds
-       found by dc sweeps cost more than the ramps (``doc/design_notes.rst``, offset folds by dc
-       sweeps), so ``offset_trim`` stays outside CI.
-     - Rows ``offset`` and ``offset_seeds``, pending.
+     - The bench ``offset`` trims each seed from dc decks alone: the preamp and trim DAC without
+       the comparator over the codes and against the coil emf, and the comparator alone with its
+       latch state forced, so that each fold is traced without a jump. The timed code steps start
+       from a dc operating point a few codes short of 64. It also prints each hysteresis code's
+       input-referred window (least and most over the seeds), the preamp tail's headroom and the
+       least gain. It runs in CI at every corner with 50 seeds, about 200 CPU s a corner.
+     - Rows ``offset`` and ``offset_seeds`` in CI, pending where a seed's comparator lies beyond the
+       trim range; ``tests/test_offset.py`` for the fold, branch and node readers.
    * - L1 to L6
      - serious (L6 minor)
      - A retrain from the active state trims with data streaming; a 16-bit drain count wraps; the
@@ -397,7 +403,9 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
        ``coil_neighbour``) in place of the model bench. The model stage's runs go through a store
        shared by the benches of one build (``benches/deckcache.py``), so the lane and the model
        bench at a corner, and a cold corner's 105 C condition and the hot corner, run each deck
-       once. Not built yet: devices written once with ``m`` and expanded by the offset bench.
+       once. The preamp and comparator write each group of parallel devices once with ``m``,
+       which the offset bench expands into instances with their own draws, and the planted
+       hysteresis fault aims at the short bench ``hysteresis`` (own row ``hysteresis_ladder``).
      - The CI time of each landing; ``tests/test_deckcache.py`` for the store's keys, its
        read-back, failed runs and benches asking at once.
    * - P4

@@ -201,6 +201,61 @@ def read_front(found, table, code):
             found["bridge"] = bridge
 
 
+def submit_trips(runner, paths, label):
+    """Submit the staircase of every hysteresis code and the preamp's ac run."""
+    name = lambda deck: f"{label}_{deck}"  # noqa: E731
+    jobs = {}
+    for code in range(4):
+        deck, _, t_end = decks.trips_deck(paths, code, f"{name(f'trips{code}')}.txt")
+        jobs[f"trips{code}"] = runner.transient(name(f"trips{code}"), deck, t_end, f"{name(f'trips{code}')}.txt")
+    jobs["ac"] = runner.control(name("ac"), decks.preamp_ac_deck(paths, f"{name('ac')}.txt"), [f"{name('ac')}.txt"])
+    return jobs
+
+
+def read_preamp(job):
+    """Preamp gain, bandwidth and trim step from the ac run, its gain checked against a dc step."""
+    text, (table,) = job.result()
+    points = measure.op_values(text, ["v(pa_op)-v(pa_on)", "v(step_op)-v(step_on)", "v(dcg_op)-v(dcg_on)",
+                                      "v(dcg_inp)-v(dcg_inn)"])
+    dc_gain = (points["v(dcg_op)-v(dcg_on)"] - points["v(pa_op)-v(pa_on)"]) / points["v(dcg_inp)-v(dcg_inn)"]
+    preamp = measure.preamp(table, points["v(pa_op)-v(pa_on)"], points["v(step_op)-v(step_on)"],
+                            decks.STEP_CODE - decks.TRIM_MID, dc_gain)
+    preamp["dc_gain"] = dc_gain
+    return preamp
+
+
+def read_trips(jobs, vdd):
+    """Rising trip and the falling trip's size of every hysteresis code, in mV at the preamp input."""
+    trips = []
+    for code in range(4):
+        rising, falling = measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
+                                       decks.TRIP_HOLD, decks.falling_start(code))
+        trips.append((rising, -falling))
+    return trips
+
+
+def hysteresis_stage(workdir, paths, corner):
+    """Hysteresis window of every code at the corner's own condition, and the smallest step between codes.
+
+    The decks are the model's own, so a model bench of the same build has usually run them already.
+    """
+    settings = corner_settings(corner)
+    runner = Runner(workdir, PARALLEL_RUNS)
+    try:
+        jobs = submit_trips(runner, paths, "corner")
+        preamp = read_preamp(jobs["ac"])
+        trips = read_trips(jobs, settings["vdd"])
+    finally:
+        runner.pool.shutdown(cancel_futures=True)
+    windows = [rising + falling for rising, falling in trips]
+    figures = {f"hys{code}_window_mv": window for code, window in enumerate(windows)}
+    figures["trim_step_mv"] = preamp["trim_step_mv"]
+    figures["step_lsb"] = measure.window_steps(windows, preamp["trim_step_mv"])
+    figures["cpu_s"] = float(sum(runner.cpu.values()))
+    figures["cpu_s_read_back"] = float(sum(runner.stored_cpu.values()))
+    return figures
+
+
 def characterise(runner, paths, vdd, label):
     """Submit every deck of one condition and return a function that gathers their figures."""
     name = lambda deck: f"{label}_{deck}"  # noqa: E731
@@ -212,10 +267,7 @@ def characterise(runner, paths, vdd, label):
     jobs["delays"] = runner.transient(name("delays"), deck, t_end, f"{name('delays')}.txt")
     deck, _, t_end, offsets = decks.aperture_deck(paths, vdd, f"{name('aperture')}.txt")
     jobs["aperture"] = runner.transient(name("aperture"), deck, t_end, f"{name('aperture')}.txt")
-    for code in range(4):
-        deck, _, t_end = decks.trips_deck(paths, code, f"{name(f'trips{code}')}.txt")
-        jobs[f"trips{code}"] = runner.transient(name(f"trips{code}"), deck, t_end, f"{name(f'trips{code}')}.txt")
-    jobs["ac"] = runner.control(name("ac"), decks.preamp_ac_deck(paths, f"{name('ac')}.txt"), [f"{name('ac')}.txt"])
+    jobs.update(submit_trips(runner, paths, label))
     deck, _, t_end = decks.crosstalk_deck(paths, vdd, f"{name('crosstalk')}.txt")
     jobs["crosstalk"] = runner.transient(name("crosstalk"), deck, t_end, f"{name('crosstalk')}.txt")
     deck, _, t_end, t_en = decks.settle_deck(paths, vdd, f"{name('settle')}.txt")
@@ -225,19 +277,8 @@ def characterise(runner, paths, vdd, label):
 
     def gather():
         found = {"vdd": vdd, "label": label}
-        text, (table,) = jobs["ac"].result()
-        points = measure.op_values(text, ["v(pa_op)-v(pa_on)", "v(step_op)-v(step_on)", "v(dcg_op)-v(dcg_on)",
-                                          "v(dcg_inp)-v(dcg_inn)"])
-        dc_gain = (points["v(dcg_op)-v(dcg_on)"] - points["v(pa_op)-v(pa_on)"]) / points["v(dcg_inp)-v(dcg_inn)"]
-        found["preamp"] = measure.preamp(table, points["v(pa_op)-v(pa_on)"], points["v(step_op)-v(step_on)"],
-                                         decks.STEP_CODE - decks.TRIM_MID, dc_gain)
-        found["preamp"]["dc_gain"] = dc_gain
-        found["trips"] = []
-        for code in range(4):
-            # Rising trip and the falling trip's size
-            rising, falling = measure.trip(jobs[f"trips{code}"].result(), vdd, code, decks.TRIP_START,
-                                           decks.TRIP_HOLD, decks.falling_start(code))
-            found["trips"].append((rising, -falling))
+        found["preamp"] = read_preamp(jobs["ac"])
+        found["trips"] = read_trips(jobs, vdd)
 
         read_front(found, jobs["front"].result(), FRONT_CODE_GUESS)
 

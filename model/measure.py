@@ -106,6 +106,20 @@ def trip(table, vdd, code, t_start, hold, t_fall=None):
     return found[0] if t_fall is None else tuple(found)
 
 
+def window_steps(windows_mv, trim_step_mv):
+    """Smallest rise of the hysteresis window from one code to the next, in trim steps.
+
+    The logic reads each code's window in trim codes, so two codes closer than a step look alike,
+    and a negative figure means a code narrower than the one below.
+    """
+    windows = np.asarray(windows_mv, dtype=float)
+    if windows.ndim != 1 or windows.size < 2 or not np.all(np.isfinite(windows)):
+        raise MeasureError(f"hysteresis windows {list(windows_mv)}: need two or more finite values")
+    if not (np.isfinite(trim_step_mv) and trim_step_mv > 0):
+        raise MeasureError(f"trim step {trim_step_mv} mV is not a positive number")
+    return float(np.min(np.diff(windows)) / trim_step_mv)
+
+
 # Preamp
 
 def preamp(table, v_out_64, v_out_step, step_codes, dc_gain=None, tolerance=0.05):

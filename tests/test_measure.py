@@ -445,3 +445,43 @@ def test_lag_refuses_a_nan_output():
 def test_delay_table_refuses_a_missing_or_flat_code(measured):
     with pytest.raises(measure.MeasureError):
         measure.build_table(measured)
+
+
+# Hysteresis ladder
+
+def test_window_steps_known_ladder():
+    print("windows 25, 35, 80 and 92 mV with a 2.5 mV trim step: smallest rise 10 mV, 4 steps")
+    assert measure.window_steps([25.0, 35.0, 80.0, 92.0], 2.5) == pytest.approx(4.0)
+
+
+def test_window_steps_catch_a_halved_step():
+    print("the same ladder read with a 5 mV step gives 2 steps, not 4")
+    assert measure.window_steps([25.0, 35.0, 80.0, 92.0], 5.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("windows, smallest", [
+    ([20.0, 23.0, 60.0, 80.0], 3.0),
+    ([20.0, 60.0, 80.0, 83.0], 3.0),
+])
+def test_window_steps_take_the_smallest_rise_in_either_place(windows, smallest):
+    print(f"ladder {windows}: the smallest rise {smallest} mV, first or last")
+    assert measure.window_steps(windows, 1.0) == pytest.approx(smallest)
+
+
+def test_window_steps_negative_for_a_code_below_the_one_under_it():
+    print("code 2 narrower than code 1 by 6 mV gives -2 steps of 3 mV")
+    assert measure.window_steps([25.0, 35.0, 29.0, 41.0], 3.0) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("windows, step", [
+    ([25.0], 2.5),
+    ([], 2.5),
+    ([25.0, float("nan"), 40.0], 2.5),
+    ([25.0, 35.0], 0.0),
+    ([25.0, 35.0], -2.5),
+    ([25.0, 35.0], float("nan")),
+])
+def test_window_steps_refuse_garbled_input(windows, step):
+    print(f"windows {windows}, step {step}: refused")
+    with pytest.raises(measure.MeasureError):
+        measure.window_steps(windows, step)

@@ -129,6 +129,15 @@ def test_tables_reject_ramp_without_flat_code():
         om.code_tables(codes.trim_pins, 0.5)
 
 
+def test_tables_leave_whole_codes_clear_of_smoothing():
+    import offset
+    print("every corner of the bench's tables lies at least 0.15 of a code from a whole code")
+    for corners in om.code_tables(codes.trim_pins, offset.PIN_RAMP).values():
+        for code, _ in corners[1:-1]:
+            assert abs(code - round(code)) >= 0.15 - 1e-9
+    assert (om.CODES - 1) / offset.CODE_STEP == round((om.CODES - 1) / offset.CODE_STEP)
+
+
 # Sweep files
 
 def test_sweep_read_and_checked(tmp_path):
@@ -176,42 +185,57 @@ def preamp_curve(offset, gain=2.9, step=0.2e-3, span=0.08):
     return vin, 0.3 * np.tanh(gain * (vin - offset) / 0.3)
 
 
-def test_input_trip_and_residual_known_answer_and_sign():
+def test_input_trips_and_residual_known_answer_and_sign():
     for offset in (3.1e-3, -3.1e-3):
-        print(f"curve centred on {offset * 1e3:+.1f} mV")
-        vin, vp = preamp_curve(offset)
-        expected = {key: offset + 0.3 / 2.9 * np.arctanh(level / 0.3)
-                    for key, level in (("rise", RISE), ("fall", FALL))}
-        rising, resolved = om.input_trip(vin, vp, np.full(len(vin), RISE), 0.2e-3)
-        assert resolved and rising == pytest.approx(expected["rise"], abs=5e-6)
-        falling, resolved = om.input_trip(vin[::-1], vp[::-1], np.full(len(vin), FALL), 0.2e-3)
-        assert resolved and falling == pytest.approx(expected["fall"], abs=5e-6)
-        assert om.residual(rising, falling) == pytest.approx(offset, abs=10e-6)
+        print(f"curve centred on {offset * 1e3:+.1f} mV in 2 mV steps")
+        vin, vp = preamp_curve(offset, step=2e-3)
+        expected = {key: offset + 0.3 / 2.9 * np.arctanh(level / 0.3) for key, level in (("rise", RISE), ("fall", FALL))}
+        up, down, resolved = om.input_trips(vin, vp, np.full(len(vin), RISE), np.full(len(vin), FALL), 2e-3)
+        assert resolved
+        assert up == pytest.approx(expected["rise"], abs=20e-6)
+        assert down == pytest.approx(expected["fall"], abs=20e-6)
+        assert om.residual(up, down) == pytest.approx(offset, abs=20e-6)
 
 
-def test_input_trip_follows_common_mode_threshold():
-    print("a threshold that rises along the sweep is met later")
-    vin, vp = preamp_curve(0.0)
-    flat, _ = om.input_trip(vin, vp, np.full(len(vin), RISE), 0.2e-3)
-    sloped, _ = om.input_trip(vin, vp, RISE + 0.05 * (vin - vin[0]), 0.2e-3)
-    assert sloped > flat
+def test_input_trips_follow_common_mode_threshold():
+    print("a rising threshold that climbs along the sweep is met later, the falling one is not moved")
+    vin, vp = preamp_curve(0.0, step=2e-3)
+    flat = om.input_trips(vin, vp, np.full(len(vin), RISE), np.full(len(vin), FALL), 2e-3)
+    sloped = om.input_trips(vin, vp, RISE + 0.05 * (vin - vin[0]), np.full(len(vin), FALL), 2e-3)
+    assert sloped[0] > flat[0] + 1e-4 and sloped[1] == flat[1]
 
 
-def test_input_trip_coarse_or_missing():
-    vin, vp = preamp_curve(0.0, step=1e-3)
-    print("points 1 mV apart around the crossing give only an estimate")
-    value, resolved = om.input_trip(vin, vp, np.full(len(vin), RISE), 0.2e-3)
-    assert not resolved
-    with pytest.raises(MeasureError, match="does not reach"):
-        om.input_trip(vin, vp, np.full(len(vin), 0.5), 0.2e-3)
-    with pytest.raises(MeasureError, match="one way"):
-        om.input_trip(np.r_[vin, vin[-1]], np.r_[vp, vp[-1]], np.full(len(vin) + 1, RISE), 0.2e-3)
+def test_input_trips_coarse_missing_or_twice():
+    vin, vp = preamp_curve(0.0, step=4e-3)
+    rise, fall = np.full(len(vin), RISE), np.full(len(vin), FALL)
+    print("points 4 mV apart around the crossing give only an estimate")
+    assert not om.input_trips(vin, vp, rise, fall, 2e-3)[2]
+    with pytest.raises(MeasureError, match="does not reach the rising"):
+        om.input_trips(vin, vp, np.full(len(vin), 0.5), fall, 2e-3)
+    with pytest.raises(MeasureError, match="does not reach the falling"):
+        om.input_trips(vin, vp, rise, np.full(len(vin), -0.5), 2e-3)
+    print("an output that falls back under the rising threshold crosses it twice")
+    dipped = vp.copy()
+    dipped[vin > 0.07] = 0.0
+    with pytest.raises(MeasureError, match="2 times"):
+        om.input_trips(vin, dipped, rise, fall, 2e-3)
+    with pytest.raises(MeasureError, match="does not rise"):
+        om.input_trips(vin[::-1], vp[::-1], rise, fall, 2e-3)
+    with pytest.raises(MeasureError, match="two points"):
+        om.input_trips(vin, vp[:-1], rise, fall, 2e-3)
 
 
-def test_extrapolated_trip():
-    vin = np.array([0.0, 1e-3, 2e-3])
-    vp = 3 * vin
-    assert om.extrapolated_trip(vin, vp, np.full(3, 0.03)) == pytest.approx(0.01)
+def test_preamp_gain_known_slope():
+    vin = np.linspace(-0.06, 0.06, 31)
+    vp = 2.9 * vin
+    assert om.preamp_gain(vin, vp, 0.02) == pytest.approx(2.9, rel=1e-9)
+    print("points beyond 20 mV of zero are left out")
+    bent = np.where(np.abs(vin) > 0.021, 5.0 * vin, vp)
+    assert om.preamp_gain(vin, bent, 0.02) == pytest.approx(2.9, rel=1e-9)
+    with pytest.raises(MeasureError, match="three points"):
+        om.preamp_gain(vin, vp, 0.003)
+    with pytest.raises(MeasureError, match="length"):
+        om.preamp_gain(vin, vp[:-1], 0.02)
 
 
 def test_input_estimate_moves_the_nominal_curve():
@@ -233,6 +257,18 @@ def test_worst_both_orders_and_signs():
         om.worst([])
     with pytest.raises(MeasureError):
         om.worst([1.0, float("nan")])
+
+
+def test_extreme_both_orders():
+    assert om.extreme([3.0, 1.0, 2.0]) == (1.0, 1)
+    assert om.extreme([1.0, 3.0, 2.0]) == (1.0, 0)
+    assert om.extreme([3.0, 1.0], largest=True) == (3.0, 0)
+    assert om.extreme([1.0, 3.0], largest=True) == (3.0, 1)
+    assert om.extreme([-2.0, -5.0]) == (-5.0, 1)
+    with pytest.raises(MeasureError):
+        om.extreme([])
+    with pytest.raises(MeasureError):
+        om.extreme([1.0, float("nan")])
 
 
 # Mismatch netlist
@@ -301,33 +337,105 @@ def test_netlist_rewrite_fails_without_cell_or_twice():
         om.mismatch_netlist(text, om.seed_generator(1, 0), 0.01)
 
 
+def test_netlist_expands_multiplier():
+    netlist = NETLIST.replace("Nin on inp sa vss nmos_lvt l=20n nfin=12\n",
+                              "Nin on inp sa vss nmos_lvt l=20n nfin=2 m=8 $ pair\n")
+    text, values = om.mismatch_netlist(netlist, om.seed_generator(1, 0), 0.01)
+    parts = [line for line in text.splitlines() if line.startswith("Nin")]
+    print("\n".join(parts))
+    assert [line.split()[0] for line in parts] == [f"Nin_m{k}" for k in range(1, 9)]
+    assert all("m=" not in line.split("$")[0].replace("delvtrand=", "") for line in parts)
+    assert all(line.endswith("$ pair") and line.count("delvtrand=") == 1 for line in parts)
+    assert len(values) == 3 + 8 and len(set(values)) == len(values)
+    print("the other devices draw as before, in the order of the lines")
+    _, plain = om.mismatch_netlist(NETLIST, om.seed_generator(1, 0), 0.01)
+    assert values[:3] == plain[:3]
+
+
+def test_netlist_multiplier_on_continuation_and_of_one():
+    netlist = NETLIST.replace("+ tail vss nmos_lvt l=20n nfin=16", "+ tail vss nmos_lvt l=20n nfin=4 M = 3")
+    text, values = om.mismatch_netlist(netlist, om.seed_generator(1, 0), 0.01)
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("Npair")]
+    assert [lines[index].split()[0] for index in starts] == ["Npair_m1", "Npair_m2", "Npair_m3"]
+    assert all(lines[index + 1].startswith("+ tail") and "delvtrand=" in lines[index + 1] for index in starts)
+    assert "M = 3" not in text and len(values) == 6
+    text, values = om.mismatch_netlist(NETLIST.replace("nfin=12", "nfin=12 m=1"), om.seed_generator(1, 0), 0.01)
+    assert "Nin on inp" in text and "m=1" not in text and len(values) == 4
+
+
+def test_netlist_multiplier_rejected():
+    for bad in ("m=2.5", "m={parts}", "m=0"):
+        with pytest.raises(MeasureError, match="whole count"):
+            om.mismatch_netlist(NETLIST.replace("nfin=12", f"nfin=12 {bad}"), om.seed_generator(1, 0), 0.01)
+    print("an expanded name that another device already has")
+    clash = NETLIST.replace("Nin on inp sa vss nmos_lvt l=20n nfin=12\n",
+                            "Nin on inp sa vss nmos_lvt l=20n nfin=2 m=2\nNin_m2 on inp sa vss nmos_lvt l=20n nfin=2\n")
+    with pytest.raises(MeasureError, match="named twice"):
+        om.mismatch_netlist(clash, om.seed_generator(1, 0), 0.01)
+
+
+def test_cell_devices_joins_continuations():
+    devices = om.cell_devices(NETLIST, "rx_preamp")
+    assert devices == [("nbias", ["iref", "iref", "vss", "vss"]), ("npair", ["outn", "inp", "tail", "vss"])]
+    assert om.cell_devices(NETLIST, "RX_HYST") == [("nin", ["on", "inp", "sa", "vss"])]
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        om.cell_devices(NETLIST, "rx_other")
+
+
 # Timed code steps
 
-def test_step_sequence_spans_trips_and_carry():
-    sequence = om.step_sequence(87, 41)
-    assert sequence[0] == 39 and max(sequence) == 89 and sequence[-1] == 39
-    assert {63, 64} <= set(sequence)
-    with pytest.raises(MeasureError):
-        om.step_sequence(41, 87)
+def test_step_runs_cross_the_carry_and_reach_each_trip():
+    up, down = om.step_runs(85, 44)
+    print(f"up {up[0]} to {up[-1]}, down {down[0]} to {down[-1]}")
+    assert up == list(range(61, 86)) and down == list(range(66, 43, -1))
+    for run in (up, down):
+        assert {63, 64} <= set(run)
+    assert om.step_runs(85, 44, lead=2)[0][0] == 62
+    print("a rising trip at 64 still steps across 63 and 64")
+    up, down = om.step_runs(70, 40)
+    assert up[-1] == 70 and down[0] == 66
+    for rising, falling in ((66, 44), (85, 66), (None, 44), (85, None)):
+        with pytest.raises(MeasureError):
+            om.step_runs(rising, falling)
 
 
-def test_stepped_trips_and_error():
-    sequence = om.step_sequence(87, 41)
-    top = sequence.index(max(sequence))
+def test_run_trip_and_error():
+    up, down = om.step_runs(85, 44)
     print("states that follow the dc trips")
-    high = [(code >= 87) if step <= top else (code > 41) for step, code in enumerate(sequence)]
-    stepped = om.stepped_trips(sequence, high)
-    assert stepped == (87, 41)
-    assert om.step_error((87, 41), stepped, sequence) == 0
-    print("a glitch that trips one code early on the way up")
-    high = [(code >= 86) if step <= top else (code > 41) for step, code in enumerate(sequence)]
-    assert om.step_error((87, 41), om.stepped_trips(sequence, high), sequence) == 1
-    print("one code early on the way down")
-    high = [(code >= 87) if step <= top else (code > 42) for step, code in enumerate(sequence)]
-    assert om.step_error((87, 41), om.stepped_trips(sequence, high), sequence) == 1
-    print("never high")
-    assert om.step_error((87, 41), om.stepped_trips(sequence, [False] * len(sequence)), sequence) > 1
+    assert om.run_trip(up, [code >= 85 for code in up], True) == 85
+    assert om.run_trip(down, [code > 44 for code in down], False) == 44
+    assert om.step_error([85, 44], [85, 44], [86, 43]) == 0
+    print("one code early up, one code early down, never seen")
+    assert om.run_trip(up, [code >= 84 for code in up], True) == 84
+    assert om.step_error([85], [84], [86]) == 1
+    assert om.step_error([44], [45], [43]) == 1
+    assert om.run_trip(up, [False] * len(up), True) is None
+    assert om.step_error([85], [None], [86]) == 1
+    assert om.step_error([85, 44], [85, None], [86, 40]) == 4
+    with pytest.raises(MeasureError, match="does not start low"):
+        om.run_trip(up, [True] * len(up), True)
+    with pytest.raises(MeasureError, match="does not start high"):
+        om.run_trip(down, [False] * len(down), False)
+    with pytest.raises(MeasureError, match="states"):
+        om.run_trip(up, [False] * 3, True)
+    with pytest.raises(MeasureError):
+        om.step_error([None], [85], [86])
 
+
+def test_unstepped_margin():
+    import offset
+    vp = ideal_vp()
+    rise, fall = thresholds()
+    runs = om.step_runs(87, 41)
+    print("above the down run, code 67 stays 153 mV over the falling threshold; under the up run, code 60 159 mV")
+    margin = offset.unstepped_margin(vp, rise, fall, runs, 87, False)
+    assert margin == pytest.approx(vp[67] - FALL)
+    assert margin == pytest.approx(-FALL + 3 * 6e-3)
+    print("the up side counts where it is the nearer")
+    assert offset.unstepped_margin(vp, rise - 0.01, fall, runs, 87, False) == pytest.approx(RISE - 0.01 - vp[60])
+    print("with the polarity bit the other thresholds count")
+    assert offset.unstepped_margin(-vp, -fall, -rise, runs, 87, True) == pytest.approx(margin)
 
 
 def test_centred_shift_clears_a_threshold_on_a_code():
@@ -390,6 +498,235 @@ def test_pwl_inverted_for_driver():
     assert values == pytest.approx([0.0, 0.0, 0.995e-9, 0.0, 1.005e-9, 0.7])
     with pytest.raises(MeasureError):
         om.pwl_points([(0.0, 1), (1e-9, 0), (1.005e-9, 1)], 0.7, 10e-12)
+
+
+# Comparator branches
+
+def s_curve(state, fold=0.134, where=0.13):
+    """Input that holds a latch at state, turning at +-fold where the state is -+where."""
+    beta = 1.5 * fold / where
+    return beta / (3 * where ** 2) * state ** 3 - beta * state
+
+
+def branch(side, inner=0.05, step=0.01, q_from=None):
+    """Branch of one side swept in from 0.3 V, q holding the side's state, or changing at q_from."""
+    state = side * np.arange(0.30, inner - 1e-9, -step)
+    held = 0.0 if side < 0 else 0.7
+    q = np.full(len(state), held)
+    if q_from is not None:
+        q[np.abs(state) < q_from] = 0.7 - held
+    return state, s_curve(state), q
+
+
+def test_parabola_vertex_known_answer():
+    x = np.array([0.10, 0.12, 0.14])
+    position, value = om.parabola_vertex(x, 0.13 - 5 * (x - 0.125) ** 2)
+    assert position == pytest.approx(0.125) and value == pytest.approx(0.13)
+    with pytest.raises(MeasureError, match="outside"):
+        om.parabola_vertex(x, 0.13 - 5 * (x - 0.2) ** 2)
+    with pytest.raises(MeasureError, match="line|outside"):
+        om.parabola_vertex(x, 2 * x)
+    with pytest.raises(MeasureError, match="three"):
+        om.parabola_vertex(x[:2], x[:2])
+
+
+def test_crossing_and_physical_prefix():
+    vd = np.array([0.10, 0.11, 0.12, 0.13])
+    assert om.crossing(vd, [0.0, 0.1, 0.5, 0.7], 0.35) == pytest.approx(0.11625)
+    assert om.crossing(vd, [0.7, 0.6, 0.2, 0.0], 0.35) == pytest.approx(0.11625)
+    assert om.crossing(vd, [0.0, 0.0, 0.1, 0.2], 0.35) is None
+    assert om.physical([0.1, -0.2, 5.6, 0.1], 1.0) == 2
+    assert om.physical([0.1, -0.2], 1.0) == 2
+    assert om.physical([-1.0, 0.1], 1.0) == 0
+
+
+def test_branch_folds_known_answer():
+    print("an S-curve that turns at +134 and -134 mV, where the state is -130 and +130 mV")
+    rise, fall, rise_state, fall_state = om.branch_folds(branch(-1), branch(1), 1.0)
+    assert rise == pytest.approx(0.134, abs=2e-6) and fall == pytest.approx(-0.134, abs=2e-6)
+    assert rise_state == pytest.approx(-0.13, abs=1e-3) and fall_state == pytest.approx(0.13, abs=1e-3)
+    print("a narrower window")
+    low, high = ((state, s_curve(state, 0.05, 0.13), q) for state, _, q in (branch(-1), branch(1)))
+    assert om.branch_folds(low, high, 1.0)[:2] == pytest.approx((0.05, -0.05), abs=2e-6)
+
+
+def test_branch_folds_swapped_short_or_astray():
+    with pytest.raises(MeasureError, match="held end"):
+        om.branch_folds(branch(1), branch(-1), 1.0)
+    with pytest.raises(MeasureError, match="not turned"):
+        om.branch_folds(branch(-1, inner=0.14), branch(1), 1.0)
+    print("a run that strays after the fold keeps its points up to there")
+    state, vd, q = branch(-1)
+    vd[-3:] = 5.6
+    assert om.branch_folds((state, vd, q), branch(1), 1.0)[0] == pytest.approx(0.134, abs=2e-6)
+    print("one that strays before the fold cannot give it")
+    vd[15:] = 5.6
+    with pytest.raises(MeasureError, match="not turned"):
+        om.branch_folds((state, vd, q), branch(1), 1.0)
+    with pytest.raises(MeasureError, match="unequal"):
+        om.branch_folds((state, vd[:-1], q), branch(1), 1.0)
+
+
+def test_comparator_trips_follow_the_folds():
+    low, high = branch(-1, inner=0.145), branch(1, inner=0.145)
+    assert om.comparator_trips(0.134, -0.134, low, high, 0.35, 1.0) == (0.134, -0.134)
+    print("q changing inside the folds, where the branches are unstable, leaves the trips at the folds")
+    assert om.comparator_trips(0.134, -0.134, branch(-1, q_from=0.12), branch(1, q_from=0.12), 0.35, 1.0) == \
+        (0.134, -0.134)
+
+
+def test_comparator_trips_where_q_changes_on_a_stable_branch():
+    print("q goes high on the low branch 195 mV from the middle, before the latch turns")
+    rising, falling = om.comparator_trips(0.134, -0.134, branch(-1, q_from=0.195), branch(1), 0.35, 1.0)
+    assert rising == pytest.approx(s_curve(-0.195), abs=1e-3) and falling == -0.134
+    print("q stays low on the high branch out to 195 mV: it goes low there on the way down")
+    rising, falling = om.comparator_trips(0.134, -0.134, branch(-1), branch(1, q_from=0.195), 0.35, 1.0)
+    assert rising == 0.134 and falling == pytest.approx(s_curve(0.195), abs=1e-3)
+    print("q stays low on the high branch out to 285 mV: past the rising fold, so it rises there")
+    rising, falling = om.comparator_trips(0.134, -0.134, branch(-1), branch(1, q_from=0.285), 0.35, 1.0)
+    assert rising == pytest.approx(s_curve(0.285), abs=1e-3) and rising > 0.134
+    assert falling == pytest.approx(rising)
+
+
+def test_comparator_trips_reject_wrong_or_short_branches():
+    with pytest.raises(MeasureError, match="reads q high"):
+        om.comparator_trips(0.134, -0.134, branch(-1, q_from=0.31), branch(1), 0.35, 1.0)
+    with pytest.raises(MeasureError, match="reads q low"):
+        om.comparator_trips(0.134, -0.134, branch(-1), branch(1, q_from=0.31), 0.35, 1.0)
+    state, vd, q = branch(-1)
+    with pytest.raises(MeasureError, match="two points"):
+        om.comparator_trips(0.134, -0.134, (state, vd[:-1], q), branch(1), 0.35, 1.0)
+    vd[1:] = 5.6
+    with pytest.raises(MeasureError, match="at once"):
+        om.comparator_trips(0.134, -0.134, (state, vd, q), branch(1), 0.35, 1.0)
+
+
+def case_branch(name):
+    path = CASES / name
+    count = len(path.read_text().splitlines()) - 1
+    data = om.read_sweep(path, ["v(vstate)", "v(vd)", "v(q)"], np.arange(count))
+    return data["v(vstate)"], data["v(vd)"], data["v(q)"]
+
+
+def test_branch_case_known_answer():
+    print("the nominal comparator at tt, code 3, common mode 0.544 V: folds at +-133.15 mV")
+    low, high = case_branch("offset_branch_low.txt"), case_branch("offset_branch_high.txt")
+    rise, fall, _, _ = om.branch_folds(low, high, 1.0)
+    assert rise == pytest.approx(0.13315, abs=0.05e-3) and fall == pytest.approx(-0.13315, abs=0.05e-3)
+    assert om.comparator_trips(rise, fall, low, high, 0.35, 1.0) == (rise, fall)
+
+
+def test_branch_case_garbled_or_missing_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        case_branch("offset_branch_garbled.txt")
+    with pytest.raises(MeasureError, match="no such file"):
+        om.read_sweep(CASES / "offset_branch_missing.txt", ["v(vd)"], [0])
+
+
+def test_branch_program_points():
+    ends = {3: (0.30, 0.05), 0: (0.15, 0.02)}
+    gains, clamps = (0.0, 1e3, 1e9), (0.0, 1e-4, 1e-2)
+    program = om.BranchProgram(3, 0.45, ends, gains, clamps)
+    print("the sweep starts twice at the held end of the low side with the loop open, then closes it")
+    assert program.points[0] == program.points[1]
+    assert program.column("gain")[:4] == [0.0, 0.0, 1e3, 1e9]
+    assert program.points[0][:3] == (-0.30, 0.0, 0.45)
+    program.branch(3, 0.50, ((0.19, 0.06), (0.0, 0.01)), 0.06, 0.03)
+    code, cm, side, free, first, last = program.branches[0]
+    state = program.column("state")[first:last + 1]
+    print(f"branch of {len(state)} points from {state[0]} to {state[-1]}")
+    assert (code, cm, side, free) == (3, 0.50, -1, False)
+    assert state[0] == pytest.approx(-0.30) and state[-1] == pytest.approx(-0.05)
+    assert np.all(np.diff(state) > 0) and max(np.diff(state)) <= 0.06 + 1e-12
+    assert np.diff(state)[-1] == pytest.approx(0.01)
+    assert set(program.column("cm")[first:last + 1]) == {0.50}
+    assert set(program.column("clamp")[first:last + 1]) == {1e-2}
+    assert program.points[first] == program.points[first - 1]
+    print("a free branch releases the clamps with the loop open, then reads q out to an inner end")
+    program.branch(3, 0.50, ((0.0, 0.04),), 0.06, 0.03, free=True, inner=0.145, retrace=0.03)
+    _, _, _, free, first, last = program.branches[1]
+    assert free and set(program.column("clamp")[first:last + 1]) == {0.0}
+    release = [index for index in range(1, first) if program.points[index][5] != program.points[index - 1][5]]
+    assert release and all(program.points[index][1] == 0.0 for index in release)
+    assert program.column("state")[last] == pytest.approx(-0.145)
+    print("code 0 at its own held end, its pins and the clamps set with the loop open")
+    before = len(program)
+    program.branch(0, 0.50, ((0.0, 0.01),), 0.06, 0.03)
+    _, _, _, _, first, last = program.branches[2]
+    assert program.points[first][3:5] == (0.0, 0.0) and program.column("state")[first] == pytest.approx(-0.15)
+    changes = [index for index in range(before, first)
+               if program.points[index][3:6] != program.points[index - 1][3:6]]
+    assert changes and all(program.points[index][1] == 0.0 for index in changes)
+    print("across the middle with the loop open and the clamps moved to the high side's rails")
+    program.cross(0.05)
+    program.branch(3, 0.50, ((0.0, 0.01),), 0.06, 0.03)
+    _, _, side, _, first, last = program.branches[3]
+    assert side == 1 and program.column("state")[first] == pytest.approx(0.30)
+    assert program.points[first][6] == 0.0
+    crossing = [index for index in range(1, first) if program.points[index][0] * program.points[index - 1][0] <= 0]
+    assert crossing and all(program.points[index][1] == 0.0 for index in crossing)
+
+
+def test_branch_program_rejects_bad_ends():
+    program = om.BranchProgram(3, 0.45, {3: (0.30, 0.05)}, (0.0, 1e9), (0.0, 1e-2))
+    with pytest.raises(MeasureError, match="no branch ends"):
+        program.branch(2, 0.5, ((0.0, 0.01),), 0.06, 0.03)
+    with pytest.raises(MeasureError, match="held end"):
+        program.branch(3, 0.5, ((0.0, 0.01),), 0.06, 0.03, inner=0.35)
+    with pytest.raises(MeasureError, match="inward"):
+        om.BranchProgram(3, 0.45, {3: (0.05, 0.30)}, (0.0, 1e9), (0.0, 1e-2))
+    program.cross(0.05)
+    with pytest.raises(MeasureError, match="crossed"):
+        program.cross(0.05)
+
+
+def test_needed_common_modes():
+    vp = ideal_vp()
+    rise, fall = thresholds()
+    cm = 0.5 - 1e-3 * np.abs(np.arange(CODES) - 64)
+    found = om.trim_search(vp, rise, fall)
+    needed = om.needed_common_modes(vp, cm, rise, fall, found, 5e-3)
+    print(f"trips {found[:3]}: rise at {needed['rise']}, fall at {needed['fall']}")
+    print("codes 86 and 42 lie 3 mV inside the thresholds, and are needed too")
+    assert needed["rise"] == pytest.approx(sorted([cm[87], cm[86], cm[64]]))
+    assert needed["fall"] == pytest.approx(sorted([cm[41], cm[42], cm[64]]))
+    print("a code 2 mV under the rising threshold is decided within 5 mV of it")
+    vp[80] = RISE - 2e-3
+    assert om.needed_common_modes(vp, cm, rise, fall, om.trim_search(vp, rise, fall), 5e-3)["rise"] == \
+        pytest.approx(sorted([cm[87], cm[86], cm[80], cm[64]]))
+    with pytest.raises(MeasureError):
+        om.needed_common_modes(vp[:-1], cm[:-1], rise[:-1], fall[:-1], found, 5e-3)
+
+
+def test_missing_common_modes():
+    assert om.missing_common_modes([0.50, 0.47], [], 4e-3) == [0.47, 0.50]
+    print("one within 4 mV of a measured one is served, two within 4 mV of each other merge")
+    assert om.missing_common_modes([0.50, 0.47, 0.4735], [0.503], 4e-3) == [0.47]
+    assert om.missing_common_modes([0.4735, 0.47], [], 4e-3) == [0.47]
+
+
+# Node voltages
+
+def test_read_nodes_known_answer():
+    nodes = om.read_nodes(CASES / "offset_nodes.txt", 1, ["enn0"])
+    assert nodes == {"coil": pytest.approx(0.4137), "xpa.tail": pytest.approx(0.1341),
+                     "outp": pytest.approx(0.501), "outn": pytest.approx(0.586)}
+    assert om.read_nodes(CASES / "offset_nodes.txt", 0)["enn0"] == 0.0
+    card = om.nodeset(nodes, width=40)
+    print(card)
+    assert card.startswith(".nodeset v(coil)=0.4137") and card.count("\n+") == card.count("\n") - 1
+    assert "v(outn)=0.586" in card
+
+
+def test_read_nodes_garbled_or_missing_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        om.read_nodes(CASES / "offset_nodes_garbled.txt", 1)
+    with pytest.raises(MeasureError, match="no row"):
+        om.read_nodes(CASES / "offset_nodes.txt", 2)
+    with pytest.raises(MeasureError, match="no such file"):
+        om.read_nodes(CASES / "offset_nodes_missing.txt")
+    with pytest.raises(MeasureError):
+        om.nodeset({})
 
 
 # Fold readings from slow ramps
@@ -459,19 +796,6 @@ def test_ramp_case_garbled_fails():
         case_wave("offset_ramp_garbled.txt")
 
 
-def test_lag_from_two_rates():
-    print("readings with a lag of 0.2 mV per (mV/ns)^(2/3) over a fold at 133 mV")
-    def reading(rate):
-        return 0.133 + 0.2e-3 * (rate / 1e6) ** (2 / 3)
-    lag = om.lag_at(2.5e6, 1.25e6, reading(2.5e6), reading(1.25e6))
-    assert lag == pytest.approx(0.2e-3 * 2.5 ** (2 / 3), rel=1e-9)
-    print("a falling fold lags downward")
-    lag = om.lag_at(2.5e6, 1.25e6, -reading(2.5e6), -reading(1.25e6))
-    assert lag == pytest.approx(-0.2e-3 * 2.5 ** (2 / 3), rel=1e-9)
-    with pytest.raises(MeasureError):
-        om.lag_at(1.25e6, 2.5e6, 0.1, 0.1)
-
-
 def test_threshold_line_through_folds():
     line = om.Threshold([(0.54, 0.133), (0.47, 0.135)])
     assert line(0.505) == pytest.approx(0.134)
@@ -500,20 +824,6 @@ def test_threshold_between_and_past_folds():
     assert float(om.Threshold([(0.5, 0.13), (0.5, 0.14)], 0.0)(0.6)) == pytest.approx(0.135)
 
 
-# Sweep programs
-
-def test_program_steps_and_segments():
-    program = om.Program(0, 0.6)
-    program.go("code", 2, 0.5, name="codes")
-    program.go("vd", 0.6, 0.01)
-    program.go("emf", -1e-3, 0.4e-3, name="input")
-    assert program.points["code"] == [0, 0.5, 1, 1.5, 2, 2, 2, 2]
-    assert program.array("emf")[program.segments["input"]] == pytest.approx([0, -1e-3 / 3, -2e-3 / 3, -1e-3])
-    assert program.segments["codes"] == slice(0, 5)
-    with pytest.raises(MeasureError):
-        program.go("code", 3, 0.5, name="codes")
-
-
 def test_ramps_fold_times():
     ramps = case_ramps()
     start, slow, exit, end, rising = ramps.folds["rise_64"]
@@ -523,45 +833,3 @@ def test_ramps_fold_times():
     assert np.interp(slow, ramps.array("time"), ramps.array("vd")) == pytest.approx(0.130)
     assert np.interp(exit, ramps.array("time"), ramps.array("vd")) == pytest.approx(0.136)
     assert ramps.folds["fall_64"][0] == pytest.approx(end)
-
-
-def test_next_window_moves_toward_the_fold():
-    import offset
-    unknown = [-np.inf, np.inf]
-    print("a rising fold read before its window: the next window lies below the reading and reaches")
-    print("a fold window past it")
-    bounds = list(unknown)
-    estimate, window = offset.next_window(0.133, 3e-3, 0.125, -1, True, 0.5e-3, bounds)
-    assert estimate + window == pytest.approx(0.125 + offset.FOLD_WINDOW) and window == pytest.approx(20e-3)
-    assert bounds == [-np.inf, pytest.approx(0.125)]
-    print("a falling fold read after its window: the next window lies below the window's end and")
-    print("starts a fold window above it")
-    bounds = list(unknown)
-    estimate, window = offset.next_window(-0.133, 3e-3, -0.3, 1, False, -0.5e-3, bounds)
-    assert estimate + window == pytest.approx(-0.136 + offset.FOLD_WINDOW)
-    assert estimate - window == pytest.approx(-0.3 + offset.FOLD_WINDOW)
-    assert bounds == [-np.inf, pytest.approx(-0.1355)]
-    print("a rising fold read after its window: the next window lies above it")
-    bounds = list(unknown)
-    estimate, window = offset.next_window(0.133, 3e-3, 0.3, 1, True, 0.5e-3, bounds)
-    assert estimate - window == pytest.approx(0.136 - offset.FOLD_WINDOW)
-    assert estimate + window == pytest.approx(0.3 - offset.FOLD_WINDOW)
-    print("bounds that cross by more than a window cannot hold a static fold")
-    bounds = [0.150, np.inf]
-    with pytest.raises(MeasureError, match="moves"):
-        offset.next_window(0.125, 3e-3, 0.120, -1, True, 0.5e-3, bounds)
-    print("read above 130 mV and then before a window from 132 mV: the next window spans the two")
-    bounds = [0.130, np.inf]
-    estimate, window = offset.next_window(0.135, 3e-3, 0.133, -1, True, 0.5e-3, bounds)
-    assert bounds == [0.130, pytest.approx(0.132)]
-    assert estimate == pytest.approx(0.131) and window == pytest.approx(4e-3)
-    print("a reading inside a fast window: the lag comes off and the window shrinks to it")
-    estimate, window = offset.next_window(0.150, 30e-3, 0.160, 0, True, 4e-3, list(unknown))
-    assert estimate == pytest.approx(0.156) and window == pytest.approx(4e-3)
-    print("a fold on the edge of the last window lies inside the next")
-    bounds = list(unknown)
-    estimate, window = offset.next_window(0.1347, 6e-3, 0.1288, -1, True, 0.0, bounds)
-    assert estimate - window < 0.1287 < estimate + window
-    print("the ramp through a wide window is faster, so that it takes no longer")
-    assert offset.ramp_rate(30e-3) == pytest.approx(10 * offset.FINE_RATE)
-    assert offset.ramp_rate(1e-3) == offset.FINE_RATE

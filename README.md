@@ -213,16 +213,11 @@ hysteresis tails carry large threshold offsets) stopped the bench's search at ff
 The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
 
 With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
-corner) every lane and model row stays met except at ss_hot, where the comparator at hysteresis code
-3 misses pulses (60 errors in 192 bits compared). The offset figures barely move with the load. That
-case is listed in `signoff/pending`, and the whole table is in `doc/margins.rst`. The table's model
-figures come from the model of that commit, whose missed-pulse term used dc trips. A sweep with the
-code of commit c5d7ebb ran in full, but its table could not be built, because `signoff sim` leaves a
-row out of its values file where one run gave no value (the untrained ss_hot lanes). Its bench logs
-show the present model closed at ss_hot at both loads, the model's eye at 1e-12 at tt falling from
-0.72 to 0 UI with the load doubled (missed-pulse margin 12.0 mV, 6.0 sigma) while the tt lane gave
-0 errors, and every lane that ran at 0 errors at both loads (`doc/design_notes.rst`, doubled wire
-load with the corrected model).
+corner with the code of commit c5d7ebb, table in `doc/margins.rst`) the model's eye at 1e-12 at tt
+falls from 0.72 to 0 UI (missed-pulse margin 16.9 to 12.0 mV, 6.0 sigma) while the tt lane gave 0
+errors in 256 bits. The model stays closed at ss_hot, ss_cold and ff_cold at both loads, and every
+lane that ran gave 0 errors at both loads. The offset figures barely move with the load. These cases
+are listed in `signoff/pending`.
 
 The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
 one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
@@ -280,8 +275,9 @@ make test
 ```
 
 Other targets are `make logic` for the logic bench, `make delay CORNER=...` for the delay lines,
-`make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 33 CPU minutes, outside
-CI), `make offset-corners` for the same at every corner with eight runs at a time, `make margins` for the front end with its wire load doubled at every corner,
+`make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 4 CPU minutes),
+`make offset-corners` for the same at every corner, `make margins` for the front end with its wire
+load doubled at every corner,
 `make channel CORNER=...` for one corner's channel, `make eye CORNER=...` for the lane eye picture,
 `make plots` for the channel plots in `doc/img`, and `make signoff` for the whole sign-off. Each block
 has a testbench in `benches/blocks`, which you run with `signoff sim signoff/gurd.toml tb_<block>
