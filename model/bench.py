@@ -94,16 +94,20 @@ class Runner:
                              lambda: benchlib.run_ngspice(text, name, self.workdir, t_end, wave))
 
         def job():
-            try:
-                self.cpu[name] = attempt(deck)
-            except benchlib.StepCollapse:
-                # Gear's step collapses at some comparator flips where trap runs through, so a
-                # collapsed run is run once more with trap. The log names the run only, because
-                # ngspice's own lines about the collapse would read as a failed bench.
-                if "method=gear" not in deck:
-                    raise
-                log(f"{name}: the time step collapsed under gear, running again with trap")
-                self.cpu[name] = attempt(deck.replace("method=gear", "method=trap"))
+            # Gear's step collapses at some comparator flips where trap runs through, and trap's at a
+            # few where a shorter cap runs through, so a collapsed run is run again with trap, then
+            # with half the cap. The log names the run only, because ngspice's own lines about the
+            # collapse would read as a failed bench.
+            text = deck
+            while True:
+                try:
+                    self.cpu[name] = attempt(text)
+                    break
+                except benchlib.StepCollapse:
+                    text, change = fallback(text)
+                    if text is None:
+                        raise
+                    log(f"{name}: the time step collapsed, running again {change}")
             return measure.read_table(self.workdir / wave)
         return self.pool.submit(job)
 
@@ -141,6 +145,26 @@ class Runner:
                 raise benchlib.BenchError(f"{where}: no {output} written")
         log(f"{name}: done in {cpu:.1f} CPU s")
         return cpu
+
+
+def fallback(deck):
+    """The deck to run after its time step collapsed, and what changed: trap in place of gear, else the
+    step cap halved once from its own value; (None, None) when both are spent."""
+    if "method=gear" in deck:
+        return deck.replace("method=gear", "method=trap"), "with trap"
+    lines = deck.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"tran (\S+) (\S+) 0 (\d+(?:\.\d+)?)p(\s*)", line)
+        if match and HALVED not in deck:
+            cap = float(match.group(3)) / 2
+            lines[index] = f"tran {match.group(1)} {match.group(2)} 0 {cap:g}p{match.group(4)}"
+            lines.insert(1, HALVED)
+            return "".join(lines), f"with the step capped at {cap:g} ps"
+    return None, None
+
+
+# Marks a deck whose step cap has been halved, so that it is halved once only
+HALVED = "* step cap halved after a collapse\n"
 
 
 def corner_header(paths, workdir, label, temp_c=None, vdd=None):

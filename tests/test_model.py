@@ -602,3 +602,35 @@ def test_dynamic_trips_of_codes_not_asked_are_none(monkeypatch):
     trips = bench.dynamic_trips(None, {}, found, refine=[3], codes=[3])
     assert all(value is None for code in range(3) for value in trips[code].values())
     assert all(50 <= value <= 53 for value in trips[3].values())
+
+
+# Runs after a collapsed time step
+
+COLLAPSING = "* Gurd model test deck\n.options method=trap reltol=0.001\n.control\ntran 1p 1.9800e-08 0 2p\n.endc\n.end\n"
+
+
+def test_collapse_under_gear_runs_again_with_trap():
+    print("a gear deck falls back to trap, its cap kept")
+    deck, change = bench.fallback(COLLAPSING.replace("method=trap", "method=gear"))
+    assert change == "with trap"
+    assert "method=trap" in deck and "tran 1p 1.9800e-08 0 2p\n" in deck
+
+
+@pytest.mark.parametrize("cap, halved", [("2p", "1p"), ("5p", "2.5p"), ("3p", "1.5p")])
+def test_collapse_under_trap_halves_the_cap(cap, halved):
+    print(f"a trap deck capped at {cap} runs again at {halved}")
+    deck, change = bench.fallback(COLLAPSING.replace("0 2p", f"0 {cap}"))
+    assert change == f"with the step capped at {halved[:-1]} ps"
+    assert f"tran 1p 1.9800e-08 0 {halved}\n" in deck
+    assert deck.splitlines()[0] == "* Gurd model test deck"
+
+
+def test_collapse_halves_the_cap_once_only():
+    print("a deck whose cap was halved already has no further fallback")
+    deck, _ = bench.fallback(COLLAPSING)
+    assert bench.fallback(deck) == (None, None)
+
+
+def test_collapse_without_a_capped_transient_has_no_fallback():
+    print("a deck without a capped tran line has no fallback")
+    assert bench.fallback(COLLAPSING.replace("tran 1p 1.9800e-08 0 2p", "tran 1p 1.9800e-08")) == (None, None)

@@ -194,23 +194,27 @@ at ss_cold the 105 C model is closed like ss_hot, so that wake fails. The delay 
 builds the rest. The logic bench (`make logic`) runs ten cases on the bit-level model with
 hand-written nominal parameters and gave 0 failures in 10 cases in the same run.
 
-The offset rows stand in `signoff/pending`, because CI does not run the offset bench (`make offset`,
-50 seeds with 10 mV sigma on every transistor of the preamp, trim DAC and comparator, about 30 CPU
-minutes a corner). With the cells of commit 96c8727 it gave these figures on the schematic (ff_hot
-with the bench of commit 80f9822):
+CI runs the offset bench (`make offset`) at every corner: 50 seeds with 10 mV sigma on every
+transistor of the preamp, trim DAC and comparator, each trimmed from dc decks as the logic searches,
+and the nominal receiver's code stepped with register edges across 63 to 64 and its trips. The
+clean-clone CI run of commit 8580069 gave these figures on the schematic:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst residual offset (mV, limit 8) | -3.19 | -3.70 | -2.92 | -7.72 | -5.64 |
-| seeds measured (limit 50) | 50 | 50 | 49 | 48 | 49 |
+| worst residual offset (mV, limit 8) | -3.21 | -3.98 | -2.98 | -6.39 | -5.65 |
+| seeds measured (limit 50) | 50 | 49 | 50 | 49 | 50 |
 | seeds out of the DAC's range | 0 | 0 | 0 | 0 | 0 |
-| raw offset sigma (mV) | 5.74 | 6.35 | 5.69 | 6.13 | 6.05 |
+| raw offset sigma (mV) | 5.69 | 6.39 | 5.79 | 6.06 | 6.00 |
 | timed code steps against the dc trips (codes) | 0 | 0 | 0 | 0 | 0 |
+| CPU (s) | 222 | 206 | 218 | 243 | 220 |
 
-Four seeds were not measured: one dc sweep at ss_cold did not converge, and two dies whose
-comparators hardly flip (one trips at 1.7 times the nominal threshold, because its single-instance
-hysteresis tails carry large threshold offsets) stopped the bench's search at ff_cold and ff_hot.
-The first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
+Two seeds were not measured, so the bench fails at ss_hot and ff_cold and both offset rows stand in
+`signoff/pending`. At ff_cold the comparator of seed 48 needs +418 and -437 mV at its input, more
+than the preamp gives at any trim code, because its single-instance hysteresis tails carry large
+threshold offsets. At ss_hot seed 30's comparator has a small hysteresis (trip codes 76 and 55 at
+code 3 against 81 and 47 for the nominal die), and at code 0 its fold lies inside the innermost latch
+state that the bench sweeps to (20 mV), so the bench stops on the window it prints for code 0. The
+first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
 
 With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
 corner with the code of commit c5d7ebb, table in `doc/margins.rst`) the model's eye at 1e-12 at tt
