@@ -563,6 +563,32 @@ Planted hysteresis fault reran the model bench
    and 65 s of wall time at tt without the store), where the clean cells give 4.40 trim steps at tt
    and the planted fault -2.64.
 
+Planted fault lost to a collapsed staircase
+   In the clean-clone CI run of commit 8580069 the planted hysteresis fault gave -2.2 to -2.8 trim
+   steps at four corners, but at ff_cold the faulty comparator's code-2 staircase collapsed its time
+   step under gear and again under trap with the 2 ps cap. The bench failed there, so the row was
+   left without a value, and signoff does not count a failed bench as a caught fault. The same deck
+   ran through with trap at a 1 or 1.5 ps cap, and gear collapsed again. A collapsed run of the model
+   stage now runs again with trap and then once with its cap halved; the faulty copy at ff_cold then
+   gave -3.06 steps (``signoff sim ... hysteresis --corner ff_cold`` on a patched copy).
+
+Offset benches ahead of the lanes
+   The locked rows list the offset rows second, so signoff starts the five offset benches in the
+   first eight slots, beside the two slow-corner lanes and a delay bench. In the clean-clone CI run
+   of commit 8580069 they took the first 290 s, the fast-corner lanes started 672 and 675 s in
+   against 531 and 559 s before, and the ff_cold lane began its decks 1081 s in against 930 s. The
+   spec stage took 2838 s against 2693 s, although the lane decks ran at about the same speed (tt
+   6.10, ss_cold 5.62 and ff_hot 6.02 CPU s a UI, against 6.03, 5.72 and 6.36). The hysteresis
+   bench there listed only its four cells, so its netlist differed from the model bench's and the
+   store served none of its runs (about 110 CPU s a corner). It now lists every cell. The tests
+   beside the sign-off took 543 s of wall time on their shared core, inside the spec stage. The
+   faults stage took 305 s against 692 s, the deskew fault's delay benches now setting it.
+
+   The clean-clone run of commit 260b9e5, with the hysteresis bench reading all its runs from the
+   store and the collapsed staircase retried, took 55.5 minutes (spec 3040 s, faults 282 s, every
+   fault caught) in an hour when the same lane decks ran 5 to 12% slower (6.28 to 8.03 CPU s a UI).
+   Its fast-corner lanes started 13 minutes in and the ff_cold decks 19.6 minutes in.
+
 Tests before the sign-off
    ``.ci/run`` ran the unit tests (171 s on one core) before the sign-off, whose first benches
    share eight cores between about 25 ngspice runs anyway. The tests now run beside the sign-off,

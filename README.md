@@ -136,7 +136,7 @@ own CPU seconds; `make clean` empties the store.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit c5d7ebb on a clean clone, at the
+Every figure in the table below comes from the `.ci/run` of commit 260b9e5 on a clean clone, at the
 five corners of `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated
 wire loads in ngspice (no extracted layout). Model figures come from the model built from block
 simulations at the same corner. The lane runs two decks side by side, each with a 64 UI preamble and
@@ -156,11 +156,11 @@ its row and stands in `signoff/pending`.
 | strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | not run, unmet | 0.059 | 0.033 | 0.029 |
 | setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | not run | 68 / 53 | 64 / 56 | 61 / 54 |
 | model setup / hold at the same codes (ps) | model and schematic | 67 / 55 | not run | 71 / 52 | 67 / 55 | 65 / 55 |
-| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.8 | not run | 4.2 / 2.2 | 5.3 / 2.2 | 9.5 / 4.5 |
+| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.8 | not run | 4.2 / 2.3 | 5.2 / 2.2 | 9.5 / 4.5 |
 | model against transistors, height (%) | model and schematic | 1.7 | not run, unmet | 7.1 | 3.3 | 3.1 |
-| model against transistors, width (%) | model and schematic | 1.8 | not run, unmet | 1.6 | 2.6 | 4.3 |
+| model against transistors, width (%) | model and schematic | 1.9 | not run, unmet | 1.6 | 2.5 | 4.3 |
 | energy (pJ/bit) | schematic, 256 bits | 0.629 | not run | 0.559 | 0.702 | 0.711 |
-| CPU s per simulated UI | lane decks | 6.03 | not run | 5.72 | 7.63 | 6.36 |
+| CPU s per simulated UI | lane decks | 6.47 | not run | 6.28 | 8.03 | 6.61 |
 | model eye width at 1e-12 (UI) | model | 0.72 | 0, unmet | 0, unmet | 0, unmet | 0.68 |
 | hysteresis code in use | model | 3 | 2 | 2 | 3 | 3 |
 | false-flip / missed-pulse margin (mV) | model | 16.5 / 16.9 | 8.4 / -10.4 | 7.2 / 5.1 | 2.8 / 33.3 | 18.3 / 25.1 |
@@ -197,7 +197,7 @@ hand-written nominal parameters and gave 0 failures in 10 cases in the same run.
 CI runs the offset bench (`make offset`) at every corner: 50 seeds with 10 mV sigma on every
 transistor of the preamp, trim DAC and comparator, each trimmed from dc decks as the logic searches,
 and the nominal receiver's code stepped with register edges across 63 to 64 and its trips. The
-clean-clone CI run of commit 8580069 gave these figures on the schematic:
+clean-clone CI runs of commits 8580069 and 260b9e5 gave the same figures on the schematic:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -206,7 +206,7 @@ clean-clone CI run of commit 8580069 gave these figures on the schematic:
 | seeds out of the DAC's range | 0 | 0 | 0 | 0 | 0 |
 | raw offset sigma (mV) | 5.69 | 6.39 | 5.79 | 6.06 | 6.00 |
 | timed code steps against the dc trips (codes) | 0 | 0 | 0 | 0 | 0 |
-| CPU (s) | 222 | 206 | 218 | 243 | 220 |
+| CPU (s), run of 260b9e5 | 241 | 222 | 237 | 265 | 241 |
 
 Two seeds were not measured, so the bench fails at ss_hot and ff_cold and both offset rows stand in
 `signoff/pending`. At ff_cold the comparator of seed 48 needs +418 and -437 mV at its input, more
@@ -217,7 +217,8 @@ state that the bench sweeps to (20 mV), so the bench stops on the window it prin
 first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
 
 With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
-corner with the code of commit c5d7ebb, table in `doc/margins.rst`) the model's eye at 1e-12 at tt
+corner with the code of commit c5d7ebb, and the hysteresis bench of commit 260b9e5, whose ladder does
+not move with the load; table in `doc/margins.rst`) the model's eye at 1e-12 at tt
 falls from 0.72 to 0 UI (missed-pulse margin 16.9 to 12.0 mV, 6.0 sigma) while the tt lane gave 0
 errors in 256 bits. The model stays closed at ss_hot, ss_cold and ff_cold at both loads, and every
 lane that ran gave 0 errors at both loads. The offset figures barely move with the load. These cases
@@ -231,18 +232,19 @@ pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet r
 of the own pulse (model bench, same run), because each reversal also drives common-mode current
 through the coil's plate capacitance. The model carries that transistor figure.
 
-The lane decks cost 5.7 to 7.6 CPU s a simulated UI in this run, with the lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 59.4 minutes of wall time (tests 171 s,
-spec 2693 s, faults 692 s), over the 50-minute budget. Every figure of the table but the CPU equals
-the clean-clone runs of commits 38ce243 (57.3 minutes, lane decks at 4.6 to 6.3 CPU s a UI) and
-28ada28 (68.7 minutes, 5.7 to 7.8 CPU s a UI, spec 3222 s) on the same machine. In this run the model
-benches read 105 of their runs from the store and the lanes 28, and the fast-corner lanes began their
-decks 15.5 minutes in; those decks, about 29 minutes at 7.6 CPU s a UI, then set the end of the spec
-stage, with only four ngspice running in its last eight minutes. The planted model fault reruns the
-model bench at all five corners although it can catch nothing while wake fails at ss_hot. The overrun
-stands in `signoff/pending` with the cuts still open. The run's last line was `SIGNOFF OPEN gurd (not signed off): 1 passed; open: spec,
-faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every failure in it is
-listed in `signoff/pending`.
+The lane decks cost 6.3 to 8.0 CPU s a simulated UI in this run, with the lanes and the other
+benches sharing eight cores, and the whole `.ci/run` took 55.5 minutes of wall time (spec 3040 s,
+faults 282 s, the tests beside the sign-off), over the 50-minute budget. The lane and model figures
+equal the clean-clone run of commit c5d7ebb (59.4 minutes) except where the table's last digit moved
+with the comparator's delay spread, since the preamp and comparator write their parallel devices
+with `m` (the same circuit, fewer devices to evaluate). The offset bench now runs in CI (about 240 CPU
+s a corner), and its five runs start in the first slots of the sign-off, so the fast-corner lanes
+started 13 minutes in and the ff_cold lane began its decks 19.6 minutes in; those decks, about
+29 minutes at 8.0 CPU s a UI, set the end of the spec stage. The planted hysteresis fault now aims
+at the short hysteresis bench, and the faults stage took 282 s against 692 s. The overrun stands in
+`signoff/pending` with the cuts still open. The run's last line was `SIGNOFF OPEN gurd (not signed
+off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and
+every failure in it is listed in `signoff/pending`.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
