@@ -191,11 +191,6 @@ def read_log(path):
     return BenchLog({name: tuple(values) for name, values in figures.items()}, error, last)
 
 
-def read_figures(path):
-    """Figures that a bench printed, each name with every value printed under it."""
-    return read_log(path).figures
-
-
 def worst(values, kind):
     """Worst of the values printed under one name, against a lower ('min') or upper ('max') bound."""
     return min(values) if kind == "min" else max(values)

@@ -152,10 +152,12 @@ def fallback(deck):
     step cap halved once from its own value; (None, None) when both are spent."""
     if "method=gear" in deck:
         return deck.replace("method=gear", "method=trap"), "with trap"
+    if HALVED in deck:
+        return None, None
     lines = deck.splitlines(keepends=True)
     for index, line in enumerate(lines):
         match = re.fullmatch(r"tran (\S+) (\S+) 0 (\d+(?:\.\d+)?)p(\s*)", line)
-        if match and HALVED not in deck:
+        if match:
             cap = float(match.group(3)) / 2
             lines[index] = f"tran {match.group(1)} {match.group(2)} 0 {cap:g}p{match.group(4)}"
             lines.insert(1, HALVED)

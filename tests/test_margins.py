@@ -90,9 +90,9 @@ def test_bench_figures_skip_log_lines(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("[model] corner tt\nmargin_flip_mv = 24.242\nnote: x = y\n[train] wake_clocks = 16\n"
                    "assert (11 == 7)\nring_share = 0.09\n")
-    assert margins.read_figures(log) == {"margin_flip_mv": (24.242,), "ring_share": (0.09,)}
+    assert margins.read_log(log).figures == {"margin_flip_mv": (24.242,), "ring_share": (0.09,)}
     with pytest.raises(MarginsError):
-        margins.read_figures(tmp_path / "absent.log")
+        margins.read_log(tmp_path / "absent.log")
 
 
 def test_a_garbled_figure_line_fails(tmp_path):
