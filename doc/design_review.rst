@@ -406,8 +406,10 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
        once. The preamp and comparator write each group of parallel devices once with ``m``,
        which the offset bench expands into instances with their own draws, and the planted
        hysteresis fault aims at the short bench ``hysteresis`` (own row ``hysteresis_ladder``).
-     - The CI time of each landing; ``tests/test_deckcache.py`` for the store's keys, its
-       read-back, failed runs and benches asking at once.
+       The store was removed again in the fourth round (B1), and the CI budget became 75 minutes
+       (V5).
+     - The CI time of each landing, recorded in ``signoff/pending`` (``ci_wall_time``) and the
+       design notes.
    * - P4
      - serious
      - With the passing run nearest mid-range, the data line can carry 1.5 UI more delay than the
@@ -429,3 +431,166 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - A drain that compares totals still wraps at 131,072 words.
      - Not built yet: a drain on FIFO occupancy.
      - ``signoff/pending``.
+
+Fourth round
+------------
+
+After the model was judged from the received pulse and the offset bench entered CI, a clean
+clone's CI run was read and the false-flip margins were recomputed independently from the run's
+own pulses (they agree with the model to 0.01 mV at all five corners). Three reviewers who had no
+part in the work read the model's dynamic replay, the benches and their inputs, and the front-end
+cells with the run's own decks. T1 to T5 come from the front end, M1 to M6 from the model, B1 to B4
+from the benches, and V1 to V5 from a reading of the changed plan. A part that is not built yet is
+named, and its case stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The ring after a pulse is the transmitter's own current overshoot (39% after each reversal
+       at ff_cold), and damping across the receive coil leaves 18 to 19 mV at the preamp input.
+     - Not built yet: the bridge's edge and the damping of the transmit tank chosen together, so
+       that the ring at the preamp input is at most 0.05 of the pulse there at every corner.
+     - Not built yet: the model bench's ring share at the preamp input with a row of the
+       project's own, and the bridge overshoot beside it (``front_end_fit`` in
+       ``signoff/pending``). The model bench prints the ring share at the comparator input today.
+   * - T2
+     - serious
+     - Both PMOS legs conduct at each reversal, so a common-mode current pulse crosses the coil's
+       plate capacitance, the neighbour's pulse reaches 6 to 8% of the own pulse and the two
+       polarities differ by 7 to 14%.
+     - Not built yet: predriver crossings that keep the PMOS legs apart.
+     - Not built yet: the two polarities' asymmetry (5%) and the neighbour's share (4%) printed by
+       the model bench and held by rows of the project's own (``front_end_fit``).
+   * - T3
+     - serious
+     - The comparator's latch holds 87 and 95 uA at codes 2 and 3 against the 78 uA its input
+       pair can steer, so at ss_hot code 3 does not flip at 1.2 times the received pulse.
+     - Not built yet: an input pair that steers at least 1.5 times the latch current at every
+       code.
+     - The dynamic trips at every code and corner (model bench), and with the wire load doubled
+       (``make margins``).
+   * - T4
+     - serious
+     - The preamp limits on every pulse, so the comparator sees 0.57 to 0.85 of a linear pulse and
+       the ring share at ff_cold rises from 0.13 to 0.195.
+     - Not built yet: a degenerated preamp, linear up to about 110 mV at its input with a gain near
+       3.
+     - Not built yet: the preamp's gain at 110 mV against small signal, printed by the model bench
+       (``front_end_fit``).
+   * - T5
+     - serious
+     - The preamp tail has -44 to -62 mV of headroom above saturation at every corner, and ss_hot
+       has the lowest gain.
+     - Not built yet: a level-shifted common-mode reference or more tail fins, with at least 50 mV
+       of headroom over the 50 seeds.
+     - The offset bench's least tail headroom at every corner (printed in CI today).
+   * - M1
+     - serious
+     - The replay counts a flip up to 0.7 UI late and places the test pulse 1.25 UI after the
+       opposite pulse.
+     - Not built yet: the test pulse 1 UI after the opposite pulse, a flip counted only by the
+       latest edge time that the eye allows, and the delay at the trip in the timing term.
+     - Not built yet: a model test with a late flip (``model_replay`` in ``signoff/pending``).
+   * - M2
+     - serious
+     - A code with +1 mV at the 8 mV bound is kept over one that is open for the die.
+     - Not built yet: codes ranked by their rate at the bound, then for the die.
+     - Not built yet: a model test with the constructed case (``model_replay``).
+   * - M3
+     - serious
+     - A sweep that flips at 0.4 of the pulse but not at 0.8 or 1.2 reads as a pass.
+     - Not built yet: every scale above the first flip must flip, or the sweep fails.
+     - Not built yet: a model test with readings that are not monotone (``model_replay``).
+   * - M4
+     - serious
+     - A failed hot wake fails no row, because ``hot_wake_ber`` reads only the rate.
+     - Not built yet: the hot wake's word clocks held at 64 by a row of the project's own at
+       ss_cold and ff_cold.
+     - Not built yet: the project row (``model_replay``).
+   * - M5
+     - minor
+     - The replay's PWL tolerance is compared against a current, so the pulse is up to 0.6 mV off.
+     - Not built yet: a tolerance in volts.
+     - Not built yet: a unit test (``model_replay``).
+   * - M6
+     - serious
+     - Noise and offset enter the missed-pulse margin as linear millivolts, while an 8 mV offset
+       moves the dynamic trip by 12 to 16 mV.
+     - Not built yet: the trip replayed at two opposing offsets, its slope scaling the noise, and
+       the code required to flip with 8 mV plus seven sigma opposing.
+     - Not built yet: a model test with a known slope (``model_replay``).
+   * - B1
+     - serious
+     - A store of runs in ``build/deck_cache`` was shared by the lane, model and hysteresis
+       benches, outlived runs, was copied into every planted fault's copy and skipped the checks
+       that admit a run on a read-back.
+     - The store is gone. Every bench simulates all that it prints in its own run folder, and the
+       hysteresis bench lists only the cells its decks include.
+     - ``tests/test_runner_folder.py`` (a runner writes nothing outside its folder and reads no
+       shared store); the clean-clone CI run of each landing.
+   * - B2
+     - serious
+     - A pending row covers its row at every corner, so a crash at a corner where the row is met is
+       hidden while the row stands pending.
+     - Each pending reason names the corners it covers, and the report of each clean-clone CI run
+       is read item by item against them.
+     - ``signoff/pending``; ``build/signoff/gurd/report.json`` of each clean-clone CI run.
+   * - B3
+     - minor
+     - The logic bench's strobe timing rests on a serializer latency typed from one model run
+       (417.3 ps).
+     - The figure's source run (the tt model bench on commit 38ce243) is named beside it in the
+       parameter file.
+     - The lane at every corner, which trains on the corner's own model and runs at its real
+       latency.
+   * - B4
+     - minor
+     - The circuit fault that must move a row of the model fails ``hysteresis_ladder``, a
+       schematic figure of the staircase bench.
+     - Not built yet: the circuit fault aimed at a row whose figure the model computes.
+     - Not built yet: the fault entry (``fault_model_row`` in ``signoff/pending``).
+   * - V1
+     - serious
+     - A bridge that holds its pin current within 5% rings the transmit tank (Q of 3 to 5 near 41
+       GHz) at 0.18 to 0.84 of the pulse.
+     - The held figure is the ring at the preamp input, with the tank damped where it rings (a
+       series RC across the transmit coil) and the bridge's edge doing the rest.
+     - Not built yet: as T1.
+   * - V2
+     - serious
+     - At gain 3 with 50 mV of tail headroom no preamp stays linear past about 128 to 152 mV.
+     - Linear up to the top code's dynamic trip plus the ring (about 110 mV at the input); the
+       replay carries the compression above it.
+     - Not built yet: as T4.
+   * - V3
+     - serious
+     - A pulse-height scan with the trim DAC reads the pulse less the dynamic trip, and at ff_cold
+       runs past the DAC's reach.
+     - Not built yet: at each code the trim is set a fixed number of steps against the pulse in
+       both signs and the preamble's toggles are counted, the highest code that toggles fully
+       kept.
+     - Not built yet: logic cases on the ss_hot and ff_cold models with dies at 3 sigma of offset
+       and window spread (``logic_repairs``).
+   * - V4
+     - serious
+     - The hysteresis choice came last, so the gate search ran at the reset code, which does not
+       flip at ss_hot, and a reset at code 0 false-flips at ff_cold.
+     - Not built yet: the choice follows the trim, the strobe scanned with the gate held open
+       through rx_div2, the data bits once the gate is found.
+     - Not built yet: logic cases with the register reset at each end code (``logic_repairs``).
+   * - V5
+     - serious
+     - With no store, a trained ss_hot lane, the hysteresis bench's own runs and the flow, CI sums
+       to 56 to 64 minutes at perfect packing on the slower machine.
+     - The budget is 75 minutes on eight cores of the slower machine, never above 90. The
+       specification's 30-minute aim stays listed as unmet.
+     - The wall time of each clean-clone CI run, recorded in ``ci_wall_time`` of
+       ``signoff/pending``.

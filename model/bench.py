@@ -17,7 +17,6 @@ from model.predict import phase_ps
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
-import deckcache  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from channel.__main__ import generate, peak_and_ring  # noqa: E402
@@ -25,19 +24,16 @@ from channel.network import PORT_LEAK_OHM, build_circuit, network  # noqa: E402
 
 TAG = "model"
 
-# Runs shared by the benches of one build: the lane and the model bench at one corner, and a
-# cold corner's 105 C condition with the hot corner, run the same decks
-STORE = ROOT / "build" / "deck_cache"
+# The model and hysteresis benches at a corner of one condition are off the lane's critical
+# path, so two runs at a time leave the cores of a loaded machine to the lanes
+PARALLEL_RUNS = 2
 
-# The model bench shares its corner's decks with the lane through the store, so more runs at a
-# time finish the lane's characterisation sooner at no more CPU; in the faults stage it runs alone
-PARALLEL_RUNS = 3
+# The cold corners characterise two or three conditions, so one more run at a time keeps their
+# model bench well inside the lane's time
+PARALLEL_RUNS_HOT = 3
 
-# The cold corners characterise three or two conditions, so they run one more ngspice at a time
-PARALLEL_RUNS_HOT = 4
-
-# The lane's transistor decks wait for this stage, and the lane sets CI's wall time, so its
-# characterisation takes four runs at a time and a larger share of a loaded machine
+# The lane's transistor decks wait for its own characterisation, and the lane sets CI's wall
+# time, so its characterisation takes four runs at a time
 PARALLEL_RUNS_LANE = 4
 CHANNEL_SECTIONS = 5
 HOT_C = 105.0
@@ -68,31 +64,19 @@ def log(message):
 # Runs
 
 class Runner:
-    """ngspice runs of one corner, a few at a time, with their CPU added up."""
+    """ngspice runs of one corner in the bench's own folder, a few at a time, with their CPU added up."""
 
-    def __init__(self, workdir, workers=PARALLEL_RUNS, store=None):
+    def __init__(self, workdir, workers=PARALLEL_RUNS):
         self.workdir = Path(workdir)
         self.pool = ThreadPoolExecutor(max_workers=workers)
-        self.cpu = {}
-        self.stored_cpu = {}
-        self.store = store if store is not None else deckcache.DeckCache(STORE)
+        self.control_cpu = {}
+        self.start_cpu = benchlib.cpu_total()
 
-    def once(self, name, deck, outputs, execute):
-        """Run a deck, or read the same run made by another bench of this build."""
-        try:
-            cpu, stored = self.store.run(deck, name, self.workdir, outputs, execute)
-        except deckcache.CacheError as error:
-            raise benchlib.BenchError(f"ngspice run {name}: {error}") from None
-        if stored is not None:
-            self.stored_cpu[name] = stored
-            log(f"{name}: read from the run of the same deck and files, which cost {stored:.1f} CPU s")
-        return cpu
+    def spent(self):
+        """CPU seconds of every run since this runner started, failed and collapsed attempts included."""
+        return benchlib.cpu_total() - self.start_cpu + sum(self.control_cpu.values())
 
     def transient(self, name, deck, t_end, wave):
-        def attempt(text):
-            return self.once(name, text, [wave],
-                             lambda: benchlib.run_ngspice(text, name, self.workdir, t_end, wave))
-
         def job():
             # Gear's step collapses at some comparator flips where trap runs through, and trap's at a
             # few where a shorter cap runs through, so a collapsed run is run again with trap, then
@@ -101,7 +85,7 @@ class Runner:
             text = deck
             while True:
                 try:
-                    self.cpu[name] = attempt(text)
+                    benchlib.run_ngspice(text, name, self.workdir, t_end, wave)
                     break
                 except benchlib.StepCollapse:
                     text, change = fallback(text)
@@ -116,11 +100,6 @@ class Runner:
         return self.pool.submit(self.control_run, name, deck, outputs)
 
     def control_run(self, name, deck, outputs):
-        self.cpu[name] = self.once(name, deck, outputs, lambda: self.control_execute(name, deck, outputs))
-        text = (self.workdir / f"{name}.log").read_text(errors="replace")
-        return text, [measure.read_table(self.workdir / output) for output in outputs]
-
-    def control_execute(self, name, deck, outputs):
         path = self.workdir / f"{name}.sp"
         path.write_text(deck)
         logfile = self.workdir / f"{name}.log"
@@ -132,7 +111,9 @@ class Runner:
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
         cpu = usage.ru_utime + usage.ru_stime
-        self.cpu[name] = cpu
+        self.control_cpu[name] = cpu
+
+        # Check the exit code, the log and the outputs
         text = logfile.read_text(errors="replace")
         where = f"ngspice run {name} (see {logfile})"
         if os.waitstatus_to_exitcode(status) != 0:
@@ -144,7 +125,7 @@ class Runner:
             if not (self.workdir / output).is_file():
                 raise benchlib.BenchError(f"{where}: no {output} written")
         log(f"{name}: done in {cpu:.1f} CPU s")
-        return cpu
+        return text, [measure.read_table(self.workdir / output) for output in outputs]
 
 
 def fallback(deck):
@@ -261,10 +242,7 @@ def read_trips(jobs, vdd):
 
 
 def hysteresis_stage(workdir, paths, corner):
-    """Hysteresis window of every code at the corner's own condition, and the smallest step between codes.
-
-    The decks are the model's own, so a model bench of the same build has usually run them already.
-    """
+    """Hysteresis window of every code at the corner's own condition, and the smallest step between codes."""
     settings = corner_settings(corner)
     runner = Runner(workdir, PARALLEL_RUNS)
     try:
@@ -277,8 +255,7 @@ def hysteresis_stage(workdir, paths, corner):
     figures = {f"hys{code}_window_mv": window for code, window in enumerate(windows)}
     figures["trim_step_mv"] = preamp["trim_step_mv"]
     figures["step_lsb"] = measure.window_steps(windows, preamp["trim_step_mv"])
-    figures["cpu_s"] = float(sum(runner.cpu.values()))
-    figures["cpu_s_read_back"] = float(sum(runner.stored_cpu.values()))
+    figures["cpu_s"] = float(runner.spent())
     return figures
 
 
@@ -873,12 +850,8 @@ def model_stage(workdir, paths, corner, hot_cases=True):
     result["models"] = models
     result["channel"] = gathers[main][1]["channel"]
 
-    # Every run made here so far, collapsed ones included, and the runs read from the store, which
-    # another bench of this build paid for
-    result["cpu_s_characterisation"] = float(benchlib.cpu_total() + sum(cpu for name, cpu in runner.cpu.items()
-                                                                        if name.endswith("_ac")))
-    result["cpu_s_read_back"] = float(sum(runner.stored_cpu.values()))
-    result["runs_read_back"] = len(runner.stored_cpu)
+    # Every run made here so far, collapsed ones included
+    result["cpu_s_characterisation"] = float(runner.spent())
     if models[main] is None:
         return workdir, result, None, None, settings
     params_path = params_file.write(models[main], workdir / "params.json")

@@ -5,6 +5,7 @@ import argparse
 import ast
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -171,7 +172,9 @@ def main():
     failures = 0
     for folder, cases in zip(folders, groups):
         failures += sum(read_results(folder, cases).values())
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run_s = {time.time() - start:.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"failures = {failures}")
     print(f"cases = {len(names)}")
     return 0

@@ -127,12 +127,9 @@ model's eye height and width on its own bit sequence with the transistors, and p
 hold margins of both at the logic's codes. The lane's decks run on the channel that its model stage
 extracted.
 
-The characterisation decks go through a store in `build/deck_cache` (`benches/deckcache.py`), keyed
-by the deck and the content of every file it includes, the ngspice version and the device model
-library. The lane and the model bench at one corner run the same decks, and a cold corner's 105 C
-condition is the hot corner's own, so each such deck runs once in a sign-off and the other bench
-reads its checked log and tables. Each bench prints `cpu_s_read_back` and `runs_read_back` beside its
-own CPU seconds; `make clean` empties the store.
+Every bench simulates all that it prints in its own run folder (`$SIGNOFF_DIR`), so the lane and
+the model bench at one corner run the same characterisation decks, each for itself. No bench reads a
+run made by another bench or by an earlier sign-off.
 
 ## Results
 
