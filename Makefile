@@ -6,7 +6,7 @@ CONFIG := signoff/gurd.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test lane model logic eye delay offset offset-corners channel plots margins signoff clean
+.PHONY: all deps test lane model logic flow eye delay offset offset-corners channel plots margins signoff clean
 
 all: test
 
@@ -29,6 +29,10 @@ model: deps
 # Logic bench: RTL on the bit-level model, with the reset test
 logic: deps
 	signoff sim $(CONFIG) logic
+
+# Both sides of the logic through the OpenROAD flow for ASAP7 at its slow and fast corners
+flow: deps
+	signoff sim $(CONFIG) flow
 
 # Eye picture of the last lane run at one corner
 eye: deps

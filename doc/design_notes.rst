@@ -633,6 +633,31 @@ Tail counted in the eye height
    the PRBS run.
 
 
+Store of runs removed
+   The store of characterisation runs let a bench print figures from runs made in another bench's
+   folder: in the clean-clone CI run of commit 260b9e5 ``hysteresis_ladder`` passed at all five
+   corners on the model benches' runs, the ss_hot model rows came from the ss_hot lane, the store
+   outlived the run and went into every planted fault's copy, and a read-back skipped the checks
+   that admit a run. The store is gone, and every bench simulates all that it prints in its own run
+   folder. The hysteresis bench lists only the four cells its decks include (rx_preamp, rx_trimdac,
+   rx_hyst and rx_gate), and the model bench takes two ngspice runs at a time (three at the cold
+   corners), the lane's characterisation four. At tt, run one bench at a time with ``signoff sim``
+   on this eight-core machine (the faster one, about 2.5 CPU s a UI), every lane, model and
+   hysteresis figure is unchanged, and the CPU is:
+
+   ==========  ==================================  ==================================
+   bench       with the store (commit 6f31a70)     own runs only (commit 9903880)
+   ==========  ==================================  ==================================
+   model       197 CPU s, 98 s of wall time         191 CPU s, 115 s
+   hysteresis  0 CPU s (5 runs, 42 CPU s, read)     43 CPU s, 23 s
+   lane        1,155 CPU s (20 runs, 197 CPU s,     1,310 CPU s (characterisation 187,
+               read), 605 s                         decks 1,123), 639 s
+   ==========  ==================================  ==================================
+
+   The store's figures are those of a sequence in which the model bench ran first, so that the
+   other two read its runs, as they did in CI. The lane decks cost 2.57 and 2.50 CPU s a UI. The
+   planted hysteresis fault still gives -2.64 trim steps at tt (4.40 clean).
+
 Model
 -----
 
@@ -787,6 +812,32 @@ Logic bench near its time limit
    simulations side by side, balanced by their measured times, and the limit is 10 minutes. Alone
    the bench takes 46 s of wall time (131 CPU s, three builds included), and the planted logic fault
    still fails six of the nine cases.
+
+Aligner misses 2 GHz at the slow corner
+   Through the stock OpenROAD flow for ASAP7 (``make flow``, both sides, slow and fast corners
+   with a 5% derate), the host side misses its 2 GHz clock ck2 at the slow corner in the word
+   aligner of host_capture, which decides lock, misalignment and the lock word in the same ck2
+   period in which the word completes. That path runs from the completing word through the search
+   for the sync word at sixteen offsets in eight bits and the AND of the eight bits' lock, about 18
+   gates. It missed by 337 ps with the kit's RVT cells and by 10 ps with its SLVT cells, flip-flops
+   included. The repair is in the RTL: a word completes only at every fourth ck2 edge, so the
+   search can be registered and the decision taken one period later. The combinational ``tick``
+   enable, which reaches about 700 flip-flops within one ck2 period, was the worst path in one
+   attempt and is the next to register.
+
+Full-adder cells in the deskew search
+   The stock flow maps every full adder to the kit's full-adder cell, and the ripple carry through
+   them made the deskew search in host_seq miss hclk by 110 ps at global routing. The flow leaves
+   the adders to ABC (``ADDER_MAP_FILE`` empty), which took hclk to +45 ps.
+
+Flow cost
+   The flow took 5,528 CPU s and 34 minutes of wall time with three threads for host_phy and two
+   for mem_phy on an idle eight-core machine (the faster one), against the 15 CPU minutes of the
+   plan. The host's detailed routing is about two thirds of it, with 8 GB of peak memory: its
+   first iteration leaves about 5,000 violations among 25,800 nets at 45% core utilisation, and
+   four more iterations clear them. Synthesis merges the top bit of the Gray edge count with the
+   binary count's, so the crossing bounds in the SDC name the synchronisers' first stages rather
+   than the source registers.
 
 Crossed corners
 ---------------

@@ -1,0 +1,8 @@
+# Host side
+SIDE_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME      = host_phy
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+include $(SIDE_DIR)/../common.mk

@@ -83,6 +83,34 @@ idle entry, bits one UI apart at all 16 word boundaries, a receiver offset beyon
 two whole deskew runs on slow delay lines, a missing strobe, a late sideband, a wake time-out with
 retry, and the reset test, which fails on any unknown output.
 
+### Through the OpenROAD flow
+
+Both sides go through the stock OpenROAD flow for ASAP7 with one command, `make flow`
+(`benches/flow.py` with the settings in `flow/`). Synthesis reads the RTL with `read_slang`, and
+the flow repairs and reports the kit's slow (WC) and fast (BC) libraries with a 5% derate on every
+delay. The SDC is in ps. The memory side has `clk` at 500 MHz and `ck2` at 2 GHz from one divider.
+The host side has `hclk` at 500 MHz and the divided strobe `ck2` at 2 GHz, which has no fixed phase
+to `hclk`, so its crossings are bounded at the synchronisers' first stages (the FIFO's Gray
+pointers, the gated edge count, the lock and align bits) and hold is not checked across them. The
+bench prints the worst setup and hold slack over both sides and corners and the detailed router's
+violations.
+
+The figures below come from `signoff sim signoff/gurd.toml flow` on the code of commit FLOWCOMMIT
+(routed layout, OpenSTA after extraction, 5% derate). Cell counts exclude fill cells.
+
+| side | cells | area (um2) | utilisation | clock | setup slow / fast (ps) | hold slow / fast (ps) |
+|---|---|---|---|---|---|---|
+| mem_phy | 1,928 | 265 | 49.9% | clk | 1304 / 1442 | 40 / 23 |
+| | | | | ck2 | 147 / 296 | 32 / 21 |
+| host_phy | 26,832 | 3,370 | 48.7% | hclk | 136 / 192 | 40 / 20 |
+| | | | | ck2 | **-10** / 140 | 35 / 20 |
+
+Detailed routing ends with no violation on either side. The host side misses setup on `ck2` at the
+slow corner by 10 ps in the word aligner, which is listed in `signoff/pending` with its repair. The
+flow took 5,528 CPU s and 34 minutes of wall time with three threads for the host side and two for
+the memory side, two thirds of it in the host's detailed routing. The bench now gives the host side
+four threads.
+
 ## Model
 
 The model in `model/` takes its parameters from short transistor decks at the corner: the bridge
@@ -262,7 +290,8 @@ The project needs these tools on the machine:
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest,
   klayout, cocotb), which the make targets install.
 - KLayout (`klayout` on the path) and OpenROAD-flow-scripts under `$FLOW_HOME`, whose KLayout DRC
-  deck for ASAP7 checks the coil drawing before every extraction.
+  deck for ASAP7 checks the coil drawing before every extraction, and whose flow, with OpenROAD and
+  Yosys (with `read_slang`) on the path, takes the logic to a routed layout.
 
 Run the model and the transistor lane at the logic's codes at one corner:
 
@@ -277,7 +306,7 @@ Run the tests (`.ci/run` calls this, then the whole sign-off):
 make test
 ```
 
-Other targets are `make logic` for the logic bench, `make delay CORNER=...` for the delay lines,
+Other targets are `make logic` for the logic bench, `make flow` for the logic through the OpenROAD flow, `make delay CORNER=...` for the delay lines,
 `make offset CORNER=...` for the offset trim with 50 mismatch seeds (about 4 CPU minutes),
 `make offset-corners` for the same at every corner, `make margins` for the front end with its wire
 load doubled at every corner,
