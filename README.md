@@ -95,7 +95,7 @@ pointers, the gated edge count, the lock and align bits) and hold is not checked
 bench prints the worst setup and hold slack over both sides and corners and the detailed router's
 violations.
 
-The figures below come from `signoff sim signoff/gurd.toml flow` on the code of commit FLOWCOMMIT
+The figures below come from `signoff sim signoff/gurd.toml flow` on the code of commit f8fecaa
 (routed layout, OpenSTA after extraction, 5% derate). Cell counts exclude fill cells.
 
 | side | cells | area (um2) | utilisation | clock | setup slow / fast (ps) | hold slow / fast (ps) |
