@@ -658,6 +658,14 @@ Store of runs removed
    other two read its runs, as they did in CI. The lane decks cost 2.57 and 2.50 CPU s a UI. The
    planted hysteresis fault still gives -2.64 trim steps at tt (4.40 clean).
 
+   The clean-clone ``.ci/run`` of commit 016cea6 on the same machine, with no store and with the
+   OpenROAD flow added, took 46.7 minutes (spec 2672 s, faults 126 s, 807 tests passed and one
+   listed miss beside them). At tt its benches printed: lane 1,535 CPU s of decks (3.41 CPU s a UI
+   among the other benches) and 272 of characterisation, model 268, hysteresis 44, offset 97, coil
+   12 and logic 81 CPU s; the delay bench, which runs at the slow and fast corners only, took 205 to
+   216 CPU s a corner. The flow took 6,317 CPU s and 33 minutes of wall time from about 11 minutes
+   in, so it now ends the spec stage; the last lane (ff_cold) ended about 11 minutes before it.
+
 Model
 -----
 

@@ -95,8 +95,9 @@ pointers, the gated edge count, the lock and align bits) and hold is not checked
 bench prints the worst setup and hold slack over both sides and corners and the detailed router's
 violations.
 
-The figures below come from `signoff sim signoff/gurd.toml flow` on the code of commit f8fecaa
-(routed layout, OpenSTA after extraction, 5% derate). Cell counts exclude fill cells.
+The figures below come from `signoff sim signoff/gurd.toml flow` on the code of commit f8fecaa, and
+the clean-clone CI run of commit 016cea6 gave the same (routed layout, OpenSTA after extraction, 5%
+derate). Cell counts exclude fill cells.
 
 | side | cells | area (um2) | utilisation | clock | setup slow / fast (ps) | hold slow / fast (ps) |
 |---|---|---|---|---|---|---|
@@ -109,7 +110,7 @@ Detailed routing ends with no violation on either side. The host side misses set
 slow corner by 10 ps in the word aligner, which is listed in `signoff/pending` with its repair. The
 flow took 5,528 CPU s and 34 minutes of wall time with three threads for the host side and two for
 the memory side, two thirds of it in the host's detailed routing. The bench now gives the host side
-four threads.
+four threads, and in the CI run it took 6,317 CPU s and 33 minutes beside the other benches.
 
 ## Model
 
