@@ -1,35 +1,36 @@
 * Transmit H-bridge
 .subckt tx_hbridge p n en iref coilp coiln vdd vss
+* Junctions from the fin count: 27 nm by 40 nm of diffusion a fin, the merged region's perimeter
 
 * steer the tail current through the coil
 * d high (p high, n low) sends the current from coilp to coiln.
-Nl_p coilp n vdd vdd pmos_slvt l=20n nfin=1600 $ 6 ohm at ss_hot, leaves the tail saturated with a 55 ohm loop
-Nl_n coilp n tail vss nmos_slvt l=20n nfin=1400 $ 7 ohm at ss_hot with its source at the tail node
-Nr_p coiln p vdd vdd pmos_slvt l=20n nfin=1600 $ as the left leg
-Nr_n coiln p tail vss nmos_slvt l=20n nfin=1400 $ as the left leg
+Nl_p coilp n vdd vdd pmos_slvt l=20n nfin=1600 asej=1728f adej=1728f psej=86.48u pdej=86.48u $ 6 ohm at ss_hot, leaves the tail saturated with a 55 ohm loop
+Nl_n coilp n tail vss nmos_slvt l=20n nfin=1400 asej=1512f adej=1512f psej=75.68u pdej=75.68u $ 7 ohm at ss_hot with its source at the tail node
+Nr_p coiln p vdd vdd pmos_slvt l=20n nfin=1600 asej=1728f adej=1728f psej=86.48u pdej=86.48u $ as the left leg
+Nr_n coiln p tail vss nmos_slvt l=20n nfin=1400 asej=1512f adej=1512f psej=75.68u pdej=75.68u $ as the left leg
 
 * sink the tail current
-Nt tail gt vss vss nmos_rvt l=20n nfin=850 $ 5.8 uA/fin, vdsat 0.16 V at ss_hot; rvt keeps its gate above the tail node
-Nd x iref vss vss nmos_rvt l=20n nfin=4 $ 1/212 of the tail, 4.95 mA from 23 uA at tt
+Nt tail gt vss vss nmos_rvt l=20n nfin=850 asej=918f adej=918f psej=45.98u pdej=45.98u $ 5.8 uA/fin, vdsat 0.16 V at ss_hot; rvt keeps its gate above the tail node
+Nd x iref vss vss nmos_rvt l=20n nfin=4 asej=4.32f adej=4.32f psej=296n pdej=296n $ 1/212 of the tail, 4.95 mA from 23 uA at tt
 
 * hold the reference drain at the tail voltage
 * Nc and Nc2 run at the same current density, so x follows the tail node and
 * the reference sees the drain voltage of the tail. This cancels the DIBL
 * error of a plain mirror, about 20% from fast-cold to slow-hot.
-Nc iref vc x vss nmos_slvt l=20n nfin=8 $ 2.9 uA/fin, as Nc2
-Nc2 vc vc tail vss nmos_slvt l=20n nfin=2 $ 2.9 uA/fin, as Nc
-Nm1 pb iref vss vss nmos_rvt l=20n nfin=1 $ a quarter of the reference current, as one fin of Nd
-Nm2 pb pb vdd vdd pmos_lvt l=20n nfin=2 $ mirror for the Nc2 current
-Nm3 vc pb vdd vdd pmos_lvt l=20n nfin=2 $ feeds Nc2, 1:1
-Nbyp iref enb x vss nmos_lvt l=20n nfin=2 $ plain diode while idle, so the gate voltage is near its working value at wake
+Nc iref vc x vss nmos_slvt l=20n nfin=8 asej=8.64f adej=8.64f psej=512n pdej=512n $ 2.9 uA/fin, as Nc2
+Nc2 vc vc tail vss nmos_slvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n $ 2.9 uA/fin, as Nc
+Nm1 pb iref vss vss nmos_rvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n $ a quarter of the reference current, as one fin of Nd
+Nm2 pb pb vdd vdd pmos_lvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n $ mirror for the Nc2 current
+Nm3 vc pb vdd vdd pmos_lvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n $ feeds Nc2, 1:1
+Nbyp iref enb x vss nmos_lvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n $ plain diode while idle, so the gate voltage is near its working value at wake
 Cref iref vss 0.3p $ filters the tail-node steps at each edge; larger slows the wake past 4 ns
 
 * switch the tail gate with en
-Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ static signal
-Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ static signal
-Ng_n gt en iref vss nmos_lvt l=20n nfin=8 $ 1 kohm, the tail gate recovers from drain kicks in 25 ps
-Ng_p gt enb iref vdd pmos_lvt l=20n nfin=8 $ 1 kohm with Ng_n
-Ngoff gt enb vss vss nmos_lvt l=20n nfin=2 $ holds the tail off while idle
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n $ static signal
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n $ static signal
+Ng_n gt en iref vss nmos_lvt l=20n nfin=8 asej=8.64f adej=8.64f psej=512n pdej=512n $ 1 kohm, the tail gate recovers from drain kicks in 25 ps
+Ng_p gt enb iref vdd pmos_lvt l=20n nfin=8 asej=8.64f adej=8.64f psej=512n pdej=512n $ 1 kohm with Ng_n
+Ngoff gt enb vss vss nmos_lvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n $ holds the tail off while idle
 
 * add local wire load
 Cw_tail tail vss {0.15f*wire_scale}
