@@ -41,6 +41,9 @@ FRONT = "wire_scale*front_wire_scale"
 WIRE = "wire_scale"
 Q_LOAD_F = 1e-15
 
+# Gate net of the preamp's tail devices, whose sources sit on vss
+TAIL_GATE = "tailg"
+
 # Every seed is trimmed from dc analyses. The comparator's inputs are gates, so its state does not
 # load the preamp, and the logic holds each code for 2 ns, so a static comparator on dc tables
 # gives the codes of the timed search. The preamp and trim DAC without the comparator give the
@@ -59,13 +62,19 @@ PIN_RAMP = 0.3
 CODE_STEP = 0.5
 
 # Held and inner ends of the forced latch state for each hysteresis code, in V. The held end lies
-# near the latched swing of the code, the inner end past every fold. On some dies the output
-# stages switch as little as 20 mV inside the fold, where Newton fails at 10 mV steps and the gmin
-# fallback can land on a solution with the inputs volts outside the rails or stop the run. The
-# folds are therefore swept with the output stages clamped, and q is read along a second branch
-# that stops 15 mV outside the fold that an earlier pass found.
+# near the latched swing of the code, the inner end past the fold of most dies. On some dies the
+# output stages switch as little as 20 mV inside the fold, where Newton fails at 10 mV steps and
+# the gmin fallback can land on a solution with the inputs volts outside the rails or stop the
+# run. The folds are therefore swept with the output stages clamped, and q is read along a second
+# branch that stops 15 mV outside the fold that an earlier pass found.
 BRANCH_ENDS = {3: (0.30, 0.05), 2: (0.27, 0.02), 1: (0.17, 0.02), 0: (0.15, 0.02)}
 FREE_SHORT = 15e-3
+
+# A clamped branch runs on past the middle to this state on the other side when its fold may lie
+# inside the inner end, or when it is swept again alone. A die with little hysteresis at a code
+# folds within 20 mV of the middle (seed 30 at ss_hot, code 0), and one without hysteresis never
+# turns, which reads as a window of zero.
+PAST_MIDDLE = 0.05
 
 # Steps of the state along a branch, first and again finer: clamped branches in 10 mV steps
 # around the fold, free ones in 40 mV steps, whose last 30 mV are retraced on the way back. The
@@ -197,6 +206,11 @@ def header(title, netlist, paths):
     return f"* {title}\n.include {paths['header']}\n.include {netlist}\n"
 
 
+def preamp_nets(supply="vdd_rx"):
+    """Nets on the preamp's ports, in their order."""
+    return ["inp", "inn", supply, "iref_pa", "itrimp", "itrimn", "outp", "outn", supply, "0"]
+
+
 def front(r_coil, pin_nodes, emf_source, supply="vdd_rx"):
     """Preamp and trim DAC behind the coil; emf_source drives the coil emf from node coil to inn."""
     text = (
@@ -205,7 +219,7 @@ def front(r_coil, pin_nodes, emf_source, supply="vdd_rx"):
         + reference("dac", "iref_dac", supply)
         + f"Rcoil inp coil {r_coil:.4f}\n"
         + emf_source
-        + f"Xpa inp inn {supply} iref_pa itrimp itrimn outp outn {supply} 0 rx_preamp\n"
+        + f"Xpa {' '.join(preamp_nets(supply))} rx_preamp\n"
         + f"Xdac {pin_nodes} {supply} iref_dac itrimp itrimn {supply} 0 rx_trimdac\n"
     )
     for node in ("inp", "inn", "itrimp", "itrimn", "outp", "outn"):
@@ -332,10 +346,16 @@ class Receiver:
         if not {"op", "on", "q1", "qb1", "q", "qb"} <= nets:
             raise om.MeasureError("rx_hyst lacks the latch nets op and on, the level shifter outputs q1 and qb1 "
                                   "or the outputs q and qb")
-        self.tails = [name for name, nodes in om.cell_devices(text, "rx_preamp")
-                      if nodes[0] == "tail" and nodes[2] == "vss"]
-        if not self.tails:
-            raise om.MeasureError("rx_preamp has no tail device from tail to vss")
+
+        # Tail devices of the preamp with the probes of their drains and saturation voltages
+        ports = om.cell_ports(text, "rx_preamp")
+        nets = preamp_nets()
+        if len(ports) != len(nets):
+            raise om.MeasureError(f"rx_preamp has {len(ports)} ports, the bench connects {len(nets)}")
+        self.tails = {}
+        for name, drain in om.tail_devices(text, "rx_preamp", TAIL_GATE, "vss"):
+            node = nets[ports.index(drain)] if drain in ports else f"xpa.{drain}"
+            self.tails[name] = (f"v({node})", f"@n.xpa.{name}[vdssat]")
 
     def threshold(self, key):
         """Threshold of q against common mode through the folds of the code in use measured so far,
@@ -391,11 +411,12 @@ def branch_sweep(bench, rx, name, requests, free, careful):
         # Sweep the latch's folds, from just outside where an earlier pass found each
         for code, cm in requests:
             estimate, own = fold_estimate(bench, rx, code, side, cm)
+            inner, through = branch_reach(code, estimate, own, careful)
             if estimate is None or careful:
-                program.branch(code, cm, STEPS[careful], RETURN_STEP, CM_STEP)
+                program.branch(code, cm, STEPS[careful], RETURN_STEP, CM_STEP, through=through)
             else:
                 steps = ((estimate + FOLD_SPAN[own], RETURN_STEP), (0.0, STEPS[careful][-1][1]))
-                program.branch(code, cm, steps, RETURN_STEP, CM_STEP, inner=estimate - FOLD_SPAN[own] if own else None)
+                program.branch(code, cm, steps, RETURN_STEP, CM_STEP, inner=inner, through=through)
 
         # Read q along the stable branch
         for code, cm in requests if free else []:
@@ -428,9 +449,29 @@ def branch_sweep(bench, rx, name, requests, free, careful):
             for branch in program.branches}
 
 
+def branch_reach(code, estimate, own, careful):
+    """Inner end of a clamped branch of code and how far past the middle it runs, from the latch state
+    at its fold estimated on this die (own) or the nominal one; an inner end of None is the code's own.
+
+    A branch swept alone in finer steps, or one whose fold may lie within its span of the code's inner
+    end, runs on past the middle.
+    """
+    if careful:
+        return None, PAST_MIDDLE
+    if estimate is None:
+        return None, 0.0
+    inner = estimate - FOLD_SPAN[own]
+    if inner < BRANCH_ENDS[code][1]:
+        return None, PAST_MIDDLE
+    return (inner if own else None), 0.0
+
+
 def fold_estimate(bench, rx, code, side, cm):
     """Latch state at a fold of code on one side, from this die's earlier fold nearest in common mode,
-    or else the nominal die's, and whether it is this die's; (None, False) before the first."""
+    or else the nominal die's, and whether it is this die's; (None, False) before the first.
+
+    The state counts from the middle towards the side's held end, so a fold past the middle is negative.
+    """
     for die, own in ((rx, True), (bench.nominal, False)):
         if die is not None and die.fold_states[(code, side)]:
             return min(die.fold_states[(code, side)], key=lambda item: abs(item[0] - cm))[1], own
@@ -480,7 +521,7 @@ def comparator_pass(bench, rx, requests, free=True):
         rx.folds[(code, "rise")].append((cm, rising))
         rx.folds[(code, "fall")].append((cm, falling))
         for side, state in zip((-1, 1), states):
-            rx.fold_states[(code, side)].append((cm, abs(state)))
+            rx.fold_states[(code, side)].append((cm, side * state))
         if code == HYS_CODE and free:
             rx.read.append(cm)
 
@@ -534,7 +575,8 @@ def emf_points(centres):
 
 
 def emf_sweep(bench, rx, points, attempt):
-    """Preamp output and common mode against the coil emf at the kept code, and the tail's dc state at zero emf."""
+    """Preamp output and common mode against the coil emf at the kept code, and the least headroom of the
+    tail devices above saturation at zero emf with the device that has it."""
     name = f"{rx.label}_emf{attempt}"
     d = header(f"Gurd offset emf, {rx.label}", rx.netlist, bench.paths)
 
@@ -546,17 +588,17 @@ def emf_sweep(bench, rx, points, attempt):
     for pin, level in zip(om.PINS, pins.trim_pins(rx.kept)):
         d += f"V{pin} {pin} 0 dc {level * bench.vdd:.4f}\n" + bl.wire(pin, WIRE)
     d += front(bench.r_coil, " ".join(om.PINS), "Eemf coil inn vinx 0 1\n")
-    saturation = [f"@n.xpa.{tail}[vdssat]" for tail in rx.tails]
-    probes = ("v(vinx)", "v(outp)", "v(outn)", "v(xpa.tail)", *saturation)
+    tail_probes = list(dict.fromkeys(probe for pair in rx.tails.values() for probe in pair))
+    probes = ("v(vinx)", "v(outp)", "v(outn)", *tail_probes)
     d += dc_control([(0, len(points) - 1, f"{name}.txt", probes)])
     (columns,), cpu = run_dc(bench, d, name, [(f"{name}.txt", probes, np.arange(len(points)))])
     rx.cpu["emf"] += cpu
     if abs(columns["v(vinx)"][0]) > 1e-9:
         raise om.MeasureError(f"{name}: the sweep does not start at zero emf")
-    headroom = [columns["v(xpa.tail)"][0] - columns[probe][0] for probe in saturation]
+    headroom = om.least_headroom(columns, rx.tails)
     emf, order = np.unique(columns["v(vinx)"], return_index=True)
     outp, outn = columns["v(outp)"][order], columns["v(outn)"][order]
-    return emf, outp - outn, 0.5 * (outp + outn), min(headroom)
+    return emf, outp - outn, 0.5 * (outp + outn), headroom
 
 
 def wide_points():
@@ -602,7 +644,8 @@ def input_trips(bench, rx, nominal):
             points = wide_points()
             continue
         if resolved:
-            rx.emf, rx.emf_vp, rx.headroom = emf, vp, headroom
+            rx.emf, rx.emf_vp = emf, vp
+            rx.headroom, rx.headroom_device = headroom
             rx.gain = om.preamp_gain(emf, vp, GAIN_SPAN)
             return up, down
         points = emf_points([up, down])
@@ -629,9 +672,15 @@ def measure(bench, label, netlist, invert, guess, nominal=None):
     log(f"{label}: trips {rx.rising} and {rx.falling}, kept {rx.kept}"
         f"{', out of range' if rx.out_of_range else ''}, window {1e3 * rx.trip_down:.2f} to "
         f"{1e3 * rx.trip_up:.2f} mV, residual {rx.residual_mv:+.2f} mV, hysteresis {rx.hysteresis_mv:.1f} mV "
-        f"at the comparator, gain {rx.gain:.3f}, tail headroom {1e3 * rx.headroom:.1f} mV, "
-        f"{rx.passes} comparator passes, {rx.total_cpu:.1f} CPU s")
+        f"at the comparator, {seed_summary(rx)}, {rx.passes} comparator passes, {rx.total_cpu:.1f} CPU s")
     return rx
+
+
+def seed_summary(rx):
+    """Input-referred window of every hysteresis code, least tail headroom and gain of one receiver."""
+    windows = ", ".join(f"{1e3 * rx.windows[code]:.2f}" for code in HYS_CODES)
+    return (f"windows {windows} mV at the input for codes {HYS_CODES[0]} to {HYS_CODES[-1]}, "
+            f"tail headroom {1e3 * rx.headroom:+.1f} mV ({rx.headroom_device}), gain {rx.gain:.3f}")
 
 
 def measure_seed(bench, index, netlist, nominal):
@@ -904,13 +953,24 @@ def main(argv):
         windows = [1e3 * seed.windows[code] for seed in seeds]
         figures[f"window_code{code}_least_mv"] = om.extreme(windows)[0]
         figures[f"window_code{code}_most_mv"] = om.extreme(windows, largest=True)[0]
-    figures["least_tail_headroom_mv"] = 1e3 * om.extreme([seed.headroom for seed in seeds])[0]
-    figures["least_gain"] = om.extreme([seed.gain for seed in seeds])[0]
+        figures[f"window_code{code}_zero_seeds"] = sum(window == 0 for window in windows)
+    headroom, lowest = om.extreme([seed.headroom for seed in seeds])
+    gain, weakest = om.extreme([seed.gain for seed in seeds])
+    figures["least_tail_headroom_mv"] = 1e3 * headroom
+    figures["least_tail_headroom_seed"] = seeds[lowest].index
+    figures["least_gain"] = gain
+    figures["least_gain_seed"] = seeds[weakest].index
+    figures["nominal_tail_headroom_mv"] = 1e3 * nominal.headroom
+    figures["nominal_gain"] = nominal.gain
     if len(middles) > 1:
         figures["raw_sigma_mv"] = float(np.std(middles, ddof=1) * lsb_mv)
     figures["seed_cpu_s"] = sum(seed.total_cpu for seed in seeds)
     figures["step_cpu_s"] = sum(job.result() for _, job in steps.values())
     figures["cpu_s"] = cpu_seconds()
+
+    # List every seed's windows, tail headroom and gain
+    for seed in seeds:
+        log(f"{seed.label}: {seed_summary(seed)}")
 
     # Break the CPU down by kind of run
     kinds = {kind: sum(seed.cpu[kind] for seed in seeds) for kind in ("codes", "comparator", "emf")}

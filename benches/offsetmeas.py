@@ -166,6 +166,51 @@ def cell_devices(text, cell):
     return [(name, words[:4]) for name, words in devices]
 
 
+def cell_ports(text, cell):
+    """Ports of one subcircuit in order, continuation lines joined."""
+    lines = [split_comment(line)[0].split() for line in text.splitlines()]
+    for index, fields in enumerate(lines):
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more or not more[0].startswith("+"):
+                    break
+                ports += [word for word in [more[0][1:]] + more[1:] if word]
+            return [port.lower() for port in ports if "=" not in port]
+    raise MeasureError(f"no subcircuit {cell}")
+
+
+def tail_devices(text, cell="rx_preamp", gate="tailg", source="vss"):
+    """Tail devices of a cell as (name, drain): every transistor with its gate on gate and its source on source."""
+    tails = [(name, nodes[0]) for name, nodes in cell_devices(text, cell)
+             if len(nodes) >= 3 and nodes[1] == gate.lower() and nodes[2] == source.lower()]
+    if not tails:
+        raise MeasureError(f"{cell} has no transistor with its gate on {gate} and its source on {source}")
+    return tails
+
+
+def least_headroom(columns, probes, row=0):
+    """Least headroom above saturation of the tail devices, v(drain) less vdssat, at one row of a sweep.
+
+    probes maps each device to its (drain, saturation) columns. Returns (headroom, device).
+    """
+    if not probes:
+        raise MeasureError("no tail device to read")
+    headroom = {}
+    for device, pair in probes.items():
+        try:
+            drain, saturation = (float(columns[name][row]) for name in pair)
+        except KeyError as error:
+            raise MeasureError(f"no column {error.args[0]!r} for tail device {device}") from None
+        except IndexError:
+            raise MeasureError(f"no row {row} for tail device {device}") from None
+        if not (math.isfinite(drain) and math.isfinite(saturation)):
+            raise MeasureError(f"tail device {device} has a value that is not finite")
+        headroom[device] = drain - saturation
+    device = min(headroom, key=headroom.get)
+    return headroom[device], device
+
+
 def seed_generator(base, index):
     """Random source of one seed, fixed by the base and the seed's index."""
     return np.random.default_rng([base, index])
@@ -361,17 +406,23 @@ class BranchProgram:
         for value in values[values.index(present) + 1:]:
             self.set(**{field: value})
 
-    def branch(self, code, cm, steps, back, cm_step, free=False, inner=None, retrace=0.0, pin_step=0.5):
+    def branch(self, code, cm, steps, back, cm_step, free=False, inner=None, retrace=0.0, pin_step=0.5,
+               through=0.0):
         """Sweep one branch of code at common mode cm in from its held end and back.
 
         steps holds (state, step) pairs: from the held end in to each state in
         steps of its step, the last state no further in than the inner end,
-        which inner can move out. The way back retraces the last steps for
-        retrace, then steps back. With free set the output stages are
-        released, so that q can be read.
+        which inner can move out. With through set the branch runs on past the
+        middle to through on the other side instead, in the last step. The way
+        back retraces the last steps for retrace, then steps back. With free
+        set the output stages are released, so that q can be read.
         """
         held, least = self.end(code)
         inner = least if inner is None else max(inner, least)
+        if through < 0:
+            raise MeasureError(f"a branch cannot run {through:g} past the middle")
+        if through > 0:
+            inner = -through
         if inner >= held:
             raise MeasureError(f"an inner end of {inner:g} lies at or past the held end {held:g}")
         self.move("state", self.side * min(held, abs(self.last("state"))), back)
@@ -429,27 +480,46 @@ def parabola_vertex(x, y):
     return float(position), float(c - b * b / (4 * a))
 
 
+class NoTurn(MeasureError):
+    """A branch that runs to its inner end without turning back."""
+
+
 def branch_fold(state, vd, rising, tolerance=1e-6):
     """Fold at the end of a stable branch, from its points swept in from the held end.
 
     Along the branch that holds q low the input climbs to the rising fold and
     falls back beyond it; along the other it sinks to the falling fold. The
-    fold is the vertex of the parabola through the extreme point and its
-    neighbours. Returns (fold, index of the extreme point, state at the fold).
+    fold is the first point from which the input turns back by more than
+    tolerance, refined by the vertex of the parabola through it and its
+    neighbours. A branch swept on past the middle turns again at the other
+    fold and may then pass the first, so the first turn counts, not the
+    extreme. Returns (fold, index of the turning point, state at the fold).
     """
     state, vd = np.asarray(state, float), np.asarray(vd, float)
     if len(state) != len(vd) or len(vd) < 3:
         raise MeasureError("a branch needs three points of state and input at least")
     sign = 1 if rising else -1
-    k = int(np.argmax(sign * vd))
+    back = np.nonzero(sign * np.diff(vd) < -tolerance)[0]
+    if len(back) == 0:
+        raise NoTurn(f"the branch has not turned by its inner end, at {vd[-1] * 1e3:+.2f} mV")
+    k = int(np.argmax(sign * vd[:back[0] + 1]))
     if k == 0:
         raise MeasureError("the branch turns at its held end")
-    if k == len(vd) - 1:
-        raise MeasureError(f"the branch has not turned by its inner end, at {vd[-1] * 1e3:+.2f} mV")
-    if np.any(sign * np.diff(vd[:k + 1]) < -tolerance):
-        raise MeasureError("the input does not move one way along the branch up to its fold")
     position, fold = parabola_vertex(state[k - 1:k + 2], vd[k - 1:k + 2])
     return fold, k, position
+
+
+def middle_input(state, vd):
+    """Input at which a branch crosses the middle (state zero), linear between the points around it."""
+    state, vd = np.asarray(state, float), np.asarray(vd, float)
+    if len(state) != len(vd) or len(state) < 2:
+        raise MeasureError("a branch needs two points of state and input at least")
+    across = np.sign(state) != np.sign(state[0])
+    if state[0] == 0 or not across.any():
+        raise MeasureError("the branch does not reach the middle")
+    k = int(np.argmax(across))
+    share = state[k - 1] / (state[k - 1] - state[k])
+    return float(vd[k - 1] + share * (vd[k] - vd[k - 1]))
 
 
 def crossing(vd, q, level):
@@ -479,17 +549,34 @@ def branch_folds(low, high, limit):
     """Folds of the branch that holds q low and of the one that holds it high.
 
     Each branch is (state, input, q) swept in from its held end past its fold,
-    its points kept up to the first that is not physical. Returns (rising
-    fold, falling fold, state at the rising fold, state at the falling fold).
+    its points kept up to the first that is not physical. A branch that runs
+    on past the middle without turning belongs to a comparator without
+    hysteresis at that code: if neither branch turns, both folds lie at the
+    mean of the inputs where the branches cross the middle, so the window is
+    zero, and the states at the folds are zero. Returns (rising fold, falling
+    fold, state at the rising fold, state at the falling fold).
     """
-    folds = []
+    folds, middles, straight = [], [], []
     for name, branch, rising in (("low", low, True), ("high", high, False)):
         state, vd, q = (np.asarray(values, float) for values in branch)
         if not len(state) == len(vd) == len(q):
             raise MeasureError(f"the {name} branch has columns of unequal length")
         count = physical(vd, limit)
-        fold, _, position = branch_fold(state[:count], vd[:count], rising)
+        state, vd = state[:count], vd[:count]
+        try:
+            fold, _, position = branch_fold(state, vd, rising)
+        except NoTurn:
+            if state[0] * state[-1] >= 0:
+                raise
+            middles.append(middle_input(state, vd))
+            straight.append(name)
+            continue
         folds.append((fold, position))
+    if len(straight) == 2:
+        middle = float(np.mean(middles))
+        return middle, middle, 0.0, 0.0
+    if straight:
+        raise MeasureError(f"the {straight[0]} branch runs past the middle without turning, yet the other turns")
     return folds[0][0], folds[1][0], folds[0][1], folds[1][1]
 
 

@@ -383,6 +383,152 @@ def test_cell_devices_joins_continuations():
         om.cell_devices(NETLIST, "rx_other")
 
 
+# Preamp tail devices
+
+
+PREAMP_TODAY = """.subckt rx_preamp inp inn en iref itrimp itrimn outp outn vdd vss
+Nbias iref iref vss vss nmos_lvt l=20n nfin=2 m=4 $ reference
+Ntail_pass iref en tailg vss nmos_lvt l=20n nfin=1 $ passes the bias
+Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 $ holds the tail gate at vss when idle
+Ntail tail tailg vss vss nmos_lvt l=20n nfin=4 m=7 $ tail in seven parts
+Npair_p outn inp tail vss nmos_lvt l=20n nfin=2 m=8
+.ends
+"""
+
+
+PREAMP_SPLIT = """.subckt rx_preamp inp inn en iref
++ itrimp itrimn outp outn vdd vss wire_scale=1
+Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=4 m=2 $ left half
+Ntail_b sb
++ tailg vss vss nmos_lvt l=20n nfin=4 m=2 $ right half, gate on the continuation
+Ncas sc tailg sa vss nmos_lvt l=20n nfin=2 $ gate on tailg, source not on vss
+Nmir vcm tailg vss vss nmos_lvt l=20n nfin=1 $ a tail device whose drain is a port
+Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1
+Npair_p outn inp sa vss nmos_lvt l=20n nfin=2 m=8
+Rdegen sa sb 2k
+.ends
+"""
+
+
+HYST_NETS = """.subckt rx_hyst inp inn en iref hys1 hys0 q qb vdd vss
+Nx_p op on sx vss nmos_slvt l=20n nfin=2
+Nq1 q1 c2p vss vss nmos_lvt l=20n nfin=1
+Nqb1 qb1 c2n vss vss nmos_lvt l=20n nfin=1
+Nq q q1 vss vss nmos_lvt l=20n nfin=1
+Nqb qb qb1 vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_tail_devices_of_todays_preamp():
+    print("one tail from tail to vss; Ntail_off has its source on vss but its gate on enb")
+    assert om.tail_devices(PREAMP_TODAY) == [("ntail", "tail")]
+    print("a mismatch netlist expands it into seven tails on one drain")
+    trimdac = ".subckt rx_trimdac a vss\nNsrc d g vss vss nmos_lvt l=20n nfin=1\n.ends\n"
+    text, _ = om.mismatch_netlist(PREAMP_TODAY + trimdac + HYST_NETS, om.seed_generator(1, 0), 0.01)
+    assert om.tail_devices(text) == [(f"ntail_m{k}", "tail") for k in range(1, 8)]
+
+
+def test_tail_devices_split_over_drains():
+    print("two tails on sa and sb, one with its gate on a continuation line, and one on a port")
+    assert om.tail_devices(PREAMP_SPLIT) == [("ntail_a", "sa"), ("ntail_b", "sb"), ("nmir", "vcm")]
+    print("the cell's own preamp has tails, each with its gate on tailg and its source on vss")
+    own = om.tail_devices((Path(__file__).resolve().parent.parent / "cells" / "rx_preamp.sp").read_text())
+    assert own and "ntail_off" not in [name for name, _ in own]
+
+
+def test_tail_devices_missing_fails():
+    with pytest.raises(MeasureError, match="no transistor with its gate on tailg"):
+        om.tail_devices(PREAMP_TODAY.replace(" tailg vss vss", " tailx vss vss"))
+    with pytest.raises(MeasureError, match="no transistor with its gate on tailg and its source on vss"):
+        om.tail_devices(PREAMP_TODAY.replace("Ntail tail tailg vss vss", "Ntail tail tailg tails vss"))
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        om.tail_devices(HYST_NETS)
+
+
+def test_cell_ports_join_continuations():
+    assert om.cell_ports(PREAMP_SPLIT, "RX_PREAMP") == ["inp", "inn", "en", "iref", "itrimp", "itrimn",
+                                                        "outp", "outn", "vdd", "vss"]
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        om.cell_ports(PREAMP_SPLIT, "rx_hyst")
+
+
+def test_receiver_probes_each_tail_drain(tmp_path):
+    import offset
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(PREAMP_SPLIT.replace("vcm tailg", "itrimp tailg") + HYST_NETS)
+    tails = offset.Receiver("case", netlist).tails
+    print(tails)
+    assert tails == {"ntail_a": ("v(xpa.sa)", "@n.xpa.ntail_a[vdssat]"),
+                     "ntail_b": ("v(xpa.sb)", "@n.xpa.ntail_b[vdssat]"),
+                     "nmir": ("v(itrimp)", "@n.xpa.nmir[vdssat]")}
+    print("a preamp with a port more than the bench connects")
+    netlist.write_text(PREAMP_SPLIT.replace("vdd vss wire_scale", "vdd vss extra wire_scale") + HYST_NETS)
+    with pytest.raises(MeasureError, match="ports"):
+        offset.Receiver("case", netlist)
+
+
+def test_seed_summary_prints_every_window_headroom_and_gain():
+    import types
+    import offset
+    seed = types.SimpleNamespace(windows={0: 0.0, 1: 4.343e-3, 2: 23.09e-3, 3: 30.21e-3}, headroom=-0.0421,
+                                 headroom_device="ntail_b_m2", gain=2.1)
+    line = offset.seed_summary(seed)
+    print(line)
+    assert line == ("windows 0.00, 4.34, 23.09, 30.21 mV at the input for codes 0 to 3, "
+                    "tail headroom -42.1 mV (ntail_b_m2), gain 2.100")
+
+
+TAIL_PROBES = {"ntail_a_m1": ("v(xpa.sa)", "@n.xpa.ntail_a_m1[vdssat]"),
+               "ntail_a_m2": ("v(xpa.sa)", "@n.xpa.ntail_a_m2[vdssat]"),
+               "ntail_b_m1": ("v(xpa.sb)", "@n.xpa.ntail_b_m1[vdssat]"),
+               "ntail_b_m2": ("v(xpa.sb)", "@n.xpa.ntail_b_m2[vdssat]")}
+
+
+def read_tail_case(name):
+    probes = list(dict.fromkeys(probe for pair in TAIL_PROBES.values() for probe in pair))
+    return om.read_sweep(CASES / name, ["v(vinx)", *probes], np.arange(3))
+
+
+def test_least_headroom_known_answer():
+    print("sa 180 mV and sb 172 mV; vdssat 120 and 125 mV on sa, 118 and 119 mV on sb: least 53 mV on ntail_b_m2")
+    columns = read_tail_case("offset_emf_tails.txt")
+    headroom, device = om.least_headroom(columns, TAIL_PROBES)
+    assert headroom == pytest.approx(0.053, abs=1e-9) and device == "ntail_b_m2"
+    print("each device against its own drain: with the drains swapped the least would be 47 mV")
+    swapped = {name: ("v(xpa.sb)" if drain == "v(xpa.sa)" else "v(xpa.sa)", saturation)
+               for name, (drain, saturation) in TAIL_PROBES.items()}
+    assert om.least_headroom(columns, swapped)[0] == pytest.approx(0.047, abs=1e-9)
+    print("the row at -2 mV emf")
+    assert om.least_headroom(columns, TAIL_PROBES, 1)[0] == pytest.approx(0.0529, abs=1e-9)
+
+
+def test_least_headroom_both_orders():
+    columns = {"v(d1)": [0.20], "v(d2)": [0.15], "s1": [0.12], "s2": [0.11]}
+    forward = {"n1": ("v(d1)", "s1"), "n2": ("v(d2)", "s2")}
+    backward = {"n2": ("v(d2)", "s2"), "n1": ("v(d1)", "s1")}
+    assert om.least_headroom(columns, forward) == (pytest.approx(0.04), "n2")
+    assert om.least_headroom(columns, backward) == (pytest.approx(0.04), "n2")
+    print("below saturation the headroom is negative and still the least")
+    columns["v(d1)"] = [0.10]
+    assert om.least_headroom(columns, forward) == (pytest.approx(-0.02), "n1")
+    assert om.least_headroom(columns, backward) == (pytest.approx(-0.02), "n1")
+
+
+def test_least_headroom_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_tail_case("offset_emf_tails_garbled.txt")
+    columns = read_tail_case("offset_emf_tails.txt")
+    with pytest.raises(MeasureError, match="no column"):
+        om.least_headroom(columns, {"ntail_c": ("v(xpa.sc)", "@n.xpa.ntail_c[vdssat]")})
+    with pytest.raises(MeasureError, match="no row"):
+        om.least_headroom(columns, TAIL_PROBES, 3)
+    with pytest.raises(MeasureError, match="no tail device"):
+        om.least_headroom(columns, {})
+    with pytest.raises(MeasureError, match="not finite"):
+        om.least_headroom({"v(d)": [float("nan")], "s": [0.1]}, {"n": ("v(d)", "s")})
+
+
 # Timed code steps
 
 def test_step_runs_cross_the_carry_and_reach_each_trip():
@@ -567,6 +713,76 @@ def test_branch_folds_swapped_short_or_astray():
         om.branch_folds((state, vd[:-1], q), branch(1), 1.0)
 
 
+def past_middle(side, curve, held=0.08, through=0.05, step=2e-3):
+    """Branch of one side swept in from held past the middle to through on the other side."""
+    state = side * np.arange(held, -through - 1e-9, -step)
+    return state, curve(state), np.full(len(state), 0.0 if side < 0 else 0.7)
+
+
+def test_branch_folds_past_the_middle_take_the_first_turn():
+    print("folds of +-0.5 mV where the state is -+8 mV, swept 50 mV past the middle, where the input climbs again")
+    curve = lambda state: s_curve(state, 0.5e-3, 0.008)
+    low, high = past_middle(-1, curve), past_middle(1, curve)
+    assert np.argmax(low[1]) == len(low[1]) - 1
+    rise, fall, rise_state, fall_state = om.branch_folds(low, high, 1.0)
+    assert rise == pytest.approx(0.5e-3, abs=0.5e-6) and fall == pytest.approx(-0.5e-3, abs=0.5e-6)
+    assert rise_state == pytest.approx(-0.008, abs=0.2e-3) and fall_state == pytest.approx(0.008, abs=0.2e-3)
+
+
+def test_branch_folds_of_a_latch_off_centre():
+    print("the same latch 12 mV off centre and 2 mV off at the input: the low branch folds past the middle")
+    curve = lambda state: s_curve(state - 0.012, 0.5e-3, 0.008) + 2e-3
+    rise, fall, rise_state, fall_state = om.branch_folds(past_middle(-1, curve), past_middle(1, curve), 1.0)
+    assert rise == pytest.approx(2.5e-3, abs=0.5e-6) and fall == pytest.approx(1.5e-3, abs=0.5e-6)
+    assert rise_state == pytest.approx(0.004, abs=0.2e-3) and fall_state == pytest.approx(0.020, abs=0.2e-3)
+    print("mirrored, the high branch folds past the middle")
+    mirror = lambda state: -curve(-state)
+    rise, fall, rise_state, fall_state = om.branch_folds(past_middle(-1, mirror), past_middle(1, mirror), 1.0)
+    assert rise == pytest.approx(-1.5e-3, abs=0.5e-6) and fall == pytest.approx(-2.5e-3, abs=0.5e-6)
+    assert rise_state == pytest.approx(-0.020, abs=0.2e-3) and fall_state == pytest.approx(-0.004, abs=0.2e-3)
+
+
+def test_branches_that_never_turn_read_a_window_of_zero():
+    for offset in (3e-3, -3e-3):
+        print(f"no hysteresis, {offset * 1e3:+.0f} mV at the middle: both folds there, the window zero")
+        curve = lambda state: 0.8 * state + 2 * state ** 3 + offset
+        for step in (2e-3, 3e-3):
+            rise, fall, rise_state, fall_state = om.branch_folds(past_middle(-1, curve, step=step),
+                                                                 past_middle(1, curve, step=step), 1.0)
+            assert rise == fall == pytest.approx(offset, abs=0.1e-6)
+            assert rise_state == fall_state == 0.0
+
+
+def test_branches_that_do_not_turn_otherwise_fail():
+    curve = lambda state: 0.8 * state + 2 * state ** 3
+    print("a branch that stops short of the middle has not turned")
+    with pytest.raises(MeasureError, match="not turned"):
+        om.branch_folds(past_middle(-1, curve, through=-0.02), past_middle(1, curve), 1.0)
+    print("one that strays before the middle has not turned either")
+    state, vd, q = past_middle(-1, curve)
+    vd[30:] = 5.6
+    with pytest.raises(MeasureError, match="not turned"):
+        om.branch_folds((state, vd, q), past_middle(1, curve), 1.0)
+    print("one branch straight through the middle while the other turns")
+    folded = lambda state: s_curve(state, 0.5e-3, 0.008)
+    with pytest.raises(MeasureError, match="low branch runs past the middle without turning, yet"):
+        om.branch_folds(past_middle(-1, curve), past_middle(1, folded), 1.0)
+    with pytest.raises(MeasureError, match="high branch runs past the middle without turning, yet"):
+        om.branch_folds(past_middle(-1, folded), past_middle(1, curve), 1.0)
+
+
+def test_middle_input_known_answer():
+    assert om.middle_input([-0.003, -0.001, 0.001], [1e-3, 2e-3, 4e-3]) == pytest.approx(3e-3)
+    assert om.middle_input([0.003, 0.001, -0.003], [-1e-3, -2e-3, -6e-3]) == pytest.approx(-3e-3)
+    assert om.middle_input([-0.002, 0.0, 0.002], [1e-3, 5e-3, 9e-3]) == pytest.approx(5e-3)
+    with pytest.raises(MeasureError, match="middle"):
+        om.middle_input([-0.003, -0.001], [1e-3, 2e-3])
+    with pytest.raises(MeasureError, match="middle"):
+        om.middle_input([0.0, 0.001], [1e-3, 2e-3])
+    with pytest.raises(MeasureError, match="two points"):
+        om.middle_input([-0.001, 0.001], [1e-3])
+
+
 def test_comparator_trips_follow_the_folds():
     low, high = branch(-1, inner=0.145), branch(1, inner=0.145)
     assert om.comparator_trips(0.134, -0.134, low, high, 0.35, 1.0) == (0.134, -0.134)
@@ -621,6 +837,38 @@ def test_branch_case_garbled_or_missing_fails():
         case_branch("offset_branch_garbled.txt")
     with pytest.raises(MeasureError, match="no such file"):
         om.read_sweep(CASES / "offset_branch_missing.txt", ["v(vd)"], [0])
+
+
+def test_branch_case_narrow_window():
+    print("seed 30 at ss_hot, code 0, 2 mV steps through the middle: the low branch turns 21.7 mV from it,")
+    print("the high one 3.9 mV from it on its own side, 0.23 mV apart at the comparator input")
+    low, high = case_branch("offset_branch_narrow_low.txt"), case_branch("offset_branch_narrow_high.txt")
+    assert low[0][-1] > 0 > high[0][-1]
+    rise, fall, rise_state, fall_state = om.branch_folds(low, high, 1.0)
+    print(f"folds {rise * 1e3:+.4f} and {fall * 1e3:+.4f} mV "
+          f"at states {rise_state * 1e3:+.2f} and {fall_state * 1e3:+.2f} mV")
+    assert rise == pytest.approx(-0.4095e-3, abs=2e-6) and fall == pytest.approx(-0.6364e-3, abs=2e-6)
+    assert rise_state == pytest.approx(-0.0217, abs=0.5e-3) and fall_state == pytest.approx(0.0039, abs=0.5e-3)
+    print("the branch cut at the old inner end, 20 mV from the middle, has not turned")
+    keep = low[0] <= -0.0215
+    with pytest.raises(MeasureError, match="not turned"):
+        om.branch_folds(tuple(column[keep] for column in low), high, 1.0)
+
+
+def test_branch_case_without_hysteresis():
+    print("seed 30 at ss_hot with its always-on hysteresis tail cut to 4 fins: code 0 never turns,")
+    print("so both folds lie where the branches cross the middle, +5.65 mV, and the window is zero")
+    low, high = case_branch("offset_branch_straight_low.txt"), case_branch("offset_branch_straight_high.txt")
+    rise, fall, rise_state, fall_state = om.branch_folds(low, high, 1.0)
+    assert rise == fall == pytest.approx(5.6548e-3, abs=2e-6)
+    assert rise_state == fall_state == 0.0
+
+
+def test_branch_case_without_hysteresis_garbled_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        case_branch("offset_branch_straight_garbled.txt")
+    with pytest.raises(MeasureError, match="no such file"):
+        om.read_sweep(CASES / "offset_branch_straight_missing.txt", ["v(vd)"], [0])
 
 
 def test_branch_program_points():
@@ -678,6 +926,45 @@ def test_branch_program_rejects_bad_ends():
     program.cross(0.05)
     with pytest.raises(MeasureError, match="crossed"):
         program.cross(0.05)
+
+
+def test_branch_program_runs_past_the_middle():
+    program = om.BranchProgram(3, 0.45, {3: (0.30, 0.05), 0: (0.15, 0.02)}, (0.0, 1e3, 1e9), (0.0, 1e-4, 1e-2))
+    print("code 0 runs 50 mV past the middle, in its last steps, and back to its held end")
+    program.branch(0, 0.50, ((0.19, 0.06), (0.0, 0.01)), 0.06, 0.03, through=0.05)
+    _, _, side, free, first, last = program.branches[0]
+    state = program.column("state")[first:last + 1]
+    assert side == -1 and not free
+    assert state[0] == pytest.approx(-0.15) and state[-1] == pytest.approx(0.05)
+    assert np.all(np.diff(state) > 0) and max(np.diff(state)) <= 0.06 + 1e-12
+    assert max(np.diff(state)[np.array(state[:-1]) >= -0.01]) == pytest.approx(0.01)
+    assert program.column("state")[-1] == pytest.approx(-0.15)
+    print("on the high side it ends 50 mV under the middle, past an inner end given too")
+    program.cross(0.05)
+    program.branch(3, 0.50, ((0.0, 0.01),), 0.06, 0.03, inner=0.10, through=0.05)
+    _, _, side, _, first, last = program.branches[1]
+    assert side == 1 and program.column("state")[first] == pytest.approx(0.30)
+    assert program.column("state")[last] == pytest.approx(-0.05)
+    with pytest.raises(MeasureError, match="past the middle"):
+        program.branch(3, 0.50, ((0.0, 0.01),), 0.06, 0.03, through=-0.01)
+
+
+def test_branch_reach():
+    import offset
+    span, past = offset.FOLD_SPAN, offset.PAST_MIDDLE
+    print("a first pass of the nominal die and a die's own fold well clear of the inner end keep their ends")
+    assert offset.branch_reach(0, None, False, False) == (None, 0.0)
+    assert offset.branch_reach(0, 0.10, True, False) == (pytest.approx(0.10 - span[True]), 0.0)
+    assert offset.branch_reach(0, 0.08, False, False) == (None, 0.0)
+    print("a fold that may lie inside the inner end, past the middle, or a careful pass run past the middle")
+    assert offset.branch_reach(0, 0.0215, True, False) == (None, past)
+    assert offset.branch_reach(0, -0.004, True, False) == (None, past)
+    assert offset.branch_reach(0, 0.0, True, False) == (None, past)
+    assert offset.branch_reach(0, 0.06, False, False) == (None, past)
+    assert offset.branch_reach(0, 0.10, True, True) == (None, past)
+    print("code 3 keeps 50 mV from the middle")
+    assert offset.branch_reach(3, 0.13, True, False) == (pytest.approx(0.13 - span[True]), 0.0)
+    assert offset.branch_reach(3, 0.085, True, False) == (None, past)
 
 
 def test_needed_common_modes():
