@@ -31,6 +31,17 @@ def code_figures(codes):
     return flat
 
 
+def unmeasured(result, stage):
+    """Report the front-end figures that could not be measured; true where the stage must fail for them.
+
+    Only the model bench holds rows on them, so the lane notes them and goes on.
+    """
+    kind = "error: " if stage == "model" else ""
+    for problem in result.get("unmeasured", []):
+        print(f"[{stage}] {kind}not measured: {problem}", file=sys.stderr, flush=True)
+    return stage == "model" and bool(result.get("unmeasured"))
+
+
 def error_pct(model_value, lane_value):
     if lane_value <= 0:
         raise bl.BenchError(f"the transistor figure {lane_value} leaves no base for the model's error")
@@ -90,11 +101,15 @@ def main(argv):
             kind = "" if stage == "model" else "error: "
             print(f"[{stage}] {kind}the logic did not train on the model: {error}", file=sys.stderr, flush=True)
             bl.print_figures({"trained": 0})
-            return 0 if stage == "model" else 1
+            if stage == "model":
+                return 1 if unmeasured(result, stage) else 0
+            return 1
         codes = trained["codes"]
         bl.print_figures({f"{prefix}{key}": trained[key] for key in TRAINING_FIGURES if key in trained})
         bl.print_figures({"trained": 1})
         bl.print_figures(code_figures(codes))
+        if unmeasured(result, stage):
+            return 1
         if stage == "model":
             return 0
 

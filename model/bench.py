@@ -190,6 +190,7 @@ def read_front(found, table, code):
     """
     vdd, gain = found["vdd"], found["preamp"]["gain"]
     found["front_code"] = code
+    found["front_table"] = table
     found["front_bridge_ps"] = front_bridge_delay(table, vdd)
     edges = measure.serial_rows(table, "a", vdd)
     found["grid"], found["responses"] = measure.isolated_responses(table, "a", edges, UI, PULSE_BEFORE_UI,
@@ -271,6 +272,8 @@ def characterise(runner, paths, vdd, label):
     deck, _, t_end, offsets = decks.aperture_deck(paths, vdd, f"{name('aperture')}.txt")
     jobs["aperture"] = runner.transient(name("aperture"), deck, t_end, f"{name('aperture')}.txt")
     jobs.update(submit_trips(runner, paths, label))
+    jobs["linear"] = runner.control(name("linear"), decks.preamp_linear_deck(paths, f"{name('linear')}.txt"),
+                                    [f"{name('linear')}.txt"])
     deck, _, t_end = decks.crosstalk_deck(paths, vdd, f"{name('crosstalk')}.txt")
     jobs["crosstalk"] = runner.transient(name("crosstalk"), deck, t_end, f"{name('crosstalk')}.txt")
     deck, _, t_end, t_en = decks.settle_deck(paths, vdd, f"{name('settle')}.txt")
@@ -285,7 +288,8 @@ def characterise(runner, paths, vdd, label):
 
         read_front(found, jobs["front"].result(), FRONT_CODE_GUESS)
 
-        table = jobs["crosstalk"].result()
+        _, (found["linear_table"],) = jobs["linear"].result()
+        table = found["crosstalk_table"] = jobs["crosstalk"].result()
         _, found["crosstalk"] = measure.crosstalk_response(table, vdd, UI, found["preamp"]["gain"], PULSE_BEFORE_UI,
                                                            PULSE_AFTER_UI, FFT_STEP)
 
@@ -344,6 +348,53 @@ def front_bridge_delay(table, vdd):
     coil = measure.edge_latencies(t, measure.coil_current(table, "i(vasense)", "i(vansense)", "front"), 0.0,
                                   edges, signs, edges[0], UI / 2)
     return float(np.mean([np.mean(coil[1]), np.mean(coil[-1])])) * 1e12
+
+
+# Front end at the preamp input
+
+def front_figures(found):
+    """Ring, pulse symmetry, neighbour share and bridge overshoot of chain a, and the preamp's linearity.
+
+    Returns the figures and the reasons for those that could not be measured, which the bench
+    reports after the figures that it could.
+    """
+    vdd = found["vdd"]
+    figures, problems = {}, []
+
+    def attempt(names, compute):
+        try:
+            figures.update(zip(names, compute()))
+        except measure.MeasureError as error:
+            problems.append(f"{', '.join(names)}: {error}")
+            log(f"{found['label']}: {problems[-1]}")
+
+    # Pulses after the isolated reversals into a run, with their rings
+    pulses = {}
+
+    def input_pulses():
+        pulses.update(measure.reversal_pulses(found["front_table"], "a", vdd, UI))
+        log(f"{found['label']}: preamp input pulses {pulses[1]['peak_v'] * 1e3:.1f} mV rising and "
+            f"{pulses[-1]['peak_v'] * 1e3:.1f} mV falling, rings {pulses[1]['ring_v'] * 1e3:.1f} and "
+            f"{pulses[-1]['ring_v'] * 1e3:.1f} mV")
+        return measure.input_ring_share(pulses), measure.pulse_asymmetry_pct(pulses)
+
+    attempt(["ring_share_input", "pulse_asymmetry_pct"], input_pulses)
+
+    # Neighbour over the own pulse, both bridges at one reference
+    attempt(["neighbour_share_pct"],
+            lambda: [measure.neighbour_share_pct(found["crosstalk_table"], vdd, UI, pulses)])
+
+    # Coil current after each reversal
+    attempt(["bridge_overshoot_pct"],
+            lambda: [measure.bridge_overshoot_pct(found["front_table"], "a", vdd, UI)[0]])
+
+    # Preamp gain at a large input against small signal
+    def linear():
+        found_linear = measure.preamp_linearity(found["linear_table"], found["preamp"]["gain"], decks.LINEAR_INPUT_V)
+        return found_linear["gain"], found_linear["linearity"]
+
+    attempt(["preamp_gain_110mv", "preamp_linearity"], linear)
+    return figures, problems
 
 
 # Dynamic trips
@@ -817,7 +868,7 @@ def model_stage(workdir, paths, corner, hot_cases=True):
                           extraction, temp_c, channel_figures)
 
     # Build each condition's model, dropping the queued runs if one fails
-    models, figures = {}, {}
+    models, figures, unmeasured = {}, {}, {}
     try:
         for label, (gather, condition_paths, extraction, temp_c, channel_figures) in gathers.items():
             found = gather()
@@ -839,8 +890,10 @@ def model_stage(workdir, paths, corner, hot_cases=True):
                 log(f"{label}: front end again at hysteresis code {code}, the code in use")
                 job = submit_front(runner, condition_paths, found["vdd"], label, code)
                 read_front(found, job.result(), code)
+            front, unmeasured[label] = front_figures(found)
             log(f"{label}: building the model")
             models[label], figures[label] = build(found, extraction, settings["corner"], temp_c)
+            figures[label].update(front)
             figures[label]["channel_k_neighbour_pct"] = channel_figures["k_neighbour_pct"]
             figures[label]["channel_drc_items"] = channel_figures["drc_items"]
     finally:
@@ -849,6 +902,7 @@ def model_stage(workdir, paths, corner, hot_cases=True):
     result = dict(figures[main])
     result["models"] = models
     result["channel"] = gathers[main][1]["channel"]
+    result["unmeasured"] = unmeasured[main]
 
     # Every run made here so far, collapsed ones included
     result["cpu_s_characterisation"] = float(runner.spent())

@@ -24,6 +24,9 @@ HYS_NOMINAL = 1
 BRIDGE_IREF_UA = {"a": 20.0, "b": 13.0}
 STEP_CODE = 72
 
+# The neighbour's share is taken over chain a's own pulse, so the crosstalk deck's bridges take its reference
+CROSSTALK_IREF_UA = BRIDGE_IREF_UA["a"]
+
 FRONT_BITS = [0, 0] + [1, 0] * 4 + [0] * 4 + [1] * 6 + [0] * 6
 CROSSTALK_BITS = [0] * 3 + [1] * 6 + [0] * 6
 PATH_STROBE_BITS = [1, 0] * 8
@@ -145,8 +148,8 @@ def crosstalk_deck(paths, vdd, out_file):
     d = header(paths, "Gurd model crosstalk", channel=True)
     d += SHUNT
     d += constant_supply("tx", "vdd_tx") + constant_supply("rx", "vdd_rx") + constant_supply("bench", "vdd_bench")
-    d += transmitter("v", [0] * 4, "vdd_tx", 20.0, vdd)
-    d += transmitter("g", CROSSTALK_BITS, "vdd_tx", 20.0, vdd)
+    d += transmitter("v", [0] * 4, "vdd_tx", CROSSTALK_IREF_UA, vdd)
+    d += transmitter("g", CROSSTALK_BITS, "vdd_tx", CROSSTALK_IREF_UA, vdd)
     d += "Xxch v_cp v_cn x_rxp x_rxn g_cp g_cn g_rxp g_rxn 0 0 x_n2p x_n2n coil_channel\n"
     for node in ("g_rxp", "g_rxn", "x_n2p", "x_n2n"):
         d += f"Rload_{node} {node} 0 10k\n"
@@ -392,6 +395,39 @@ let h = vout_d / vin_d
 let y = -i(vin) / vin_d
 wrdata {out_file} real(h) imag(h) real(y) imag(y)
 echo "preamp analysis complete"
+.endc
+.end
+"""
+    return d
+
+
+# Preamp gain at a large dc input, with the trim DAC and comparator as its loads
+
+LINEAR_INPUT_V = 0.110
+
+
+def preamp_linear_deck(paths, out_file):
+    """One receiver swept to minus and plus LINEAR_INPUT_V through the coil's resistance.
+
+    A receiver driven this hard converges at once from the first point of a sweep, while two held
+    receivers in one operating point fell back to source stepping, and one in the ac deck cost up
+    to 7 CPU s more there.
+    """
+    d = header(paths, "Gurd model preamp linearity")
+    d += SHUNT
+    d += constant_supply("rx", "vdd_rx")
+    d += "Vlin lin_p lin_m dc 0\nRcoil_p lin_p lin_inp 15\nRcoil_n lin_m lin_inn 15\n"
+    d += receiver("lin", "lin_inp", "lin_inn", TRIM_MID, HYS_NOMINAL, "vdd_rx", "vdd_rx")
+    d += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vlin {-LINEAR_INPUT_V:g} {LINEAR_INPUT_V:g} {2 * LINEAR_INPUT_V:g}
+let vin = v(lin_inp) - v(lin_inn)
+let vout = v(lin_op) - v(lin_on)
+wrdata {out_file} vin vout
+echo "preamp linearity analysis complete"
 .endc
 .end
 """

@@ -167,6 +167,30 @@ def op_values(log_text, names):
     return values
 
 
+def preamp_linearity(table, small_signal_gain, level_v, tolerance=0.05):
+    """Preamp gain at a large dc input and its ratio to the small-signal gain.
+
+    The gain is the output difference over the input difference between the sweep's points at
+    -level_v and +level_v, so the preamp's own offset drops out. Both inputs must read within
+    tolerance of their level at the preamp pins.
+    """
+    vin = column(table, "vin", "preamp linearity")
+    vout = column(table, "vout", "preamp linearity")
+    if vout.shape != vin.shape:
+        raise MeasureError("preamp linearity: the input and output columns differ in length")
+    low, high = int(np.argmin(vin)), int(np.argmax(vin))
+    for index, sign in ((high, 1), (low, -1)):
+        if not abs(vin[index] - sign * level_v) <= tolerance * level_v:
+            raise MeasureError(f"preamp linearity: no input within {tolerance:.0%} of {sign * level_v * 1e3:+.0f} mV, "
+                               f"the nearest reads {vin[index] * 1e3:.1f} mV")
+    if not (np.isfinite(small_signal_gain) and small_signal_gain > 0):
+        raise MeasureError(f"preamp small-signal gain {small_signal_gain} is not a positive number")
+    gain = float((vout[high] - vout[low]) / (vin[high] - vin[low]))
+    if gain <= 0:
+        raise MeasureError(f"preamp gain {gain:.3g} at {level_v * 1e3:.0f} mV is not positive")
+    return {"gain": gain, "linearity": gain / small_signal_gain}
+
+
 # Front end
 
 def front_chain(table, chain, vdd, ui, gain):
@@ -255,6 +279,140 @@ def isolated_responses(table, chain, rows, ui, before=1.0, after=5.0, step=1e-12
     if set(responses) != {1, -1}:
         raise MeasureError(f"chain {chain}: no isolated edge of each sign with {after:g} UI after it")
     return grid, responses
+
+
+# Reversals into a long run
+
+RUN_UI = 6.0
+ISOLATED_UI = 4.0
+SETTLED_UI = 2.0
+EDGE_TOLERANCE_UI = 0.1
+
+
+def window_mean(t, v, start, end, step=0.5e-12):
+    """Time average of v over [start, end], which the run must cover."""
+    if start < t[0] or end > t[-1] or end <= start:
+        raise MeasureError(f"no samples to average between {start * 1e12:.1f} and {end * 1e12:.1f} ps")
+    return float(np.mean(np.interp(np.arange(start, end, step), t, v)))
+
+
+def run_reversals(table, chain, vdd, ui, run_ui=RUN_UI, before_ui=ISOLATED_UI):
+    """Serial edges of one chain at least before_ui after the one before, into a run of run_ui.
+
+    Returns (edge, sign, end) for each, where end is run_ui after the edge or the next edge if
+    that comes first. The run must hold an edge of each sign.
+    """
+    where = f"chain {chain}"
+    t = column(table, "time", where)
+    times, signs = edges_of(t, column(table, f"v({chain}_ser)", where), vdd)
+    tolerance = EDGE_TOLERANCE_UI * ui
+    found = []
+    for k, (edge, sign) in enumerate(zip(times, signs)):
+        before = edge - (times[k - 1] if k else t[0])
+        end = min(times[k + 1] if k + 1 < times.size else np.inf, edge + run_ui * ui)
+        if before >= before_ui * ui - tolerance and end >= edge + run_ui * ui - tolerance and end <= t[-1]:
+            found.append((float(edge), int(sign), float(end)))
+    if {sign for _, sign, _ in found} != {1, -1}:
+        raise MeasureError(f"chain {chain}: no isolated reversal of each sign into a run of {run_ui:g} UI")
+    return found
+
+
+def reversal_pulses(table, chain, vdd, ui, run_ui=RUN_UI):
+    """Pulse at the preamp input after the first isolated reversal of each sign into a run, and its ring.
+
+    The pulse is taken from the mean of the UI before its edge. Its peak is its largest excursion
+    up to the end of the run and must have the edge's sign. The ring is the largest excursion of
+    the other sign from the peak to the end of the run. Returns {sign: {"peak_v", "ring_v",
+    "peak_t"}} with sizes in V and the peak's time from its edge.
+    """
+    where = f"chain {chain}"
+    t = column(table, "time", where)
+    vin = column(table, f"v({chain}_rxp)", where) - column(table, f"v({chain}_rxn)", where)
+    found = {}
+    for edge, sign, end in run_reversals(table, chain, vdd, ui, run_ui):
+        if sign in found:
+            continue
+        name = "rising" if sign > 0 else "falling"
+        base = window_mean(t, vin, edge - ui, edge)
+        window = np.flatnonzero((t >= edge) & (t <= end))
+        wave = vin[window] - base
+        k = int(np.argmax(np.abs(wave)))
+        if np.sign(wave[k]) != sign:
+            raise MeasureError(f"chain {chain}: the largest excursion after the {name} reversal at "
+                               f"{edge * 1e12:.0f} ps has the other sign")
+        found[sign] = {"peak_v": float(abs(wave[k])), "ring_v": max(0.0, float(np.max(-sign * wave[k:]))),
+                       "peak_t": float(t[window[k]] - edge)}
+    return found
+
+
+def pulse_sizes(pulses):
+    """Peaks of the rising and the falling pulse, checked."""
+    if not isinstance(pulses, dict) or set(pulses) != {1, -1}:
+        raise MeasureError("front end: need the pulse after a rising and after a falling reversal")
+    sizes = {}
+    for sign, pulse in pulses.items():
+        size = pulse.get("peak_v") if isinstance(pulse, dict) else None
+        if not (isinstance(size, (int, float)) and np.isfinite(size) and size > 0):
+            raise MeasureError(f"front end: the pulse of sign {sign:+d} has no positive peak")
+        sizes[sign] = float(size)
+    return sizes
+
+
+def input_ring_share(pulses):
+    """Ring after the pulse over its peak, the worse of both signs."""
+    sizes = pulse_sizes(pulses)
+    rings = [pulses[sign].get("ring_v") for sign in (1, -1)]
+    if not all(isinstance(ring, (int, float)) and np.isfinite(ring) and ring >= 0 for ring in rings):
+        raise MeasureError("front end: a ring is missing or negative")
+    return max(ring / sizes[sign] for ring, sign in zip(rings, (1, -1)))
+
+
+def pulse_asymmetry_pct(pulses):
+    """Difference of the rising and the falling pulse's peaks over the larger, in percent."""
+    sizes = pulse_sizes(pulses)
+    return 100.0 * abs(sizes[1] - sizes[-1]) / max(sizes.values())
+
+
+def bridge_overshoot_pct(table, chain, vdd, ui, run_ui=RUN_UI, settled_ui=SETTLED_UI):
+    """Coil current's peak after a reversal over its settled value, less one, in percent.
+
+    The current is the coil's own, half the difference of the two pin currents, so the common-mode
+    charge of the plates drops out. The settled value is the mean over the last settled_ui of the
+    run. Returns the worse of both signs and {sign: value}.
+    """
+    where = f"chain {chain}"
+    t = column(table, "time", where)
+    current = coil_current(table, f"i(v{chain}sense)", f"i(v{chain}nsense)", where)
+    found = {}
+    for edge, sign, end in run_reversals(table, chain, vdd, ui, run_ui):
+        if sign in found:
+            continue
+        settled = sign * window_mean(t, current, end - settled_ui * ui, end)
+        if settled <= 0:
+            raise MeasureError(f"chain {chain}: the coil current after the reversal at {edge * 1e12:.0f} ps does "
+                               "not settle at the edge's sign")
+        peak = float(np.max(sign * current[(t >= edge) & (t <= end)]))
+        found[sign] = 100.0 * (peak / settled - 1)
+    return max(found.values()), found
+
+
+def neighbour_share_pct(table, vdd, ui, pulses, after_ui=5.0):
+    """Largest excursion of the quiet receiver's preamp input over the larger own pulse there, in percent.
+
+    The excursion is taken from the mean of the UI before the neighbour's first edge, over the rest
+    of the crosstalk run, which must hold after_ui past the neighbour's last edge.
+    """
+    own = max(pulse_sizes(pulses).values())
+    t = column(table, "time", "crosstalk")
+    vin = column(table, "v(x_rxp)", "crosstalk") - column(table, "v(x_rxn)", "crosstalk")
+    times, signs = edges_of(t, column(table, "v(g_ser)", "crosstalk"), vdd)
+    if set(signs.tolist()) != {1, -1}:
+        raise MeasureError(f"crosstalk: expected neighbour edges of each sign, found {signs.tolist()}")
+    if t[-1] < times[-1] + after_ui * ui:
+        raise MeasureError(f"crosstalk: the run ends {(t[-1] - times[-1]) * 1e12:.0f} ps after the neighbour's "
+                           f"last edge, short of {after_ui:g} UI")
+    base = window_mean(t, vin, times[0] - ui, times[0])
+    return 100.0 * float(np.max(np.abs(vin[t >= times[0]] - base))) / own
 
 
 # Crosstalk

@@ -277,6 +277,226 @@ def test_crosstalk_wants_one_edge_of_each_sign():
         measure.crosstalk_response(crosstalk_table([0, 0, 1, 1, 0, 0, 1, 1] + [0] * 7), VDD, UI, 3.0)
 
 
+# Pulses, rings and bridge overshoot after reversals into a run
+
+# Each pulse peaks 40 ps after its edge. A dip of the other sign comes before the peak, the ring
+# after it, then a bump of the pulse's own sign that is larger than the ring.
+RUN_PULSES = {1: (0.150, 0.012), -1: (0.120, 0.018)}
+TAIL = 0.05
+TAIL_TAU = 150 * PS
+
+
+def expected_overshoot_pct(overshoot):
+    """Overshoot of reversal_table's current: its peak 30 ps after the edge over its mean from 4 to 6 UI."""
+    tail = TAIL * TAIL_TAU / (2 * UI) * (np.exp(-4 * UI / TAIL_TAU) - np.exp(-6 * UI / TAIL_TAU))
+    return 100 * ((1 + overshoot + TAIL * np.exp(-30 * PS / TAIL_TAU)) / (1 + tail) - 1)
+
+
+def reversal_table(bits=decks.FRONT_BITS, pulses=RUN_PULSES, overshoot=None, settled=None, offset=5e-3):
+    """A front-end run of chain a whose reversals into a run of 6 carry known pulses and currents.
+
+    The toggling edges carry larger pulses with rings of a quarter, which a wrong choice of edge
+    would read. The coil current settles at the run's own level after a known overshoot and a slow
+    tail, and both pin currents carry a common-mode pulse of 2 mA that the coil current must not see.
+    """
+    overshoot = overshoot or {1: 0.30, -1: 0.10}
+    settled = settled or {1: 5e-3, -1: -4e-3}
+    t = np.arange(0, T0 + (len(bits) + 1) * UI, 1 * PS)
+    vin = np.full_like(t, offset)
+    current = np.full_like(t, settled[1] if bits[0] else settled[-1])
+    common = np.zeros_like(t)
+    for k in range(1, len(bits)):
+        sign = bits[k] - bits[k - 1]
+        if not sign:
+            continue
+        edge = T0 + k * UI
+        into_run = bits[k:k + 6] == [bits[k]] * 6 and len(bits) - k >= 6
+        height, ring = pulses[sign] if into_run else (0.200, 0.050)
+        vin += sign * (height * triangle(t, edge + 40 * PS, 20 * PS) - 0.030 * triangle(t, edge + 12 * PS, 6 * PS)
+                       - ring * triangle(t, edge + 90 * PS, 20 * PS) + 0.020 * triangle(t, edge + 150 * PS, 15 * PS))
+        before = current[t < edge][-1]
+        ramp = np.clip((t - edge) / (10 * PS), 0, 1)
+        level = before + (settled[sign] - before) * ramp
+        level += overshoot[sign] * settled[sign] * triangle(t, edge + 30 * PS, 15 * PS)
+        level += TAIL * settled[sign] * np.exp(-np.clip(t - edge, 0, None) / TAIL_TAU)
+        current = np.where(t >= edge, level, current)
+        common += 2e-3 * triangle(t, edge + 20 * PS, 10 * PS)
+    return {"time": t, "v(a_ser)": stream(t, bits, T0, edge=4 * PS), "v(a_rxp)": 0.4 + vin / 2,
+            "v(a_rxn)": 0.4 - vin / 2, "i(vasense)": current + common, "i(vansense)": -current + common}
+
+
+@pytest.mark.parametrize("rise, fall", [((0.150, 0.012), (0.120, 0.018)), ((0.120, 0.018), (0.150, 0.012))])
+def test_reversal_pulses_of_known_pulses_and_rings(rise, fall):
+    print(f"rising pulse {rise}, falling pulse {fall} (peak, ring in V)")
+    found = measure.reversal_pulses(reversal_table(pulses={1: rise, -1: fall}), "a", VDD, UI)
+    for sign, (height, ring) in ((1, rise), (-1, fall)):
+        assert found[sign]["peak_v"] == pytest.approx(height, abs=1e-6)
+        assert found[sign]["ring_v"] == pytest.approx(ring, abs=1e-6)
+        assert found[sign]["peak_t"] == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("rise, fall, share", [
+    ((0.150, 0.012), (0.120, 0.018), 0.15),
+    ((0.150, 0.024), (0.120, 0.006), 0.16),
+])
+def test_input_ring_share_takes_the_worse_sign(rise, fall, share):
+    print(f"rising pulse {rise}, falling pulse {fall}: ring share {share}")
+    pulses = measure.reversal_pulses(reversal_table(pulses={1: rise, -1: fall}), "a", VDD, UI)
+    assert measure.input_ring_share(pulses) == pytest.approx(share, abs=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.150, 0.120), (0.120, 0.150)])
+def test_pulse_asymmetry_over_the_larger_pulse(rise, fall):
+    print(f"pulses {rise * 1e3:.0f} and {fall * 1e3:.0f} mV differ by 20 % of the larger")
+    table = reversal_table(pulses={1: (rise, 0.0), -1: (fall, 0.0)})
+    pulses = measure.reversal_pulses(table, "a", VDD, UI)
+    assert measure.pulse_asymmetry_pct(pulses) == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("overshoot", [{1: 0.30, -1: 0.10}, {1: 0.10, -1: 0.30}, {1: 0.05, -1: 0.12}])
+def test_bridge_overshoot_of_known_currents(overshoot):
+    print(f"overshoot {overshoot} and a 5 % tail over 5 and 4 mA settled, with a common-mode pulse on both pins")
+    found, by_sign = measure.bridge_overshoot_pct(reversal_table(overshoot=overshoot), "a", VDD, UI)
+    assert by_sign[1] == pytest.approx(expected_overshoot_pct(overshoot[1]), abs=0.05)
+    assert by_sign[-1] == pytest.approx(expected_overshoot_pct(overshoot[-1]), abs=0.05)
+    assert found == pytest.approx(expected_overshoot_pct(max(overshoot.values())), abs=0.05)
+
+
+def test_bridge_overshoot_refuses_a_current_of_the_wrong_sign():
+    table = reversal_table()
+    swapped = with_column(with_column(table, "i(vasense)", table["i(vansense)"]), "i(vansense)", table["i(vasense)"])
+    with pytest.raises(measure.MeasureError, match="settle"):
+        measure.bridge_overshoot_pct(swapped, "a", VDD, UI)
+
+
+def test_reversal_pulses_refuse_a_pulse_of_the_wrong_sign():
+    table = reversal_table()
+    swapped = with_column(with_column(table, "v(a_rxp)", table["v(a_rxn)"]), "v(a_rxn)", table["v(a_rxp)"])
+    with pytest.raises(measure.MeasureError, match="other sign"):
+        measure.reversal_pulses(swapped, "a", VDD, UI)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "v(a_rxn)"),
+    lambda table: without(table, "v(a_ser)"),
+    lambda table: with_nan(table, "v(a_rxp)"),
+    lambda table: truncated(table, T0 + 25 * UI),
+    lambda table: reversal_table(bits=[0, 0] + [1, 0] * 8),
+])
+def test_reversal_pulses_refuse_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.reversal_pulses(broken(reversal_table()), "a", VDD, UI)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "i(vansense)"),
+    lambda table: with_nan(table, "i(vasense)"),
+    lambda table: truncated(table, T0 + 25 * UI),
+])
+def test_bridge_overshoot_refuses_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.bridge_overshoot_pct(broken(reversal_table()), "a", VDD, UI)
+
+
+@pytest.mark.parametrize("pulses", [
+    {1: {"peak_v": 0.15, "ring_v": 0.01}},
+    {1: {"peak_v": 0.15, "ring_v": 0.01}, -1: {"peak_v": 0.0, "ring_v": 0.01}},
+    {1: {"peak_v": 0.15, "ring_v": 0.01}, -1: {"peak_v": float("nan"), "ring_v": 0.01}},
+    {1: {"ring_v": 0.01}, -1: {"peak_v": 0.12, "ring_v": 0.01}},
+])
+def test_pulse_figures_refuse_garbled_peaks(pulses):
+    for figure in (measure.input_ring_share, measure.pulse_asymmetry_pct):
+        with pytest.raises(measure.MeasureError):
+            figure(pulses)
+
+
+@pytest.mark.parametrize("ring", [-0.01, float("nan"), None])
+def test_ring_share_refuses_a_garbled_ring(ring):
+    pulses = {1: {"peak_v": 0.15, "ring_v": ring}, -1: {"peak_v": 0.12, "ring_v": 0.01}}
+    with pytest.raises(measure.MeasureError):
+        measure.input_ring_share(pulses)
+
+
+# Neighbour share at the preamp input
+
+def neighbour_table(bits=decks.CROSSTALK_BITS, rise_mv=6.0, fall_mv=4.0, offset=3e-3):
+    """The quiet receiver's preamp input with a pulse of known size 40 ps after each neighbour edge."""
+    t = np.arange(0, T0 + (len(bits) + 1) * UI, 1 * PS)
+    vin = np.full_like(t, offset)
+    for k in range(1, len(bits)):
+        sign = bits[k] - bits[k - 1]
+        if sign:
+            vin += sign * 1e-3 * (rise_mv if sign > 0 else fall_mv) * triangle(t, T0 + k * UI + 40 * PS, 25 * PS)
+    return {"time": t, "v(g_ser)": stream(t, bits, T0, edge=4 * PS), "v(x_rxp)": 0.4 + vin / 2,
+            "v(x_rxn)": 0.4 - vin / 2}
+
+
+def own_pulses(rise_v, fall_v):
+    return {1: {"peak_v": rise_v, "ring_v": 0.0}, -1: {"peak_v": fall_v, "ring_v": 0.0}}
+
+
+@pytest.mark.parametrize("rise_mv, fall_mv, own, share", [
+    (6.0, 4.0, (0.150, 0.120), 4.0),
+    (6.0, 4.0, (0.120, 0.150), 4.0),
+    (4.0, 9.0, (0.150, 0.120), 6.0),
+])
+def test_neighbour_share_over_the_larger_own_pulse(rise_mv, fall_mv, own, share):
+    print(f"neighbour pulses {rise_mv} and -{fall_mv} mV over own pulses {own} V: {share} %")
+    found = measure.neighbour_share_pct(neighbour_table(rise_mv=rise_mv, fall_mv=fall_mv), VDD, UI, own_pulses(*own))
+    assert found == pytest.approx(share, abs=1e-4)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda table: without(table, "v(x_rxn)"),
+    lambda table: with_nan(table, "v(x_rxp)"),
+    lambda table: truncated(table, T0 + 12 * UI),
+    lambda table: neighbour_table(bits=[0] * 3 + [1] * 12),
+])
+def test_neighbour_share_refuses_a_broken_run(broken):
+    with pytest.raises(measure.MeasureError):
+        measure.neighbour_share_pct(broken(neighbour_table()), VDD, UI, own_pulses(0.15, 0.12))
+
+
+def test_neighbour_share_refuses_a_missing_own_pulse():
+    with pytest.raises(measure.MeasureError):
+        measure.neighbour_share_pct(neighbour_table(), VDD, UI, {1: {"peak_v": 0.15, "ring_v": 0.0}})
+
+
+# Preamp linearity
+
+def test_preamp_linearity_from_a_written_sweep():
+    print("outputs -265.2 and 267.2 mV at -+109.8 mV: gain 2.4236, 0.8079 of 3.0")
+    found = measure.preamp_linearity(measure.read_table(CASES / "preamp_linear.txt"), 3.0, decks.LINEAR_INPUT_V)
+    assert found["gain"] == pytest.approx(2.42363, abs=1e-4)
+    assert found["linearity"] == pytest.approx(0.80788, abs=1e-4)
+
+
+def test_preamp_linearity_follows_the_small_signal_gain():
+    found = measure.preamp_linearity(measure.read_table(CASES / "preamp_linear.txt"), 2.5, decks.LINEAR_INPUT_V)
+    assert found["linearity"] == pytest.approx(2.42363 / 2.5, abs=1e-4)
+
+
+def test_preamp_linearity_takes_the_points_in_either_order():
+    table = measure.read_table(CASES / "preamp_linear.txt")
+    reversed_table = {name: values[::-1] for name, values in table.items()}
+    assert measure.preamp_linearity(reversed_table, 3.0, decks.LINEAR_INPUT_V)["gain"] == pytest.approx(2.42363,
+                                                                                                          abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["preamp_linear_garbled.txt", "preamp_linear_nan.txt", "preamp_linear_no_output.txt",
+                                  "preamp_linear_swapped.txt", "preamp_linear_half.txt", "missing.txt"])
+def test_preamp_linearity_refuses_a_bad_sweep(name):
+    print(f"{name}: refused")
+    with pytest.raises(measure.MeasureError):
+        measure.preamp_linearity(measure.read_table(CASES / name), 3.0, decks.LINEAR_INPUT_V)
+
+
+@pytest.mark.parametrize("gain", [0.0, -3.0, float("nan")])
+def test_preamp_linearity_refuses_a_bad_small_signal_gain(gain):
+    with pytest.raises(measure.MeasureError):
+        measure.preamp_linearity(measure.read_table(CASES / "preamp_linear.txt"), gain, decks.LINEAR_INPUT_V)
+
+
 # Settle
 
 def settle_table(tau_current=0.5e-9, tau_common=0.3e-9, t_en=200 * PS, t_end=8e-9):

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import bench, decks, eye, measure, params  # noqa: E402
 from model.predict import phase_ps, predict  # noqa: E402
+from test_measure import expected_overshoot_pct, neighbour_table, reversal_table  # noqa: E402
+import readpath  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 UI = 125.0
@@ -634,3 +636,107 @@ def test_collapse_halves_the_cap_once_only():
 def test_collapse_without_a_capped_transient_has_no_fallback():
     print("a deck without a capped tran line has no fallback")
     assert bench.fallback(COLLAPSING.replace("tran 1p 1.9800e-08 0 2p", "tran 1p 1.9800e-08")) == (None, None)
+
+
+# Front-end figures at the preamp input
+
+PATHS = {"header": "header.spice", "netlist": "cells.spice", "channel": "channel.sp"}
+FRONT_FIGURES = {"ring_share_input", "pulse_asymmetry_pct", "neighbour_share_pct", "bridge_overshoot_pct",
+                 "preamp_gain_110mv", "preamp_linearity"}
+
+
+def bridge_reference(deck, chain):
+    line = next(line for line in deck.splitlines() if line.startswith(f"Iref_{chain}hb "))
+    return line.split()[-1]
+
+
+def test_crosstalk_bridges_share_the_reference_of_front_chain_a():
+    print("the neighbour's share is taken over chain a's pulse, so both decks must bias the bridge alike")
+    front, _, _ = decks.front_deck(PATHS, 0.7, "front.txt")
+    crosstalk, _, _ = decks.crosstalk_deck(PATHS, 0.7, "crosstalk.txt")
+    assert bridge_reference(front, "a") == "20u"
+    assert bridge_reference(crosstalk, "g") == bridge_reference(front, "a")
+    assert bridge_reference(crosstalk, "v") == bridge_reference(front, "a")
+
+
+def trim_pins(deck, prefix):
+    line = next(line for line in deck.splitlines() if line.startswith(f"X{prefix}dac "))
+    return line.split()[1:-7]
+
+
+def test_linear_deck_sweeps_both_inputs_and_writes_what_is_measured():
+    print("one receiver swept to -110 and +110 mV, with the mid trim code and the comparator as load")
+    deck = decks.preamp_linear_deck(PATHS, "linear.txt")
+    lines = deck.splitlines()
+    assert "dc Vlin -0.11 0.11 0.22" in lines
+    assert "let vin = v(lin_inp) - v(lin_inn)" in lines and "let vout = v(lin_op) - v(lin_on)" in lines
+    assert "wrdata linear.txt vin vout" in lines
+    assert any(line.startswith("Xlinhy lin_op lin_on ") for line in lines)
+    assert trim_pins(deck, "lin") == trim_pins(decks.preamp_ac_deck(PATHS, "ac.txt"), "pa")
+
+
+def front_found(**changes):
+    found = {"label": "corner", "vdd": 0.7, "preamp": {"gain": 3.0}, "front_table": reversal_table(),
+             "crosstalk_table": neighbour_table(),
+             "linear_table": measure.read_table(ROOT / "tests" / "cases" / "measure" / "preamp_linear.txt")}
+    found.update(changes)
+    return found
+
+
+def test_front_figures_of_known_runs():
+    figures, problems = bench.front_figures(front_found())
+    assert problems == []
+    assert set(figures) == FRONT_FIGURES
+    assert figures["ring_share_input"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["pulse_asymmetry_pct"] == pytest.approx(20.0, abs=0.01)
+    assert figures["neighbour_share_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["bridge_overshoot_pct"] == pytest.approx(expected_overshoot_pct(0.30), abs=0.05)
+    assert figures["preamp_gain_110mv"] == pytest.approx(2.42363, abs=1e-4)
+    assert figures["preamp_linearity"] == pytest.approx(0.80788, abs=1e-4)
+
+
+@pytest.mark.parametrize("broken, lost", [
+    ({"crosstalk_table": {}}, {"neighbour_share_pct"}),
+    ({"front_table": {key: value for key, value in reversal_table().items() if key != "v(a_rxn)"}},
+     {"ring_share_input", "pulse_asymmetry_pct", "neighbour_share_pct"}),
+    ({"front_table": {key: value for key, value in reversal_table().items() if key != "i(vansense)"}},
+     {"bridge_overshoot_pct"}),
+    ({"linear_table": {"vin": np.array([-0.11, 0.11])}}, {"preamp_gain_110mv", "preamp_linearity"}),
+])
+def test_front_figure_that_cannot_be_measured_is_left_out_with_its_reason(broken, lost):
+    print(f"lost: {sorted(lost)}")
+    figures, problems = bench.front_figures(front_found(**broken))
+    assert set(figures) == FRONT_FIGURES - lost
+    assert problems and all(any(name in problem for problem in problems) for name in lost)
+
+
+def fake_model_bench(monkeypatch, unmeasured):
+    result = {"ring_share": 0.07, "ring_share_input": 0.05, "models": {}, "unmeasured": unmeasured}
+    monkeypatch.setattr(readpath.bl, "setup", lambda stage: {"header": "h", "netlist": "n", "workdir": "w",
+                                                             "corner": "tt"})
+    monkeypatch.setattr(readpath.model_bench, "model_stage", lambda *args, **kwargs: ("w", result, None, None, {}))
+
+
+@pytest.mark.parametrize("trains", [True, False])
+def test_model_bench_fails_after_its_figures_when_one_is_not_measured(monkeypatch, capsys, trains):
+    print(f"training {'passes' if trains else 'fails'}; the figures come first, then the error")
+    fake_model_bench(monkeypatch, ["neighbour_share_pct: crosstalk: no column v(x_rxp)"])
+
+    def train(*state):
+        if not trains:
+            raise bench.TrainingFailed("no wake")
+        return {"codes": {"hys": 1}, "wake_clocks": 20.0}
+
+    monkeypatch.setattr(readpath.model_bench, "train_stage", train)
+    assert readpath.main(["readpath.py"]) == 1
+    out = capsys.readouterr()
+    assert "ring_share = 0.07" in out.out and f"trained = {int(trains)}" in out.out
+    assert "error: not measured: neighbour_share_pct: crosstalk: no column v(x_rxp)" in out.err
+
+
+def test_model_bench_passes_with_every_figure_measured(monkeypatch, capsys):
+    fake_model_bench(monkeypatch, [])
+    monkeypatch.setattr(readpath.model_bench, "train_stage",
+                        lambda *state: {"codes": {"hys": 1}, "wake_clocks": 20.0})
+    assert readpath.main(["readpath.py"]) == 0
+    assert "not measured" not in capsys.readouterr().err
