@@ -80,14 +80,13 @@ meas tran pr10 when v(p)=$&lo rise=1 from=1.8n
 meas tran pr90 when v(p)=$&hi rise=1 from=1.8n
 meas tran nf90 when v(n)=$&hi fall=1 from=1.8n
 meas tran nf10 when v(n)=$&lo fall=1 from=1.8n
-let midlevel = 0.5*supply
-meas tran pmid when v(p)=$&midlevel rise=1 from=1.8n
-meas tran nmid when v(n)=$&midlevel fall=1 from=1.8n
+meas tran xgate when v(p)=v(n) cross=1 from=1.8n
+meas tran vgate find v(p) at=xgate
 let gate_edge = (pr90 - pr10)*1e12
 if (nf10 - nf90)*1e12 gt gate_edge
   let gate_edge = (nf10 - nf90)*1e12
 end
-let gate_mismatch = abs(pmid - nmid)*1e12
+let gate_cross = vgate*1000
 
 * largest slope of the coil current over the pattern
 let slope = abs(deriv(icoil))*1e-12
@@ -116,7 +115,7 @@ echo "i_neg_ma = $&ineg"
 echo "t_rev_ps = $&trev"
 echo "didt_max_ma_per_ps = $&slope_max"
 echo "gate_edge_ps = $&gate_edge"
-echo "gate_cross_mismatch_ps = $&gate_mismatch"
+echo "gate_cross_mv = $&gate_cross"
 echo "supply_ma = $&ihb_ma"
 echo "e_bit_pj = $&ebit_hb"
 echo "predrv_supply_ua = $&ipre_ua"

@@ -58,18 +58,26 @@ if n_fall gt edge
   let edge = n_fall
 end
 
-* p and n crossing at half supply, and delay from d
+* crossing of p and n, and the lead of the rising drive at half supply
 meas tran d_a when v(d)=$&half rise=1 from=0.95n
 meas tran p_a when v(p)=$&half rise=1 from=0.95n
 meas tran n_a when v(n)=$&half fall=1 from=0.95n
 meas tran d_b when v(d)=$&half fall=1 from=1.575n
 meas tran p_b when v(p)=$&half fall=1 from=1.575n
 meas tran n_b when v(n)=$&half rise=1 from=1.575n
-let mismatch_a = abs(p_a - n_a)*1e12
-let mismatch_b = abs(p_b - n_b)*1e12
-let mismatch = mismatch_a
-if mismatch_b gt mismatch_a
-  let mismatch = mismatch_b
+meas tran x_a when v(p)=v(n) cross=1 from=0.95n
+meas tran x_b when v(p)=v(n) cross=1 from=1.575n
+meas tran v_a find v(p) at=x_a
+meas tran v_b find v(p) at=x_b
+let cross_low = v_a*1000
+if v_b lt v_a
+  let cross_low = v_b*1000
+end
+let lead_a = (n_a - p_a)*1e12
+let lead_b = (p_b - n_b)*1e12
+let lead = lead_a
+if lead_b lt lead_a
+  let lead = lead_b
 end
 let delay = (p_a - d_a)*1e12
 if (p_b - d_b)*1e12 gt delay
@@ -94,7 +102,8 @@ echo "p_fall_ps = $&p_fall"
 echo "n_rise_ps = $&n_rise"
 echo "n_fall_ps = $&n_fall"
 echo "edge_max_ps = $&edge"
-echo "cross_mismatch_ps = $&mismatch"
+echo "cross_low_mv = $&cross_low"
+echo "rise_lead_ps = $&lead"
 echo "d_to_p_ps = $&delay"
 echo "e_edge_fj = $&e_edge"
 echo "e_bit_fj = $&e_bit"
