@@ -64,9 +64,9 @@ Lcoil_n coil_n inn 0.25n
 Xpre inp inn en iref_pre itrimp itrimn outp outn vdd_pre 0 rx_preamp
 Xdac enn5 enn4 enn3 enn2 enn1 enn0 enp5 enp4 enp3 enp2 enp1 enp0 enx en iref_dac itrimp itrimn vdd_dac 0 rx_trimdac
 
-* Load the outputs with the rx_hyst input (0.45 fF a side at tt) plus wire
-Cload_p outp 0 {0.45f + 0.15f*wire_scale*front_wire_scale}
-Cload_n outn 0 {0.45f + 0.15f*wire_scale*front_wire_scale}
+* Load the outputs with an rx_hyst input pair of up to 24 fins a side (1.4 fF at tt with its Miller share) plus wire
+Cload_p outp 0 {1.4f + 0.15f*wire_scale*front_wire_scale}
+Cload_n outn 0 {1.4f + 0.15f*wire_scale*front_wire_scale}
 Cwire_tp itrimp 0 {0.15f*wire_scale*front_wire_scale}
 Cwire_tn itrimn 0 {0.15f*wire_scale*front_wire_scale}
 Cwire_enn5 enn5 0 {0.15f*wire_scale}
@@ -96,6 +96,7 @@ let cm_out = 1000*(v(outp) + v(outn))/2
 let ipre_on = -1e6*i(vdd_pre)
 let idac_on = -1e6*i(vdd_dac)
 let vcm_in = 1000*(v(inp) + v(inn))/2
+let headroom = 1000*(v(xpre.tail) - @n.xpre.ntail[vdssat])
 
 * Measure the differential gain and bandwidth
 echo "preamp: ac response"
@@ -105,6 +106,15 @@ meas ac gain_lf find gdiff at=1e8
 let g3 = gain_lf/sqrt(2)
 meas ac f3db when gdiff=g3 fall=1
 let bw = f3db/1e9
+
+* Measure the gain at 110 mV of input in both signs against the small-signal gain
+echo "preamp: dc transfer to 110 mV"
+dc vsig -0.11 0.11 0.11
+let vin_d = v(inp) - v(inn)
+let vout_d = v(outp) - v(outn)
+let gain_pos = vout_d[2]/vin_d[2]
+let gain_neg = vout_d[0]/vin_d[0]
+let gain_110 = min(gain_pos, gain_neg)
 
 * Take en low and measure the idle currents
 echo "preamp: operating point, en low"
@@ -122,11 +132,17 @@ let bw = ac1.bw
 let cm_out = op1.cm_out
 let vcm_in = op1.vcm_in
 let ipre_on = op1.ipre_on
+let headroom = op1.headroom
+let gain_110 = dc1.gain_110
+let linearity = gain_110/gain
 let idac_on = op1.idac_on
 echo "gain = $&gain"
 echo "bw_ghz = $&bw"
 echo "out_cm_mv = $&cm_out"
 echo "in_cm_mv = $&vcm_in"
+echo "tail_headroom_mv = $&headroom"
+echo "gain_110mv = $&gain_110"
+echo "gain_110mv_share = $&linearity"
 echo "itail_ua = $&itail"
 echo "ipre_ua = $&ipre_on"
 echo "idac_ua = $&idac_on"

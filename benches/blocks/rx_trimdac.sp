@@ -64,9 +64,9 @@ Lcoil_n coil_n inn 0.25n
 Xpre inp inn en iref_pre itrimp itrimn outp outn vdd_pre 0 rx_preamp
 Xdac enn5 enn4 enn3 enn2 enn1 enn0 enp5 enp4 enp3 enp2 enp1 enp0 enx en iref_dac itrimp itrimn vdd_dac 0 rx_trimdac
 
-* Load the outputs with the rx_hyst input (0.45 fF a side at tt) plus wire
-Cload_p outp 0 {0.45f + 0.15f*wire_scale*front_wire_scale}
-Cload_n outn 0 {0.45f + 0.15f*wire_scale*front_wire_scale}
+* Load the outputs with an rx_hyst input pair of up to 24 fins a side (1.4 fF at tt with its Miller share) plus wire
+Cload_p outp 0 {1.4f + 0.15f*wire_scale*front_wire_scale}
+Cload_n outn 0 {1.4f + 0.15f*wire_scale*front_wire_scale}
 Cwire_tp itrimp 0 {0.15f*wire_scale*front_wire_scale}
 Cwire_tn itrimn 0 {0.15f*wire_scale*front_wire_scale}
 Cwire_enn5 enn5 0 {0.15f*wire_scale}
