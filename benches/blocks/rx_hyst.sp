@@ -27,10 +27,10 @@ Rref_dac vdd_bias iref_dac 100k
 Iref_hys vdd_bias iref_hys dc 20u
 Rref_hys vdd_bias iref_hys 100k
 
-* Drive enable and hysteresis code 01 through inverting drivers
+* Drive enable and hysteresis code 00 through inverting drivers
 Ven en_in 0 pwl(0 0 {ten} 0 {ten+10p} {vdd})
 Vhys1 hys1_in 0 dc {vdd}
-Vhys0 hys0_in 0 dc 0
+Vhys0 hys0_in 0 dc {vdd}
 Xen en_in en vdd_drv 0 drv
 Xhys1 hys1_in hys1 vdd_drv 0 drv
 Xhys0 hys0_in hys0 vdd_drv 0 drv
@@ -101,14 +101,15 @@ Xenp0 enp0_in enp0 vdd_drv 0 drv
 Xenx enx_in enx vdd_drv 0 drv
 
 * Set q low with a -60 mV pulse at 0.3 ns. In stage 2, from 1 ns, send alternating
-* pulses of 30 ps FWHM every 3 UI, eight of 60 mV and eight of 115 mV, each followed
-* 150 ps later by a 7 mV crosstalk excursion back toward the old level.
+* pulses of 30 ps FWHM every 3 UI, eight of 120 mV and eight of 250 mV, each followed
+* 150 ps later by an excursion of 9% of the pulse back toward the old level (ring and neighbour).
 Vin sig_p sig_mid pwl(0 0 0.3n 0 0.4n -0.06 0.5n -0.06 0.6n 0)
 Bpulse sig_mid sig_n V = {pul*((time < 1n) || (time >= 7n) ? 0 :
 + (1 - 2*(floor((time-1n)/375p) - 2*floor((time-1n)/750p)))
-+ * ((floor((time-1n)/375p) < 8 ? 0.06 : 0.115)
++ * ((floor((time-1n)/375p) < 8 ? 0.12 : 0.25)
 + * exp(-pow((time - 1n - 375p*floor((time-1n)/375p) - 187.5p)/18p, 2))
-+ - 0.007*exp(-pow((time - 1n - 375p*floor((time-1n)/375p) - 337.5p)/18p, 2))))}
++ - 0.09*(floor((time-1n)/375p) < 8 ? 0.12 : 0.25)
++ * exp(-pow((time - 1n - 375p*floor((time-1n)/375p) - 337.5p)/18p, 2))))}
 
 * Drive the input through a receive coil stand-in, 30 Ohm and 0.5 nH
 Rcoil_p sig_p coil_p 15
@@ -325,13 +326,13 @@ foreach stage 1 2
     end
     let false_flips = ntrain - matched
 
-    let d60 = delay[0,7]
-    let d115 = delay[8,15]
-    let d60_rise = (delay[0] + delay[2] + delay[4] + delay[6])/4
-    let d60_fall = (delay[1] + delay[3] + delay[5] + delay[7])/4
-    let d115_rise = (delay[8] + delay[10] + delay[12] + delay[14])/4
-    let d115_fall = (delay[9] + delay[11] + delay[13] + delay[15])/4
-    let spread = max(vecmax(d60), vecmax(d115)) - min(vecmin(d60), vecmin(d115))
+    let dsmall = delay[0,7]
+    let dlarge = delay[8,15]
+    let dsmall_rise = (delay[0] + delay[2] + delay[4] + delay[6])/4
+    let dsmall_fall = (delay[1] + delay[3] + delay[5] + delay[7])/4
+    let dlarge_rise = (delay[8] + delay[10] + delay[12] + delay[14])/4
+    let dlarge_fall = (delay[9] + delay[11] + delay[13] + delay[15])/4
+    let spread = max(vecmax(dsmall), vecmax(dlarge)) - min(vecmin(dsmall), vecmin(dlarge))
     if missed > 0
       let spread = 999
     end
@@ -355,15 +356,15 @@ foreach stage 1 2
   end
 end
 
-* Report hysteresis, residual offset and margins (7 mV crosstalk, 60 mV smallest pulse)
+* Report hysteresis, residual offset and margins (22.5 mV largest excursion, 120 mV smallest pulse)
 let hys = ($trip_up_1 - ($trip_dn_1))/2
 let residual = ($trip_up_2 + ($trip_dn_2))/2
 let hys_mid = ($trip_up_2 - ($trip_dn_2))/2
 let hmin = min($trip_up_2, -($trip_dn_2))
 let hmax = max($trip_up_2, -($trip_dn_2))
-let margin_xtalk = hmin - 7
-let margin_xtalk_limit = hys_mid - 7 - 8
-let margin_pulse = 60 - hmax
+let margin_xtalk = hmin - 22.5
+let margin_xtalk_limit = hys_mid - 22.5 - 8
+let margin_pulse = 120 - hmax
 let i_pre = -1e6*ipre_static
 let i_dac = -1e6*idac_static
 let i_hys = -1e6*ihys_static
@@ -388,10 +389,10 @@ echo "hys_mid_mv = $&hys_mid"
 echo "margin_xtalk_mv = $&margin_xtalk"
 echo "margin_xtalk_8mv_offset_mv = $&margin_xtalk_limit"
 echo "margin_pulse_mv = $&margin_pulse"
-echo "delay_60_rise_ps = $&d60_rise"
-echo "delay_60_fall_ps = $&d60_fall"
-echo "delay_115_rise_ps = $&d115_rise"
-echo "delay_115_fall_ps = $&d115_fall"
+echo "delay_small_rise_ps = $&dsmall_rise"
+echo "delay_small_fall_ps = $&dsmall_fall"
+echo "delay_large_rise_ps = $&dlarge_rise"
+echo "delay_large_fall_ps = $&dlarge_fall"
 echo "delay_spread_ps = $&spread"
 echo "missed = $&missed"
 echo "false_flips = $&false_flips"
