@@ -102,6 +102,34 @@ Mux select late for d0
    With the select taken straight from the clock, the d0 flip-flop output changed as it was
    selected, leaving a 14 mV runt at tt. The select now follows the clock through four inverters.
 
+Both PMOS legs on at each reversal
+   The predriver's gate drives p and n crossed near 0.28 V while the bridge legs switch near 0.5 V,
+   so both PMOS legs conducted at each reversal. A 2.4 to 3 mA common-mode pulse then crossed the
+   coil's plate capacitance, the neighbour's pulse at a quiet receiver reached 5.4 to 5.8% of the own
+   pulse and the falling pulse came out 6 to 17% smaller than the rising one (model bench at tt and
+   ff_cold with junction areas, schematic). A skew made by weakening one predriver device scales
+   with the gate delays, so the crossing that kept the legs apart at ff_cold sat too high at ss_hot
+   and the ss_hot pulse fell from about 100 to 66 mV. An 800 Ohm resistor in the second stage's
+   pull-down gives a delay nearly fixed in ps, so the falling drive lags the rising one by 4.6 to
+   7.1 ps at every corner and the edge at p stays under 15 ps. The two polarities now lie within
+   0.5 to 2.8% and the neighbour's share is 2.2 to 3.1% (model bench at every corner).
+
+Ring of the transmit tank
+   The coil with its feed, plate capacitance and, once junction areas were added, about 150 fF of
+   leg junction on each pin, is a tank with a Q of 3 to 5, and the bridge current overshot its
+   settled value by up to 42% after a reversal at ff_cold. The ring after a pulse at the preamp input
+   was 0.12 of the pulse there. A 100 Ohm and 200 fF network across the coil left 0.05 at ff_cold.
+   The same differential network split into an RC from each pin to ground (28 Ohm and 400 fF) also
+   damps the tank's common mode and leaves a ring of at most 0.032 of the pulse at every corner, at
+   no DC current.
+
+Tail current held at 5.8 mA
+   The damping takes about a fifth of the pulse, which the tail current pays back: 1,000 fins give
+   5.43 to 6.03 mA over the corners. At 6.0 mA the tail sat 32 mV above saturation at ss_hot with the
+   bridge testbench's load and 35 mV below it at the 55 Ohm design limit, so the current stays at
+   5.8 mA. At the channel's own ss_hot loop of 75 Ohm an operating point gives 27 mV of headroom. A
+   feed line in more parallel strips would recover headroom and has not been drawn.
+
 Receiver front end
 ------------------
 
@@ -355,6 +383,36 @@ Crosstalk against the predriver crossing
    a copy of the tree and not adopted, because the comparator change above clears every corner
    without it and the two were not run together.
 
+Preamp bandwidth lost to junctions
+   With drain and source junctions on every device the preamp's bandwidth fell from 58 to 27.7 GHz
+   at tt (model bench, schematic), because its 4.2 kOhm loads now saw the pair's and the trim DAC
+   switches' junctions. The preamp now runs four times the current (about 415 uA) into 760 Ohm, with
+   twenty 4-fin instances a side, and the trim taps sit at 287 Ohm below vdd so that the DAC
+   switches' drains stay out of the output pole. It gives 45 to 48 GHz with the front-end wire load
+   doubled. The trim DAC unit is four times larger to hold the trim step near 2.2 mV.
+
+Trim DAC switches out of saturation
+   Doubling the DAC unit with the old switch widths ran the switches at twice the current density,
+   which pushed the sources out of saturation and shortened bits 3 to 5 by up to 10%. Seeds with
+   trips above code 96 kept a residual of 11.2 mV at ss_hot. With every switch widened to about
+   15 uA a fin the residual fell to 5.4 mV (offset bench at ss_hot, schematic).
+
+Common-mode reference spread the tail headroom
+   The preamp's common-mode reference mirrored the bias through four single instances into a
+   20 kOhm shift, and its mirror errors set the spread of the tail's headroom over the seeds (least
+   -62 mV at ss_hot). The shift now comes straight from the reference current through an 8.75 kOhm
+   resistor into eight one-fin bias instances, which leaves the offsets of the bias device and the
+   pair. The least headroom over the 50 seeds is 60 mV at ss_hot, 77 mV at ss_cold and 98 mV at
+   ff_cold (offset bench, schematic).
+
+Output common mode bounds the linear range
+   With resistive loads the rising output cannot go above vdd, only about 0.16 V above the common
+   mode, and the small-signal gain is the pair's gm/Id times that same drop. Gain 3 at the fixed
+   common mode therefore leaves no room for degeneration, and no current moves the gain at 110 mV
+   off 0.77 to 0.88 of small signal. Source degeneration of 100 and 200 Ohm gave 0.895 and 0.922 at
+   gains of 2.39 and 2.17, and a PMOS bleed of about 55% of the tail gave 0.88 to 0.94 with the
+   output common mode 41 to 44 mV lower and the tail out of saturation.
+
 Receive clocking
 ----------------
 
@@ -407,6 +465,24 @@ Delay bench alone in the fault stage
    minutes. The 22 codes now run in three decks of seven or eight codes side by side, each deck's
    first code stopping at the fixed first stop. At ss_hot the bench took 2 min 9 s of wall time and
    276 CPU s, with the same four figures as the single deck (signoff sim at ss_hot, schematic).
+
+Idle loads heavy with junctions
+   With junction areas on every device the floating plates of an idle load carried the caps' own
+   drain and source junctions in series with the gate, so an idle load showed its tap most of an
+   active one. The range fell to 107 ps at ff_cold and 124 ps at ff_hot, and the code-0 delay rose
+   to 546 ps at ss_hot, past the 600 ps window of the model's delay deck at code 127. A transmission
+   gate between the tap and each load, with the caps' plates on their rails, leaves the tap only the
+   switch junctions: the range is 167 ps at ff_cold, the largest step 2.35 ps at ss_hot, and the
+   code-0 delay 111 to 190 ps shorter (delay bench at every corner, schematic). The select kick that
+   ruled out series switches before is 20 to 35 mV with the 4-fin select driver and moves a unit step
+   by under 1%.
+
+Binary loads that did not add
+   With quarter-size switches the four binary loads on one tap did not add. A small switch behind a
+   fast edge hides part of its cap, and less of it when other loads slow the edge, so the bit-0 step
+   grew by half across the binary codes and the carry from 7 to 8 nearly vanished. Switches of about
+   half the cap or more, on a 9-fin tap driver, make the weights add within 0.05 ps at ff_cold and
+   0.26 ps at ss_hot.
 
 Lane bench
 ----------

@@ -33,10 +33,10 @@ PATH_STROBE_BITS = [1, 0] * 8
 PATH_DATA_BITS = [1, 0] * 3 + [1, 1, 0, 0, 0, 1, 0, 1, 1, 0]
 DESKEW_CODES = (0, 15, 127)
 DELAY_BITS = [1, 0] * 2 + [1, 1, 0, 0, 0, 1, 0]
-APERTURE_OFFSETS_PS = tuple(range(8, 45, 4))
+APERTURE_OFFSETS_PS = tuple(range(8, 77, 4))
 APERTURE_REFERENCES_PS = (-45.0, 85.0)
 APERTURE_BITS = [0] + [1, 1, 0] * 3
-SWEEP_MV = 60.0
+SWEEP_MV = 90.0
 SWEEP_STEP_MV = 1.0
 COIL_OHM = 30.0
 RAMP = 300e-12
@@ -46,7 +46,7 @@ TRIP_HOLD = 150e-12
 # Staircase of each hysteresis code, from zero to well past its trips at every corner (about 10,
 # 15, 39 and 45 mV), so that a comparator whose hysteresis has shrunk is still measured. A trip past
 # its window fails the measurement, because q then never moves.
-TRIP_WINDOWS_MV = {0: (0.0, 30.0), 1: (0.0, 35.0), 2: (0.0, 55.0), 3: (0.0, 60.0)}
+TRIP_WINDOWS_MV = {0: (0.0, 45.0), 1: (0.0, 50.0), 2: (0.0, 75.0), 3: (0.0, 85.0)}
 DC_GAIN_INPUT_V = 2e-3
 
 
@@ -228,8 +228,8 @@ TX_TAIL_UI = 4
 TX_CK0 = UI
 # A 3 ps cap moved every latency by under 0.5 ps against the lane's 2 ps at tt, for a quarter less CPU
 TX_TMAX = "3p"
-# The input pair of rx_preamp, eight 2-fin instances a side
-PREAMP_INPUT_F = 16 * GATE_F_PER_FIN
+# The input pair of rx_preamp, twenty 4-fin instances a side
+PREAMP_INPUT_F = 80 * GATE_F_PER_FIN
 
 
 def transmit_deck(paths, vdd, out_file):
