@@ -111,6 +111,14 @@ LOOP_GAINS = (0.0, 1e3, 1e4, 1e5, 1e6, 1e9)
 # An input this far from zero marks a point where the run has strayed from the circuit's solution
 INPUT_LIMIT = 1.0
 
+# Starts of a fold deck, tried in turn while its dc sweep fails to converge or strays at a held end:
+# at the held end, then from the middle with the loop open, moving out in 50 mV steps, then in 20 mV
+# steps with the loop closed in half decades. Started at the held end, the first operating point of
+# seed 11 at ff_cold failed, and closing the loop sent the input of seed 12 at ss_hot 6 V astray, where
+# it stayed until the sweep stopped. Both converged from the middle to the same folds in either steps.
+FOLD_TRIES = ((None, LOOP_GAINS), (50e-3, LOOP_GAINS),
+              (20e-3, (0.0, 1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6, 1e7, 1e8, 1e9)))
+
 # A threshold is measured at the common mode of each trip code, of the kept code and of every code
 # that the search decides within 5 mV of it, unless a fold lies within 4 mV of common mode already.
 # Linear between folds at the trip code and the kept code, a threshold 4 mV from the first is off
@@ -341,6 +349,9 @@ class Receiver:
         self.read = []
         self.fold_states = {(code, side): [] for code in HYS_CODES for side in (-1, 1)}
         self.passes = 0
+
+        # First of FOLD_TRIES for this die's fold decks, moved on once a start fails on it
+        self.fold_start = 0
         text = Path(netlist).read_text()
         nets = {node for _, nodes in om.cell_devices(text, "rx_hyst") for node in nodes}
         if not {"op", "on", "q1", "qb1", "q", "qb"} <= nets:
@@ -400,10 +411,74 @@ def branch_sweep(bench, rx, name, requests, free, careful):
 
     Every request has a branch with the output stages clamped. With free set, each request of the code
     in use has a second branch that reads q, from its held end to FREE_SHORT outside the fold that the
-    nearest earlier branch of its side found. Returns {(code, cm, side, free): (state, input, q)} over
+    nearest earlier branch of its side found. A sweep that fails to converge, or whose input has strayed
+    at the held end of a branch, is run again from each later start of FOLD_TRIES, and the die's later
+    sweeps begin at the start that converged. Returns {(code, cm, side, free): (state, input, q)} over
     the inward points of each branch.
     """
-    program = om.BranchProgram(HYS_CODE, START_CM, BRANCH_ENDS, LOOP_GAINS, CLAMPS)
+    probes = ("v(vstate)", "v(vd)", "v(q)")
+    lost = 0.0
+    for attempt in range(rx.fold_start, len(FOLD_TRIES)):
+        approach, gains = FOLD_TRIES[attempt]
+        deck_name = name if attempt == 0 else f"{name}_retry{attempt}"
+        logfile = bench.workdir / f"{deck_name}.log"
+        program = branch_program(bench, rx, requests, free, careful, approach, gains)
+        d = fold_deck(bench, rx, program, f"{deck_name}.txt", probes)
+        try:
+            (data,), cpu = run_dc(bench, d, deck_name, [(f"{deck_name}.txt", probes, np.arange(1, len(program)))])
+        except bl.StepCollapse as error:
+            cpu, problem = error.cpu, f"did not converge {failure_point(logfile, program)}"
+        else:
+            branches = {branch[:4]: tuple(data[probe][branch[4] - 1:branch[5]] for probe in probes)
+                        for branch in program.branches}
+            problem = held_astray(branches)
+        rx.cpu["comparator"] += cpu
+        lost += cpu
+        if problem is None:
+            if attempt > rx.fold_start:
+                log(f"{rx.label}: {deck_name} converged {start_text(approach, gains)}, {cpu:.1f} CPU s, "
+                    f"{lost:.1f} CPU s with the failed runs, and the die's later fold decks start so")
+                rx.fold_start = attempt
+            return branches
+        if attempt == len(FOLD_TRIES) - 1:
+            raise bl.BenchError(f"ngspice run {deck_name} (see {logfile}): the dc sweep {problem}, the last of "
+                                f"{attempt - rx.fold_start + 1} starts tried ({lost:.1f} CPU s)")
+        log(f"{rx.label}: the dc sweep of {deck_name} {problem}, {cpu:.1f} CPU s lost, "
+            f"so again {start_text(*FOLD_TRIES[attempt + 1])}")
+
+
+def held_astray(branches):
+    """Where a sweep's input has strayed at the held end of a branch, or None."""
+    for (code, cm, side, free), (_, vd, _) in branches.items():
+        if len(vd) and abs(vd[0]) > INPUT_LIMIT:
+            return (f"strayed to an input of {vd[0]:+.2f} V at the held end of the {'free ' if free else ''}"
+                    f"branch of code {code} at {cm:.4f} V, side {side:+d}")
+    return None
+
+
+def start_text(approach, gains):
+    if approach is None:
+        return "from the held end"
+    closing = "" if gains == LOOP_GAINS else f", closing the loop in {len(gains) - 1} steps"
+    return f"from the middle in {approach * 1e3:g} mV steps{closing}"
+
+
+def failure_point(logfile, program):
+    """Where in the program a failed dc sweep stopped, for its message."""
+    try:
+        point = om.failed_point(Path(logfile).read_text(errors="replace"))
+    except OSError:
+        point = None
+    if point is None or not 0 <= round(point) < len(program):
+        return "at a point the log does not name"
+    state, gain, cm = (program.points[round(point)][program.FIELDS.index(field)] for field in ("state", "gain", "cm"))
+    return (f"at point {round(point)} of {len(program) - 1} (state {state * 1e3:+.1f} mV, loop gain {gain:g} V/A, "
+            f"common mode {cm:.4f} V)")
+
+
+def branch_program(bench, rx, requests, free, careful, approach, gains):
+    """Program of forced latch states through the branches of every request, both sides."""
+    program = om.BranchProgram(HYS_CODE, START_CM, BRANCH_ENDS, gains, CLAMPS, approach)
     for side in (-1, 1):
         if side > 0:
             program.cross(CROSS_STEP)
@@ -424,6 +499,11 @@ def branch_sweep(bench, rx, name, requests, free, careful):
                 estimate = fold_estimate(bench, rx, code, side, cm)[0]
                 program.branch(code, cm, FREE_STEPS[careful], RETURN_STEP, CM_STEP, True, estimate + FREE_SHORT,
                                RETRACE)
+    return program
+
+
+def fold_deck(bench, rx, program, out_file, probes):
+    """Comparator alone swept through program."""
     d = header(f"Gurd offset comparator folds, {rx.label}", rx.netlist, bench.paths)
     d += "Vrx vdd_rx 0 dc {vdd}\nVx x 0 dc 0\n"
     for field, node in (("state", "vstate"), ("gain", "vgain"), ("cm", "vcm"), ("clamp", "vclamp")):
@@ -441,12 +521,7 @@ def branch_sweep(bench, rx, name, requests, free, careful):
     d += comparator("cinp", "cinn", "hys1 hys0")
 
     # Start on the second of the first two equal points
-    probes = ("v(vstate)", "v(vd)", "v(q)")
-    d += dc_control([(1, len(program) - 1, f"{name}.txt", probes)])
-    (data,), cpu = run_dc(bench, d, name, [(f"{name}.txt", probes, np.arange(1, len(program)))])
-    rx.cpu["comparator"] += cpu
-    return {branch[:4]: tuple(data[probe][branch[4] - 1:branch[5]] for probe in probes)
-            for branch in program.branches}
+    return d + dc_control([(1, len(program) - 1, out_file, probes)])
 
 
 def branch_reach(code, estimate, own, careful):

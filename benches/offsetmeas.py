@@ -218,6 +218,17 @@ def seed_generator(base, index):
 
 # Sweep outputs
 
+def failed_point(log_text, source="vx"):
+    """Sweep value at which an ngspice dc sweep stopped, from its log, or None when the log names none."""
+    found = re.findall(rf"doAnalyses:\s*DC:.*?\b{re.escape(source)}\s*=\s*([-+0-9.eE]+)", log_text, re.IGNORECASE)
+    if not found:
+        return None
+    try:
+        return float(found[-1].rstrip("."))
+    except ValueError:
+        return None
+
+
 def read_sweep(path, names, expected, tolerance=1e-6):
     """Columns of a dc sweep written by wrdata (wr_singlescale, wr_vecnames).
 
@@ -351,20 +362,27 @@ class BranchProgram:
     crosses the middle with the loop open and the output stages clamped, and
     the clamps move to the other side's rails, rail 1 on the side that holds
     q low and 0 on the other. The first two points are equal, so that the
-    operating point sits on a flat part of ngspice's smoothed tables. Branches
-    are (code, cm, side, free, first, last) with the indices of their inward
-    points.
+    operating point sits on a flat part of ngspice's smoothed tables. With
+    approach set the sweep starts instead with the state at the middle and
+    moves it out to the held end in steps of approach before the loop closes.
+    Branches are (code, cm, side, free, first, last) with the indices of their
+    inward points.
     """
 
     FIELDS = ("state", "gain", "cm", "hys1", "hys0", "clamp", "rail")
 
-    def __init__(self, code, cm, ends, gains, clamps):
+    def __init__(self, code, cm, ends, gains, clamps, approach=None):
         self.side, self.ends, self.gains, self.clamps = -1, ends, gains, clamps
         self.points = []
         self.branches = []
-        start = (-self.end(code)[0], gains[0], cm, (code >> 1) & 1, code & 1, clamps[-1], 1)
+        held = self.end(code)[0]
+        if approach is not None and not 0 < approach <= held:
+            raise MeasureError(f"an approach step of {approach:g} lies outside zero to the held end {held:g}")
+        start = (0.0 if approach else -held, gains[0], cm, (code >> 1) & 1, code & 1, clamps[-1], 1)
         self.add(*start)
         self.add(*start)
+        if approach:
+            self.move("state", -held, approach)
         self.ladder("gain", gains)
 
     def end(self, code):

@@ -1,6 +1,11 @@
 """Offset trim measurement tests."""
 
+import json
+import os
+import stat
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -965,6 +970,149 @@ def test_branch_reach():
     print("code 3 keeps 50 mV from the middle")
     assert offset.branch_reach(3, 0.13, True, False) == (pytest.approx(0.13 - span[True]), 0.0)
     assert offset.branch_reach(3, 0.085, True, False) == (None, past)
+
+
+def test_branch_program_starts_from_the_middle():
+    ends = {3: (0.30, 0.05)}
+    gains, clamps = (0.0, 1e3, 1e9), (0.0, 1e-4, 1e-2)
+    plain = om.BranchProgram(3, 0.45, ends, gains, clamps)
+    program = om.BranchProgram(3, 0.45, ends, gains, clamps, approach=0.05)
+    print("twice at the middle with the loop open, out to the held end in 50 mV steps, then the loop closes")
+    state, gain = program.column("state"), program.column("gain")
+    assert state[:2] == [0.0, 0.0] and program.points[0] == program.points[1]
+    assert state[:8] == pytest.approx([0.0, 0.0, -0.05, -0.10, -0.15, -0.20, -0.25, -0.30])
+    assert set(gain[:8]) == {0.0} and gain[8:10] == [1e3, 1e9]
+    assert set(program.column("clamp")[:10]) == {1e-2}
+    print("past the approach, the points are those of the plain program")
+    assert program.points[7:] == plain.points[1:]
+    program.branch(3, 0.50, ((0.0, 0.01),), 0.06, 0.03)
+    plain.branch(3, 0.50, ((0.0, 0.01),), 0.06, 0.03)
+    first, last = program.branches[0][4:]
+    assert program.points[first:last + 1] == plain.points[first - 6:last - 5]
+    with pytest.raises(MeasureError, match="approach"):
+        om.BranchProgram(3, 0.45, ends, gains, clamps, approach=0.4)
+    with pytest.raises(MeasureError, match="approach"):
+        om.BranchProgram(3, 0.45, ends, gains, clamps, approach=-0.05)
+
+
+def test_failed_point_of_a_dc_sweep():
+    print("the point where the fold sweep stopped, from its log")
+    assert om.failed_point((CASES / "offset_folds_failed.log").read_text()) == 150
+    assert om.failed_point("doAnalyses: DC:  Timestep too small;  vx = 1: cause unrecorded.") == 1
+    assert om.failed_point("doAnalyses: DC:  Timestep too small;  vin = 0.25: cause unrecorded.", "vin") == 0.25
+    print("a log that names no point, or another source")
+    assert om.failed_point("doAnalyses: TRAN:  Timestep too small; time = 3.27e-09") is None
+    assert om.failed_point("doAnalyses: DC:  Timestep too small;  vin = 2: cause unrecorded.") is None
+
+
+# Fold deck retries
+
+FAKE_NGSPICE = """#!{python}
+import json
+import pathlib
+import re
+import sys
+
+# Fail or stray as planned for this run, else write the forced states of the deck's program
+plan = json.loads(pathlib.Path("fake.json").read_text())
+plan["runs"] += 1
+pathlib.Path("fake.json").write_text(json.dumps(plan))
+outcome = plan["outcomes"][plan["runs"] - 1] if plan["runs"] <= len(plan["outcomes"]) else "converge"
+if outcome == "fail":
+    sys.stdout.write(pathlib.Path(plan["log"]).read_text())
+    sys.exit(0)
+deck = pathlib.Path(sys.argv[-1]).read_text()
+first, last = (int(value) for value in re.search(r"dc Vx (\\d+) (\\d+) 1", deck).groups())
+out_file = re.search(r"wrdata (\\S+)", deck).group(1)
+table = deck.split("Evstate", 1)[1].split("Evgain", 1)[0]
+states = [float(value) for value in re.findall(r"\\+ \\(\\d+, ([^)]*)\\)", table)]
+vd = 6.0 if outcome == "stray" else -0.01 * plan["runs"]
+rows = ["v-sweep v(vstate) v(vd) v(q)"]
+rows += [f"{{point}} {{states[point]:.9e}} {{vd}} 0" for point in range(first, last + 1)]
+pathlib.Path(out_file).write_text("\\n".join(rows) + "\\n")
+print("offset sweep complete")
+"""
+
+
+@pytest.fixture
+def folds(tmp_path, monkeypatch):
+    """A fake ngspice whose fold decks fail, stray or converge as planned, and a die to sweep."""
+    import offset
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    workdir = tmp_path / "run"
+    workdir.mkdir()
+    bench = SimpleNamespace(workdir=workdir, vdd=0.7, paths={"header": "header.spice"}, nominal=None)
+    rx = SimpleNamespace(label="seed12", netlist="seed12_netlist.sp", cpu={"comparator": 0.0}, fold_start=0,
+                         fold_states={(code, side): [] for code in offset.HYS_CODES for side in (-1, 1)})
+
+    def sweep(*outcomes):
+        (workdir / "fake.json").write_text(json.dumps({"outcomes": outcomes, "runs": 0,
+                                                       "log": str(CASES / "offset_folds_failed.log")}))
+        return offset.branch_sweep(bench, rx, "seed12_folds1_0", [(3, 0.48)], False, True)
+    sweep.workdir, sweep.rx = workdir, rx
+    sweep.runs = lambda: json.loads((workdir / "fake.json").read_text())["runs"]
+    return sweep
+
+
+def test_fold_deck_that_converges_runs_once(folds):
+    branches = folds()
+    assert sorted(branches) == [(3, 0.48, -1, False), (3, 0.48, 1, False)]
+    assert folds.runs() == 1 and not list(folds.workdir.glob("*retry*"))
+    state, vd, _ = branches[(3, 0.48, -1, False)]
+    assert state[0] == pytest.approx(-0.30) and set(vd) == {-0.01}
+
+
+def test_fold_deck_that_fails_once_is_read_from_its_retry(folds, capsys):
+    import offset
+    print("the first run stops at point 150, the retry starts from the middle and converges")
+    branches = folds("fail")
+    logged = capsys.readouterr().err
+    print(logged)
+    assert "did not converge at point 150" in logged and "CPU s lost" in logged
+    assert "seed12_folds1_0_retry1 converged from the middle in 50 mV steps" in logged
+    assert (folds.workdir / "seed12_folds1_0.log").is_file()
+    deck = (folds.workdir / "seed12_folds1_0_retry1.sp").read_text()
+    assert "+ (0, 0)\n+ (1, 0)\n+ (2, -0.05)\n" in deck
+    print("every branch is read from the second run, at its own states")
+    for side in (-1, 1):
+        state, vd, _ = branches[(3, 0.48, side, False)]
+        assert set(vd) == {-0.02}
+        assert state[0] == pytest.approx(side * offset.BRANCH_ENDS[3][0])
+        assert state[-1] == pytest.approx(-side * offset.PAST_MIDDLE)
+    assert folds.rx.cpu["comparator"] > 0
+    print("the die's next fold deck starts from the middle at once")
+    branches = folds()
+    assert folds.runs() == 1 and set(branches[(3, 0.48, -1, False)][1]) == {-0.01}
+    assert "+ (0, 0)\n+ (1, 0)\n+ (2, -0.05)\n" in (folds.workdir / "seed12_folds1_0_retry1.sp").read_text()
+
+
+def test_fold_deck_astray_at_a_held_end_is_run_again(folds, capsys):
+    print("a run that converges with its input volts off at the held end counts as failed")
+    branches = folds("stray", "fail")
+    logged = capsys.readouterr().err
+    print(logged)
+    assert "strayed to an input of +6.00 V at the held end" in logged
+    assert "seed12_folds1_0_retry2 converged from the middle in 20 mV steps" in logged
+    assert folds.runs() == 3 and set(branches[(3, 0.48, 1, False)][1]) == {-0.03}
+
+
+def test_fold_deck_that_fails_every_start_raises(folds):
+    import offset
+    tries = len(offset.FOLD_TRIES)
+    with pytest.raises(benchlib.BenchError, match=f"seed12_folds1_0_retry{tries - 1} .*did not converge at "
+                                                  f"point 150 .*the last of {tries} starts tried"):
+        folds(*["fail"] * tries)
+    print("each start ran once and left its log")
+    assert folds.runs() == tries
+    assert len(list(folds.workdir.glob("seed12_folds1_0*.log"))) == tries
+    print("a last start that strays fails too")
+    with pytest.raises(benchlib.BenchError, match="strayed"):
+        folds(*["fail"] * (tries - 1), "stray")
 
 
 def test_needed_common_modes():
