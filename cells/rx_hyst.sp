@@ -19,24 +19,24 @@ Ntail_off tailg enb vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134
 * tail enters as an input offset of that current over the pair's transconductance.
 Nin_p on inp sa vss nmos_slvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n m=8 $ 16 fins at 10 uA a fin, low vt so sa stays high enough for the tail to hold its current at ss
 Nin_n op inn sb vss nmos_slvt l=20n nfin=2 asej=2.16f adej=2.16f psej=188n pdej=188n m=8 $ matches Nin_p
-Rdegen sa sb 4.6k $ sets the window at the input from the latch current, code 3 about 49 mV at tt and 59 mV at ff_cold
-Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=60 $ 155 uA in sixty parts, at least 1.5 times the latch at code 3 at every corner
+Rdegen sa sb 2k $ low for a fast flip, about half again the current per mV past the trip for a third less window
+Ntail_a sa tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=60 $ 155 uA in sixty parts, 1.7 times the latch at code 3 at every corner
 Ntail_b sb tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=60 $ matches Ntail_a
 
 * cross-coupled pair, its tail current sets the hysteresis
 * The held-low node carries the latch current and half the pair's, so the loads are 1.25 kOhm to keep
-* it near 0.28 V at code 3. The latch is then weaker when hot, and the windows at ss_hot are about
+* it near 0.26 V at code 3. The latch is then weaker when hot, and the windows at ss_hot are about
 * half those at tt.
-Nx_p op on sx vss nmos_slvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=32 $ 2.8 uA a fin at balance at code 3, high gm/Id, low vt for tail headroom
+Nx_p op on sx vss nmos_slvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=32 $ 3 uA a fin at balance at code 3, high gm/Id, low vt for tail headroom
 Nx_n on op sx vss nmos_slvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=32 $ matches Nx_p
-Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=44 $ 128 uA always on in 44 parts, about 21 mV at the preamp input
-Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=4 $ adds 11 uA in four parts, about 5 mV
-Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 asej=4.32f adej=4.32f psej=296n pdej=296n $ switch, small drop at 11 uA
-Nhys_1 sx1 tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=17 $ adds 44 uA in seventeen parts, about 21 mV
-Nhys_1sw sx hys1 sx1 vss nmos_slvt l=20n nfin=10 asej=10.8f adej=10.8f psej=620n pdej=620n $ switch, small drop at 44 uA
+Nhys_base sx tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=48 $ 132 uA always on in 48 parts, code 0 about 16 mV at the preamp input at tt
+Nhys_0 sx0 tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=5 $ adds 14 uA in five parts, about 4 mV
+Nhys_0sw sx hys0 sx0 vss nmos_slvt l=20n nfin=4 asej=4.32f adej=4.32f psej=296n pdej=296n $ switch, small drop at 14 uA
+Nhys_1 sx1 tailg vss vss nmos_lvt l=20n nfin=1 asej=1.08f adej=1.08f psej=134n pdej=134n m=17 $ adds 47 uA in seventeen parts, about 14 mV at tt and 11 mV at ss_hot
+Nhys_1sw sx hys1 sx1 vss nmos_slvt l=20n nfin=10 asej=10.8f adej=10.8f psej=620n pdej=620n $ switch, small drop at 47 uA
 
 * loads
-Rload_p vdd op 1.25k $ 0.15 to 0.23 V of latched swing over the codes, about 7 ps with the node's 6 fF
+Rload_p vdd op 1.25k $ 0.17 to 0.24 V of latched swing over the codes, about 7 ps with the node's 6 fF
 Rload_n vdd on 1.25k $ matches Rload_p
 
 * second CML stage with a wide swing, then inverters

@@ -383,6 +383,35 @@ Crosstalk against the predriver crossing
    a copy of the tree and not adopted, because the comparator change above clears every corner
    without it and the two were not run together.
 
+Comparator latch held more than its input could steer
+   Codes 2 and 3 held 87 and 95 uA in the latch against the 78 uA the input pair could steer, so a
+   12 ps pulse barely moved it. Doubling both currents at half the load (1.75 kOhm) put the held-low
+   node near 0.2 V at ss and the second stage lost its levels. The loads are now 1.25 kOhm and the
+   input tails 155 uA a side in one-fin instances, 1.6 to 1.8 times the latch at code 3 at every
+   corner. With 8 dense input fins a side the tails' drains sat so low at ss that the tails lost 20 to
+   30% of their current and the ratio fell to 1.08 at ss_hot, so the input pair is 16 slvt fins a
+   side.
+
+Split-tail mismatch set the offset
+   A current mismatch between the two halves of the split input tail reaches the input as that
+   current over the pair's transconductance. At 1.7 times the latch the ff_cold residual rose to
+   -18 mV with three seeds unmeasured. One-fin tail instances halved it, and one-fin instances of the
+   cross pair took it to -8.7 mV (offset bench at ff_cold, schematic). With the degeneration at
+   2 kOhm and the new preamp the worst residual is 2.5 to 3.0 mV at every corner.
+
+Dynamic trip far above the dc trip
+   A pulse must carry the latch past balance, not only to its dc fold. With 4.6 kOhm between the
+   split tails a pulse past the trip steers only its excess over the degeneration into the latch
+   nodes, so at ss_hot the latch reached balance about 80 ps after the edge and the 8 mV opposing
+   offset pulled it back. The dynamic trip sat 28 to 60 mV above the dc trip, and the model's eye at
+   1e-12 was met at ff_cold only. At 2 kOhm it is met at tt, ff_cold and ff_hot, but lowering the
+   degeneration scales the dc and dynamic trips down together, and the excess at ss_hot fell only
+   from 59 to 49 mV. A wider cross pair, PMOS sources beside the loads, half loads at twice the
+   current and a gain stage ahead of the latch (which halved the excess at ss_cold but left the
+   windows under 21 mV at the slow corners and the steering at 1.3 times the latch) did not open
+   ss_hot. The latch's loop gain is capped by its headroom, about 2 at ss_hot, because the swing and
+   the pair's current share the 0.4 V above the held-low node.
+
 Preamp bandwidth lost to junctions
    With drain and source junctions on every device the preamp's bandwidth fell from 58 to 27.7 GHz
    at tt (model bench, schematic), because its 4.2 kOhm loads now saw the pair's and the trim DAC

@@ -6,7 +6,7 @@ bit, with no bumps or through-silicon vias in the signal path. It is designed on
 FinFET kit at 0.7 V. Circuits are hand-written ngspice subcircuits, and the channel is computed from
 drawn coil geometry.
 
-Each transmitter reverses a regulated 5 mA through its coil with an H-bridge at every data edge, so
+Each transmitter reverses a regulated 5.8 mA through its coil with an H-bridge at every data edge, so
 the receive coil sees a short pulse of M dI/dt whose sign is the new bit. A preamp and a comparator
 with hysteresis restore NRZ from the pulses. The strobe is a ninth lane carrying 1010 through the same
 serializer, driver, coil and receiver. On the host it is gated, delayed by about half a UI and fans out
@@ -36,7 +36,7 @@ memory die                                              host die
 | tx_div2 | `cells/tx_div2.sp` | 4 GHz to 2 GHz for the 4:2 stage, shared by nine lanes |
 | tx_mux2 | `cells/tx_mux2.sp` | retiming 2:1 mux, used as 4:2 at 2 GHz and 2:1 at 4 GHz |
 | tx_predrv | `cells/tx_predrv.sp` | complementary H-bridge gate drives |
-| tx_hbridge | `cells/tx_hbridge.sp` | H-bridge with a 5 mA tail source |
+| tx_hbridge | `cells/tx_hbridge.sp` | H-bridge with a 5.8 mA tail source and an RC from each coil pin that damps the transmit tank |
 | channel | `channel/` | drawn coils, extracted R, C and inductance matrix, RLGC subcircuit per corner |
 | rx_preamp | `cells/rx_preamp.sp` | NMOS pair with resistive load, gain about 3 |
 | rx_trimdac | `cells/rx_trimdac.sp` | signed current DAC of one array for both signs, 2.3 mV input-referred step at tt, driven by decoded register bits |
