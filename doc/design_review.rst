@@ -346,20 +346,23 @@ not built yet is named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - The hysteresis tails are single instances, so the code-3 window runs 73 to 180 mV at the
        comparator input over the offset bench's seeds.
-     - Not built yet: hysteresis tails and references of parallel instances or degenerated, and a
-       project row on the window spread.
+     - Every hysteresis tail, input tail, bias reference and the cross pair are built of one-fin
+       instances (written with ``m``), and seed 48 at ff_cold is measured. Not built yet: a project
+       row on the window spread, which P2 moves to the logic's choice of each die's code.
      - The offset bench prints each code's input-referred window, smallest and largest over the
        seeds.
    * - C2
      - serious
      - The preamp's common-mode reference puts the tail in triode on 13 of 50 seeds at ss_cold.
-     - Not built yet: a split and degenerated reference.
+     - The reference is a resistor shift from the reference current into eight one-fin bias
+       instances, with no mirror in the shift; no seed's tail is below saturation (see T5).
      - The offset bench prints the smallest tail headroom and the preamp gain over the seeds.
    * - C3
      - serious
      - No device carries junction areas, so every drain and source has no junction capacitance.
-     - Not built yet: areas and perimeters from the fin count on every device.
-     - ``signoff/pending``.
+     - Areas and perimeters on every device from its fin count: 27 nm by 40 nm of diffusion a fin,
+       and the perimeter of the merged region. Every cell was sized again with them in.
+     - ``tests/test_junctions.py``, which finds them on every device of every cell; every row.
    * - C4
      - serious
      - At code 3 the latch current is nearly all that the input pair can steer, so the received
@@ -456,41 +459,45 @@ named, and its case stands in ``signoff/pending`` until it is.
      - serious
      - The ring after a pulse is the transmitter's own current overshoot (39% after each reversal
        at ff_cold), and damping across the receive coil leaves 18 to 19 mV at the preamp input.
-     - Not built yet: the bridge's edge and the damping of the transmit tank chosen together, so
-       that the ring at the preamp input is at most 0.05 of the pulse there at every corner.
-     - Not built yet: the model bench's ring share at the preamp input with a row of the
-       project's own, and the bridge overshoot beside it (``front_end_fit`` in
-       ``signoff/pending``). The model bench prints the ring share at the comparator input today.
+     - An RC of 28 Ohm and 400 fF from each coil pin to ground in tx_hbridge (56 Ohm and 200 fF
+       across the coil) with the predriver's skewed crossings: the ring at the preamp input is 0.004
+       to 0.035 of the pulse over the corners (model bench, schematic).
+     - The model bench's ``ring_share_input`` with the row ``ring_share_input`` (at most 0.05), and
+       ``bridge_overshoot_pct`` beside it.
    * - T2
      - serious
      - Both PMOS legs conduct at each reversal, so a common-mode current pulse crosses the coil's
        plate capacitance, the neighbour's pulse reaches 6 to 8% of the own pulse and the two
        polarities differ by 7 to 14%.
-     - Not built yet: predriver crossings that keep the PMOS legs apart.
-     - Not built yet: the two polarities' asymmetry (5%) and the neighbour's share (4%) printed by
-       the model bench and held by rows of the project's own (``front_end_fit``).
+     - An 800 Ohm resistor in the predriver's second-stage pull-down delays each falling gate drive
+       by 4.6 to 7.1 ps, so one PMOS leg is off before the other turns on. The polarities differ by
+       0.9 to 2.0% and the neighbour's share is 2.1 to 3.1% (model bench, schematic).
+     - The rows ``pulse_asymmetry`` (at most 5%) and ``neighbour_share`` (at most 4%).
    * - T3
      - serious
      - The comparator's latch holds 87 and 95 uA at codes 2 and 3 against the 78 uA its input
        pair can steer, so at ss_hot code 3 does not flip at 1.2 times the received pulse.
-     - Not built yet: an input pair that steers at least 1.5 times the latch current at every
-       code.
+     - Input tails of 155 uA a side in one-fin instances on 1.25 kOhm loads, 1.7 to 1.8 times the
+       latch at code 3 at every corner. The dynamic trip still sits 39 mV (ss_cold) and 60 mV
+       (ss_hot) above the dc trip, so the eye at 1e-12 stays closed at both slow corners
+       (``eye_1e12`` in ``signoff/pending`` with its attempts).
      - The dynamic trips at every code and corner (model bench), and with the wire load doubled
        (``make margins``).
    * - T4
      - serious
      - The preamp limits on every pulse, so the comparator sees 0.57 to 0.85 of a linear pulse and
        the ring share at ff_cold rises from 0.13 to 0.195.
-     - Not built yet: a degenerated preamp, linear up to about 110 mV at its input with a gain near
-       3.
-     - Not built yet: the preamp's gain at 110 mV against small signal, printed by the model bench
-       (``front_end_fit``).
+     - Not met: the preamp at four times the current on a fifth of the load reaches 45 to 48 GHz
+       with the load doubled, but with resistive loads at the comparator's common mode its gain at
+       110 mV is 0.77 to 0.88 of small signal. Degeneration and a PMOS bleed were tried.
+     - The row ``preamp_linearity`` (at least 0.9), pending with its attempts.
    * - T5
      - serious
      - The preamp tail has -44 to -62 mV of headroom above saturation at every corner, and ss_hot
        has the lowest gain.
-     - Not built yet: a level-shifted common-mode reference or more tail fins, with at least 50 mV
-       of headroom over the 50 seeds.
+     - The common-mode reference is a resistor shift from the reference current into eight one-fin
+       bias instances. The least headroom over the 50 seeds is 60.6 mV at ss_hot and 77 to 98 mV at
+       the other corners (offset bench, schematic).
      - The offset bench's least tail headroom at every corner (printed in CI today).
    * - M1
      - serious
@@ -555,21 +562,23 @@ named, and its case stands in ``signoff/pending`` until it is.
      - minor
      - The circuit fault that must move a row of the model fails ``hysteresis_ladder``, a
        schematic figure of the staircase bench.
-     - Not built yet: the circuit fault aimed at a row whose figure the model computes.
-     - Not built yet: the fault entry (``fault_model_row`` in ``signoff/pending``).
+     - Not built yet: a fault aimed at ``eye_1e12`` or ``wake`` cannot catch anything while those
+       rows fail at ss_hot and ss_cold without it. The hysteresis fault was made again against the
+       new comparator and still aims at ``hysteresis_ladder``.
+     - ``fault_model_row`` in ``signoff/pending``.
    * - V1
      - serious
      - A bridge that holds its pin current within 5% rings the transmit tank (Q of 3 to 5 near 41
        GHz) at 0.18 to 0.84 of the pulse.
      - The held figure is the ring at the preamp input, with the tank damped where it rings (a
        series RC across the transmit coil) and the bridge's edge doing the rest.
-     - Not built yet: as T1.
+     - As T1.
    * - V2
      - serious
      - At gain 3 with 50 mV of tail headroom no preamp stays linear past about 128 to 152 mV.
      - Linear up to the top code's dynamic trip plus the ring (about 110 mV at the input); the
        replay carries the compression above it.
-     - Not built yet: as T4.
+     - As T4.
    * - V3
      - serious
      - A pulse-height scan with the trim DAC reads the pulse less the dynamic trip, and at ff_cold
