@@ -162,7 +162,7 @@ run made by another bench or by an earlier sign-off.
 
 ## Results
 
-Every figure in the table below comes from the `.ci/run` of commit 260b9e5 on a clean clone, at the
+Every figure in the table below comes from the `.ci/run` of commit 0b6a6d5 on a clean clone, at the
 five corners of `signoff/gurd.limits.toml`. Schematic figures come from transistors with estimated
 wire loads in ngspice (no extracted layout). Model figures come from the model built from block
 simulations at the same corner. The lane runs two decks side by side, each with a 64 UI preamble and
@@ -176,101 +176,87 @@ its row and stands in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | PRBS7 errors | schematic, 256 bits | 0 | not run, unmet | 0 | 0 | 0 |
 | bits compared | schematic, 256 bits | 256 | not run, unmet | 256 | 256 | 256 |
-| smallest pulse at the preamp input (mV) | schematic, 256 bits | 155 | not run, unmet | 134 | 162 | 164 |
-| eye width at the sampler input (UI) | schematic, 256 bits | 0.960 | not run, unmet | 0.966 | 0.958 | 0.924 |
-| eye height at the preamp output (mV) | schematic, 256 bits | 242 | not run | 195 | 238 | 254 |
-| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.038 | not run, unmet | 0.059 | 0.033 | 0.029 |
-| setup / hold at the sampler (ps) | schematic, 256 bits | 65 / 55 | not run | 68 / 53 | 64 / 56 | 61 / 54 |
-| model setup / hold at the same codes (ps) | model and schematic | 67 / 55 | not run | 71 / 52 | 67 / 55 | 65 / 55 |
-| transition spread, lane / model (ps) | schematic and model | 5.0 / 2.8 | not run | 4.2 / 2.3 | 5.2 / 2.2 | 9.5 / 4.5 |
-| model against transistors, height (%) | model and schematic | 1.7 | not run, unmet | 7.1 | 3.3 | 3.1 |
-| model against transistors, width (%) | model and schematic | 1.9 | not run, unmet | 1.6 | 2.5 | 4.3 |
-| energy (pJ/bit) | schematic, 256 bits | 0.629 | not run | 0.559 | 0.702 | 0.711 |
-| CPU s per simulated UI | lane decks | 6.47 | not run | 6.28 | 8.03 | 6.61 |
-| model eye width at 1e-12 (UI) | model | 0.72 | 0, unmet | 0, unmet | 0, unmet | 0.68 |
+| smallest pulse at the preamp input (mV) | schematic, 256 bits | 171 | not run, unmet | 136 | 196 | 211 |
+| eye width at the sampler input (UI) | schematic, 256 bits | 0.969 | not run, unmet | 0.977 | 0.952 | 0.928 |
+| eye height at the preamp output (mV) | schematic, 256 bits | 284 | not run | 245 | 316 | 310 |
+| strobe edge from the eye centre (UI) | schematic, 256 bits | 0.057 | not run, unmet | 0.081 | 0.052 | 0.045 |
+| setup / hold at the sampler (ps) | schematic, 256 bits | 68 / 53 | not run | 71 / 51 | 66 / 53 | 63 / 52 |
+| model setup / hold at the same codes (ps) | model and schematic | 70 / 54 | not run | 73 / 49 | 69 / 53 | 68 / 54 |
+| transition spread, lane / model (ps) | schematic and model | 3.8 / 0.9 | not run | 2.9 / 2.8 | 6.0 / 2.4 | 9.0 / 3.4 |
+| model against transistors, height (%) | model and schematic | 2.9 | not run, unmet | 6.9 | 0.1 | 1.7 |
+| model against transistors, width (%) | model and schematic | 2.4 | not run, unmet | 0.1 | 3.0 | 4.8 |
+| energy (pJ/bit) | schematic, 256 bits | 0.788 | not run | 0.706 | 0.879 | 0.895 |
+| CPU s per simulated UI | lane decks | 2.46 | not run | 2.62 | 2.33 | 2.17 |
+| model eye width at 1e-12 (UI) | model | 0.704 | 0, unmet | 0, unmet | 0.704 | 0.656 |
 | hysteresis code in use | model | 3 | 2 | 2 | 3 | 3 |
-| false-flip / missed-pulse margin (mV) | model | 16.5 / 16.9 | 8.4 / -10.4 | 7.2 / 5.1 | 2.8 / 33.3 | 18.3 / 25.1 |
-| the same without the offset (mV) | model | 24.5 / 26.4 | 16.4 / 5.5 | 15.2 / 16.0 | 10.8 / 42.7 | 26.3 / 35.4 |
-| model eye width at 1e-12 without the offset (UI) | model | 0.72 | 0 | 0.68 | 0 | 0.68 |
-| dc trip at code 3, rising / falling (mV) | model | 46.4 / 46.4 | 43.4 / 43.4 | 44.4 / 44.4 | 44.4 / 44.4 | 46.4 / 46.4 |
-| dynamic trip at code 3 against 8 mV, rising / falling (mV) | model | 81.0 / 75.9 | does not flip | 81.2 / 78.7 | 56.3 / 53.8 | 83.1 / 77.2 |
-| dynamic trip at code 2 against 8 mV, rising / falling (mV) | model | 70.8 / 68.8 | 103.7 / 98.0 | 71.9 / 70.0 | 49.0 / 46.8 | 72.0 / 66.9 |
-| ring at the comparator input (share of the pulse) | model | 0.088 | 0.087 | 0.120 | 0.195 | 0.071 |
-| preamp gain, ac / dc | model | 3.00 / 3.00 | 2.34 / 2.34 | 2.89 / 2.89 | 3.56 / 3.56 | 2.86 / 2.86 |
-| wake (word clocks) | model | 16 | not trained, unmet | 17 | 17 | 16 |
-| training (us) | model | 6.09 | not trained, unmet | 6.02 | 6.14 | 6.04 |
+| false-flip / missed-pulse margin (mV) | model | 19.2 / 21.6 | 4.2 / 5.8 | 12.0 / 16.1 | 19.0 / 38.3 | 16.7 / 28.8 |
+| the same without the offset (mV) | model | 27.2 / 34.1 | not printed | 20.0 / 29.4 | 27.0 / 45.8 | 24.7 / 43.3 |
+| model eye width at 1e-12 without the offset (UI) | model | 0.704 | not printed | 0.592 | 0.704 | 0.656 |
+| dc rising trips, codes 0 to 3 (mV) | model | 16.5 / 20.5 / 30.5 / 34.4 | 7.5 / 10.5 / 18.5 / 21.5 | 15.5 / 19.5 / 27.5 / 30.5 | 19.5 / 23.5 / 33.4 / 37.4 | 12.5 / 16.5 / 26.5 / 31.5 |
+| dynamic rising trips against 8 mV, codes 0 to 3 (mV) | model | 47.9 / 53.0 / 65.6 / 73.1 | 57.5 / 64.4 / 78.2 / 85.1 | 48.8 / 53.2 / 66.5 / 71.0 | 35.0 / 37.5 / 50.0 / 55.0 | 49.3 / 55.1 / 72.5 / 81.2 |
+| ring after a pulse at the preamp input (share) | model | 0.020 | 0.022 | 0.035 | 0.025 | 0.004 |
+| ring at the comparator input (share) | model | 0.009 | 0.000 | 0.015 | 0.038 | 0.001 |
+| rising against falling pulse (%) | model | 1.30 | 1.64 | 0.91 | 0.88 | 1.99 |
+| neighbour's pulse at a quiet receiver (%) | model | 2.38 | 3.05 | 2.87 | 2.27 | 2.12 |
+| bridge current, overshoot after a reversal | model | 5.77 mA, 1.8% | not printed | 5.60 mA, 1.3% | 6.03 mA, 14.6% | 5.94 mA, 0.5% |
+| preamp gain, ac / dc | model | 2.88 / 2.88 | not run | 2.77 / 2.77 | 3.41 / 3.41 | 2.74 / 2.74 |
+| preamp gain at 110 mV against small signal | model | 0.824, unmet | 0.880, unmet | 0.830, unmet | 0.771, unmet | 0.846, unmet |
+| preamp bandwidth (GHz) | model | 45.6 | not run | 47.7 | 44.3 | 44.5 |
+| wake (word clocks) | model | 17 | not trained, unmet | 17 | 16 | 17 |
+| training (us) | model | 5.97 | not trained, unmet | 5.93 | 6.07 | 5.90 |
 | wake hot with cold codes (word clocks) | model | not applicable | not applicable | fails | 16 | not applicable |
-| hot error rate at the cold codes (log10) | model | not applicable | not applicable | -0.30, unmet | -18.9 | not applicable |
-| data deskew code / strobe code | model | 63 / 31 | not trained | 59 / 31 | 68 / 31 | 65 / 31 |
-| serializer latency / to the coil current's zero (ps) | schematic | 417 / 460 | 430 / 482 | 426 / 474 | 409 / 447 | 412 / 453 |
-| deskew step (ps) | schematic, 22 codes | not held | 2.93 | 2.74 | 2.23 | 2.46 |
-| deskew range (ps) | schematic, 22 codes | not held | 324 | 294 | 226 | 251 |
+| hot error rate at the cold codes (log10) | model | not applicable | not applicable | not printed, unmet | -11.88, unmet | not applicable |
+| serializer latency / to the coil current's zero (ps) | schematic | 428 / 485 | 446 / 515 | 441 / 505 | 417 / 467 | 420 / 474 |
+| deskew step (ps) | schematic, 22 codes | not held | 2.35 | 2.15 | 1.45 | 1.71 |
+| deskew range (ps) | schematic, 22 codes | not held | 258 | 233 | 167 | 187 |
+| worst residual offset, 50 seeds (mV) | schematic | 2.71 | 2.74 | 2.34 | 2.50 | 2.99 |
+| seeds measured | schematic | 50 | 50 | 50 | 50 | 50 |
+| least preamp tail headroom over the seeds (mV) | schematic | 83.0 | 60.6 | 77.2 | 98.2 | 81.3 |
 
 The trim codes from the logic are 64 for both receivers at every corner (no mismatch in these runs).
-With the dynamic trips the comparator at code 3 does not flip on the ss_hot received pulse against
-an 8 mV offset, and at code 2 it needs about 100 mV, so the model closes the eye at ss_hot at every
-code. Without the offset the eye stays closed at ss_hot too, the logic does not train there, and the
-lane, which takes its codes from the logic, does not run at ss_hot. At ss_cold the eye at the 8 mV
-bound is closed but a die without offset trains at code 2, and the lane at that code gave no error.
-At ff_cold the ring's first opposite lobes, now inside the false-flip term, leave 2.8 mV. The front
-end's repairs for these three corners are listed in `signoff/pending`. At ss_cold and ff_cold the
-model bench also wakes the logic at 105 C with the codes trained cold (at ff_cold also at 0.70 V);
-at ss_cold the 105 C model is closed like ss_hot, so that wake fails. The delay rows are held at ss
-(step) and ff (range), so the delay bench does not run at tt. It simulates 22 codes of each line and
-builds the rest. The logic bench (`make logic`) runs ten cases on the bit-level model with
-hand-written nominal parameters and gave 0 failures in 10 cases in the same run.
+The comparator's dynamic trip, the smallest scale of the corner's own received pulse that flips it 1
+UI after a full opposite pulse, sits 16 to 64 mV above its dc trip, least at ff_cold and most at ss_hot. At ss_hot and
+ss_cold no hysteresis code then clears both the false-flip and the missed-pulse term with 7 sigma
+of noise, so the model's eye at 1e-12 is closed there. A die without offset still trains at ss_cold,
+and the lane at its codes gave no error. At ss_hot the eye stays closed without the offset too, the
+logic does not train, and the lane, which takes its codes from the logic, does not run. At ss_cold
+and ff_cold the model bench also wakes the logic at 105 C with the codes trained cold (at ff_cold
+also at 0.70 V). At ss_cold the 105 C model is closed like ss_hot, so that wake fails, and at
+ff_cold the worst bit's rate at the cold codes is 10^-11.88. The preamp's gain at 110 mV is 0.77 to
+0.88 of its small-signal gain against 0.9, because its resistive loads at the comparator's common
+mode leave about 0.16 V of rise. These rows stand in `signoff/pending` with their attempts. The
+delay rows are held at ss (step) and ff (range), so the delay bench does not run at tt. It simulates
+22 codes of each line and builds the rest. The logic bench (`make logic`) runs ten cases on the
+bit-level model with hand-written nominal parameters and gave 0 failures in 10 cases in the same
+run.
 
-CI runs the offset bench (`make offset`) at every corner: 50 seeds with 10 mV sigma on every
-transistor of the preamp, trim DAC and comparator, each trimmed from dc decks as the logic searches,
-and the nominal receiver's code stepped with register edges across 63 to 64 and its trips. The
-clean-clone CI runs of commits 8580069 and 260b9e5 gave the same figures on the schematic:
+Every device carries junction areas from its fin count, so every cell was sized again in this run.
+The transmitter's tank is damped by an RC from each coil pin, and the predriver's skewed crossings
+keep the bridge's PMOS legs apart, so the ring after a pulse at the preamp input is at most 0.035 of
+the pulse and the neighbour's pulse at a quiet receiver at most 3.05% of the own. The offset bench
+(`make offset`) measured all 50 seeds at every corner, with 10 mV sigma on every transistor of the
+preamp, trim DAC and comparator, a worst residual of 2.34 to 2.99 mV and the preamp's tail at least
+60.6 mV above saturation over the seeds. The timed code steps gave the dc sweep's trip codes at
+every corner.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| worst residual offset (mV, limit 8) | -3.21 | -3.98 | -2.98 | -6.39 | -5.65 |
-| seeds measured (limit 50) | 50 | 49 | 50 | 49 | 50 |
-| seeds out of the DAC's range | 0 | 0 | 0 | 0 | 0 |
-| raw offset sigma (mV) | 5.69 | 6.39 | 5.79 | 6.06 | 6.00 |
-| timed code steps against the dc trips (codes) | 0 | 0 | 0 | 0 | 0 |
-| CPU (s), run of 260b9e5 | 241 | 222 | 237 | 265 | 241 |
-
-Two seeds were not measured, so the bench fails at ss_hot and ff_cold and both offset rows stand in
-`signoff/pending`. At ff_cold the comparator of seed 48 needs +418 and -437 mV at its input, more
-than the preamp gives at any trim code, because its single-instance hysteresis tails carry large
-threshold offsets. At ss_hot seed 30's comparator has a small hysteresis (trip codes 76 and 55 at
-code 3 against 81 and 47 for the nominal die), and at code 0 its fold lies inside the innermost latch
-state that the bench sweeps to (20 mV), so the bench stops on the window it prints for code 0. The
-first design gave 81.7 mV at tt, and the repairs are in `doc/design_notes.rst`.
-
-With the front end's wire load doubled (`make margins`, the lane, model and offset benches at every
-corner with the code of commit c5d7ebb, and the hysteresis bench of commit 260b9e5, whose ladder does
-not move with the load; table in `doc/margins.rst`) the model's eye at 1e-12 at tt
-falls from 0.72 to 0 UI (missed-pulse margin 16.9 to 12.0 mV, 6.0 sigma) while the tt lane gave 0
-errors in 256 bits. The model stays closed at ss_hot, ss_cold and ff_cold at both loads, and every
-lane that ran gave 0 errors at both loads. The offset figures barely move with the load. These cases
-are listed in `signoff/pending`.
+The doubled-wire study (`make margins`, table in `doc/margins.rst`) has not been rerun with this
+front end, so that table still shows the front end of commit c5d7ebb. With this preamp the model
+bench gave 45 to 48 GHz of preamp bandwidth with the load doubled (runs before the comparator's last
+two changes). The case stands in `signoff/pending`.
 
 The channel is extracted by `python3 -m channel` with five ladder sections from the drawn coils,
 one GDS file a die, after the flow's KLayout DRC deck for ASAP7 has passed both files with 0 items. It
 gives M = 159 pH at the 18 um gap of the slow corners. The worst neighbour coupling over the corners is
 -3.25% of M at 18 um, and the worst neighbour pulse from the channel network is -3.63% of the own
-pulse at ss_cold. With the transistor bridges the neighbour's pulse at a quiet receiver is 5.7 to 7.8%
-of the own pulse (model bench, same run), because each reversal also drives common-mode current
-through the coil's plate capacitance. The model carries that transistor figure.
+pulse at ss_cold.
 
-The lane decks cost 6.3 to 8.0 CPU s a simulated UI in this run, with the lanes and the other
-benches sharing eight cores, and the whole `.ci/run` took 55.5 minutes of wall time (spec 3040 s,
-faults 282 s, the tests beside the sign-off), over the 50-minute budget. The lane and model figures
-equal the clean-clone run of commit c5d7ebb (59.4 minutes) except where the table's last digit moved
-with the comparator's delay spread, since the preamp and comparator write their parallel devices
-with `m` (the same circuit, fewer devices to evaluate). The offset bench now runs in CI (about 240 CPU
-s a corner), and its five runs start in the first slots of the sign-off, so the fast-corner lanes
-started 13 minutes in and the ff_cold lane began its decks 19.6 minutes in; those decks, about
-29 minutes at 8.0 CPU s a UI, set the end of the spec stage. The planted hysteresis fault now aims
-at the short hysteresis bench, and the faults stage took 282 s against 692 s. The overrun stands in
-`signoff/pending` with the cuts still open. The run's last line was `SIGNOFF OPEN gurd (not signed
-off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and
-every failure in it is listed in `signoff/pending`.
+The lane decks cost 2.17 to 2.62 CPU s a simulated UI in this run, with the lanes and the other
+benches sharing eight cores of the faster of the two machines the project records, and the whole
+`.ci/run` took 48.5 minutes of wall time (spec 2781 s, faults 123 s, 908 tests beside the sign-off
+with one listed miss), within the 75-minute budget and over the 30-minute aim. The OpenROAD flow
+took 5,611 CPU s. The run's last line was `SIGNOFF OPEN gurd (not signed off): 2 passed; open: spec;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every failure in it is listed
+in `signoff/pending`, at the corners its reason names.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
