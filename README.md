@@ -226,7 +226,11 @@ ff_cold the worst bit's rate at the cold codes is 10^-11.88. The preamp's gain a
 0.88 of its small-signal gain against 0.9, because its resistive loads at the comparator's common
 mode leave about 0.16 V of rise. These rows stand in `signoff/pending` with their attempts. The
 delay rows are held at ss (step) and ff (range), so the delay bench does not run at tt. It simulates
-22 codes of each line and builds the rest. The logic bench (`make logic`) runs ten cases on the
+22 codes of the deskew line and 4 of the strobe line and builds the rest. The deskew step is the
+largest step of the table built from the 22 simulated codes; the steps of the 106 codes not
+simulated were not measured. The wake rows were measured with SETTLE written before training to the
+model's settle time, 2 word clocks, and a sideband of one word clock; the reset SETTLE of 10
+lengthens every wake by 8 word clocks. The logic bench (`make logic`) runs ten cases on the
 bit-level model with hand-written nominal parameters and gave 0 failures in 10 cases in the same
 run.
 
