@@ -71,7 +71,7 @@ once the gate has closed. The divider therefore never sees a runt.
 | 0x04 | STATUS | R | | bits 3:0 state, 4 trained, 5 active, 6 strobe time-out, 7 wake retried, 8 wake failed, 9 idle time-out, 10 training time-out, 11 misaligned |
 | 0x08 | TRIM_FLAGS | R | 0 | receivers whose trip was not found in range |
 | 0x0C | DESKEW_FLAGS | R | 0 | bits with no passing run |
-| 0x10 | HYS | RW | 3 | hysteresis code; the logic keeps what is written, and the model and lane benches write their model's code before training, 2 at ss_hot and ss_cold and 3 elsewhere |
+| 0x10 | HYS | RW | 3 | hysteresis code; the logic keeps what is written. The model and lane benches write their model's code before training: 2 at ss_cold and 3 at tt, ff_cold and ff_hot (at ss_hot the model's code is 2 and nothing trains) |
 | 0x14 | SETTLE | RW | 10 | bias settle time in word clocks |
 | 0x18 | GATE | RW | 4 | gate opening in word clocks after the command |
 | 0x1C | STROBE | RW | 31 | strobe delay code, also the target of deskew centring |
