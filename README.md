@@ -230,11 +230,11 @@ delay rows are held at ss (step) and ff (range), so the delay bench does not run
 largest step of the table built from the 22 simulated codes; the steps of the 106 codes not
 simulated were not measured. The wake rows were measured with a sideband of one word clock and with
 SETTLE written before training to the model's settle time in whole word clocks: 3 at tt, ss_cold
-and ff_hot and 2 at ff_cold (settle times of 4.35, 4.64, 4.27 and 3.62 ns in the clean-clone CI run
-of commit d14d767, whose circuits are those of 0b6a6d5). The reset SETTLE of 10 lengthens every wake
-by 7 word clocks, 8 at ff_cold. The logic bench (`make logic`) runs ten cases on the
-bit-level model with hand-written nominal parameters and gave 0 failures in 10 cases in the same
-run.
+and ff_hot and 2 at ff_cold (settle times of 4.35, 4.64, 4.27 and 3.62 ns from the schematic, in the
+model bench's settle deck of the clean-clone CI run of commit d14d767, whose circuits are those of
+0b6a6d5). The reset SETTLE of 10 lengthens every wake by 7 word clocks, 8 at ff_cold. The logic
+bench (`make logic`) runs ten cases on the bit-level model with hand-written nominal parameters and
+gave 0 failures in 10 cases in the same run.
 
 Every device carries junction areas from its fin count, so every cell was sized again in this run.
 The transmitter's tank is damped by an RC from each coil pin, and the predriver's skewed crossings
